@@ -1,0 +1,55 @@
+# 24 GHz LNA on IHP SG13G2
+
+SHELL := bash
+.SHELLFLAGS := -e -o pipefail -c
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := lna_match_in lna_stage1 lna_stage2 lna_mirror1 lna_mirror2 lna_match_out
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BENCHES := sparam noise tran core_dc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+
+.PHONY: all netlists sim check test signoff supply-check clean
+.DELETE_ON_ERROR:
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, and keeps its undo files in memory so
+# that several netlisters can run at once. It exits 0 on a hollow schematic or
+# a missing symbol, so the netlist itself is checked too.
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) build/xschem/home/.xschem
+	HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x -r --rcfile xschem/xschemrc \
+	    --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< > $@.log 2>&1 || { cat $@.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+
+sim: netlists
+	tclsh tools/sim_typical.tcl $(BENCHES)
+
+test:
+	tclsh tests/measure_test.tcl
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+check: netlists test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ideal supply nodes beside the real network (design review R2)
+supply-check: netlists
+	@mkdir -p build/sim/supply_check
+	cp $(KIT_SPICEINIT) build/sim/supply_check/.spiceinit
+	cd build/sim/supply_check && ngspice -b ../../../benches/sparam_ideal_supply.spice > run.log 2>&1
+	tclsh tools/sim_typical.tcl sparam > /dev/null
+	@for raw in build/sim/sparam/sparam.raw build/sim/supply_check/ideal_coil_supply.raw build/sim/supply_check/ideal_vcc.raw; do \
+	    echo "$$raw: $$(tclsh benches/measure.tcl sparam $$raw | grep '^s21' | tr '\n' ' ')"; done
+
+clean:
+	rm -rf build

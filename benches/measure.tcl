@@ -1,0 +1,734 @@
+# Bench figures from ngspice ASCII rawfiles
+
+# Band, spot frequency and stability range
+set BAND_LOW 23.5e9
+set BAND_HIGH 24.75e9
+set SPOT_FREQUENCY 24.125e9
+set MU_LOW 1e9
+set MU_HIGH 75e9
+
+# Grid tolerances
+set SPOT_SNAP 1e3
+set NOISE_SPOT_TOLERANCE 1e6
+set UNIFORM_TOLERANCE 1e-6
+
+# Band edges get 1 Hz of slack, because a sweep that is meant to land on an
+# edge can miss it by a rounding error and would then fail the coverage check.
+set EDGE_SLACK 1.0
+
+# Noise figure reference
+set BOLTZMANN 1.380649e-23
+set T0 290.0
+set R0 50.0
+
+# Noise shares
+set SHARE_FLOOR 1e-4
+set SHARE_SUM_LOW 0.98
+set SHARE_SUM_HIGH 1.02
+
+# Tone window
+set MIN_PERIODS 10
+set MIN_SAMPLES_PER_PERIOD 20
+
+proc fail {message} {
+    return -code error -errorcode MEASURE $message
+}
+
+proc is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc is_finite {value} {
+    expr {[string is double -strict $value] && $value > -Inf && $value < Inf}
+}
+
+# Rawfile reader
+
+proc parse_variable {line} {
+    set fields {}
+    foreach field [split [string trim $line] \t] {
+        set field [string trim $field]
+        if {$field ne ""} {
+            lappend fields $field
+        }
+    }
+    # ngspice separates the columns with tabs, and noise part names contain
+    # spaces. Fall back to any white space for a file written without tabs.
+    if {[llength $fields] < 3} {
+        set fields [regexp -all -inline {\S+} $line]
+    }
+    return [lrange $fields 0 2]
+}
+
+proc read_rawfile {path} {
+    if {![file isfile $path]} {
+        fail "rawfile not found: $path"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "cannot read $path: $message"
+    }
+    set lines [split [string map {\r ""} $text] \n]
+    set count [llength $lines]
+
+    # Header
+    set plotname ""
+    set flags ""
+    set variables -1
+    set points -1
+    set names {}
+    set types {}
+    set row 0
+    set reached_values 0
+    while {$row < $count} {
+        set line [lindex $lines $row]
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^([A-Za-z. ]+):\s*(.*)$} $line -> key value]} {
+            fail "$path: unexpected header line '$line'"
+        }
+        set value [string trim $value]
+        switch -- $key {
+            Plotname {
+                set plotname $value
+            }
+            Flags {
+                set flags [string tolower $value]
+            }
+            "No. Variables" {
+                if {![string is integer -strict $value] || $value < 1} {
+                    fail "$path: bad variable count '$value'"
+                }
+                set variables $value
+            }
+            "No. Points" {
+                if {![string is integer -strict $value] || $value < 1} {
+                    fail "$path: bad point count '$value'"
+                }
+                set points $value
+            }
+            Variables {
+                if {$variables < 0} {
+                    fail "$path: variable list comes before its count"
+                }
+                set pending {}
+                if {$value ne ""} {
+                    lappend pending $value
+                }
+                while {[llength $pending] < $variables && $row < $count} {
+                    lappend pending [lindex $lines $row]
+                    incr row
+                }
+                set number 0
+                foreach entry $pending {
+                    lassign [parse_variable $entry] index name type
+                    if {$index ne $number || $name eq "" || $type eq ""} {
+                        fail "$path: bad variable line '[string trim $entry]'"
+                    }
+                    lappend names $name
+                    lappend types $type
+                    incr number
+                }
+                if {$number != $variables} {
+                    fail "$path: variable list ends early"
+                }
+            }
+            Values {
+                set reached_values 1
+                break
+            }
+            Binary {
+                fail "$path: binary rawfile, the deck must set filetype=ascii"
+            }
+        }
+    }
+    if {!$reached_values} {
+        fail "$path: no Values section"
+    }
+    if {$plotname eq "" || $flags eq "" || $points < 0 || [llength $names] == 0} {
+        fail "$path: incomplete header"
+    }
+    set complex [expr {[lsearch -exact $flags complex] >= 0}]
+    if {!$complex && [lsearch -exact $flags real] < 0} {
+        fail "$path: unknown flags '$flags'"
+    }
+
+    # Value tokens
+    set width [expr {$variables + 1}]
+    set needed [expr {$points * $width}]
+    set tokens {}
+    while {$row < $count && [llength $tokens] < $needed} {
+        lappend tokens {*}[regexp -all -inline {\S+} [lindex $lines $row]]
+        incr row
+    }
+    if {[llength $tokens] < $needed} {
+        fail "$path: truncated, [llength $tokens] of $needed values"
+    }
+    if {[llength $tokens] > $needed} {
+        fail "$path: extra values after the last point"
+    }
+
+    # Anything after the last point must be the next plot
+    while {$row < $count} {
+        set line [string trim [lindex $lines $row]]
+        incr row
+        if {$line eq ""} {
+            continue
+        }
+        if {![string match Title:* $line]} {
+            fail "$path: unexpected text after the last point '$line'"
+        }
+        break
+    }
+
+    # Columns
+    set position 0
+    for {set point 0} {$point < $points} {incr point} {
+        if {[lindex $tokens $position] ne $point} {
+            fail "$path: bad index '[lindex $tokens $position]' for point $point"
+        }
+        incr position
+        for {set variable 0} {$variable < $variables} {incr variable} {
+            set token [lindex $tokens $position]
+            incr position
+            if {$complex} {
+                set parts [split $token ,]
+                if {[llength $parts] != 2 || ![is_number [lindex $parts 0]] \
+                        || ![is_number [lindex $parts 1]]} {
+                    fail "$path: bad complex value '$token' at point $point"
+                }
+                lappend column($variable) $parts
+            } else {
+                if {![is_number $token]} {
+                    fail "$path: bad value '$token' at point $point"
+                }
+                lappend column($variable) $token
+            }
+        }
+    }
+    set columns {}
+    for {set variable 0} {$variable < $variables} {incr variable} {
+        lappend columns $column($variable)
+    }
+
+    return [dict create path $path plotname $plotname complex $complex \
+        names $names types $types points $points columns $columns]
+}
+
+# Rawfile access
+
+proc expect_plot {raw pattern} {
+    set plotname [dict get $raw plotname]
+    if {![string match -nocase "*$pattern*" $plotname]} {
+        fail "[dict get $raw path]: plot is '$plotname', expected '$pattern'"
+    }
+}
+
+proc vector_index {raw name} {
+    set index [lsearch -exact [string tolower [dict get $raw names]] [string tolower $name]]
+    if {$index < 0} {
+        fail "[dict get $raw path]: no vector '$name'"
+    }
+    return $index
+}
+
+proc vector {raw name} {
+    lindex [dict get $raw columns] [vector_index $raw $name]
+}
+
+# The complex plots of ngspice store the scale as complex too.
+proc scale {raw name} {
+    if {![string equal -nocase [lindex [dict get $raw names] 0] $name]} {
+        fail "[dict get $raw path]: scale is '[lindex [dict get $raw names] 0]', expected '$name'"
+    }
+    set values [lindex [dict get $raw columns] 0]
+    if {[dict get $raw complex]} {
+        set real {}
+        foreach value $values {
+            lappend real [lindex $value 0]
+        }
+        set values $real
+    }
+    return $values
+}
+
+proc check_increasing {raw values} {
+    set previous {}
+    foreach value $values {
+        if {$previous ne "" && $value <= $previous} {
+            fail "[dict get $raw path]: scale is not increasing at $value"
+        }
+        set previous $value
+    }
+}
+
+# Indices of the points from low to high, which the data must cover
+proc covered_points {raw frequency low high label} {
+    set slack $::EDGE_SLACK
+    if {[lindex $frequency 0] > $low + $slack || [lindex $frequency end] < $high - $slack} {
+        fail "[dict get $raw path]: data from [lindex $frequency 0] to [lindex $frequency end] Hz\
+            does not cover the $label $low to $high Hz"
+    }
+    set inside {}
+    set index 0
+    foreach value $frequency {
+        if {$value >= $low - $slack && $value <= $high + $slack} {
+            lappend inside $index
+        }
+        incr index
+    }
+    if {[llength $inside] < 2} {
+        fail "[dict get $raw path]: fewer than 2 points in the $label"
+    }
+    return $inside
+}
+
+# Complex arithmetic on {re im} pairs
+
+proc cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc conj {a} {
+    lassign $a re im
+    list $re [expr {-$im}]
+}
+
+proc cabs {a} {
+    lassign $a re im
+    expr {hypot($re, $im)}
+}
+
+proc db20 {value where} {
+    set magnitude [cabs $value]
+    if {$magnitude <= 0} {
+        fail "zero magnitude of $where, no dB value"
+    }
+    expr {20.0 * log10($magnitude)}
+}
+
+# Edwards-Sinsky mu at one point
+proc mu {s11 s21 s12 s22 where} {
+    set delta [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+    set denominator [expr {[cabs [csub $s22 [cmul [conj $s11] $delta]]] + [cabs [cmul $s12 $s21]]}]
+    if {$denominator <= 0} {
+        fail "mu is undefined at $where"
+    }
+    expr {(1.0 - [cabs $s11] ** 2) / $denominator}
+}
+
+# S-parameters
+
+proc measure_sparam {path} {
+    set raw [read_rawfile $path]
+    expect_plot $raw "SP Analysis"
+    if {![dict get $raw complex]} {
+        fail "$path: S-parameters must be complex"
+    }
+    set frequency [scale $raw frequency]
+    check_increasing $raw $frequency
+    foreach name {S_1_1 S_2_1 S_1_2 S_2_2} {
+        set s($name) [vector $raw $name]
+    }
+
+    # In-band extremes
+    set s21_min Inf
+    set s11_max -Inf
+    set s22_max -Inf
+    foreach index [covered_points $raw $frequency $::BAND_LOW $::BAND_HIGH band] {
+        set where "[lindex $frequency $index] Hz"
+        set s21_min [expr {min($s21_min, [db20 [lindex $s(S_2_1) $index] "S21 at $where"])}]
+        set s11_max [expr {max($s11_max, [db20 [lindex $s(S_1_1) $index] "S11 at $where"])}]
+        set s22_max [expr {max($s22_max, [db20 [lindex $s(S_2_2) $index] "S22 at $where"])}]
+    }
+
+    # S21 at the spot frequency
+    set spot $::SPOT_FREQUENCY
+    set s21_spot {}
+    set last [expr {[llength $frequency] - 1}]
+    for {set index 0} {$index <= $last} {incr index} {
+        set here [lindex $frequency $index]
+        if {abs($here - $spot) <= $::SPOT_SNAP} {
+            set s21_spot [db20 [lindex $s(S_2_1) $index] "S21 at $here Hz"]
+            break
+        }
+        if {$index < $last && $here < $spot && [lindex $frequency $index+1] > $spot} {
+            set next [lindex $frequency $index+1]
+            set below [db20 [lindex $s(S_2_1) $index] "S21 at $here Hz"]
+            set above [db20 [lindex $s(S_2_1) $index+1] "S21 at $next Hz"]
+            set s21_spot [expr {$below + ($above - $below) * ($spot - $here) / ($next - $here)}]
+            break
+        }
+    }
+    if {$s21_spot eq ""} {
+        fail "$path: $spot Hz is outside the data"
+    }
+
+    # Stability
+    set mu_min Inf
+    set mu_frequency {}
+    foreach index [covered_points $raw $frequency $::MU_LOW $::MU_HIGH "stability range"] {
+        set here [lindex $frequency $index]
+        set value [mu [lindex $s(S_1_1) $index] [lindex $s(S_2_1) $index] \
+            [lindex $s(S_1_2) $index] [lindex $s(S_2_2) $index] "$here Hz"]
+        if {$value < $mu_min} {
+            set mu_min $value
+            set mu_frequency $here
+        }
+    }
+
+    list \
+        [list s21_min_db $s21_min %.6g] \
+        [list s11_max_db $s11_max %.6g] \
+        [list s22_max_db $s22_max %.6g] \
+        [list s21_db $s21_spot %.6g] \
+        [list mu_min $mu_min %.6g] \
+        [list mu_min_ghz [expr {$mu_frequency / 1e9}] %.6g]
+}
+
+# Noise
+
+proc figure_safe {text} {
+    regsub -all {[^a-z0-9]+} [string tolower $text] _ text
+    string trim $text _
+}
+
+proc measure_noise {path} {
+    set raw [read_rawfile $path]
+    expect_plot $raw "Noise Spectral Density"
+    if {[dict get $raw complex]} {
+        fail "$path: noise densities must be real"
+    }
+    set frequency [scale $raw frequency]
+
+    # Point nearest the spot frequency
+    set point -1
+    set distance Inf
+    set index 0
+    foreach value $frequency {
+        if {abs($value - $::SPOT_FREQUENCY) < $distance} {
+            set distance [expr {abs($value - $::SPOT_FREQUENCY)}]
+            set point $index
+        }
+        incr index
+    }
+    if {$distance > $::NOISE_SPOT_TOLERANCE} {
+        fail "$path: no point within $::NOISE_SPOT_TOLERANCE Hz of $::SPOT_FREQUENCY Hz"
+    }
+    set noise_frequency [lindex $frequency $point]
+
+    # Noise figure
+    set input [lindex [vector $raw inoise_spectrum] $point]
+    set output [lindex [vector $raw onoise_spectrum] $point]
+    if {$input <= 0 || $output <= 0} {
+        fail "$path: zero noise density, every device is noiseless"
+    }
+    set factor [expr {1.0 + $input ** 2 / (4.0 * $::BOLTZMANN * $::T0 * $::R0)}]
+    set figures [list \
+        [list nf_db [expr {10.0 * log10($factor)}] %.6g] \
+        [list noise_hz $noise_frequency %.10g]]
+
+    # Device totals
+    # A vector is a part when its name is another vector's name plus an
+    # underscore and a suffix. ngspice can repeat a part name, so every name
+    # counts once.
+    set names [string tolower [dict get $raw names]]
+    set columns [dict get $raw columns]
+    set present [dict create]
+    set index 0
+    foreach name $names {
+        if {![dict exists $present $name]} {
+            dict set present $name $index
+        }
+        incr index
+    }
+    set totals {}
+    dict for {name index} $present {
+        if {![string match onoise_* $name] || $name eq "onoise_spectrum"} {
+            continue
+        }
+        set part 0
+        set start 0
+        while {[set underscore [string first _ $name $start]] >= 0} {
+            set prefix [string range $name 0 $underscore-1]
+            if {$underscore < [string length $name] - 1 && [dict exists $present $prefix]} {
+                set part 1
+                break
+            }
+            set start [expr {$underscore + 1}]
+        }
+        if {!$part} {
+            lappend totals $name [lindex $columns $index $point]
+        }
+    }
+    if {[llength $totals] == 0} {
+        fail "$path: no per-device noise vectors, the noise command needs pts_per_summary"
+    }
+
+    # Shares
+    set shares {}
+    set sum 0.0
+    set seen [dict create rest {}]
+    foreach {name density} $totals {
+        set device [figure_safe [string range $name [string length onoise_] end]]
+        if {$device eq "" || [dict exists $seen $device]} {
+            fail "$path: device '$name' has no figure name of its own"
+        }
+        dict set seen $device {}
+        set share [expr {double($density) ** 2 / double($output) ** 2}]
+        set sum [expr {$sum + $share}]
+        lappend shares [list $device $share]
+    }
+    if {$sum < $::SHARE_SUM_LOW || $sum > $::SHARE_SUM_HIGH} {
+        fail "$path: device shares add up to $sum of the output noise power"
+    }
+    set rest 0.0
+    foreach entry [lsort -real -decreasing -index 1 [lsort -index 0 $shares]] {
+        lassign $entry device share
+        if {$share >= $::SHARE_FLOOR} {
+            lappend figures [list share_$device $share %.4g]
+        } else {
+            set rest [expr {$rest + $share}]
+        }
+    }
+    lappend figures [list share_rest $rest %.4g]
+    return $figures
+}
+
+# Transient
+
+proc parse_tran_options {words} {
+    set arity {-f0 1 -rs 1 -rl 1 -quiet 2 -tone 2 -silent 2}
+    set options [dict create]
+    while {[llength $words] > 0} {
+        set words [lassign $words option]
+        if {![dict exists $arity $option]} {
+            fail "unknown option '$option'"
+        }
+        if {[dict exists $options $option]} {
+            fail "option $option given twice"
+        }
+        set count [dict get $arity $option]
+        if {[llength $words] < $count} {
+            fail "option $option needs $count values"
+        }
+        set values [lrange $words 0 $count-1]
+        set words [lrange $words $count end]
+        foreach value $values {
+            if {![is_number $value]} {
+                fail "option $option: '$value' is not a number"
+            }
+        }
+        dict set options $option $values
+    }
+    dict for {option count} $arity {
+        if {![dict exists $options $option]} {
+            fail "option $option is missing"
+        }
+    }
+    foreach option {-f0 -rs -rl} {
+        if {[dict get $options $option] <= 0} {
+            fail "option $option must be positive"
+        }
+    }
+    foreach option {-quiet -tone -silent} {
+        lassign [dict get $options $option] begin end
+        if {$begin >= $end} {
+            fail "option $option: window start must come before its end"
+        }
+    }
+    return $options
+}
+
+# Indices of the samples in a window, which must lie within the data
+proc window_points {raw start step count window label} {
+    lassign $window begin end
+    set slack [expr {$::UNIFORM_TOLERANCE * $step}]
+    set stop [expr {$start + ($count - 1) * $step}]
+    if {$begin < $start - $slack || $end > $stop + $slack} {
+        fail "[dict get $raw path]: $label window $begin to $end s lies outside the data ($start to $stop s)"
+    }
+    set first [expr {max(0, int(ceil(($begin - $start) / $step - $::UNIFORM_TOLERANCE)))}]
+    set last [expr {min($count - 1, int(floor(($end - $start) / $step + $::UNIFORM_TOLERANCE)))}]
+    if {$last - $first < 1} {
+        fail "[dict get $raw path]: fewer than 2 samples in the $label window"
+    }
+    list $first $last
+}
+
+# Amplitude at f0 by a single-bin DFT over whole periods from sample first.
+# The integral is a trapezoid sum, and the last partial step up to the exact
+# end of the periods is interpolated to avoid leakage from a ragged edge.
+proc tone_amplitude {time samples first stop frequency} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set real 0.0
+    set imaginary 0.0
+    set index $first
+    set t [lindex $time $index]
+    set x [lindex $samples $index]
+    set begin $t
+    while {$t < $stop} {
+        set t_next [lindex $time $index+1]
+        set x_next [lindex $samples $index+1]
+        if {$t_next > $stop} {
+            set x_next [expr {$x + ($x_next - $x) * ($stop - $t) / ($t_next - $t)}]
+            set t_next $stop
+        }
+        set width [expr {$t_next - $t}]
+        set real [expr {$real + 0.5 * $width * ($x * cos($omega * $t) + $x_next * cos($omega * $t_next))}]
+        set imaginary [expr {$imaginary - 0.5 * $width * ($x * sin($omega * $t) + $x_next * sin($omega * $t_next))}]
+        incr index
+        set t $t_next
+        set x $x_next
+    }
+    expr {2.0 / ($stop - $begin) * hypot($real, $imaginary)}
+}
+
+proc measure_tran {path words} {
+    set options [parse_tran_options $words]
+    set raw [read_rawfile $path]
+    expect_plot $raw "Transient Analysis"
+    if {[dict get $raw complex]} {
+        fail "$path: transient data must be real"
+    }
+    set time [scale $raw time]
+    set count [llength $time]
+    if {$count < 2} {
+        fail "$path: fewer than 2 time points"
+    }
+
+    # Uniform grid
+    set start [lindex $time 0]
+    set step [expr {([lindex $time end] - $start) / ($count - 1)}]
+    if {$step <= 0} {
+        fail "$path: time does not advance"
+    }
+    set index 0
+    foreach t $time {
+        if {abs($t - ($start + $index * $step)) > $::UNIFORM_TOLERANCE * $step} {
+            fail "$path: time grid is not uniform at $t s, the deck must run linearize before write"
+        }
+        incr index
+    }
+
+    set source [vector $raw v(src)]
+    set load [vector $raw v(rfout)]
+    set supply_voltage [vector $raw v(vs)]
+    set supply_current [vector $raw i(vsup)]
+    foreach label {quiet tone silent} {
+        set window($label) [window_points $raw $start $step $count [dict get $options -$label] $label]
+    }
+
+    # Gain at f0
+    set f0 [dict get $options -f0]
+    if {$step > 1.0 / ($::MIN_SAMPLES_PER_PERIOD * $f0)} {
+        fail "$path: time step $step s is coarser than 1/($::MIN_SAMPLES_PER_PERIOD f0)"
+    }
+    set first [lindex $window(tone) 0]
+    set begin [lindex $time $first]
+    set tone_end [lindex [dict get $options -tone] 1]
+    set periods [expr {int(floor(($tone_end - $begin) * $f0 + 1e-9))}]
+    if {$periods < $::MIN_PERIODS} {
+        fail "$path: tone window holds $periods periods of f0, fewer than $::MIN_PERIODS"
+    }
+    set stop [expr {min($begin + $periods / $f0, [lindex $time end])}]
+    set source_amplitude [tone_amplitude $time $source $first $stop $f0]
+    set load_amplitude [tone_amplitude $time $load $first $stop $f0]
+    if {$source_amplitude <= 0 || $load_amplitude <= 0} {
+        fail "$path: no tone at f0 on v(src) or v(rfout)"
+    }
+    set ratio [expr {4.0 * [dict get $options -rs] / [dict get $options -rl] \
+        * ($load_amplitude / $source_amplitude) ** 2}]
+    set figures [list [list gain_db [expr {10.0 * log10($ratio)}] %.6g]]
+
+    # Quiet supply power
+    # The source current is negative while it delivers power.
+    lassign $window(quiet) first last
+    set sum 0.0
+    for {set index $first} {$index <= $last} {incr index} {
+        set sum [expr {$sum - [lindex $supply_voltage $index] * [lindex $supply_current $index]}]
+    }
+    lappend figures [list power_mw [expr {1e3 * $sum / ($last - $first + 1)}] %.6g]
+
+    # Ring probes
+    lassign $window(silent) first last
+    set rings {}
+    set index 0
+    foreach name [dict get $raw names] {
+        if {[regexp -nocase {^(?:v\()?ring_([^()]+)\)?$} $name -> probe]} {
+            set probe [figure_safe $probe]
+            if {$probe eq "" || [dict exists $rings $probe] || $probe eq "max"} {
+                fail "$path: ring probe '$name' has no figure name of its own"
+            }
+            set samples [lrange [lindex [dict get $raw columns] $index] $first $last]
+            set low [tcl::mathfunc::min {*}$samples]
+            set high [tcl::mathfunc::max {*}$samples]
+            dict set rings $probe [expr {1e3 * ($high - $low) / 2.0}]
+        }
+        incr index
+    }
+    if {[dict size $rings] > 0} {
+        set ring_max -Inf
+        foreach probe [lsort [dict keys $rings]] {
+            set value [dict get $rings $probe]
+            lappend figures [list ring_${probe}_mv $value %.6g]
+            set ring_max [expr {max($ring_max, $value)}]
+        }
+        lappend figures [list ring_max_mv $ring_max %.6g]
+    }
+    return $figures
+}
+
+# Command line
+
+proc main {arguments} {
+    set usage "usage: measure.tcl sparam|noise FILE.raw\
+        | tran FILE.raw -f0 HZ -rs OHM -rl OHM -quiet T1 T2 -tone T3 T4 -silent T5 T6"
+    set words [lassign $arguments command path]
+    if {$path eq ""} {
+        fail $usage
+    }
+    switch -- $command {
+        sparam - noise {
+            if {[llength $words] > 0} {
+                fail $usage
+            }
+            set figures [measure_$command $path]
+        }
+        tran {
+            set figures [measure_tran $path $words]
+        }
+        default {
+            fail $usage
+        }
+    }
+
+    # Every figure is checked before the first is printed, so a failed run prints none.
+    set lines {}
+    foreach figure $figures {
+        lassign $figure name value format
+        if {![is_finite $value]} {
+            fail "$name is not a finite number ($value)"
+        }
+        lappend lines "$name = [format $format $value]"
+    }
+    puts [join $lines \n]
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "measure: $message"
+    exit 1
+}

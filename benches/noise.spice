@@ -1,0 +1,35 @@
+* noise: noise figure of the LNA at 24.125 GHz
+
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/xschem/lna_match_in.spice
+.include ../build/xschem/lna_stage1.spice
+.include ../build/xschem/lna_stage2.spice
+.include ../build/xschem/lna_mirror1.spice
+.include ../build/xschem/lna_mirror2.spice
+.include ../build/xschem/lna_match_out.spice
+.include ../spice/lna_core.spice
+.include ../spice/lna.spice
+.include supply.inc
+
+Xlna rfin rfout vcc 0 ib1 ib2 lna
+
+* noiseless 50 ohm source and load
+* F then follows the standard definition with T0 = 290 K at every temperature.
+Vsrc src 0 dc 0 ac 1
+Rsrc src rfin 50 noisy=0
+Rload rfout 0 50 noisy=0
+
+* KLU gives wrong .noise results
+.options sparse
+
+.control
+set num_threads=1
+set filetype=ascii
+noise v(rfout) Vsrc lin 1 24.125e9 24.125e9 1
+setplot noise1
+write noise.raw all
+.endc
+
+.end

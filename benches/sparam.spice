@@ -1,0 +1,30 @@
+* sparam: S-parameters of the LNA, 1 to 75 GHz
+
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/xschem/lna_match_in.spice
+.include ../build/xschem/lna_stage1.spice
+.include ../build/xschem/lna_stage2.spice
+.include ../build/xschem/lna_mirror1.spice
+.include ../build/xschem/lna_mirror2.spice
+.include ../build/xschem/lna_match_out.spice
+.include ../spice/lna_core.spice
+.include ../spice/lna.spice
+.include supply.inc
+
+Xlna rfin rfout vcc 0 ib1 ib2 lna
+
+* 50 ohm ports
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+* 0.125 GHz steps put 23.5, 24.125 and 24.75 GHz on the grid
+.control
+set num_threads=1
+set filetype=ascii
+sp lin 593 1e9 75e9
+write sparam.raw S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+
+.end

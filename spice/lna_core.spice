@@ -1,0 +1,36 @@
+* lna_core: the drawn core of the 24 GHz LNA (HBTs, mirrors, MIMs), coils outside
+
+.subckt lna_core RFIN RFOUT VCC GND IB1 IB2 BX B1 E1 C1 S1 E3 C2 S2
+
+* signal path
+Xmatch_in RFIN BX lna_match_in
+Xstage1 B1 E1 C1 S1 VCB VCC GND lna_stage1
+Xstage2 C1 B3 E3 C2 S2 VCB VCC GND lna_stage2
+Xmatch_out C2 RFOUT GND lna_match_out
+
+* stage bias from the pins
+Xmirror1 IB1 B1 GND lna_mirror1
+Xmirror2 IB2 B3 GND lna_mirror2
+
+* cascode base bias
+* VCB sits one VBE plus Rd's drop above ground, so Q1 and Q3 keep about
+* 0.6 V of VCE at 1.8 V and -40 C while VBE tracks over temperature.
+XRtop VCC VCB GND rppd w=1u l=20u m=1 b=0
+XQdiode VCB VCB VD GND npn13G2 Nx=1
+XRbottom VD GND GND rppd w=1u l=50u m=1 b=0
+XCvcb VCB GND cap_cmim w=20u l=20u
+
+* bulk decoupling, 64 pF
+* Three times the two 10 pF coil bypasses, damped with sqrt(1 nH / 64 pF), about
+* 4 ohm, against the bond wire's resonance.
+XCbulk1 VCC DAMP cap_cmim w=73u l=73u
+XCbulk2 VCC DAMP cap_cmim w=73u l=73u
+XCbulk3 VCC DAMP cap_cmim w=73u l=73u
+XCbulk4 VCC DAMP cap_cmim w=73u l=73u
+XCbulk5 VCC DAMP cap_cmim w=73u l=73u
+XCbulk6 VCC DAMP cap_cmim w=73u l=73u
+XCbulk7 VCC DAMP cap_cmim w=73u l=73u
+XCbulk8 VCC DAMP cap_cmim w=73u l=73u
+XRdamp DAMP GND GND rppd w=40u l=0.35u m=1 b=0
+
+.ends lna_core

@@ -1,0 +1,343 @@
+# Tests of benches/measure.tcl on pads and hand-written rawfiles
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set work [file join $root build tests measure-[pid]]
+cd $root
+file delete -force $work
+file mkdir $work
+
+set passed 0
+set failed 0
+set simulated [dict create]
+
+# Harness
+
+proc check {name body} {
+    if {[catch {uplevel #0 $body} message]} {
+        incr ::failed
+        puts "FAIL $name: $message"
+    } else {
+        incr ::passed
+        puts "pass $name"
+    }
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs ngspice once per deck in the work folder, where the deck writes its rawfiles
+proc simulate {deck} {
+    if {![dict exists $::simulated $deck]} {
+        if {[auto_execok ngspice] eq ""} {
+            dict set ::simulated $deck "ngspice is not on PATH"
+        } else {
+            set log [file join $::work [file rootname $deck].log]
+            set here [pwd]
+            cd $::work
+            set status [catch {exec ngspice -b [file join $::cases $deck] >$log 2>@1}]
+            cd $here
+            dict set ::simulated $deck [expr {$status ? "ngspice failed on $deck, see $log" : ""}]
+        }
+    }
+    set problem [dict get $::simulated $deck]
+    if {$problem ne ""} {
+        error $problem
+    }
+}
+
+proc output {name} {
+    file join $::work $name
+}
+
+proc case {name} {
+    file join $::cases $name
+}
+
+# Exit code, stdout and stderr of one measure.tcl run
+proc measure {args} {
+    set out [file join $::work measure.out]
+    set err [file join $::work measure.err]
+    set code 0
+    if {[catch {exec [info nameofexecutable] benches/measure.tcl {*}$args >$out 2>$err} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error $message
+        }
+        set code [lindex $status 2]
+    }
+    list $code [read_text $out] [read_text $err]
+}
+
+proc figures {args} {
+    lassign [measure {*}$args] code out err
+    if {$code != 0} {
+        error "exit code $code: [string trim $err]"
+    }
+    set result [dict create]
+    foreach line [split [string trimright $out \n] \n] {
+        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "not a figure line: '$line'"
+        }
+        if {[dict exists $result $name]} {
+            error "$name printed twice"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc expect_near {figures name expected tolerance} {
+    if {![dict exists $figures $name]} {
+        error "$name not printed"
+    }
+    set value [dict get $figures $name]
+    if {abs($value - $expected) > $tolerance} {
+        error "$name = $value, expected $expected within $tolerance"
+    }
+}
+
+proc expect_below {figures name limit} {
+    if {![dict exists $figures $name]} {
+        error "$name not printed"
+    }
+    if {[dict get $figures $name] >= $limit} {
+        error "$name = [dict get $figures $name], expected below $limit"
+    }
+}
+
+proc expect_failure {args} {
+    lassign [measure {*}$args] code out err
+    if {$code != 1} {
+        error "exit code $code, expected 1"
+    }
+    if {$out ne ""} {
+        error "printed figures on failure: [string trim $out]"
+    }
+    if {[string trim $err] eq ""} {
+        error "no message on stderr"
+    }
+}
+
+# Pad formulas
+# A source of Rs drives a pi pad (shunt R1, series R2, shunt R3) into RL.
+
+proc parallel {a b} {
+    expr {$a * $b / ($a + $b)}
+}
+
+proc pad_input_resistance {r1 r2 r3 load} {
+    parallel $r1 [expr {$r2 + [parallel $r3 $load]}]
+}
+
+proc pad_voltage_ratio {r1 r2 r3 rs rl} {
+    set input [pad_input_resistance $r1 $r2 $r3 $rl]
+    set output [parallel $r3 $rl]
+    expr {$input / ($rs + $input) * $output / ($r2 + $output)}
+}
+
+proc reflection_db {resistance} {
+    expr {20.0 * log10(abs(($resistance - 50.0) / ($resistance + 50.0)))}
+}
+
+# The pads in the decks use these values.
+set pad3(shunt) 292.4
+set pad3(series) 17.61
+set pad6(shunt) 150.5
+set pad6(series) 37.35
+set pad3_loss [expr {10.0 ** (3.0 / 10.0)}]
+
+# S-parameters
+
+check "sparam: matched 3 dB pad" {
+    simulate pad_3db_sparam.cir
+    set result [figures sparam [output pad_3db_sparam.raw]]
+    set s21 [expr {20.0 * log10(2.0 * [pad_voltage_ratio $pad3(shunt) $pad3(series) $pad3(shunt) 50 50])}]
+    expect_near $result s21_db $s21 0.02
+    expect_near $result s21_db -3.0 0.02
+    expect_near $result s21_min_db $s21 0.02
+    expect_below $result s11_max_db -30
+    expect_below $result s22_max_db -30
+    # A matched reciprocal pad has mu = 1 / |S21|^2.
+    expect_near $result mu_min $pad3_loss 0.01
+}
+
+# S11 = (Z1 - 50) / (Z1 + 50) with Z1 = 25 + R1 || (R2 + R3 || 50), and
+# S22 from Z2 = R3 || (R2 + R1 || (25 + 50)). They differ by about 6 dB.
+check "sparam: 25 ohm in series at port 1 only" {
+    simulate pad_3db_series_port1_sparam.cir
+    set result [figures sparam [output pad_3db_series_port1_sparam.raw]]
+    set port1 [expr {25.0 + [pad_input_resistance $pad3(shunt) $pad3(series) $pad3(shunt) 50.0]}]
+    set port2 [pad_input_resistance $pad3(shunt) $pad3(series) $pad3(shunt) 75.0]
+    expect_near $result s11_max_db [reflection_db $port1] 0.02
+    expect_near $result s22_max_db [reflection_db $port2] 0.02
+}
+
+# In band, S21 is 5 and 10, S11 is 0.5 and 0.25, S22 is 0.25 and 0.2, with
+# worse values outside the band. S12 is zero, so mu = 1 / |S22| and is 2 at
+# one of 20 and 30 GHz and 2.5 at the other. S11 is 0.9j there, which
+# catches a missing conjugate. Points at 0.5 and 80 GHz lie outside the mu range.
+foreach {file worst_ghz} {sparam_worst_low_frequency.raw 20 sparam_worst_high_frequency.raw 30} {
+    check "sparam: worst picks in $file" {
+        set result [figures sparam [case $file]]
+        expect_near $result s21_min_db [expr {20.0 * log10(5.0)}] 1e-3
+        expect_near $result s11_max_db [expr {20.0 * log10(0.5)}] 1e-3
+        expect_near $result s22_max_db [expr {20.0 * log10(0.25)}] 1e-3
+        expect_near $result s21_db [expr {10.0 * log10(5.0) + 10.0 * log10(10.0)}] 1e-3
+        expect_near $result mu_min 2.0 1e-3
+        expect_near $result mu_min_ghz $worst_ghz 1e-6
+    }
+}
+
+# Noise
+# A matched pad of loss L at temperature T has F = 1 + (L - 1) T / T0.
+
+foreach {deck kelvin} {pad_3db_noise_290k.cir 290.0 pad_3db_noise_85c.cir 358.15} {
+    check "noise: matched 3 dB pad at $kelvin K" {
+        simulate $deck
+        set result [figures noise [output [file rootname $deck].raw]]
+        set factor [expr {1.0 + ($pad3_loss - 1.0) * $kelvin / 290.0}]
+        expect_near $result nf_db [expr {10.0 * log10($factor)}] 0.02
+        expect_near $result noise_hz 24.125e9 1.0
+        set sum 0.0
+        dict for {name value} $result {
+            if {[string match share_* $name]} {
+                set sum [expr {$sum + $value}]
+            }
+        }
+        if {abs($sum - 1.0) > 0.005} {
+            error "shares add up to $sum"
+        }
+        foreach resistor {r1 r2 r3} {
+            if {![dict exists $result share_$resistor]} {
+                error "share_$resistor not printed"
+            }
+        }
+    }
+}
+
+# The file holds e_in^2 = 4 k T0 R0, so F = 2. Its parts carry spaces and one
+# repeats, and the device below 1e-4 must go into share_rest.
+check "noise: known shares in noise_known_shares.raw" {
+    set result [figures noise [case noise_known_shares.raw]]
+    expect_near $result nf_db [expr {10.0 * log10(2.0)}] 1e-3
+    set expected {
+        share_q_xlna_xc_xs1_xq1a_qnpn13g2 0.6
+        share_n_xlna_xc_xrt_nr1 0.39
+        share_r1 0.00995
+        share_rest 5e-5
+    }
+    dict for {name value} $expected {
+        expect_near $result $name $value [expr {1e-3 * $value}]
+    }
+    set printed [lsearch -all -inline [dict keys $result] share_*]
+    if {$printed ne [dict keys $expected]} {
+        error "shares printed as $printed"
+    }
+}
+
+check "noise: 85 C reads higher than 290 K" {
+    simulate pad_3db_noise_290k.cir
+    simulate pad_3db_noise_85c.cir
+    set cold [dict get [figures noise [output pad_3db_noise_290k.raw]] nf_db]
+    set hot [dict get [figures noise [output pad_3db_noise_85c.raw]] nf_db]
+    if {$hot - $cold < 0.4} {
+        error "nf_db $cold at 290 K and $hot at 85 C"
+    }
+}
+
+# Transient
+# The 6 dB pad sits between 50 ohm ports, the supply is 2.0 V across 1 kohm,
+# and the ring probes carry 3 mV and 1 mV at 5 GHz late in the run.
+
+set windows {-quiet 0.05e-9 0.25e-9 -tone 0.5e-9 2.2e-9 -silent 2.6e-9 3.6e-9}
+set tran_options [list -f0 24.125e9 -rs 50 -rl 50 {*}$windows]
+
+foreach file {pad_6db_tran.raw pad_6db_tran_rings_swapped.raw} {
+    check "tran: matched 6 dB pad in $file" {
+        simulate pad_6db_tran.cir
+        set result [figures tran [output $file] {*}$tran_options]
+        set ratio [pad_voltage_ratio $pad6(shunt) $pad6(series) $pad6(shunt) 50.0 50.0]
+        expect_near $result gain_db [expr {10.0 * log10(4.0 * $ratio ** 2)}] 0.05
+        expect_near $result gain_db -6.0 0.05
+        expect_near $result power_mw 4.0 0.02
+        expect_near $result ring_test_mv 3.0 0.02
+        expect_near $result ring_small_mv 1.0 0.02
+        expect_near $result ring_max_mv 3.0 0.02
+    }
+}
+
+check "tran: gain scales with the load resistance" {
+    simulate pad_6db_tran.cir
+    set result [figures tran [output pad_6db_tran.raw] -f0 24.125e9 -rs 50 -rl 25 {*}$windows]
+    expect_near $result gain_db [expr {-6.0 + 10.0 * log10(2.0)}] 0.05
+}
+
+# Failures
+
+check "fail: missing rawfile" {
+    expect_failure sparam [output no_such_file.raw]
+}
+
+foreach file {sparam_truncated.raw sparam_garbled_number.raw sparam_without_s21.raw sparam_one_point_in_band.raw} {
+    check "fail: $file" {
+        expect_failure sparam [case $file]
+    }
+}
+
+foreach file {noise_integrated_plot.raw noise_device_missing.raw noise_off_frequency.raw} {
+    check "fail: $file" {
+        expect_failure noise [case $file]
+    }
+}
+
+check "fail: S-parameters read as noise" {
+    simulate pad_3db_sparam.cir
+    expect_failure noise [output pad_3db_sparam.raw]
+}
+
+check "fail: noise read as S-parameters" {
+    simulate pad_3db_noise_290k.cir
+    expect_failure sparam [output pad_3db_noise_290k.raw]
+}
+
+check "fail: tran on the solver grid before linearize" {
+    simulate pad_6db_tran.cir
+    expect_failure tran [output pad_6db_tran_solver_grid.raw] {*}$tran_options
+}
+
+check "fail: silent window past the end of the data" {
+    simulate pad_6db_tran.cir
+    expect_failure tran [output pad_6db_tran.raw] -f0 24.125e9 -rs 50 -rl 50 \
+        -quiet 0.05e-9 0.25e-9 -tone 0.5e-9 2.2e-9 -silent 2.6e-9 4.0e-9
+}
+
+check "fail: tone window shorter than 10 periods" {
+    simulate pad_6db_tran.cir
+    expect_failure tran [output pad_6db_tran.raw] -f0 24.125e9 -rs 50 -rl 50 \
+        -quiet 0.05e-9 0.25e-9 -tone 0.5e-9 0.8e-9 -silent 2.6e-9 3.6e-9
+}
+
+check "fail: missing tran option" {
+    simulate pad_6db_tran.cir
+    expect_failure tran [output pad_6db_tran.raw] -f0 24.125e9 -rs 50 {*}$windows
+}
+
+check "fail: tran option that is not a number" {
+    simulate pad_6db_tran.cir
+    expect_failure tran [output pad_6db_tran.raw] -f0 24.125G -rs 50 -rl 50 {*}$windows
+}
+
+# Summary
+# The work folder stays behind when a test fails, for a look at the logs.
+if {$failed == 0} {
+    file delete -force $work
+} else {
+    puts "rawfiles and logs are in $work"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
