@@ -181,7 +181,7 @@ check "sparam: 25 ohm in series at port 1 only" {
 # worse values outside the band. S12 is zero, so mu = 1 / |S22| and is 2 at
 # one of 20 and 30 GHz and 2.5 at the other. S11 is 0.9j there, which
 # catches a missing conjugate. Points at 0.5 and 80 GHz lie outside the mu range.
-foreach {file worst_ghz} {sparam_worst_low_frequency.raw 20 sparam_worst_high_frequency.raw 30} {
+foreach {file worst_ghz} {sparam_worst_low_frequency.txt 20 sparam_worst_high_frequency.txt 30} {
     check "sparam: worst picks in $file" {
         set result [figures sparam [case $file]]
         expect_near $result s21_min_db [expr {20.0 * log10(5.0)}] 1e-3
@@ -222,8 +222,8 @@ foreach {deck kelvin} {pad_3db_noise_290k.cir 290.0 pad_3db_noise_85c.cir 358.15
 
 # The file holds e_in^2 = 4 k T0 R0, so F = 2. Its parts carry spaces and one
 # repeats, and the device below 1e-4 must go into share_rest.
-check "noise: known shares in noise_known_shares.raw" {
-    set result [figures noise [case noise_known_shares.raw]]
+check "noise: known shares in noise_known_shares.txt" {
+    set result [figures noise [case noise_known_shares.txt]]
     expect_near $result nf_db [expr {10.0 * log10(2.0)}] 1e-3
     set expected {
         share_q_xlna_xc_xs1_xq1a_qnpn13g2 0.6
@@ -283,13 +283,13 @@ check "fail: missing rawfile" {
     expect_failure sparam [output no_such_file.raw]
 }
 
-foreach file {sparam_truncated.raw sparam_garbled_number.raw sparam_without_s21.raw sparam_one_point_in_band.raw} {
+foreach file {sparam_truncated.txt sparam_garbled_number.txt sparam_without_s21.txt sparam_one_point_in_band.txt} {
     check "fail: $file" {
         expect_failure sparam [case $file]
     }
 }
 
-foreach file {noise_integrated_plot.raw noise_device_missing.raw noise_off_frequency.raw} {
+foreach file {noise_integrated_plot.txt noise_device_missing.txt noise_off_frequency.txt} {
     check "fail: $file" {
         expect_failure noise [case $file]
     }
