@@ -1,7 +1,7 @@
 * supply feed and bias references of every bench
 
 * board supply, bond wire
-* Vsup and the references ramp from zero in a transient; DC analyses take the dc value.
+* Vsup and the references ramp from zero in a transient. DC analyses take the dc value.
 .param vdd=2.0 ramp=2n
 Vsup vs 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Cboard vs 0 100p

@@ -33,7 +33,7 @@ Bring_out ring_out 0 v = v(rfout)
 .control
 set num_threads=1
 set filetype=ascii
-* The cascode bias settles with about 12 ns, so the quiet window starts at 110 ns.
+* The stage currents settle within 1% by 100 ns, so the quiet window starts at 110 ns.
 tran 1p 136n 108n 1p
 
 * quiet window 110 to 120 ns

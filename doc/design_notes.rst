@@ -21,6 +21,12 @@ Bench times
 Supply isolation
    ``make supply-check`` runs sparam with 1 uF on S1 and S2, and then with 1 uF on VCC alone. With VCC ideal, S21 at 24.125 GHz moves by 0.02 dB, so the stages barely couple through the bond wire and the bulk bank. With S1 and S2 ideal it moves by 0.49 dB (1.05 dB at the band's low edge), because the 10 pF bypasses add about -0.66 ohm of reactance in series with each collector coil and the tuning includes it. The plan's aim of 0.1 dB against ideal S1 and S2 is not met, and stays in signoff/pending.
 
+Compression by hand
+   Before the model exists we ran tran at typical with the tone at -30, -25, -22 and -19 dBm (the deck with pin_dbm changed, run by hand). The gain was 15.39, 15.16, 14.56 and 13.53 dB against 15.47 dB at -40 dBm, so input P1dB sits near -21.8 dBm on the schematic, and Q4's peak VCE reached 1.59 V at -19 dBm. The ip1db row waits for the model's own figure.
+
+Mirror mismatch
+   Over 20 mismatch samples at typical (``signoff sim signoff/lna.toml core_dc --corner tt --samples 20``) the stage-1 current spreads from 2.31 to 2.88 mA (sigma 5.9%) and stage 2 from 1.44 to 1.79 mA (sigma 5.8%). S21 in band spreads from 13.0 to 15.3 dB in the same way. Halving Rb1 and the reference's base resistor raised the stage-1 sigma to 7.8%, and quartering them to 9.4%, so the spread comes from the VBE mismatch of the small references (Nx = 2 and 1) rather than from the base-current drops. This is for the mismatch work that comes next.
+
 Failures and fixes
 ------------------
 
@@ -34,13 +40,13 @@ Q1 too close to saturation at 1.8 V
    The first cascode bias gave Q1 0.43 V of VCE at slow_hot and 0.46 V at slow_cold, under the 0.5 V that keeps it out of quasi-saturation. The bias follows VCC through the ratio of the divider, so we raised the lower rppd relative to the upper one. Q1 and Q3 now keep 0.61 to 0.66 V at 1.8 V, and 1.02 V at most at 2.2 V.
 
 Slow start-up
-   After the supply ramp, stage 1 overshot to 2.70 mA and took about 150 ns to settle to 2.52 mA. The cascode bias node, with 7.5 kohm of divider against 3.3 pF of Cb2, Cb4 and its own capacitor, had a time constant of about 25 ns. We halved both divider resistors (40 to 75 uA of bias current, inside the 0.1 mA budget), and the stage currents now settle within 1% by 100 ns. The quiet window of tran starts at 110 ns.
+   After the supply ramp, stage 1 overshot to 2.70 mA and took about 150 ns to settle to 2.52 mA. The cascode bias node, with 7.5 kohm of divider against 3.3 pF of Cb2, Cb4 and its own capacitor, had a time constant of about 25 ns. We halved both divider resistors (from about 35 to 70 uA of bias current, inside the 0.1 mA budget), and the stage currents now settle within 1% by 100 ns. The quiet window of tran starts at 110 ns.
 
 Output mismatched
    With Cout and Lc2 alone the collector saw the coil's own loss (Q times omega L, about 1.8 kohm) and S22 was -2.4 dB. A 150 fF MIM (Cp2) from C2 to GND with Lc2 at 0.2 nH lowers the tank impedance, and S22 is now -8.1 dB at typical. It is -2.5 to -5 dB at the other corners, because the MIM's spread moves the output tank. No limit applies to S22, and the next round of tuning should make the output tank less sensitive.
 
 mu at the edge of 1 at low frequency
-   Below the band the DC-blocked output looked almost lossless, |S22| was close to 1 and mu was 1.0003 at 1 GHz. A 2 kohm rppd from RFOUT to GND makes the output lossy there, costs about 0.1 dB of gain and gives RFOUT a DC level. mu is now at least 1.024 from 1 to 75 GHz at every corner, lowest at 75 GHz.
+   Below the band the DC-blocked output looked almost lossless, S22 was close to 0 dB and mu was 1.0003 at 1 GHz. A 2 kohm rppd from RFOUT to GND makes the output lossy there, costs about 0.1 dB of gain and gives RFOUT a DC level. mu is now at least 1.023 from 1 to 75 GHz at every corner, lowest at 75 GHz.
 
 Bypass reactance in the tanks
    With 5 pF bypasses, making S1 and S2 ideal moved S21 by 0.78 dB at 24.125 GHz (1.7 dB in band), and making VCC ideal moved it by 0.085 dB. We doubled both bypasses to 10 pF, the top of the plan's range, doubled the bulk bank to 64 pF to keep it at three times the bypasses, and tuned again. The shifts are now 0.49 dB and 0.02 dB.
