@@ -1,16 +1,6 @@
 * core_dc: operating point of the core inside the LNA
 
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../build/xschem/lna_match_in.spice
-.include ../build/xschem/lna_stage1.spice
-.include ../build/xschem/lna_stage2.spice
-.include ../build/xschem/lna_mirror1.spice
-.include ../build/xschem/lna_mirror2.spice
-.include ../build/xschem/lna_match_out.spice
-.include ../spice/lna_core.spice
-.include ../spice/lna.spice
+.include lna_netlist.inc
 .include supply.inc
 
 Xlna rfin rfout vcc 0 ib1 ib2 lna

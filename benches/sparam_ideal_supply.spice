@@ -1,16 +1,6 @@
 * sparam_ideal_supply: sparam with ideal AC grounds on the supply nodes
 
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../build/xschem/lna_match_in.spice
-.include ../build/xschem/lna_stage1.spice
-.include ../build/xschem/lna_stage2.spice
-.include ../build/xschem/lna_mirror1.spice
-.include ../build/xschem/lna_mirror2.spice
-.include ../build/xschem/lna_match_out.spice
-.include ../spice/lna_core.spice
-.include ../spice/lna.spice
+.include lna_netlist.inc
 .include supply.inc
 
 * lna with 1 uF on S1 and S2, then on VCC alone

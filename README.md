@@ -72,7 +72,7 @@ Each bench is a plain ngspice deck in `benches/` that also runs by hand at typic
 | `xschem/` | the six leaf schematics and the netlisting rc |
 | `spice/lna_core.spice` | the core: leaves, cascode bias and bulk decoupling |
 | `spice/lna.spice` | the macro: core, coil model and coils, estimated wire loads |
-| `benches/` | sparam, noise, tran and core_dc decks, the supply include, `measure.tcl` |
+| `benches/` | sparam, noise, tran and core_dc decks, the netlist and supply includes, `measure.tcl` |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml` and `pending` |
 | `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles |
 | `doc/` | design notes and the design review |
