@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep what went wrong while the first circuit was designed, with its cause and fix, and the records that the design review asks for. Every figure here is from the schematic, at typical unless a corner is named.
+These notes keep what went wrong while the first circuit was designed, with its cause and fix, and the records that the design review asks for. Every figure here is from the schematic, at typical unless a corner is named. The figures in the failure notes come from runs made by hand while the circuit changed, so they describe the versions before each fix.
 
 Sizing records
 --------------
