@@ -46,7 +46,7 @@ Output mismatched
    With Cout and Lc2 alone the collector saw the coil's own loss (Q times omega L, about 1.8 kohm) and S22 was -2.4 dB. A 150 fF MIM (Cp2) from C2 to GND with Lc2 at 0.2 nH lowers the tank impedance, and S22 is now -8.1 dB at typical. It is -2.5 to -5 dB at the other corners, because the MIM's spread moves the output tank. No limit applies to S22, and the next round of tuning should make the output tank less sensitive.
 
 mu at the edge of 1 at low frequency
-   Below the band the DC-blocked output looked almost lossless, S22 was close to 0 dB and mu was 1.0003 at 1 GHz. A 2 kohm rppd from RFOUT to GND makes the output lossy there, costs about 0.1 dB of gain and gives RFOUT a DC level. mu is now at least 1.023 from 1 to 75 GHz at every corner, lowest at 75 GHz.
+   Below the band the DC-blocked output looked almost lossless, S22 was close to 0 dB and mu was 1.0003 at 1 GHz. A 2 kohm rppd from RFOUT to GND makes the output lossy there, costs about 0.1 dB of gain and gives RFOUT a DC level. mu is now at least 1.0235 from 1 to 75 GHz at every corner, lowest at 75 GHz.
 
 Bypass reactance in the tanks
    With 5 pF bypasses, making S1 and S2 ideal moved S21 by 0.78 dB at 24.125 GHz (1.7 dB in band), and making VCC ideal moved it by 0.085 dB. We doubled both bypasses to 10 pF, the top of the plan's range, doubled the bulk bank to 64 pF to keep it at three times the bypasses, and tuned again. The shifts are now 0.49 dB and 0.02 dB.

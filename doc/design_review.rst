@@ -91,4 +91,4 @@ A second reading of the plan found four more cases. Each held for the plan as wr
      - Stability was never run where fast HBTs meet slow resistors and capacitors, since no locked corner has that crossing.
      - serious
      - Two corners of our own (hbt bcs with res and cap wcs, 2.2 V, -40 and 85 C) hold every row, stability and ring-down included.
-     - Rows stability and ringdown at fast_hbt_slow_rc_cold and fast_hbt_slow_rc_hot (mu 1.023 at worst).
+     - Rows stability and ringdown at fast_hbt_slow_rc_cold and fast_hbt_slow_rc_hot (mu 1.0235 at worst).

@@ -40,7 +40,7 @@ The figures come from the schematic (the six xschem leaves with estimated wire l
 | S21 at 24.125 GHz (sparam) | | 15.3 dB | |
 | Lowest S21, 23.5 to 24.75 GHz | at least 10 dB | 13.9 dB | 11.5 dB (fast_cold) |
 | Highest S11 in band | at most -7 dB | -13.6 dB | -10.9 dB (fast_cold) |
-| Lowest mu, 1 to 75 GHz | above 1 | 1.028 | 1.023 (fast HBT, slow RC, 85 C) |
+| Lowest mu, 1 to 75 GHz | above 1 | 1.028 | 1.0235 (fast HBT, slow RC, 85 C) |
 | Noise figure at 24.125 GHz | at most 4.0 dB | 1.82 dB | 2.76 dB (slow_hot) |
 | Noise figure, stretch | at most 3.2 dB at typical | 1.82 dB | |
 | Transient gain, -40 dBm tone | at least 10 dB | 15.5 dB | 12.7 dB (slow_hot) |
