@@ -4,12 +4,20 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 set ::env(PDK) ihp-sg13g2
 
-# post-processing of each bench, as signoff/lna.toml runs it
-set post {
-    sparam  {sparam sparam.raw}
-    noise   {noise noise.raw}
-    tran    {tran tran.raw -f0 24.125e9 -rs 50 -rl 50 -quiet 110e-9 120e-9 -tone 122e-9 128e-9 -silent 131e-9 136e-9}
-    core_dc {}
+# post-processing of each bench, read from the sign-off configuration so that
+# both run the very same command
+set channel [open [file join $root signoff lna.toml]]
+set config [read $channel]
+close $channel
+set post {}
+foreach block [regexp -all -inline -indices {\[\[bench\]\]} $config] {
+    set text [string range $config [lindex $block 1] end]
+    regexp {^(.*?)(\n\[|$)} $text -> text
+    if {[regexp -line {^name = "([^"]+)"} $text -> name]} {
+        set command ""
+        regexp -line {^post = "(.*)"$} $text -> command
+        dict set post $name [string map {\\\" \"} $command]
+    }
 }
 
 proc figures {text} {
@@ -45,12 +53,12 @@ foreach bench $argv {
     }
     set values [figures $log]
 
-    set arguments [dict get $post $bench]
-    if {$arguments ne ""} {
+    set command [dict get $post $bench]
+    if {$command ne ""} {
         cd $root
-        set arguments [lreplace $arguments 1 1 [file join $folder [lindex $arguments 1]]]
-        if {[catch {exec tclsh [file join $root benches measure.tcl] {*}$arguments} output]} {
-            puts stderr "$bench: measure.tcl failed: $output"
+        set ::env(SIGNOFF_DIR) $folder
+        if {[catch {exec bash -e -o pipefail -c $command} output]} {
+            puts stderr "$bench: post-processing failed: $output"
             exit 1
         }
         lappend values {*}[figures $output]
