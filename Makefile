@@ -12,10 +12,12 @@ BENCHES := sparam noise tran core_dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-.PHONY: all netlists sim check test signoff supply-check clean
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all netlists lvs-netlist layout picture sim check test signoff supply-check clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -29,13 +31,34 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
 
+# core schematic for LVS and extraction: the leaves under lna_core
+lvs-netlist: build/lvs/lna_core.spice
+
+build/lvs/lna_core.spice: $(NETLISTS) spice/lna_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# drawn core, from the kit's PCells
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/lna_core.py > build/gds/lna_core.log 2>&1 || { cat build/gds/lna_core.log; exit 1; }
+	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+# picture of the drawn core for the README (committed)
+picture: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: build/gds/lna_core.gds layout/picture.py
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/picture.py
+
 sim: netlists
 	tclsh tools/sim_typical.tcl $(BENCHES)
 
 test:
 	tclsh tests/measure_test.tcl
 
-signoff: netlists
+signoff: netlists lvs-netlist layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 check: netlists test signoff

@@ -330,6 +330,24 @@ proc mu {s11 s21 s12 s22 where} {
     expr {(1.0 - [cabs $s11] ** 2) / $denominator}
 }
 
+# S21 in dB at one frequency, on a grid point or interpolated in dB between two
+proc s21_at {raw frequency s21 target} {
+    set last [expr {[llength $frequency] - 1}]
+    for {set index 0} {$index <= $last} {incr index} {
+        set here [lindex $frequency $index]
+        if {abs($here - $target) <= $::SPOT_SNAP} {
+            return [db20 [lindex $s21 $index] "S21 at $here Hz"]
+        }
+        if {$index < $last && $here < $target && [lindex $frequency $index+1] > $target} {
+            set next [lindex $frequency $index+1]
+            set below [db20 [lindex $s21 $index] "S21 at $here Hz"]
+            set above [db20 [lindex $s21 $index+1] "S21 at $next Hz"]
+            return [expr {$below + ($above - $below) * ($target - $here) / ($next - $here)}]
+        }
+    }
+    fail "[dict get $raw path]: $target Hz is outside the data"
+}
+
 # S-parameters
 
 proc measure_sparam {path} {
@@ -355,27 +373,10 @@ proc measure_sparam {path} {
         set s22_max [expr {max($s22_max, [db20 [lindex $s(S_2_2) $index] "S22 at $where"])}]
     }
 
-    # S21 at the spot frequency
-    set spot $::SPOT_FREQUENCY
-    set s21_spot {}
-    set last [expr {[llength $frequency] - 1}]
-    for {set index 0} {$index <= $last} {incr index} {
-        set here [lindex $frequency $index]
-        if {abs($here - $spot) <= $::SPOT_SNAP} {
-            set s21_spot [db20 [lindex $s(S_2_1) $index] "S21 at $here Hz"]
-            break
-        }
-        if {$index < $last && $here < $spot && [lindex $frequency $index+1] > $spot} {
-            set next [lindex $frequency $index+1]
-            set below [db20 [lindex $s(S_2_1) $index] "S21 at $here Hz"]
-            set above [db20 [lindex $s(S_2_1) $index+1] "S21 at $next Hz"]
-            set s21_spot [expr {$below + ($above - $below) * ($spot - $here) / ($next - $here)}]
-            break
-        }
-    }
-    if {$s21_spot eq ""} {
-        fail "$path: $spot Hz is outside the data"
-    }
+    # S21 at the spot frequency and at the band edges
+    set s21_spot [s21_at $raw $frequency $s(S_2_1) $::SPOT_FREQUENCY]
+    set s21_low [s21_at $raw $frequency $s(S_2_1) $::BAND_LOW]
+    set s21_high [s21_at $raw $frequency $s(S_2_1) $::BAND_HIGH]
 
     # Stability
     set mu_min Inf
@@ -395,6 +396,8 @@ proc measure_sparam {path} {
         [list s11_max_db $s11_max %.6g] \
         [list s22_max_db $s22_max %.6g] \
         [list s21_db $s21_spot %.6g] \
+        [list s21_low_db $s21_low %.6g] \
+        [list s21_high_db $s21_high %.6g] \
         [list mu_min $mu_min %.6g] \
         [list mu_min_ghz [expr {$mu_frequency / 1e9}] %.6g]
 }

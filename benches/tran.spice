@@ -34,8 +34,8 @@ let i_stage2_ma = 1e3 * stage2_amps
 print i_stage1_ma i_stage2_ma
 
 * collector swing while the tone is on
-let vce_q2 = v(xlna.c1) - v(xlna.xcore.xstage1.x1)
-let vce_q4 = v(xlna.c2) - v(xlna.xcore.xstage2.x3)
+let vce_q2 = v(xlna.c1) - v(xlna.xcore.x1)
+let vce_q4 = v(xlna.c2) - v(xlna.xcore.x3)
 meas tran vce_q2_peak max vce_q2 from=120n to=128n
 meas tran vce_q4_peak max vce_q4 from=120n to=128n
 

@@ -3,9 +3,11 @@
 .subckt lna_core RFIN RFOUT VCC GND IB1 IB2 BX B1 E1 C1 S1 E3 C2 S2
 
 * signal path
+* The cascode midpoints X1 and X3 are nets of the core, so that benches probe
+* them by one name on the schematic and on the extraction.
 Xmatch_in RFIN BX lna_match_in
-Xstage1 B1 E1 C1 S1 VCB VCC GND lna_stage1
-Xstage2 C1 B3 E3 C2 S2 VCB VCC GND lna_stage2
+Xstage1 B1 E1 C1 S1 VCB VCC GND X1 lna_stage1
+Xstage2 C1 B3 E3 C2 S2 VCB VCC GND X3 lna_stage2
 Xmatch_out C2 RFOUT GND lna_match_out
 
 * stage bias from the pins
@@ -34,6 +36,6 @@ XCbulk5 VCC DAMP cap_cmim w=73u l=73u
 XCbulk6 VCC DAMP cap_cmim w=73u l=73u
 XCbulk7 VCC DAMP cap_cmim w=73u l=73u
 XCbulk8 VCC DAMP cap_cmim w=73u l=73u
-XRdamp DAMP GND GND rppd w=40u l=0.35u m=1 b=0
+XRdamp DAMP GND GND rppd w=50u l=0.5u m=1 b=0
 
 .ends lna_core

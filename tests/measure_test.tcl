@@ -159,6 +159,8 @@ check "sparam: matched 3 dB pad" {
     set s21 [expr {20.0 * log10(2.0 * [pad_voltage_ratio $pad3(shunt) $pad3(series) $pad3(shunt) 50 50])}]
     expect_near $result s21_db $s21 0.02
     expect_near $result s21_db -3.0 0.02
+    expect_near $result s21_low_db -3.0 0.02
+    expect_near $result s21_high_db -3.0 0.02
     expect_near $result s21_min_db $s21 0.02
     expect_below $result s11_max_db -30
     expect_below $result s22_max_db -30
@@ -181,10 +183,15 @@ check "sparam: 25 ohm in series at port 1 only" {
 # worse values outside the band. S12 is zero, so mu = 1 / |S22| and is 2 at
 # one of 20 and 30 GHz and 2.5 at the other. S11 is 0.9j there, which
 # catches a missing conjugate. Points at 0.5 and 80 GHz lie outside the mu range.
-foreach {file worst_ghz} {sparam_worst_low_frequency.txt 20 sparam_worst_high_frequency.txt 30} {
+foreach {file worst_ghz low_s21 high_s21} {
+    sparam_worst_low_frequency.txt 20 5.0 10.0
+    sparam_worst_high_frequency.txt 30 10.0 5.0
+} {
     check "sparam: worst picks in $file" {
         set result [figures sparam [case $file]]
         expect_near $result s21_min_db [expr {20.0 * log10(5.0)}] 1e-3
+        expect_near $result s21_low_db [expr {20.0 * log10($low_s21)}] 1e-3
+        expect_near $result s21_high_db [expr {20.0 * log10($high_s21)}] 1e-3
         expect_near $result s11_max_db [expr {20.0 * log10(0.5)}] 1e-3
         expect_near $result s22_max_db [expr {20.0 * log10(0.25)}] 1e-3
         expect_near $result s21_db [expr {10.0 * log10(5.0) + 10.0 * log10(10.0)}] 1e-3

@@ -12,8 +12,8 @@ base at RF ground} 300 -50 0 0 0.25 0.25 {}
 T {supply filter} 480 -590 0 0 0.3 0.3 {}
 T {20 ohm: isolates stage 1
 from stage 2 on VCC} 480 -480 0 0 0.25 0.25 {}
-T {82x82 um, 10 pF, undamped:
-keeps the tank Q} 1160 -350 0 0 0.25 0.25 {}
+T {2 x 58x58 um, 10 pF, undamped:
+keeps the tank Q} 1240 -350 0 0 0.25 0.25 {}
 T {cascode} 590 -260 0 0 0.3 0.3 {}
 T {input pair} 590 260 0 0 0.3 0.3 {}
 T {two Nx=10: lowest NF in .noise
@@ -34,7 +34,10 @@ N 160 0 160 20 {}
 N 0 -520 720 -520 {}
 N 720 -520 720 -490 {}
 N 720 -430 720 -380 {}
-N 720 -380 1300 -380 {}
+N 720 -380 1040 -380 {}
+N 1040 -380 1200 -380 {}
+N 1200 -380 1300 -380 {}
+N 1200 -320 1200 -300 {}
 N 1040 -320 1040 -300 {}
 N 580 -70 580 0 {}
 N 580 0 580 70 {}
@@ -61,7 +64,7 @@ C {devices/iopin.sym} 0 220 0 1 {name=p2 lab=E1 sim_pinnumber=2}
 C {devices/opin.sym} 1300 -200 0 0 {name=p3 lab=C1 sim_pinnumber=3}
 C {devices/iopin.sym} 1300 -380 0 0 {name=p4 lab=S1 sim_pinnumber=4}
 C {devices/ipin.sym} 0 -300 0 0 {name=p5 lab=VCB sim_pinnumber=5}
-C {devices/iopin.sym} 0 -520 0 1 {name=p5 lab=VCC sim_pinnumber=5}
+C {devices/iopin.sym} 0 -520 0 1 {name=p6 lab=VCC sim_pinnumber=6}
 C {devices/iopin.sym} 0 340 0 1 {name=p7 lab=GND sim_pinnumber=7}
 C {sg13g2_pr/npn13G2.sym} 560 100 0 0 {name=Q1a
 model=npn13G2
@@ -99,13 +102,21 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 1040 -350 0 0 {name=Cs1
+C {sg13g2_pr/cap_cmim.sym} 1040 -350 0 0 {name=Cs1a
 model=cap_cmim
-w=82e-6
-l=82e-6
+w=58e-6
+l=58e-6
 m=1
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cmim.sym} 1200 -350 0 0 {name=Cs1b
+model=cap_cmim
+w=58e-6
+l=58e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1200 -300 0 1 {name=l20 lab=GND}
 C {sg13g2_pr/rppd.sym} 720 -460 0 0 {name=Rs1
 w=10e-6
 l=0.5e-6
@@ -118,7 +129,7 @@ m=1
 C {devices/lab_wire.sym} 350 -100 0 0 {name=l1 lab=CB}
 C {devices/lab_pin.sym} 160 20 0 1 {name=l2 lab=GND}
 C {devices/lab_pin.sym} 1040 -300 0 1 {name=l3 lab=GND}
-C {devices/lab_wire.sym} 740 0 0 0 {name=l4 lab=X1}
+C {devices/iopin.sym} 740 0 0 0 {name=p8 lab=X1 sim_pinnumber=8}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l5 lab=B1}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l6 lab=CB}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l7 lab=GND}

@@ -13,7 +13,8 @@ T {supply filter} 480 -590 0 0 0.3 0.3 {}
 T {9 ohm feed: S2 is a net of
 its own and the bulk bank
 resonance stays damped} 480 -480 0 0 0.25 0.25 {}
-T {10 pF bypass of S2} 1160 -350 0 0 0.25 0.25 {}
+T {10 pF bypass of S2,
+2 x 58x58 um} 1240 -350 0 0 0.25 0.25 {}
 T {cascode} 590 -260 0 0 0.3 0.3 {}
 T {0.17 pF: interstage
 tuning with Lc1} 240 140 0 0 0.25 0.25 {}
@@ -30,7 +31,10 @@ N 160 0 160 20 {}
 N 0 -520 720 -520 {}
 N 720 -520 720 -490 {}
 N 720 -430 720 -380 {}
-N 720 -380 1300 -380 {}
+N 720 -380 1040 -380 {}
+N 1040 -380 1200 -380 {}
+N 1200 -380 1300 -380 {}
+N 1200 -320 1200 -300 {}
 N 1040 -320 1040 -300 {}
 N 0 100 170 100 {}
 N 230 100 460 100 {}
@@ -50,7 +54,7 @@ C {devices/iopin.sym} 0 360 0 1 {name=p3 lab=E3 sim_pinnumber=3}
 C {devices/opin.sym} 1300 -200 0 0 {name=p4 lab=C2 sim_pinnumber=4}
 C {devices/iopin.sym} 1300 -380 0 0 {name=p5 lab=S2 sim_pinnumber=5}
 C {devices/ipin.sym} 0 -300 0 0 {name=p6 lab=VCB sim_pinnumber=6}
-C {devices/iopin.sym} 0 -520 0 1 {name=p6 lab=VCC sim_pinnumber=6}
+C {devices/iopin.sym} 0 -520 0 1 {name=p7 lab=VCC sim_pinnumber=7}
 C {devices/iopin.sym} 0 460 0 1 {name=p8 lab=GND sim_pinnumber=8}
 C {sg13g2_pr/cap_cmim.sym} 200 100 3 0 {name=Cc
 model=cap_cmim
@@ -85,16 +89,24 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 1040 -350 0 0 {name=Cs2
+C {sg13g2_pr/cap_cmim.sym} 1040 -350 0 0 {name=Cs2a
 model=cap_cmim
-w=82e-6
-l=82e-6
+w=58e-6
+l=58e-6
 m=1
 spiceprefix=X
 }
+C {sg13g2_pr/cap_cmim.sym} 1200 -350 0 0 {name=Cs2b
+model=cap_cmim
+w=58e-6
+l=58e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1200 -300 0 1 {name=l20 lab=GND}
 C {sg13g2_pr/rppd.sym} 720 -460 0 0 {name=Rs2
-w=20e-6
-l=0.4e-6
+w=23e-6
+l=0.5e-6
 model=rppd
 body=GND
 spiceprefix=X
@@ -104,6 +116,6 @@ m=1
 C {devices/lab_wire.sym} 350 -100 0 0 {name=l1 lab=CB}
 C {devices/lab_pin.sym} 160 20 0 1 {name=l2 lab=GND}
 C {devices/lab_pin.sym} 1040 -300 0 1 {name=l3 lab=GND}
-C {devices/lab_wire.sym} 580 0 0 0 {name=l4 lab=X3}
+C {devices/iopin.sym} 580 0 0 0 {name=p9 lab=X3 sim_pinnumber=9}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l5 lab=GND}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l6 lab=GND}
