@@ -65,14 +65,19 @@ check: netlists test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# ideal supply nodes beside the real network (design review R2)
+# S21 with VCC ideal against the real supply network, within 0.1 dB
 supply-check: netlists
 	@mkdir -p build/sim/supply_check
 	cp $(KIT_SPICEINIT) build/sim/supply_check/.spiceinit
-	cd build/sim/supply_check && ngspice -b ../../../benches/sparam_ideal_supply.spice > run.log 2>&1
+	cd build/sim/supply_check && ngspice -b ../../../benches/sparam_ideal_vcc.spice > run.log 2>&1
 	tclsh tools/sim_typical.tcl sparam > /dev/null
-	@for raw in build/sim/sparam/sparam.raw build/sim/supply_check/ideal_coil_supply.raw build/sim/supply_check/ideal_vcc.raw; do \
-	    echo "$$raw: $$(tclsh benches/measure.tcl sparam $$raw | grep '^s21' | tr '\n' ' ')"; done
+	@tclsh benches/measure.tcl sparam build/sim/sparam/sparam.raw > build/sim/supply_check/real.txt
+	@tclsh benches/measure.tcl sparam build/sim/supply_check/sparam_ideal_vcc.raw > build/sim/supply_check/ideal.txt
+	@join <(grep '^s21_' build/sim/supply_check/real.txt | sort) <(grep '^s21_' build/sim/supply_check/ideal.txt | sort) | \
+	    awk '{ shift = $$3 - $$5; if (shift < 0) shift = -shift; worst = shift > worst ? shift : worst; \
+	        printf "%-12s real %8.3f dB  VCC ideal %8.3f dB  shift %.3f dB\n", $$1, $$3, $$5, shift } \
+	        END { if (NR != 4) { print "supply-check: S21 figures missing"; exit 1 } \
+	            printf "largest shift %.3f dB (at most 0.1)\n", worst; exit worst > 0.1 }'
 
 clean:
 	rm -rf build
