@@ -1,4 +1,4 @@
-* lna: the 24 GHz LNA macro, core plus coils and wire loads
+* lna: the 24 GHz LNA macro, core plus coils and their leads
 
 * coil with Q = 15 at 24.125 GHz
 * The series resistor is constant and noisy at the circuit temperature, so the
@@ -18,25 +18,23 @@ XLe2 E3 GND coil inductance=0.94n
 XLc2 C2 S2 coil inductance=0.2n
 .ends lna_coils
 
-* estimated wire loads of the schematic core
-* Each is TopMetal2 from the pin at the core edge (about 50 um by 6 um) plus the
-* via stack and lower metal to the devices. Drop them once the core is extracted.
-.subckt lna_wires RFIN RFOUT BX B1 E1 C1 E3 C2 GND
-Cw_rfin RFIN GND 10f
-Cw_bx BX GND 8f
-* strap to both Q1 bases
-Cw_b1 B1 GND 12f
-* wide emitter strap to both Q1 devices
-Cw_e1 E1 GND 10f
-* Q2 collectors, Cc and the coil lead
-Cw_c1 C1 GND 12f
-Cw_e3 E3 GND 8f
-Cw_c2 C2 GND 10f
-Cw_rfout RFOUT GND 10f
-.ends lna_wires
+* coil leads outside the core
+* Each coil sits at the core edge and joins its pin through about 40 um of
+* 6 um TopMetal2. The kit's extraction rules give 3.2 aF/um2 and 31 aF/um of
+* edge, so each lead is about 4 fF. The core's own wiring comes from extraction.
+.subckt lna_leads BX B1 E1 C1 S1 E3 C2 S2 GND
+Clead_bx BX GND 4f
+Clead_b1 B1 GND 4f
+Clead_e1 E1 GND 4f
+Clead_c1 C1 GND 4f
+Clead_s1 S1 GND 4f
+Clead_e3 E3 GND 4f
+Clead_c2 C2 GND 4f
+Clead_s2 S2 GND 4f
+.ends lna_leads
 
 .subckt lna RFIN RFOUT VCC GND IB1 IB2
 Xcore RFIN RFOUT VCC GND IB1 IB2 BX B1 E1 C1 S1 E3 C2 S2 lna_core
 Xcoils BX B1 E1 C1 S1 E3 C2 S2 GND lna_coils
-Xwires RFIN RFOUT BX B1 E1 C1 E3 C2 GND lna_wires
+Xleads BX B1 E1 C1 S1 E3 C2 S2 GND lna_leads
 .ends lna
