@@ -1,0 +1,466 @@
+# lna_core: drawn core of the 24 GHz LNA, from the kit's PCells (run by make layout)
+import pya
+
+# device sizes, keyed by schematic instance
+SIZES = {
+    "match_in.Cin": ("21.5u", "21.5u"),
+    "stage1.Q1a": 10,
+    "stage1.Q1b": 10,
+    "stage1.Q2a": 10,
+    "stage1.Q2b": 10,
+    "stage1.Cb2": ("30u", "30u"),
+    "stage1.Rb2": ("0.5u", "5u"),
+    "stage1.Cs1a": ("58u", "58u"),
+    "stage1.Cs1b": ("58u", "58u"),
+    "stage1.Rs1": ("10u", "0.5u"),
+    "stage2.Cc": ("10.7u", "10.7u"),
+    "stage2.Q3": 10,
+    "stage2.Q4": 10,
+    "stage2.Cb4": ("30u", "30u"),
+    "stage2.Rb4": ("0.5u", "5u"),
+    "stage2.Cs2a": ("58u", "58u"),
+    "stage2.Cs2b": ("58u", "58u"),
+    "stage2.Rs2": ("23u", "0.5u"),
+    "mirror1.Qr": 2,
+    "mirror1.Rr": ("0.5u", "190u"),
+    "mirror1.Re": ("40u", "1.1u"),
+    "mirror1.Rb1": ("0.5u", "19u"),
+    "mirror1.Cr": ("30u", "30u"),
+    "mirror2.Qr": 1,
+    "mirror2.Rr": ("0.5u", "190u"),
+    "mirror2.Re": ("4u", "1.2u"),
+    "mirror2.Rb3": ("0.5u", "19u"),
+    "mirror2.Cr": ("30u", "30u"),
+    "match_out.Cout": ("5.3u", "5.3u"),
+    "match_out.Cp2": ("10u", "10u"),
+    "match_out.Ro": ("0.5u", "3.6u"),
+    "Rtop": ("1u", "20u"),
+    "Qdiode": 1,
+    "Rbottom": ("1u", "50u"),
+    "Cvcb": ("20u", "20u"),
+    "Cbulk1": ("73u", "73u"),
+    "Cbulk2": ("73u", "73u"),
+    "Cbulk3": ("73u", "73u"),
+    "Cbulk4": ("73u", "73u"),
+    "Cbulk5": ("73u", "73u"),
+    "Cbulk6": ("73u", "73u"),
+    "Cbulk7": ("73u", "73u"),
+    "Cbulk8": ("73u", "73u"),
+    "Rdamp": ("50u", "0.5u"),
+}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lna_core")
+
+METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
+DRAWING = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
+           "TM1": (126, 0), "TM2": (134, 0)}
+PIN = {name: (layer, 2) for name, (layer, _) in DRAWING.items()}
+
+# via between METALS[i] and METALS[i + 1]: layer, size, space, enclosure
+VIAS = [((19, 0), 0.19, 0.29, 0.06), ((29, 0), 0.19, 0.29, 0.06),
+        ((49, 0), 0.19, 0.29, 0.06), ((66, 0), 0.19, 0.29, 0.06),
+        ((125, 0), 0.42, 0.42, 0.42), ((133, 0), 0.9, 1.06, 0.5)]
+
+# outline
+WIDTH = 331.0
+HEIGHT = 346.0
+DEVICE_ROW = 36.0
+
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+def rect(metal, x1, y1, x2, y2, layer=None):
+    layer = layer or DRAWING[metal]
+    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layout.layer(*layer)).insert(box)
+
+
+def via_array(index, x1, y1, x2, y2):
+    layer, size, space, margin = VIAS[index]
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - 2 * margin + space) / pitch + 1e-6))
+    rows = max(1, int((y2 - y1 - 2 * margin + space) / pitch + 1e-6))
+    left = round(((x1 + x2) - (columns * pitch - space)) / 2, 3)
+    bottom = round(((y1 + y2) - (rows * pitch - space)) / 2, 3)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            rect(None, x, y, x + size, y + size, layer)
+
+
+def stack(lower, upper, x1, y1, x2, y2):
+    x1, x2 = min(x1, x2), max(x1, x2)
+    y1, y2 = min(y1, y2), max(y1, y2)
+    low, high = METALS.index(lower), METALS.index(upper)
+    for index in range(low, high + 1):
+        rect(METALS[index], x1, y1, x2, y2)
+    for index in range(low, high):
+        via_array(index, x1, y1, x2, y2)
+
+
+def pin(metal, name, x1, y1, x2, y2):
+    rect(metal, x1, y1, x2, y2)
+    rect(metal, x1, y1, x2, y2, PIN[metal])
+    text = pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+    top.shapes(layout.layer(*PIN[metal])).insert(text)
+
+
+def place(cell, x, y, rotation=0):
+    transform = pya.DCplxTrans(1, rotation, False, x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+    return transform
+
+
+def npn(name, x, y, flipped=False):
+    """Place an npn13G2 with its first emitter at (x, y); flipped is R180."""
+    count = SIZES[name]
+    cell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": count})
+    transform = place(cell, x, y, 180 if flipped else 0)
+    last = (count - 1) * 1.85
+    collector_top = 1.46 if count > 1 else 1.25
+    local = {
+        "C": pya.DBox(-0.925, 1.02, last + 0.925, collector_top),
+        "B": pya.DBox(-0.975, -1.26, last + 0.975, -1.02),
+        "E": pya.DBox(-0.925, -0.785, last + 0.925, 0.77),
+    }
+    return {terminal: transform * box for terminal, box in local.items()}
+
+
+def mim(name, x, y, anchor="ll"):
+    """Place a cmim by one fixed corner (ll, lr, ul, ur) so that a resized MIM grows away from its wires."""
+    width, length = SIZES[name]
+    w, l = microns(width), microns(length)
+    left = x - w if anchor[1] == "r" else x
+    bottom = y - l if anchor[0] == "u" else y
+    cell = layout.create_cell("cmim", "SG13_dev", {"w": width, "l": length})
+    place(cell, left, bottom)
+    return pya.DBox(left, bottom, left + w, bottom + l)
+
+
+def rppd(name, x, y):
+    """Place an rppd with its body's lower left at (x, y); returns its two contact boxes."""
+    width, length = SIZES[name]
+    w, l = microns(width), microns(length)
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": width, "l": length, "b": 0})
+    place(cell, x, y)
+    return (pya.DBox(x + 0.02, y - 0.43, x + w - 0.02, y - 0.13),
+            pya.DBox(x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43))
+
+
+def ptap(x, y):
+    cell = layout.create_cell("ptap1", "SG13_dev", {"w": "2u", "l": "2u"})
+    place(cell, x, y)
+    stack("M1", "M3", x + 0.2, y + 0.2, x + 1.8, y + 1.8)
+
+
+def ground_tongue(plate, bus_y):
+    """Metal5 from the middle of a MIM's bottom plate to the Metal5 ground bus at bus_y."""
+    x1, x2 = plate.center().x - 4, plate.center().x + 4
+    if plate.top < bus_y:
+        rect("M5", x1, plate.top - 1, x2, bus_y)
+    else:
+        rect("M5", x1, plate.bottom + 1, x2, bus_y)
+
+
+y = DEVICE_ROW
+
+# ground: Metal3 bus along the south, Metal5 bus under the capacitor rows, Metal4 trunks between them
+SOUTH_BUS = (7.0, 10.0)
+CAP_BUS = (95.0, 97.0)
+LANE = 181.0
+VCC_BUS = (184.0, 189.0)
+rect("M3", 11, SOUTH_BUS[0], 329, SOUTH_BUS[1])
+rect("M5", 0, CAP_BUS[0], 329, CAP_BUS[1])
+for left in (11.0, 326.0):
+    rect("M4", left, SOUTH_BUS[0], left + 3, CAP_BUS[1])
+    stack("M3", "M4", left, SOUTH_BUS[0], left + 3, SOUTH_BUS[1])
+    stack("M4", "M5", left, CAP_BUS[0], left + 3, CAP_BUS[1])
+pin("M5", "GND", 0, CAP_BUS[0], 3, CAP_BUS[1])
+for left in (30.0, 88.0, 146.0, 214.0, 300.0):
+    ptap(left, 7.5)
+
+# input match: RFIN on TopMetal1 to the top plate, BX from the bottom plate
+cin = mim("match_in.Cin", 16, 54)
+rect("TM1", 0, 66, cin.left + 3, 70)
+pin("TM1", "RFIN", 0, 66, 2, 70)
+rect("M5", 0, 56, cin.left + 1, 60)
+stack("M5", "TM2", 0, 56, 4, 60)
+pin("TM2", "BX", 0, 56, 3, 60)
+
+# mirror 1 reference, beside Q1
+qr1 = npn("mirror1.Qr", 17, y)
+rr1_bottom, rr1_top = rppd("mirror1.Rr", 5.0, 48.0)
+rb1_bottom, rb1_top = rppd("mirror1.Rb1", 24.0, 26.0)
+re1_bottom, re1_top = rppd("mirror1.Re", 14.0, 20.0)
+
+# IB1: collector, Rr, Rb1, Cr and the pin
+rect("M1", 17, qr1["C"].top - 0.1, 18, 46)
+rect("M1", 0, 45, 28, 46)
+rect("M1", 5.0, 45, 5.5, rr1_bottom.top)
+stack("M1", "M3", 0, 44.5, 2.5, 46.5)
+pin("M3", "IB1", 0, 44.5, 2, 46.5)
+stack("M1", "TM1", 25, 44, 28, 47)
+cr1 = mim("mirror1.Cr", 47, 54)
+rect("TM1", 25, 44, 49.5, 47)
+rect("TM1", 47.5, 44, 49.5, cr1.bottom + 3)
+ground_tongue(cr1, CAP_BUS[1])
+
+# RB1: Rr's far end back down to the base
+rect("M1", 5.0, rr1_top.bottom, 9.5, rr1_top.top + 0.6)
+stack("M1", "M3", 7.5, rr1_top.bottom - 0.5, 9.5, rr1_top.top + 1.0)
+rect("M3", 8, 29, 9, rr1_top.top)
+stack("M1", "M3", 7.5, 28, 9.5, 30)
+rect("M1", 8, 28.5, 19.5, 29.5)
+rect("M1", 18.5, 28.5, 19.5, qr1["B"].bottom + 0.1)
+
+# ER1: emitter bar down to Re, Re to ground
+rect("M2", 16.2, re1_top.bottom, 17.4, qr1["E"].top - 0.1)
+stack("M1", "M2", 16.2, re1_top.bottom, 17.4, re1_top.top + 1.0)
+for left in (14.0, 51.0):
+    rect("M1", left, SOUTH_BUS[0], left + 3, re1_bottom.top)
+    stack("M1", "M3", left, SOUTH_BUS[0], left + 3, SOUTH_BUS[1])
+
+# stage 1: Q1a and Q1b in one row, Q2a and Q2b flipped so that C1 leaves south and CB north
+q1a = npn("stage1.Q1a", 30, y)
+q1b = npn("stage1.Q1b", 55, y)
+q2a = npn("stage1.Q2a", 100, y, flipped=True)
+q2b = npn("stage1.Q2b", 125, y, flipped=True)
+
+# B1: base strips, Rb1 and the pin
+rect("M1", 25.5, 33.3, q1b["B"].right, q1a["B"].top)
+rect("M1", rb1_bottom.left, 25.2, 26.5, 25.9)
+rect("M1", 25.5, 25.2, 26.5, 34.0)
+rect("M1", q1b["B"].right - 1, 29, 78.5, 34.0)
+stack("M1", "TM2", 75.5, 29, 78.5, 32)
+rect("TM2", 75.5, 0, 78.5, 32)
+pin("TM2", "B1", 75, 0, 79, 4)
+
+# E1: emitter bars to the pin, 3 um of Metal2 each
+for device in (q1a, q1b):
+    middle = device["E"].center().x
+    rect("M2", middle - 1.5, 17, middle + 1.5, device["E"].top)
+rect("M2", q1a["E"].center().x - 1.5, 17, q1b["E"].center().x + 1.5, 21)
+stack("M2", "TM2", 47, 15, 53, 21)
+rect("TM2", 47, 0, 53, 21)
+pin("TM2", "E1", 47, 0, 53, 4)
+
+# X1: Q1 collectors to the Q2 emitters on Metal2
+for device in (q1a, q1b):
+    rect("M1", device["C"].left, device["C"].bottom, device["C"].right, 38.9)
+    via_array(0, device["C"].left + 0.3, 37.6, device["C"].right - 0.3, 38.7)
+rect("M2", q1a["C"].left, 37.6, q2b["E"].right, 38.7)
+for device in (q2a, q2b):
+    for offset in (2.0, 9.0, 16.0):
+        rect("M2", device["E"].left + offset, device["E"].top - 0.1, device["E"].left + offset + 1, 38.7)
+
+# CB1: Q2 bases to Cb2 and Rb2
+for device in (q2a, q2b):
+    for offset in (0.5, 5.5, 12.5, 17.5):
+        rect("M1", device["B"].left + offset, device["B"].bottom, device["B"].left + offset + 0.6, 42)
+rect("M1", q2a["B"].left, 41, 130.5, 42)
+rb2_bottom, rb2_top = rppd("stage1.Rb2", 130.0, 42.5)
+rect("M1", rb2_bottom.left, 41, rb2_bottom.right, rb2_bottom.top)
+
+# C1: Q2 collectors to the pin and to Cc's top plate
+rect("M1", q2a["C"].left, 33.3, q2b["C"].right, q2a["C"].top)
+rect("M1", q2b["C"].right - 1, 29, 132, 34)
+stack("M1", "TM2", 129, 29, 132, 32)
+rect("TM2", 129, 0, 132, 32)
+pin("TM2", "C1", 128.5, 0, 132.5, 4)
+cc = mim("stage2.Cc", 138, 14)
+rect("TM1", 129, 29, 140.5, 31.5)
+rect("TM1", 138.5, cc.bottom + 3, 140.5, 31.5)
+
+# CB1 decoupling, Cb2
+cb2 = mim("stage1.Cb2", 100, 54)
+stack("M1", "TM1", 110, 41, 113, 44)
+rect("TM1", 110, 41, 113, cb2.bottom + 3)
+ground_tongue(cb2, CAP_BUS[1])
+
+# VCB bus on Metal2
+VCB_BUS = (50.0, 51.5)
+rect("M2", 129.5, VCB_BUS[0], 306, VCB_BUS[1])
+rect("M1", rb2_top.left, rb2_top.bottom, rb2_top.right, VCB_BUS[1])
+stack("M1", "M2", 129.5, VCB_BUS[0], 131, VCB_BUS[1])
+
+# mirror 2 reference, beside Q3
+qr2 = npn("mirror2.Qr", 172, y)
+rr2_bottom, rr2_top = rppd("mirror2.Rr", 171.75, 48.0)
+rb3_bottom, rb3_top = rppd("mirror2.Rb3", 177.5, 26.0)
+re2_bottom, re2_top = rppd("mirror2.Re", 165.0, 20.0)
+
+# IB2: collector, Rr, Rb3, Cr and the pin on the north edge
+rect("M1", 171.5, qr2["C"].top - 0.1, 172.5, rr2_bottom.top)
+rect("M1", 168.6, 45, 183, 46)
+stack("M1", "M4", 168.6, 44.3, 170.8, 46.5)
+rect("M4", 169.7, 44.3, 170.7, HEIGHT)
+pin("M4", "IB2", 169.7, HEIGHT - 2, 170.7, HEIGHT)
+stack("M1", "TM1", 180, 44, 183, 47)
+cr2 = mim("mirror2.Cr", 180, 54)
+rect("TM1", 180, 44, 183, cr2.bottom + 3)
+ground_tongue(cr2, CAP_BUS[1])
+
+# RB2: Rr's far end back down to the base
+rect("M1", rr2_top.left, rr2_top.bottom, 174.5, rr2_top.top + 0.6)
+stack("M1", "M3", 172.5, rr2_top.bottom - 0.5, 174.5, rr2_top.top + 1.0)
+rect("M3", 173, 29, 174, rr2_top.top)
+stack("M1", "M3", 172.5, 28, 174.5, 30)
+rect("M1", 171.5, 28, 174.5, 29)
+rect("M1", 171.5, 28, 172.5, qr2["B"].bottom + 0.1)
+
+# ER2: emitter bar down to Re, Re to ground
+rect("M2", 170.3, re2_top.bottom, 171.3, qr2["E"].top - 0.1)
+stack("M1", "M2", 168.0, re2_top.bottom, 171.3, re2_top.top + 1.0)
+rect("M1", 166, SOUTH_BUS[0], 168, re2_bottom.top)
+stack("M1", "M3", 165.5, SOUTH_BUS[0], 168.5, SOUTH_BUS[1])
+
+# stage 2: Q3 beside its reference, Q4 flipped like Q2
+q3 = npn("stage2.Q3", 183, y)
+q4 = npn("stage2.Q4", 228, y, flipped=True)
+
+# B3: base strips, Rb3 and Cc's bottom plate
+rect("M1", 178.8, 33.3, q3["B"].right, q3["B"].top)
+rect("M1", rb3_bottom.left, 25.2, 179.8, 25.9)
+rect("M1", 178.8, 25.2, 179.8, 34.0)
+stack("M1", "M5", 178.8, 25.2, 181.8, 28.2)
+rect("M5", cc.left + 2, 15, 181.8, 17)
+rect("M5", 179.8, 15, 181.8, 28.2)
+
+# E3: emitter bar to the pin
+rect("M2", 189.5, 17, 192.5, q3["E"].top)
+stack("M2", "TM2", 188, 15, 194, 21)
+rect("TM2", 188, 0, 194, 21)
+pin("TM2", "E3", 188, 0, 194, 4)
+
+# X3: Q3 collector to the Q4 emitter
+rect("M1", q3["C"].left, q3["C"].bottom, q3["C"].right, 38.9)
+via_array(0, q3["C"].left + 0.3, 37.6, q3["C"].right - 0.3, 38.7)
+rect("M2", q3["C"].left, 37.6, q4["E"].right, 38.7)
+for offset in (2.0, 9.0, 16.0):
+    rect("M2", q4["E"].left + offset, q4["E"].top - 0.1, q4["E"].left + offset + 1, 38.7)
+
+# CB2: Q4 base to Cb4 and Rb4
+for offset in (0.5, 5.5, 12.5, 17.5):
+    rect("M1", q4["B"].left + offset, q4["B"].bottom, q4["B"].left + offset + 0.6, 42)
+rect("M1", q4["B"].left, 41, 233.5, 42)
+rb4_bottom, rb4_top = rppd("stage2.Rb4", 233.0, 42.5)
+rect("M1", rb4_bottom.left, 41, rb4_bottom.right, rb4_bottom.top)
+rect("M1", rb4_top.left, rb4_top.bottom, rb4_top.right, VCB_BUS[1])
+stack("M1", "M2", 232.5, VCB_BUS[0], 234, VCB_BUS[1])
+cb4 = mim("stage2.Cb4", 222, 54)
+stack("M1", "TM1", 222, 41, 225, 44)
+rect("TM1", 222, 41, 225, cb4.bottom + 3)
+ground_tongue(cb4, CAP_BUS[1])
+
+# C2: Q4 collector to the pin, Cp2 and Cout
+rect("M1", q4["C"].left, 33.3, q4["C"].right, q4["C"].top)
+rect("M1", q4["C"].right - 1, 29, 235, 34)
+stack("M1", "TM2", 232, 29, 235, 32)
+rect("TM2", 232, 0, 235, 32)
+pin("TM2", "C2", 231.5, 0, 235.5, 4)
+cp2 = mim("match_out.Cp2", 240, 14)
+cout = mim("match_out.Cout", 257, 14)
+rect("TM1", 232, 29, 259.5, 31.5)
+rect("TM1", 240.5, cp2.bottom + 3, 242.5, 31.5)
+rect("TM1", 257.5, cout.bottom + 2, 259.5, 31.5)
+rect("M5", 241, SOUTH_BUS[0], 245, cp2.bottom + 1)
+stack("M3", "M5", 241, SOUTH_BUS[0], 245, SOUTH_BUS[1])
+
+# RFOUT: Cout's bottom plate to the east edge, Ro to ground
+rect("M5", cout.left + 1, 15, 272, 17)
+stack("M1", "TM2", 268, 14, 272, 18)
+rect("TM2", 268, 14, WIDTH, 18)
+pin("TM2", "RFOUT", WIDTH - 3, 14, WIDTH, 18)
+ro_bottom, ro_top = rppd("match_out.Ro", 275.0, 12.0)
+rect("M1", 268, 15.5, ro_top.right, ro_top.top)
+rect("M1", 274.5, SOUTH_BUS[0], 276.5, ro_bottom.top)
+stack("M1", "M3", 274, SOUTH_BUS[0], 277, SOUTH_BUS[1])
+
+# cascode bias: Rtop from VCC, diode, Rbottom to ground, Cvcb
+cvcb = mim("Cvcb", 264, 54)
+stack("M2", "TM1", 265, VCB_BUS[0], 268, 52.8)
+rect("TM1", 265, VCB_BUS[0], 268, cvcb.bottom + 3)
+ground_tongue(cvcb, CAP_BUS[1])
+qdiode = npn("Qdiode", 305, 46)
+rect("M1", 302, qdiode["B"].bottom, 302.8, VCB_BUS[1])
+rect("M1", 302, qdiode["B"].bottom, qdiode["B"].right, qdiode["B"].top)
+rect("M1", 302, qdiode["C"].bottom, qdiode["C"].right, qdiode["C"].top)
+rect("M1", 304.5, qdiode["C"].top - 0.1, 305.5, VCB_BUS[1])
+stack("M1", "M2", 302, VCB_BUS[0], 306, VCB_BUS[1])
+rbottom_bottom, rbottom_top = rppd("Rbottom", 320.0, 44.0)
+rect("M2", qdiode["E"].left, 45.3, 321.2, 46.7)
+rect("M2", 319.8, 41.5, 321.2, 46.7)
+stack("M1", "M2", 319.8, 41.5, 321.2, rbottom_bottom.top)
+stack("M1", "M5", 319, rbottom_top.bottom, 322, CAP_BUS[1])
+rtop_bottom, rtop_top = rppd("Rtop", 293.0, 56.0)
+rect("M1", rtop_bottom.left, VCB_BUS[0], rtop_bottom.right, rtop_bottom.top)
+stack("M1", "M2", 292.5, VCB_BUS[0], 294.5, VCB_BUS[1])
+stack("M1", "TM2", 292, rtop_top.bottom, 296, rtop_top.bottom + 4)
+rect("TM2", 292, rtop_top.bottom, 296, VCC_BUS[1])
+
+# bypass row: Cs1a, Cs1b, Cs2a, Cs2b hang from y = 174
+ROW_A = 174.0
+cs1a = mim("stage1.Cs1a", 16, ROW_A, "ul")
+cs1b = mim("stage1.Cs1b", 169, ROW_A, "ur")
+cs2a = mim("stage2.Cs2a", 175, ROW_A, "ul")
+cs2b = mim("stage2.Cs2b", 328, ROW_A, "ur")
+for plate in (cs1a, cs1b, cs2a, cs2b):
+    ground_tongue(plate, CAP_BUS[0])
+
+# S1 and S2: plates joined in the lane above, strapped down to their pins on TopMetal2
+rect("TM1", 20, 176, 165, 178)
+rect("TM1", 20, ROW_A - 3, 23, 178)
+rect("TM1", 162, ROW_A - 3, 165, 178)
+rect("TM1", 160, cs1b.bottom + 3, 163, 96)
+stack("TM1", "TM2", 159.5, 96, 163.5, 99.5)
+rect("TM2", 159.5, 0, 163.5, 99.5)
+pin("TM2", "S1", 159.5, 0, 163.5, 4)
+rect("TM1", 179, 176, 324, 178)
+rect("TM1", 179, ROW_A - 3, 182, 178)
+rect("TM1", 321, ROW_A - 3, 324, 178)
+rect("TM1", 178.5, cs2a.bottom + 3, 181.5, 96)
+stack("TM1", "TM2", 178, 96, 182, 99.5)
+rect("TM2", 178, 0, 182, 99.5)
+pin("TM2", "S2", 178, 0, 182, 4)
+
+# supply lane: Rs1, Rs2, Rdamp and the VCC bus on TopMetal2
+rect("TM2", 0, VCC_BUS[0], 329, VCC_BUS[1])
+pin("TM2", "VCC", 0, VCC_BUS[0], 3, VCC_BUS[1])
+for name, left in (("stage1.Rs1", 60.0), ("stage2.Rs2", 200.0)):
+    low, high = rppd(name, left, LANE)
+    right = left + microns(SIZES[name][0])
+    rect("M1", left, 177, left + 3.5, low.top)
+    stack("M1", "TM1", left, 176, left + 3.5, 179.0)
+    rect("M1", right - 3.5, high.bottom, right, VCC_BUS[1])
+    stack("M1", "TM2", right - 3.5, VCC_BUS[0], right, VCC_BUS[1])
+damp_low, damp_high = rppd("Rdamp", 100.0, LANE)
+ground = max(cs1b.left + 1, 101.0)
+stack("M1", "M5", ground, 177, ground + 6, damp_low.top)
+rect("M5", ground, cs1b.top - 1, ground + 6, 177)
+stack("M1", "M5", 142, damp_high.bottom, 150, 186)
+
+# bulk rows: Cbulk1..4 on top plates at VCC, bottom plates at DAMP
+ROW_B = 191.0
+ROW_C = 269.0
+columns = (16.0, 94.0, 175.0, 253.0)
+row_b = [mim("Cbulk%d" % (index + 1), left, ROW_B) for index, left in enumerate(columns)]
+row_c = [mim("Cbulk%d" % (index + 5), left, ROW_C) for index, left in enumerate(columns)]
+rect("M5", 142, 185, 150, row_b[1].bottom + 1)
+for lower, upper in zip(row_b, row_c):
+    middle = lower.left + 10
+    rect("TM1", middle, lower.top - 3, middle + 4, upper.bottom + 3)
+    rect("M5", middle + 20, lower.top - 1, middle + 30, upper.bottom + 1)
+    rect("TM1", middle, 186, middle + 4, lower.bottom + 3)
+    stack("TM1", "TM2", middle, 186, middle + 4, VCC_BUS[1])
+for row in (row_b, row_c):
+    for left_plate, right_plate in zip(row, row[1:]):
+        middle = left_plate.center().y
+        rect("M5", left_plate.right - 1, middle - 5, right_plate.left + 1, middle + 5)
+
+# Rr2 runs up the gap between the second and third columns, Rr1 along the west edge
+layout.write("build/gds/lna_core.gds")
