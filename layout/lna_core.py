@@ -174,6 +174,9 @@ SOUTH_BUS = (7.0, 10.0)
 CAP_BUS = (95.0, 97.0)
 LANE = 181.0
 VCC_BUS = (184.0, 189.0)
+ROW_A = 174.0
+ROW_B = 191.0
+ROW_C = 269.0
 rect("M3", 11, SOUTH_BUS[0], 329, SOUTH_BUS[1])
 rect("M5", 0, CAP_BUS[0], 329, CAP_BUS[1])
 for left in (11.0, 326.0):
@@ -202,6 +205,7 @@ re1_bottom, re1_top = rppd("mirror1.Re", 14.0, 20.0)
 rect("M1", 17, qr1["C"].top - 0.1, 18, 46)
 rect("M1", 0, 45, 28, 46)
 rect("M1", 5.0, 45, 5.5, rr1_bottom.top)
+rect("M1", rb1_top.left, rb1_top.bottom, rb1_top.right, 45.5)
 stack("M1", "M3", 0, 44.5, 2.5, 46.5)
 pin("M3", "IB1", 0, 44.5, 2, 46.5)
 stack("M1", "TM1", 25, 44, 28, 47)
@@ -221,7 +225,7 @@ rect("M1", 18.5, 28.5, 19.5, qr1["B"].bottom + 0.1)
 # ER1: emitter bar down to Re, Re to ground
 rect("M2", 16.2, re1_top.bottom, 17.4, qr1["E"].top - 0.1)
 stack("M1", "M2", 16.2, re1_top.bottom, 17.4, re1_top.top + 1.0)
-for left in (14.0, 51.0):
+for left in (re1_bottom.left, re1_bottom.right - 3):
     rect("M1", left, SOUTH_BUS[0], left + 3, re1_bottom.top)
     stack("M1", "M3", left, SOUTH_BUS[0], left + 3, SOUTH_BUS[1])
 
@@ -272,7 +276,7 @@ rect("M1", q2b["C"].right - 1, 29, 132, 34)
 stack("M1", "TM2", 129, 29, 132, 32)
 rect("TM2", 129, 0, 132, 32)
 pin("TM2", "C1", 128.5, 0, 132.5, 4)
-cc = mim("stage2.Cc", 138, 14)
+cc = mim("stage2.Cc", 138, 11)
 rect("TM1", 129, 29, 140.5, 31.5)
 rect("TM1", 138.5, cc.bottom + 3, 140.5, 31.5)
 
@@ -297,6 +301,7 @@ re2_bottom, re2_top = rppd("mirror2.Re", 165.0, 20.0)
 # IB2: collector, Rr, Rb3, Cr and the pin on the north edge
 rect("M1", 171.5, qr2["C"].top - 0.1, 172.5, rr2_bottom.top)
 rect("M1", 168.6, 45, 183, 46)
+rect("M1", rb3_top.left, rb3_top.bottom, rb3_top.right, 45.5)
 stack("M1", "M4", 168.6, 44.3, 170.8, 46.5)
 rect("M4", 169.7, 44.3, 170.7, HEIGHT)
 pin("M4", "IB2", 169.7, HEIGHT - 2, 170.7, HEIGHT)
@@ -315,7 +320,8 @@ rect("M1", 171.5, 28, 172.5, qr2["B"].bottom + 0.1)
 
 # ER2: emitter bar down to Re, Re to ground
 rect("M2", 170.3, re2_top.bottom, 171.3, qr2["E"].top - 0.1)
-stack("M1", "M2", 168.0, re2_top.bottom, 171.3, re2_top.top + 1.0)
+rect("M1", re2_top.left, re2_top.bottom, 171.3, re2_top.top)
+stack("M1", "M2", 168.8, re2_top.bottom, 171.3, re2_top.top + 1.0)
 rect("M1", 166, SOUTH_BUS[0], 168, re2_bottom.top)
 stack("M1", "M3", 165.5, SOUTH_BUS[0], 168.5, SOUTH_BUS[1])
 
@@ -377,7 +383,7 @@ stack("M1", "TM2", 268, 14, 272, 18)
 rect("TM2", 268, 14, WIDTH, 18)
 pin("TM2", "RFOUT", WIDTH - 3, 14, WIDTH, 18)
 ro_bottom, ro_top = rppd("match_out.Ro", 275.0, 12.0)
-rect("M1", 268, 15.5, ro_top.right, ro_top.top)
+rect("M1", 268, ro_top.bottom, ro_top.right, ro_top.top)
 rect("M1", 274.5, SOUTH_BUS[0], 276.5, ro_bottom.top)
 stack("M1", "M3", 274, SOUTH_BUS[0], 277, SOUTH_BUS[1])
 
@@ -403,8 +409,7 @@ stack("M1", "M2", 292.5, VCB_BUS[0], 294.5, VCB_BUS[1])
 stack("M1", "TM2", 292, rtop_top.bottom, 296, rtop_top.bottom + 4)
 rect("TM2", 292, rtop_top.bottom, 296, VCC_BUS[1])
 
-# bypass row: Cs1a, Cs1b, Cs2a, Cs2b hang from y = 174
-ROW_A = 174.0
+# bypass row: Cs1a, Cs1b, Cs2a, Cs2b hang from ROW_A
 cs1a = mim("stage1.Cs1a", 16, ROW_A, "ul")
 cs1b = mim("stage1.Cs1b", 169, ROW_A, "ur")
 cs2a = mim("stage2.Cs2a", 175, ROW_A, "ul")
@@ -439,18 +444,15 @@ for name, left in (("stage1.Rs1", 60.0), ("stage2.Rs2", 200.0)):
     rect("M1", right - 3.5, high.bottom, right, VCC_BUS[1])
     stack("M1", "TM2", right - 3.5, VCC_BUS[0], right, VCC_BUS[1])
 damp_low, damp_high = rppd("Rdamp", 100.0, LANE)
-ground = max(cs1b.left + 1, 101.0)
-stack("M1", "M5", ground, 177, ground + 6, damp_low.top)
-rect("M5", ground, cs1b.top - 1, ground + 6, 177)
-stack("M1", "M5", 142, damp_high.bottom, 150, 186)
+stack("M1", "M5", 100.5, 177, 106.5, damp_low.top)
+rect("M5", 100.5, ROW_A, max(cs1b.left + 3, 106.5), 177)
+stack("M1", "M5", damp_high.right - 8, damp_high.bottom, damp_high.right, 186)
+rect("M5", damp_high.right - 8, 185, damp_high.right, ROW_B + 1)
 
 # bulk rows: Cbulk1..4 on top plates at VCC, bottom plates at DAMP
-ROW_B = 191.0
-ROW_C = 269.0
 columns = (16.0, 94.0, 175.0, 253.0)
 row_b = [mim("Cbulk%d" % (index + 1), left, ROW_B) for index, left in enumerate(columns)]
 row_c = [mim("Cbulk%d" % (index + 5), left, ROW_C) for index, left in enumerate(columns)]
-rect("M5", 142, 185, 150, row_b[1].bottom + 1)
 for lower, upper in zip(row_b, row_c):
     middle = lower.left + 10
     rect("TM1", middle, lower.top - 3, middle + 4, upper.bottom + 3)
