@@ -63,10 +63,18 @@ VIAS = [((19, 0), 0.19, 0.29, 0.06), ((29, 0), 0.19, 0.29, 0.06),
         ((49, 0), 0.19, 0.29, 0.06), ((66, 0), 0.19, 0.29, 0.06),
         ((125, 0), 0.42, 0.42, 0.42), ((133, 0), 0.9, 1.06, 0.5)]
 
-# outline
+# floorplan, in um from the south-west corner
 WIDTH = 331.0
 HEIGHT = 346.0
 DEVICE_ROW = 36.0
+SOUTH_BUS = (7.0, 10.0)
+VCB_BUS = (50.0, 51.5)
+CAP_BUS = (95.0, 97.0)
+ROW_A = 174.0
+LANE = 181.0
+VCC_BUS = (184.0, 189.0)
+ROW_B = 191.0
+ROW_C = 269.0
 
 
 def microns(text):
@@ -167,16 +175,7 @@ def ground_tongue(plate, bus_y):
         rect("M5", x1, plate.bottom + 1, x2, bus_y)
 
 
-y = DEVICE_ROW
-
 # ground: Metal3 bus along the south, Metal5 bus under the capacitor rows, Metal4 trunks between them
-SOUTH_BUS = (7.0, 10.0)
-CAP_BUS = (95.0, 97.0)
-LANE = 181.0
-VCC_BUS = (184.0, 189.0)
-ROW_A = 174.0
-ROW_B = 191.0
-ROW_C = 269.0
 rect("M3", 11, SOUTH_BUS[0], 329, SOUTH_BUS[1])
 rect("M5", 0, CAP_BUS[0], 329, CAP_BUS[1])
 for left in (11.0, 326.0):
@@ -196,7 +195,8 @@ stack("M5", "TM2", 0, 56, 4, 60)
 pin("TM2", "BX", 0, 56, 3, 60)
 
 # mirror 1 reference, beside Q1
-qr1 = npn("mirror1.Qr", 17, y)
+# Both Rr are drawn straight, because a bent rppd that no PCell drew reads longer in LVS.
+qr1 = npn("mirror1.Qr", 17, DEVICE_ROW)
 rr1_bottom, rr1_top = rppd("mirror1.Rr", 5.0, 48.0)
 rb1_bottom, rb1_top = rppd("mirror1.Rb1", 24.0, 26.0)
 re1_bottom, re1_top = rppd("mirror1.Re", 14.0, 20.0)
@@ -230,16 +230,16 @@ for left in (re1_bottom.left, re1_bottom.right - 3):
     stack("M1", "M3", left, SOUTH_BUS[0], left + 3, SOUTH_BUS[1])
 
 # stage 1: Q1a and Q1b in one row, Q2a and Q2b flipped so that C1 leaves south and CB north
-q1a = npn("stage1.Q1a", 30, y)
-q1b = npn("stage1.Q1b", 55, y)
-q2a = npn("stage1.Q2a", 100, y, flipped=True)
-q2b = npn("stage1.Q2b", 125, y, flipped=True)
+q1a = npn("stage1.Q1a", 30, DEVICE_ROW)
+q1b = npn("stage1.Q1b", 55, DEVICE_ROW)
+q2a = npn("stage1.Q2a", 100, DEVICE_ROW, flipped=True)
+q2b = npn("stage1.Q2b", 125, DEVICE_ROW, flipped=True)
 
 # B1: base strips, Rb1 and the pin
-rect("M1", 25.5, 33.3, q1b["B"].right, q1a["B"].top)
+rect("M1", 25.5, 34.0, q1b["B"].right, q1a["B"].top)
 rect("M1", rb1_bottom.left, 25.2, 26.5, 25.9)
-rect("M1", 25.5, 25.2, 26.5, 34.0)
-rect("M1", q1b["B"].right - 1, 29, 78.5, 34.0)
+rect("M1", 25.5, 25.2, 26.5, 34.5)
+rect("M1", q1b["B"].right - 1, 29, 78.5, 34.5)
 stack("M1", "TM2", 75.5, 29, 78.5, 32)
 rect("TM2", 75.5, 0, 78.5, 32)
 pin("TM2", "B1", 75, 0, 79, 4)
@@ -247,11 +247,11 @@ pin("TM2", "B1", 75, 0, 79, 4)
 # E1: emitter bars to the pin, 3 um of Metal2 each
 for device in (q1a, q1b):
     middle = device["E"].center().x
-    rect("M2", middle - 1.5, 17, middle + 1.5, device["E"].top)
-rect("M2", q1a["E"].center().x - 1.5, 17, q1b["E"].center().x + 1.5, 21)
-stack("M2", "TM2", 47, 15, 53, 21)
-rect("TM2", 47, 0, 53, 21)
-pin("TM2", "E1", 47, 0, 53, 4)
+    rect("M2", middle - 1.5, 27.5, middle + 1.5, device["E"].top)
+rect("M2", q1a["E"].center().x - 1.5, 27.5, q1b["E"].center().x + 1.5, 30.5)
+stack("M2", "TM2", 47.5, 26.5, 52.5, 31.5)
+rect("TM2", 48, 0, 52, 31.5)
+pin("TM2", "E1", 48, 0, 52, 4)
 
 # X1: Q1 collectors to the Q2 emitters on Metal2
 for device in (q1a, q1b):
@@ -262,7 +262,7 @@ for device in (q2a, q2b):
     for offset in (2.0, 9.0, 16.0):
         rect("M2", device["E"].left + offset, device["E"].top - 0.1, device["E"].left + offset + 1, 38.7)
 
-# CB1: Q2 bases to Cb2 and Rb2
+# CB1: Q2 bases and Rb2
 for device in (q2a, q2b):
     for offset in (0.5, 5.5, 12.5, 17.5):
         rect("M1", device["B"].left + offset, device["B"].bottom, device["B"].left + offset + 0.6, 42)
@@ -271,14 +271,14 @@ rb2_bottom, rb2_top = rppd("stage1.Rb2", 130.0, 42.5)
 rect("M1", rb2_bottom.left, 41, rb2_bottom.right, rb2_bottom.top)
 
 # C1: Q2 collectors to the pin and to Cc's top plate
-rect("M1", q2a["C"].left, 33.3, q2b["C"].right, q2a["C"].top)
-rect("M1", q2b["C"].right - 1, 29, 132, 34)
-stack("M1", "TM2", 129, 29, 132, 32)
-rect("TM2", 129, 0, 132, 32)
+rect("M1", q2a["C"].left, 33.9, q2b["C"].right, q2a["C"].top)
+rect("M1", q2b["C"].right - 1, 32.2, 132, 34)
+stack("M1", "TM2", 129.5, 32.2, 132, 34.7)
+rect("TM2", 129, 0, 132, 34)
 pin("TM2", "C1", 128.5, 0, 132.5, 4)
 cc = mim("stage2.Cc", 138, 11)
-rect("TM1", 129, 29, 140.5, 31.5)
-rect("TM1", 138.5, cc.bottom + 3, 140.5, 31.5)
+rect("TM1", 129, 31, 140.5, 33.5)
+rect("TM1", 138.5, cc.bottom + 3, 140.5, 33.5)
 
 # CB1 decoupling, Cb2
 cb2 = mim("stage1.Cb2", 100, 54)
@@ -287,13 +287,12 @@ rect("TM1", 110, 41, 113, cb2.bottom + 3)
 ground_tongue(cb2, CAP_BUS[1])
 
 # VCB bus on Metal2
-VCB_BUS = (50.0, 51.5)
 rect("M2", 129.5, VCB_BUS[0], 306, VCB_BUS[1])
 rect("M1", rb2_top.left, rb2_top.bottom, rb2_top.right, VCB_BUS[1])
 stack("M1", "M2", 129.5, VCB_BUS[0], 131, VCB_BUS[1])
 
 # mirror 2 reference, beside Q3
-qr2 = npn("mirror2.Qr", 172, y)
+qr2 = npn("mirror2.Qr", 172, DEVICE_ROW)
 rr2_bottom, rr2_top = rppd("mirror2.Rr", 171.75, 48.0)
 rb3_bottom, rb3_top = rppd("mirror2.Rb3", 177.5, 26.0)
 re2_bottom, re2_top = rppd("mirror2.Re", 165.0, 20.0)
@@ -326,22 +325,22 @@ rect("M1", 166, SOUTH_BUS[0], 168, re2_bottom.top)
 stack("M1", "M3", 165.5, SOUTH_BUS[0], 168.5, SOUTH_BUS[1])
 
 # stage 2: Q3 beside its reference, Q4 flipped like Q2
-q3 = npn("stage2.Q3", 183, y)
-q4 = npn("stage2.Q4", 228, y, flipped=True)
+q3 = npn("stage2.Q3", 183, DEVICE_ROW)
+q4 = npn("stage2.Q4", 228, DEVICE_ROW, flipped=True)
 
 # B3: base strips, Rb3 and Cc's bottom plate
-rect("M1", 178.8, 33.3, q3["B"].right, q3["B"].top)
+rect("M1", 178.8, 34.0, q3["B"].right, q3["B"].top)
 rect("M1", rb3_bottom.left, 25.2, 179.8, 25.9)
-rect("M1", 178.8, 25.2, 179.8, 34.0)
+rect("M1", 178.8, 25.2, 179.8, 34.5)
 stack("M1", "M5", 178.8, 25.2, 181.8, 28.2)
 rect("M5", cc.left + 2, 15, 181.8, 17)
 rect("M5", 179.8, 15, 181.8, 28.2)
 
 # E3: emitter bar to the pin
-rect("M2", 189.5, 17, 192.5, q3["E"].top)
-stack("M2", "TM2", 188, 15, 194, 21)
-rect("TM2", 188, 0, 194, 21)
-pin("TM2", "E3", 188, 0, 194, 4)
+rect("M2", 189.5, 27.5, 192.5, q3["E"].top)
+stack("M2", "TM2", 188.5, 26.5, 193.5, 31.5)
+rect("TM2", 189, 0, 193, 31.5)
+pin("TM2", "E3", 189, 0, 193, 4)
 
 # X3: Q3 collector to the Q4 emitter
 rect("M1", q3["C"].left, q3["C"].bottom, q3["C"].right, 38.9)
@@ -364,24 +363,24 @@ rect("TM1", 222, 41, 225, cb4.bottom + 3)
 ground_tongue(cb4, CAP_BUS[1])
 
 # C2: Q4 collector to the pin, Cp2 and Cout
-rect("M1", q4["C"].left, 33.3, q4["C"].right, q4["C"].top)
-rect("M1", q4["C"].right - 1, 29, 235, 34)
-stack("M1", "TM2", 232, 29, 235, 32)
-rect("TM2", 232, 0, 235, 32)
+rect("M1", q4["C"].left, 33.9, q4["C"].right, q4["C"].top)
+rect("M1", q4["C"].right - 1, 32.2, 235, 34)
+stack("M1", "TM2", 232.5, 32.2, 235, 34.7)
+rect("TM2", 232, 0, 235, 34)
 pin("TM2", "C2", 231.5, 0, 235.5, 4)
 cp2 = mim("match_out.Cp2", 240, 14)
 cout = mim("match_out.Cout", 257, 14)
-rect("TM1", 232, 29, 259.5, 31.5)
-rect("TM1", 240.5, cp2.bottom + 3, 242.5, 31.5)
-rect("TM1", 257.5, cout.bottom + 2, 259.5, 31.5)
+rect("TM1", 232, 31, 259.5, 33.5)
+rect("TM1", 240.5, cp2.bottom + 3, 242.5, 33.5)
+rect("TM1", 257.5, cout.bottom + 2, 259.5, 33.5)
 rect("M5", 241, SOUTH_BUS[0], 245, cp2.bottom + 1)
 stack("M3", "M5", 241, SOUTH_BUS[0], 245, SOUTH_BUS[1])
 
 # RFOUT: Cout's bottom plate to the east edge, Ro to ground
 rect("M5", cout.left + 1, 15, 272, 17)
 stack("M1", "TM2", 268, 14, 272, 18)
-rect("TM2", 268, 14, WIDTH, 18)
-pin("TM2", "RFOUT", WIDTH - 3, 14, WIDTH, 18)
+rect("TM2", 268, 14.75, WIDTH, 17.25)
+pin("TM2", "RFOUT", WIDTH - 3, 14.75, WIDTH, 17.25)
 ro_bottom, ro_top = rppd("match_out.Ro", 275.0, 12.0)
 rect("M1", 268, ro_top.bottom, ro_top.right, ro_top.top)
 rect("M1", 274.5, SOUTH_BUS[0], 276.5, ro_bottom.top)
@@ -418,6 +417,7 @@ for plate in (cs1a, cs1b, cs2a, cs2b):
     ground_tongue(plate, CAP_BUS[0])
 
 # S1 and S2: plates joined in the lane above, strapped down to their pins on TopMetal2
+# The lane bars keep 2 um off the plates, since a closer bar forms a TopMetal1 notch (TM1.b).
 rect("TM1", 20, 176, 165, 178)
 rect("TM1", 20, ROW_A - 3, 23, 178)
 rect("TM1", 162, ROW_A - 3, 165, 178)
@@ -449,7 +449,7 @@ rect("M5", 100.5, ROW_A, max(cs1b.left + 3, 106.5), 177)
 stack("M1", "M5", damp_high.right - 8, damp_high.bottom, damp_high.right, 186)
 rect("M5", damp_high.right - 8, 185, damp_high.right, ROW_B + 1)
 
-# bulk rows: Cbulk1..4 on top plates at VCC, bottom plates at DAMP
+# bulk rows: Cbulk1..8, top plates on VCC, bottom plates on DAMP
 columns = (16.0, 94.0, 175.0, 253.0)
 row_b = [mim("Cbulk%d" % (index + 1), left, ROW_B) for index, left in enumerate(columns)]
 row_c = [mim("Cbulk%d" % (index + 5), left, ROW_C) for index, left in enumerate(columns)]
@@ -464,5 +464,4 @@ for row in (row_b, row_c):
         middle = left_plate.center().y
         rect("M5", left_plate.right - 1, middle - 5, right_plate.left + 1, middle + 5)
 
-# Rr2 runs up the gap between the second and third columns, Rr1 along the west edge
 layout.write("build/gds/lna_core.gds")
