@@ -446,8 +446,8 @@ for name, left in (("stage1.Rs1", 60.0), ("stage2.Rs2", 200.0)):
 damp_low, damp_high = rppd("Rdamp", 100.0, LANE)
 stack("M1", "M5", 100.5, 177, 106.5, damp_low.top)
 rect("M5", 100.5, ROW_A, max(cs1b.left + 3, 106.5), 177)
-stack("M1", "M5", damp_high.right - 8, damp_high.bottom, damp_high.right, 186)
-rect("M5", damp_high.right - 8, 185, damp_high.right, ROW_B + 1)
+stack("M1", "M5", 100.5, damp_high.bottom, 106.5, 186)
+rect("M5", 100.5, 185, 106.5, ROW_B + 1)
 
 # bulk rows: Cbulk1..8, top plates on VCC, bottom plates on DAMP
 columns = (16.0, 94.0, 175.0, 253.0)
