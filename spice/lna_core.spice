@@ -17,13 +17,14 @@ Xmirror2 IB2 B3 GND lna_mirror2
 * cascode base bias
 * VCB sits one VBE plus the drop on Rbottom above ground, so Q1 and Q3 keep
 * about 0.6 V of VCE at 1.8 V and -40 C while VBE tracks over temperature.
-* Rtop 5.3 kohm and Rbottom 13 kohm draw about 70 uA, low enough for the budget and
-* fast enough (12 ns with Cb2 and Cb4) for start-up.
-XRtop VCC VCB GND rppd w=1u l=20u m=1 b=0
+* Rtop 6.2 kohm and Rbottom 15.3 kohm draw about 60 uA, which keeps the supply
+* power under 9 mW and still settles (13 ns with Cb2 and Cb4) before tran's quiet window.
+XRtop VCC VCB GND rppd w=1u l=24u m=1 b=0
 XQdiode VCB VCB VD GND npn13G2 Nx=1
-XRbottom VD GND GND rppd w=1u l=50u m=1 b=0
-* 0.6 pF, the shared node's own bypass
-XCvcb VCB GND cap_cmim w=20u l=20u
+XRbottom VD GND GND rppd w=1u l=60u m=1 b=0
+* 0.15 pF, the shared node's own bypass
+* Kept small because Cb2 and Cb4 already hold the node, and a larger one slows start-up.
+XCvcb VCB GND cap_cmim w=10u l=10u
 
 * bulk decoupling, 64 pF
 * Three times the two 10 pF coil bypasses, damped with sqrt(1 nH / 64 pF), about

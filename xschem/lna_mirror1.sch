@@ -4,12 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Nx=2 against the 20
-emitters of Q1: ratio 10} 610 -20 0 0 0.25 0.25 {}
+T {two Nx=1 against the 20
+emitters of Q1: ratio 10,
+two mismatch draws} 610 -20 0 0 0.25 0.25 {}
 T {10 x Rb1: equal
 base current drops} 280 -110 0 0 0.25 0.25 {}
-T {9 ohm, 10 x the DC
-resistance of the E1 coil} 650 100 0 0 0.25 0.25 {}
+T {7 ohm, near 10 x the E1
+coil's DC resistance,
+trimmed for 2.5 mA} 650 100 0 0 0.25 0.25 {}
 T {9.9k: high enough that
 its noise stays small} 700 -290 0 0 0.25 0.25 {}
 T {1.35 pF shunts the
@@ -31,7 +33,7 @@ C {devices/iopin.sym} 0 240 0 1 {name=p3 lab=GND sim_pinnumber=3}
 C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=Qr
 model=npn13G2
 spiceprefix=X
-Nx=2
+Nx=1
 }
 C {sg13g2_pr/rppd.sym} 260 -170 0 0 {name=Rr
 w=0.5e-6
@@ -44,7 +46,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 500 120 0 0 {name=Re
 w=40e-6
-l=1.1e-6
+l=0.83e-6
 model=rppd
 body=GND
 spiceprefix=X
@@ -72,3 +74,13 @@ C {devices/lab_wire.sym} 370 0 0 0 {name=l2 lab=RB}
 C {devices/lab_wire.sym} 500 60 0 0 {name=l3 lab=ER}
 C {devices/lab_pin.sym} 500 170 0 1 {name=l4 lab=GND}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l5 lab=GND}
+N 500 300 540 300 {}
+C {sg13g2_pr/npn13G2.sym} 480 300 0 0 {name=Qr2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 500 270 0 1 {name=l6 lab=IB}
+C {devices/lab_pin.sym} 460 300 0 0 {name=l7 lab=RB}
+C {devices/lab_pin.sym} 500 330 0 1 {name=l8 lab=ER}
+C {devices/lab_pin.sym} 540 300 0 1 {name=l9 lab=GND}

@@ -16,8 +16,9 @@ resonance stays damped} 480 -480 0 0 0.25 0.25 {}
 T {10 pF bypass of S2,
 2 x 58x58 um} 1240 -350 0 0 0.25 0.25 {}
 T {cascode} 590 -260 0 0 0.3 0.3 {}
-T {0.17 pF: interstage
-tuning with Lc1} 240 140 0 0 0.25 0.25 {}
+T {0.37 pF, large against the
+input of Q3: the interstage
+is tuned by Lc1} 240 140 0 0 0.25 0.25 {}
 T {one Nx=10 at 1.5 mA, gain
 set by the emitter coil} 590 140 0 0 0.25 0.25 {}
 T {common base,
@@ -58,8 +59,8 @@ C {devices/iopin.sym} 0 -520 0 1 {name=p7 lab=VCC sim_pinnumber=7}
 C {devices/iopin.sym} 0 460 0 1 {name=p8 lab=GND sim_pinnumber=8}
 C {sg13g2_pr/cap_cmim.sym} 200 100 3 0 {name=Cc
 model=cap_cmim
-w=10.7e-6
-l=10.7e-6
+w=15.6e-6
+l=15.6e-6
 m=1
 spiceprefix=X
 }
@@ -119,3 +120,17 @@ C {devices/lab_pin.sym} 1040 -300 0 1 {name=l3 lab=GND}
 C {devices/iopin.sym} 580 0 0 0 {name=p9 lab=X3 sim_pinnumber=9}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l5 lab=GND}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l6 lab=GND}
+C {sg13g2_pr/rppd.sym} 1400 -290 0 0 {name=Rc2
+w=1e-6
+l=1.63e-6
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1400 -320 0 1 {name=l11 lab=S2}
+C {devices/lab_pin.sym} 1400 -260 0 1 {name=l12 lab=C2}
+T {0.49k across Lc2: the output
+tank's loss, set for S22
+and a broad band} 1440 -310 0 0 0.25 0.25 {}
