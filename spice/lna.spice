@@ -13,8 +13,8 @@ R1 MID B {2*pi*centre*inductance/quality}
 .subckt lna_coils BX B1 E1 C1 S1 E3 C2 S2 GND
 XLb BX B1 coil inductance=0.36n
 XLe1 E1 GND coil inductance=90p
-XLc1 C1 S1 coil inductance=0.54n
-XLe2 E3 GND coil inductance=1.9n
+XLc1 C1 S1 coil inductance=0.5n
+XLe2 E3 GND coil inductance=1.15n
 XLc2 C2 S2 coil inductance=0.46n
 .ends lna_coils
 
