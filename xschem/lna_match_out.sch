@@ -7,8 +7,9 @@ E {}
 T {75 fF series arm of the
 L-match, also the DC block} 200 -90 0 0 0.25 0.25 {}
 T {17 fF trim of the output
-tank, which takes its
-capacitance from Q4} 20 120 0 0 0.25 0.25 {}
+tank; Rc2 keeps its Q low,
+so the MIM spread barely
+moves it} 20 120 0 0 0.25 0.25 {}
 T {2k: DC level on RFOUT, lossy
 below the band so mu > 1} 460 120 0 0 0.25 0.25 {}
 N 0 0 250 0 {}

@@ -148,6 +148,6 @@ m=1
 C {devices/lab_pin.sym} 1400 -320 0 1 {name=l11 lab=S1}
 C {devices/lab_pin.sym} 1400 -260 0 1 {name=l12 lab=C1}
 T {0.43k across Lc1: low interstage
-Q and swing, so the MIM spread
-moves the band less and Q2
-compresses later} 1440 -310 0 0 0.25 0.25 {}
+Q and swing, so the band moves
+less and stage 1 compresses
+later at the cold fast corners} 1440 -310 0 0 0.25 0.25 {}
