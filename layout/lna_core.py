@@ -13,7 +13,8 @@ SIZES = {
     "stage1.Cs1a": ("58u", "58u"),
     "stage1.Cs1b": ("58u", "58u"),
     "stage1.Rs1": ("10u", "0.5u"),
-    "stage2.Cc": ("10.7u", "10.7u"),
+    "stage1.Rc1": ("1u", "1.4u"),
+    "stage2.Cc": ("15.6u", "15.6u"),
     "stage2.Q3": 10,
     "stage2.Q4": 10,
     "stage2.Cb4": ("30u", "30u"),
@@ -21,23 +22,25 @@ SIZES = {
     "stage2.Cs2a": ("58u", "58u"),
     "stage2.Cs2b": ("58u", "58u"),
     "stage2.Rs2": ("23u", "0.5u"),
-    "mirror1.Qr": 2,
+    "stage2.Rc2": ("1u", "1.63u"),
+    "mirror1.Qr": 1,
+    "mirror1.Qr2": 1,
     "mirror1.Rr": ("0.5u", "190u"),
-    "mirror1.Re": ("40u", "1.1u"),
+    "mirror1.Re": ("40u", "0.83u"),
     "mirror1.Rb1": ("0.5u", "19u"),
     "mirror1.Cr": ("30u", "30u"),
     "mirror2.Qr": 1,
     "mirror2.Rr": ("0.5u", "190u"),
-    "mirror2.Re": ("4u", "1.2u"),
+    "mirror2.Re": ("4u", "1.35u"),
     "mirror2.Rb3": ("0.5u", "19u"),
     "mirror2.Cr": ("30u", "30u"),
-    "match_out.Cout": ("5.3u", "5.3u"),
-    "match_out.Cp2": ("10u", "10u"),
+    "match_out.Cout": ("7.0u", "7.0u"),
+    "match_out.Cp2": ("3.3u", "3.3u"),
     "match_out.Ro": ("0.5u", "3.6u"),
-    "Rtop": ("1u", "20u"),
+    "Rtop": ("1u", "24u"),
     "Qdiode": 1,
-    "Rbottom": ("1u", "50u"),
-    "Cvcb": ("20u", "20u"),
+    "Rbottom": ("1u", "60u"),
+    "Cvcb": ("10u", "10u"),
     "Cbulk1": ("73u", "73u"),
     "Cbulk2": ("73u", "73u"),
     "Cbulk3": ("73u", "73u"),
@@ -196,13 +199,17 @@ pin("TM2", "BX", 0, 56, 3, 60)
 
 # mirror 1 reference, beside Q1
 # Both Rr are drawn straight, because a bent rppd that no PCell drew reads longer in LVS.
-qr1 = npn("mirror1.Qr", 17, DEVICE_ROW)
+qr1 = npn("mirror1.Qr", 17.5, DEVICE_ROW)
+qr1b = npn("mirror1.Qr2", 10, DEVICE_ROW)
+references = (qr1, qr1b)
 rr1_bottom, rr1_top = rppd("mirror1.Rr", 5.0, 48.0)
 rb1_bottom, rb1_top = rppd("mirror1.Rb1", 24.0, 26.0)
 re1_bottom, re1_top = rppd("mirror1.Re", 14.0, 20.0)
 
-# IB1: collector, Rr, Rb1, Cr and the pin
-rect("M1", 17, qr1["C"].top - 0.1, 18, 46)
+# IB1: collectors, Rr, Rb1, Cr and the pin
+for device in references:
+    middle = device["C"].center().x
+    rect("M1", middle - 0.5, device["C"].top - 0.1, middle + 0.5, 46)
 rect("M1", 0, 45, 28, 46)
 rect("M1", 5.0, 45, 5.5, rr1_bottom.top)
 rect("M1", rb1_top.left, rb1_top.bottom, rb1_top.right, 45.5)
@@ -214,16 +221,21 @@ rect("TM1", 25, 44, 49.5, 47)
 rect("TM1", 47.5, 44, 49.5, cr1.bottom + 3)
 ground_tongue(cr1, CAP_BUS[1])
 
-# RB1: Rr's far end back down to the base
+# RB1: Rr's far end back down to both bases
 rect("M1", 5.0, rr1_top.bottom, 9.5, rr1_top.top + 0.6)
 stack("M1", "M3", 7.5, rr1_top.bottom - 0.5, 9.5, rr1_top.top + 1.0)
 rect("M3", 8, 29, 9, rr1_top.top)
 stack("M1", "M3", 7.5, 28, 9.5, 30)
-rect("M1", 8, 28.5, 19.5, 29.5)
-rect("M1", 18.5, 28.5, 19.5, qr1["B"].bottom + 0.1)
+rect("M1", 8, 28.5, qr1["B"].right, 29.5)
+for device in references:
+    middle = device["B"].center().x
+    rect("M1", middle - 0.95, 28.5, middle - 0.3, device["B"].bottom + 0.1)
 
-# ER1: emitter bar down to Re, Re to ground
-rect("M2", 16.2, re1_top.bottom, 17.4, qr1["E"].top - 0.1)
+# ER1: emitter bars down to Re, Re to ground
+rect("M2", qr1b["E"].center().x - 0.1, re1_top.bottom, qr1["E"].center().x + 0.8, re1_top.top + 1.0)
+for device in references:
+    middle = device["E"].center().x
+    rect("M2", middle - 0.1, re1_top.bottom, middle + 0.8, device["E"].top - 0.1)
 stack("M1", "M2", 16.2, re1_top.bottom, 17.4, re1_top.top + 1.0)
 for left in (re1_bottom.left, re1_bottom.right - 3):
     rect("M1", left, SOUTH_BUS[0], left + 3, re1_bottom.top)
@@ -279,6 +291,15 @@ pin("TM2", "C1", 128.5, 0, 132.5, 4)
 cc = mim("stage2.Cc", 138, 11)
 rect("TM1", 129, 31, 140.5, 33.5)
 rect("TM1", 138.5, cc.bottom + 3, 140.5, 33.5)
+
+# Rc1: beside the C1 pin, S1 end back to its strap on Metal2
+rc1_bottom, rc1_top = rppd("stage1.Rc1", 133.5, 29.5)
+rect("M1", 132, 32.2, rc1_top.right, 34)
+rect("M1", rc1_top.left, rc1_top.bottom, rc1_top.right, 34)
+rect("M1", rc1_bottom.left, 2, rc1_bottom.right, rc1_bottom.top)
+stack("M1", "M2", rc1_bottom.left, 2, rc1_bottom.right, 4)
+rect("M2", rc1_bottom.left, 2, 163.5, 4)
+stack("M2", "TM2", 159.5, 1, 163.5, 5)
 
 # CB1 decoupling, Cb2
 cb2 = mim("stage1.Cb2", 100, 54)
@@ -371,10 +392,19 @@ pin("TM2", "C2", 231.5, 0, 235.5, 4)
 cp2 = mim("match_out.Cp2", 240, 14)
 cout = mim("match_out.Cout", 257, 14)
 rect("TM1", 232, 31, 259.5, 33.5)
-rect("TM1", 240.5, cp2.bottom + 3, 242.5, 33.5)
+rect("TM1", cp2.left + 0.5, cp2.center().y, cp2.right - 0.5, 33.5)
 rect("TM1", 257.5, cout.bottom + 2, 259.5, 33.5)
-rect("M5", 241, SOUTH_BUS[0], 245, cp2.bottom + 1)
-stack("M3", "M5", 241, SOUTH_BUS[0], 245, SOUTH_BUS[1])
+rect("M5", cp2.left + 0.5, SOUTH_BUS[0], cp2.right - 0.5, cp2.center().y)
+stack("M3", "M5", 240.5, SOUTH_BUS[0], 244.5, SOUTH_BUS[1])
+
+# Rc2: beside the C2 pin, S2 end back to its strap on Metal2
+rc2_bottom, rc2_top = rppd("stage2.Rc2", 236.5, 29.27)
+rect("M1", 235, 32.2, rc2_top.right, 34)
+rect("M1", rc2_top.left, rc2_top.bottom, rc2_top.right, 34)
+rect("M1", rc2_bottom.left, 2, rc2_bottom.right, rc2_bottom.top)
+stack("M1", "M2", rc2_bottom.left, 2, rc2_bottom.right, 4)
+rect("M2", 178, 2, rc2_bottom.right, 4)
+stack("M2", "TM2", 178, 1, 182, 5)
 
 # RFOUT: Cout's bottom plate to the east edge, Ro to ground
 rect("M5", cout.left + 1, 15, 272, 17)
