@@ -22,7 +22,7 @@ SIZES = {
     "stage2.Cs2a": ("58u", "58u"),
     "stage2.Cs2b": ("58u", "58u"),
     "stage2.Rs2": ("23u", "0.5u"),
-    "stage2.Rc2": ("1u", "1.63u"),
+    "stage2.Rc2": ("1u", "2.6u"),
     "mirror1.Qr": 1,
     "mirror1.Qr2": 1,
     "mirror1.Rr": ("0.5u", "190u"),

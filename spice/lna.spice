@@ -10,12 +10,14 @@ R1 MID B {2*pi*centre*inductance/quality}
 .ends coil
 
 * coils of the two stages and both matches
+* Lc1 and Lc2 are set on the extracted core, whose routing put the band peak near
+* 22.5 GHz with the schematic values.
 .subckt lna_coils BX B1 E1 C1 S1 E3 C2 S2 GND
 XLb BX B1 coil inductance=0.36n
 XLe1 E1 GND coil inductance=90p
-XLc1 C1 S1 coil inductance=0.5n
+XLc1 C1 S1 coil inductance=0.45n
 XLe2 E3 GND coil inductance=1.15n
-XLc2 C2 S2 coil inductance=0.46n
+XLc2 C2 S2 coil inductance=0.39n
 .ends lna_coils
 
 * coil leads outside the core
