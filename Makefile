@@ -14,7 +14,7 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists lvs-netlist layout picture sim check test signoff supply-check clean
+.PHONY: all netlists lvs-netlist layout extracted picture sim check test signoff supply-check clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -46,19 +46,25 @@ build/gds/lna_core.gds: layout/lna_core.py
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/lna_core.py > build/gds/lna_core.log 2>&1 || { cat build/gds/lna_core.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 
+# extracted core for runs by hand (signoff extracts its own)
+extracted: build/extracted/lna_core.spice
+
+build/extracted/lna_core.spice: build/gds/lna_core.gds build/lvs/lna_core.spice signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml lna_core
+
 # picture of the drawn core for the README (committed)
 picture: doc/lna_core_layout.png
 
 doc/lna_core_layout.png: build/gds/lna_core.gds layout/picture.py
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/picture.py
 
-sim: netlists
+sim: extracted
 	tclsh tools/sim_typical.tcl $(BENCHES)
 
 test:
 	tclsh tests/measure_test.tcl
 
-signoff: netlists lvs-netlist layout
+signoff: netlists lvs-netlist layout extracted
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 check: netlists test signoff
@@ -66,7 +72,7 @@ check: netlists test signoff
 	@cat signoff/pending
 
 # S21 with VCC ideal against the real supply network, within 0.1 dB
-supply-check: netlists
+supply-check: extracted
 	@mkdir -p build/sim/supply_check
 	cp $(KIT_SPICEINIT) build/sim/supply_check/.spiceinit
 	cd build/sim/supply_check && ngspice -b ../../../benches/sparam_ideal_vcc.spice > run.log 2>&1
