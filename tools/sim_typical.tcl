@@ -69,7 +69,7 @@ foreach bench $argv {
 }
 
 # results table
-puts [format "%-34s %s" figure "typical (schematic)"]
+puts [format "%-34s %s" figure "typical (extracted core)"]
 foreach row $table {
     puts [format "%-34s %.4g" {*}$row]
 }
