@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep what went wrong while the first circuit was designed, with its cause and fix, and the records that the design review asks for. Every figure here is from the schematic, at typical unless a corner is named. The figures in the failure notes come from runs made by hand while the circuit changed, so they describe the versions before each fix.
+These notes keep what went wrong while the circuit and its core were designed, with the cause and fix of each failure, and the records that the design review asks for. Since the core was drawn, every figure comes from the extracted core in ``signoff sim signoff/lna.toml BENCH --corner CORNER``, at typical unless a corner is named. Figures from the schematic (the first cut, and the broadband retune before the layout followed it) say so. The figures in the failure notes come from runs made while the circuit changed, so they describe the versions before each fix.
 
 Sizing records
 --------------
@@ -10,22 +10,37 @@ Q1 size
    We chose the number of Nx = 10 instances in Q1 from .noise. For each count the input match (Lb, Le1, Cin) and the interstage were searched again for the lowest noise figure with S11 under -13 dB and S21 near 15 dB, on the schematic before wire loads were added. Two instances gave 1.79 dB, three gave 2.03 dB and four gave 2.48 dB, so Q1 is two instances (20 emitters, 2.5 mA). The larger devices lose more to their capacitance and lower fT at this current than they gain from a lower optimum source resistance.
 
 Gain setting
-   With Le2 at 0.6 nH the amplifier gave 19.4 dB of S21. Raising Le2 to 0.94 nH brought it to 15.3 dB, inside the 14 to 16 dB window, so no rppd across Lc1 was needed and the tank keeps its Q.
+   On the first cut's schematic, Le2 at 0.6 nH gave 19.4 dB of S21 and 0.94 nH gave 15.3 dB, inside the 14 to 16 dB window, with no rppd across Lc1. The broadband retune below added Rc1 across Lc1 after all, to lower the interstage swing and the spread, and Le2 is now 1.15 nH. S21 at 24.125 GHz is 15.31 dB at typical on the extracted core.
 
 Noise shares
-   ``signoff sim signoff/lna.toml noise --corner tt`` gives 1.82 dB (F - 1 = 0.52). Of the amplifier's own output noise, Q1 makes 45% (22% per instance), Q2 19%, the Lb coil 15%, Lc2 4.9%, Q4 3.8%, Lc1 3.3%, Q3 2.2%, Le1 2.0% and Rb1 1.8%. At slow_hot the figure is 2.76 dB, with Q1 43%, Q2 24%, Lb 11% and Q4 5.4%. Q2's share is larger than the plan expected (0.10 of F - 1 for Q2, Lc1 and stage 2 together, where we have 0.10 for Q2 alone), because the cascode node carries both devices' capacitance. It leaves 1.2 dB to the 4.0 dB limit at slow_hot.
+   ``signoff sim signoff/lna.toml noise --corner tt`` on the extracted core gives 1.98 dB (F - 1 = 0.58). Of the amplifier's own output noise, Q1 makes 41% (20.5% per instance), Q2 20%, the Lb coil 14%, Rc1 6.5%, Q4 3.2%, Lc1 2.7%, Rc2 2.5%, Lc2 2.0%, Le1 1.8%, Q3 1.7% and Rb1 1.6%. The extraction renames devices, so the shares print as X37 and X38 (Q1), X40 and X41 (Q2), X23 (Rc1), X21 (Rc2) and X35 (Rb1), and build/extracted/lna_core.spice maps them. The highest figure over the ten corners is 3.13 dB at slow_hbt_fast_rc_hot, which leaves 0.87 dB to the 4.0 dB limit. On the first cut's schematic the figure was 1.82 dB, and Rc1 costs most of the difference.
 
 Bench times
-   CPU time of ``signoff sim signoff/lna.toml BENCH --corner slow_cold --samples 0`` (user plus system, signoff's start-up included): sparam 1.7 s, noise 1.8 s, tran 16.8 s, core_dc 2.0 s. The whole ``signoff run signoff/lna.toml``, with six corners and 20 mismatch samples each of sparam and noise, took 21.5 s of wall time and 123 s of CPU time on 8 cores.
+   Wall time of ``signoff sim signoff/lna.toml BENCH --corner slow_cold --samples 0`` on the extracted core, signoff's start-up and extraction included: sparam 1.8 s, noise 1.6 s, core_dc 1.8 s and tran 24.3 s. ``signoff run signoff/lna_core.toml`` takes about 13 s (DRC 12 s on one thread). The whole run is recorded under Sign-off run times below.
 
 Supply isolation
-   ``make supply-check`` runs sparam with 1 uF on S1 and S2, and then with 1 uF on VCC alone. With VCC ideal, S21 at 24.125 GHz moves by 0.02 dB, so the stages barely couple through the bond wire and the bulk bank. With S1 and S2 ideal it moves by 0.49 dB (1.05 dB at the band's low edge), because the 10 pF bypasses add about -0.66 ohm of reactance in series with each collector coil and the tuning includes it. The plan's aim of 0.1 dB against ideal S1 and S2 is not met, and stays in signoff/pending.
+   ``make supply-check`` runs sparam once more with 1 uF from VCC to ground and fails if S21 moves by more than 0.1 dB. On the extracted core it moves by 0.006 dB at most, across the band and at 24.125 GHz, so the two stages don't couple through the bond wire and the bulk bank. The first cut compared against ideal S1 and S2 instead, which moved S21 by 0.49 dB, but that copy also removes the bypass reactance that is part of each tank, so it was no coupling test.
 
 Compression by hand
-   Before the model exists we ran tran at typical with the tone at -30, -25, -22 and -19 dBm (the deck with pin_dbm changed, run by hand). The gain was 15.39, 15.16, 14.56 and 13.53 dB against 15.47 dB at -40 dBm, so input P1dB sits near -21.8 dBm on the schematic, and Q4's peak VCE reached 1.59 V at -19 dBm. The ip1db row waits for the model's own figure.
+   Before the model exists we ran tran at typical on the first cut's schematic with the tone at -30, -25, -22 and -19 dBm (the deck with pin_dbm changed, run by hand). The gain was 15.39, 15.16, 14.56 and 13.53 dB against 15.47 dB at -40 dBm, so input P1dB sat near -21.8 dBm, and Q4's peak VCE reached 1.59 V at -19 dBm. On the extracted core at fast_cold, the same by-hand run gives 16.68 dB at -40 dBm and 16.05 dB at -25 dBm, a drop of 0.64 dB. Splitting the gain by node shows the input to C1 expanding by 0.5 dB while C1 to C2 loses 1.6 dB with about 0.3 V at C1, so at -25 dBm it is Q3's input that compresses. The cold fast corners sit about 1 dB from the input P1dB limit, and the ip1db row waits for the model's own figure.
 
 Mirror mismatch
-   Over 20 mismatch samples at typical (``signoff sim signoff/lna.toml core_dc --corner tt --samples 20``) the stage-1 current spreads from 2.31 to 2.88 mA (sigma 5.9%) and stage 2 from 1.44 to 1.79 mA (sigma 5.8%). S21 in band spreads from 13.0 to 15.3 dB in the same way. Halving Rb1 and the reference's base resistor raised the stage-1 sigma to 7.8%, and quartering them to 9.4%, so the spread comes from the VBE mismatch of the small references (Nx = 2 and 1) rather than from the base-current drops. This is for the mismatch work that comes next.
+   On the first cut's schematic, 20 mismatch samples at typical spread the stage-1 current from 2.31 to 2.88 mA (sigma 5.9%) and stage 2 from 1.44 to 1.79 mA (sigma 5.8%), and S21 in band with sigma 0.7 dB. Halving Rb1 and the reference's base resistor raised the stage-1 sigma, so the spread came from the VBE mismatch of the small references rather than from the base-current drops. Mirror 1's reference is now two Nx = 1 devices, which gives two mismatch draws, and the broadband tanks make S21 depend less on the stage-1 current. Over 20 samples at typical the lowest in-band S21 is 14.59 to 15.42 dB (sigma 0.25 dB) and the noise figure 1.89 to 2.03 dB. At slow_hbt_fast_res_hot, the corner of least S21, the lowest in-band S21 is 10.90 to 12.07 dB, which the row s21_mismatch_worst holds to 10 dB.
+
+Broadband tanks
+   The first cut peaked at 24.5 GHz at typical, and the MIMs' plus or minus 10% moved the peak by -0.97 and +1.10 GHz. At 85 C with fast capacitors the band's low edge sat on the slope, at 9.63 dB at fast_hot_low and 9.83 dB at slow_hbt_fast_rc_hot. We made both tanks broadband instead of moving them. Rc1 (0.43 kohm of rppd across Lc1) sets the interstage's loaded Q, and Rc2 across Lc2 the output's. Cc went from 10.7 to 15.6 um, so it is large against Q3's input and the interstage takes its capacitance from Q2 and Q3 (48 fF more on Cc moves it by 0.01 GHz). Cp2 went from 150 to 17 fF and Cout from 5.3 to 7.0 um. On the schematic the response then peaked at 24.02 GHz, flat within 0.1 dB across the band at 14.90 dB, and the MIM spread moved the lowest in-band S21 by 0.15 dB where it had moved it by 3.2 dB. What still moves the peak is the HBT corner, since the tanks now take their capacitance from the devices.
+
+Tuning knobs
+   Measured on the schematic at typical: Lc1 plus or minus 5% moves the band centre by 0.4 GHz the other way, Rc1 longer by 0.2 um (51 ohm) adds 0.39 dB, Le2 up 5% takes 0.27 dB with no shift, and Lc2 plus or minus 5% moves the output tank by 0.25 GHz the other way and sets S22. After a change of Le2, mirror 2's Re has to be trimmed again, because it carries ten times the coil's DC resistance.
+
+Tuning on the extracted core
+   With the schematic's values (Lc1 0.50 nH, Lc2 0.46 nH, Rc2 0.49 kohm) the extracted core peaked near 22.5 GHz, with S21 of 14.34 dB at typical, a tilt of 1.3 dB across the band (14.90 dB at 23.5 GHz, 13.58 dB at 24.75 GHz) and 10.04 dB at slow_hbt_fast_rc_hot. The routing adds 18.3 fF at C1, 25.6 fF at X1 and 15.7 fF at C2. Lc1 went to 0.45 nH and Lc2 to 0.39 nH to recentre both tanks, and Rc2 went from 1.63 to 2.6 um long (0.73 kohm), which wins back the gain after Q3 without more swing at C1. Le2 stayed at 1.15 nH. At typical S21 is now 15.22 dB at 23.5 GHz and 15.11 dB at 24.75 GHz, and the lowest in-band S21 over the ten corners is 11.61 dB at slow_hbt_fast_res_hot. Two other tunings were rejected because the gain drop at -25 dBm at fast_cold grew: Le2 at 0.95 nH (0.88 dB, against 0.79 dB before the retune) and Rc1 at 1.8 um (0.87 dB). Le2 at 1.05 nH with Rc2 at 2.3 um gave 0.75 dB, and we kept the version that leaves Le2 alone (0.64 dB).
+
+Corner probes
+   Besides the configured corners we ran sparam and noise at six more points inside the ranges: hbt wcs with res wcs and cap bcs, with res bcs and cap wcs, and with both bcs at 2.2 V, all at 85 C and the first two at 1.8 V; hbt bcs with res wcs and cap bcs at 1.8 V and 85 C; hbt bcs with res bcs and cap wcs at 2.2 V and -40 C; and hbt wcs with res and cap bcs at 1.8 V and -40 C. Fast resistors with slow capacitors and HBTs at 1.8 V and 85 C gave the least S21, 11.61 dB against 11.88 dB at the configured slow_hbt_fast_rc_hot, because fast resistors lower the loaded Q of both tanks. That point is now the corner slow_hbt_fast_res_hot and carries the mismatch row. The other points gave 12.13 to 16.51 dB, with noise figures of 1.19 to 3.06 dB.
+
+Layout
+   layout/lna_core.py draws the core in 331 by 346 um (114,530 um2), with the RF path along one row from west to east: mirror 1's two references, Q1a, Q1b, Q2a and Q2b, then mirror 2's reference, Q3 and Q4. Each reference sits just west of its CE device in the same orientation. Q2 and Q4 are turned by 180 degrees, so C1 and C2 leave southward to their pins and the CB bases leave northward. The eight bulk MIMs form two rows at the north edge, and the four bypass MIMs a row south of them below a VCC lane that holds Rs1, Rs2 and Rdamp. The coil pins sit on TopMetal2 along the south edge, and five ptap1 cells tie the substrate to GND. Extraction puts 12.3 fF on BX, 15.4 fF on B1, 20.2 fF on E1, 18.3 fF on C1, 25.6 fF on X1, 15.6 fF on B3, 12.0 fF on E3, 12.8 fF on X3, 15.7 fF on C2 and 11.1 fF on RFOUT, with the PCells' own strips and the MIM plates' fringes counted. The coil leads outside the core are 4 fF each in spice/lna.spice.
 
 Failures and fixes
 ------------------
@@ -34,7 +49,7 @@ S2 left without a DC feed
    The first netlist bypassed S2 but fed it from nowhere, so stage 2's collector sat at 15 mV and S21 came out at -4 dB. S2 is now fed from VCC through a 9 ohm rppd (Rs2), which also keeps S2 a net of its own beside VCC.
 
 Stage currents low by the coils' resistance
-   Stage 2 ran at 1.30 mA instead of 1.5 mA. The coil model's series resistance (2 pi f0 L / Q) carries DC too, and 1.5 mA through Le2 drops about 9 mV that the mirror's reference didn't see. A 0.6 nH Le2 cost 26% of the current, and the heavier degeneration that sets the gain would cost more. Each reference now has an rppd in its emitter of 10 times its stage's coil resistance (9 ohm in mirror 1, 95 ohm in mirror 2), so both sides of the mirror drop the same voltage. The stages now run at 2.52 and 1.54 mA, and at 2.45 to 2.58 and 1.51 to 1.62 mA over the corners.
+   Stage 2 ran at 1.30 mA instead of 1.5 mA. The coil model's series resistance (2 pi f0 L / Q) carries DC too, and 1.5 mA through Le2 drops about 9 mV that the mirror's reference didn't see. A 0.6 nH Le2 cost 26% of the current, and the heavier degeneration that sets the gain would cost more. Each reference now has an rppd in its emitter of 10 times its stage's coil resistance (9 ohm in mirror 1, 95 ohm in mirror 2), so both sides of the mirror drop the same voltage. The stages then ran at 2.52 and 1.54 mA. After the later trims (7 ohm and 103 ohm, with Le2 at 1.15 nH) they run at 2.50 and 1.50 mA at typical, and at 2.44 to 2.55 and 1.45 to 1.56 mA over the corners.
 
 Q1 too close to saturation at 1.8 V
    The first cascode bias gave Q1 0.43 V of VCE at slow_hot and 0.46 V at slow_cold, under the 0.5 V that keeps it out of quasi-saturation. The bias follows VCC through the ratio of the divider, so we raised the lower rppd relative to the upper one. Q1 and Q3 now keep 0.61 to 0.66 V at 1.8 V, and 1.02 V at most at 2.2 V.
@@ -43,13 +58,52 @@ Slow start-up
    After the supply ramp, stage 1 overshot to 2.70 mA and took about 150 ns to settle to 2.52 mA. The cascode bias node, with 7.5 kohm of divider against 3.3 pF of Cb2, Cb4 and its own capacitor, had a time constant of about 25 ns. We halved both divider resistors (from about 35 to 70 uA of bias current, inside the 0.1 mA budget), and the stage currents now settle within 1% by 100 ns. The quiet window of tran starts at 110 ns.
 
 Output mismatched
-   With Cout and Lc2 alone the collector saw the coil's own loss (Q times omega L, about 1.8 kohm) and S22 was -2.4 dB. A 150 fF MIM (Cp2) from C2 to GND with Lc2 at 0.2 nH lowers the tank impedance, and S22 is now -8.1 dB at typical. It is -2.5 to -5 dB at the other corners, because the MIM's spread moves the output tank. No limit applies to S22, and the next round of tuning should make the output tank less sensitive.
+   With Cout and Lc2 alone the collector saw the coil's own loss (Q times omega L, about 1.8 kohm) and S22 was -2.4 dB. A 150 fF MIM (Cp2) from C2 to GND with Lc2 at 0.2 nH lowers the tank impedance, and S22 is now -8.1 dB at typical. It was -2.5 to -5 dB at the other corners, because the MIM's spread moved the output tank. Rc2 and a 17 fF Cp2 (Broadband tanks, above) now keep S22 at -8.1 dB or better at every corner.
 
 mu at the edge of 1 at low frequency
-   Below the band the DC-blocked output looked almost lossless, S22 was close to 0 dB and mu was 1.0003 at 1 GHz. A 2 kohm rppd from RFOUT to GND makes the output lossy there, costs about 0.1 dB of gain and gives RFOUT a DC level. mu is now at least 1.0235 from 1 to 75 GHz at every corner, lowest at 75 GHz.
+   Below the band the DC-blocked output looked almost lossless, S22 was close to 0 dB and mu was 1.0003 at 1 GHz. A 2 kohm rppd from RFOUT to GND makes the output lossy there, costs about 0.1 dB of gain and gives RFOUT a DC level. mu was then at least 1.0235 from 1 to 75 GHz at every corner, lowest at 75 GHz. With the broadband tanks it is at least 1.0475, lowest at 1 GHz.
 
 Bypass reactance in the tanks
    With 5 pF bypasses, making S1 and S2 ideal moved S21 by 0.78 dB at 24.125 GHz (1.7 dB in band), and making VCC ideal moved it by 0.085 dB. We doubled both bypasses to 10 pF, the top of the plan's range, doubled the bulk bank to 64 pF to keep it at three times the bypasses, and tuned again. The shifts are now 0.49 dB and 0.02 dB.
 
 Transient gain differs from S21 by up to 0.15 dB
    At typical, S21 at 24.125 GHz is 15.32 dB, while tran gives 15.47 dB (``make sim`` and ``signoff run`` agree). The same deck with a 0.25 ps step and reltol of 1e-4 gives 15.41 dB and a third of the residual swing, so the spread is the transient's integration error on a 24 GHz tone. It is small against the 10 dB row and the 0.5 mV ring-down limit, and the model will be compared with S21 from sparam, not with tran.
+
+Output tank without a resistor
+   Shrinking Cp2 and raising Lc2 alone raised the tank impedance with Lc2. S22 went to -1 to -3 dB and the response jumped to the interstage resonance near 29 GHz. Rc2 across Lc2, with Cout sized again, fixed it.
+
+Response tilted high
+   The first broadband tuning peaked at 25.1 to 25.4 GHz, because the interstage now sets the peak and its capacitance is the devices'. A larger Lc1 centred it.
+
+Stage-2 current fell when Le2 rose
+   Mirror 2's emitter rppd had stayed fixed while the coil's DC resistance grew, so stage 2 lost current. Re has to follow Le2 and then be trimmed. A larger Re raises the stage current, so both references' Re were trimmed down, which put the stages at 2.500 and 1.501 mA.
+
+Slow start-up with 20 kohm base feeds
+   Doubling Rb1 and Rb3 to 20 kohm (and Rr to 198 kohm) cut the stage-1 current's mismatch sigma from 6.8% to 2.4% together with the split reference. B1 carries about 1.3 pF (Q1's input and Cin to the source), so at fast_hbt_slow_rc_cold stage 1 was still 24% low at 70 ns. We went back to 10 kohm and kept the split reference (two Nx = 1 devices, two mismatch draws), which gives a stage-1 sigma of 4.1% at typical.
+
+Cascode divider at 50 uA
+   With the divider leaned to 50 uA, stage 1 was still 0.97% off its final current at 110 ns at slow_cold. At 61 uA with Cvcb cut from 0.6 to 0.15 pF it is within 0.31%, and 0.53% at fast_hbt_slow_rc_cold.
+
+Early compression of the first broadband version
+   With Rc1 at 0.86 kohm, Lc1 0.54 nH and Le2 1.9 nH, a -25 dBm tone lowered the transient gain by 0.96 dB at fast_cold and 1.07 dB at fast_hbt_slow_rc_cold, against 0.26 and 0.24 dB on the first cut. Less cascode bias, more Le2 and Cc back at 0.17 pF didn't help, so stage 1 compressed, driven by the resonant interstage swing. A lower interstage impedance (Rc1 0.43 kohm, Lc1 0.50 nH, Le2 1.15 nH) brought the drop to 0.68 and 0.81 dB, at a cost of 0.4 dB of worst-corner S21 and 0.08 dB of noise figure. Rc1 at 0.32 kohm with Le2 at 0.94 nH reached 0.55 dB, but the worst corner fell to about 11.4 dB.
+
+Open at mirror 2's emitter
+   The first full layout had one M2.b error and 27 nets against the schematic's 26. The Metal2 lead to the reference's emitter stopped 0.075 um short of the bar, because the single-emitter PCell's bar starts 0.925 um west of the emitter and the lead was placed from a wrong offset. The lead now lands on the bar. LVS had also listed ER and VD as unmatched, since the open confused these look-alike nets.
+
+TopMetal1 notches at the bypass row
+   The TopMetal1 bars that join the bypass MIMs' top plates sat 1.5 um above them and left gaps under 1.64 um (TM1.b). They now sit 2 um from the MIM edge.
+
+No probe net without LVS
+   core_dc printed nothing in that run, because LVS had failed and the extracted netlist then lacks the schematic's net names (X1). It came back with the LVS match.
+
+Retuned sizes breaking the wiring
+   We scaled every size by 0.7, 0.85, 1.15 and 1.3, and the MIMs and resistors apart, with a schematic scaled the same way. Wires drawn at fixed coordinates missed the contacts of shrunken resistors, and Rb1's and Rb3's contacts moved off the IB bars when grown. Every resistor is now wired from its contact positions. Cc at 13.9 um made a TopMetal1 notch with the C1 lead (Cc moved 3 um south), the Metal5 link from Rdamp to ground vanished beside a 75 um Cs1b (its width is now clamped), and the DAMP tie missed a shrunken Cbulk2 (it moved to Rdamp's fixed end). Every variant then passed DRC and LVS.
+
+Devices moved by an edit
+   One search-and-replace moved the resistors and substrate taps into the device row. DRC failed in 25 rule classes and LVS found ports shorted through the substrate. The edit was reverted.
+
+Layout behind the retuned schematic
+   When the layout took Rc1, Rc2 and mirror 1's second reference, the two references sat 0.30 um apart (pSD.b wants 0.31 um), and the second reference's emitter wire on Metal2 crossed the Metal1-to-Metal3 stack of the shared base, which put its base and emitter on one net. The reference moved to x = 17.5 um, and each device's emitter wire now runs right of its centre and its base wire left of it.
+
+Cb2 fault not caught by the stability row
+   The planted fault that leaves Cb2 out of stage 1 (in the leaf and in the layout script) was expected to take mu under 1 at fast_cold, as it did on the first cut (-1.06 at 2.1 GHz). On the extracted core mu stays 1.058 at fast_cold and at least 1.0475 at every corner, lowest at 1 GHz as without the fault, while S21 at 24.125 GHz falls to between 1.3 and 5.6 dB. Rc1 and Rc2 now load both collector tanks, and their loss outweighs the negative resistance of a cascode whose base sees the 2.7 kohm bias feed. The design is not made weaker to catch it, so the fault stays in signoff/lna.toml and is listed in signoff/pending as a miss.

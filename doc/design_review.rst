@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases by hand from the npn13G2 model card's ranges and the plan's own figures, and nothing was simulated in the review. The table keeps each finding with the test or run that now covers it. Where a run is named, it was made on the schematic.
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases by hand from the npn13G2 model card's ranges and the plan's own figures, and nothing was simulated in the review. The table keeps each finding with the test or run that now covers it. Figures are from the extracted core unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -15,23 +15,23 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R1
      - Nothing set the gain. A cascode into a Q = 15 tank gives 35 to 40 dB, which costs input P1dB one for one.
      - blocker
-     - Le2 degenerates stage 2 and sets the gain (0.94 nH). No rppd across Lc1 was needed.
-     - sparam s21_db at tt (15.3 dB) and fast_cold (14.1 dB, ``signoff sim signoff/lna.toml sparam --corner fast_cold``). The model's input P1dB comes with the model.
+     - Le2 degenerates stage 2 and sets the gain (1.15 nH). Rc1 across Lc1 was added later for the broadband interstage (C1).
+     - sparam s21_db at tt (15.31 dB) and fast_cold (16.59 dB). The model's input P1dB comes with the model.
    * - R2
      - Both collector coils returned through the damped VCC decoupling, so the stages shared a resistance in series with each tank.
      - blocker
      - S1 and S2 are core pins with 10 pF undamped bypasses, S1 is fed through 20 ohm and S2 through 9 ohm, and the 64 pF bulk bank is damped with 4 ohm.
-     - ``make supply-check``: with VCC ideal, S21 moves 0.02 dB (coupling). With S1 and S2 ideal it moves 0.49 dB at 24.125 GHz, which is the bypass reactance tuned into both tanks. That comparison misses the 0.1 dB aim and is listed in signoff/pending.
+     - ``make supply-check``: with VCC ideal, S21 moves by 0.006 dB at most (C6 replaced the comparison with ideal S1 and S2).
    * - R3
      - Emitter ballast on the reference alone multiplied the stage current by up to 3.5.
      - serious
      - Ratios come from emitter counts. Ballast is in the bases (Rb1 and 10 x Rb1). The reference's emitter carries 10 times the DC resistance of its stage's emitter coil, so both sides drop the same voltage.
-     - core_dc rows stage1_current and stage2_current at every corner (2.45 to 2.58 mA, 1.51 to 1.62 mA).
+     - core_dc rows stage1_current and stage2_current at every corner (2.44 to 2.55 mA, 1.45 to 1.56 mA).
    * - R4
      - One Nx = 10 device can't be noise-matched to 50 ohm at 2.5 mA, and a 3 kohm base feed adds up to 1.1 dB.
      - serious
      - Q1 is two repeated Nx = 10 instances (two gave 1.79 dB, three 2.03 dB, four 2.48 dB in .noise). Rb1 is 10 kohm. The noise budget is kept in linear F.
-     - noise with per-device shares at tt and slow_hot (design notes). The -25 dBm tone at fast_cold comes with the compression work.
+     - noise with per-device shares at tt (design notes), and the row nf at every corner (3.13 dB at worst). A -25 dBm tone at fast_cold, run by hand, lowers the gain by 0.64 dB.
    * - R5
      - A mirror fault at half current moved input P1dB by 2 dB at most, inside the margin.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The CPU budget left out fault reruns and the model's drive sweep.
      - serious
      - Bench times are measured and the whole run is timed.
-     - Design notes: 1.7 s, 1.8 s, 16.8 s and 2.0 s for sparam, noise, tran and core_dc at slow_cold, and 21 s of wall time for the whole run.
+     - Design notes: 1.8 s, 1.6 s, 24.3 s and 1.8 s for sparam, noise, tran and core_dc at slow_cold on the extracted core, and the wall time of the whole run.
    * - R7
      - Five drive levels 6 dB apart could not fit compression with gain expansion.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A ratiometric cascode bias left Q1 0.37 to 0.46 V of VCE at slow_cold.
      - minor
      - A diode-connected npn13G2 over an rppd sets the cascode bases one VBE plus about 0.8 V above ground.
-     - core_dc rows headroom_q1 and headroom_q3 (0.63 V and 0.61 V at slow_cold, at most 1.02 V).
+     - core_dc rows headroom_q1 and headroom_q3 (0.63 V and 0.61 V at slow_cold, at most 1.01 V).
    * - R9
      - core_dc on the bare core had no DC path through the coils.
      - minor
@@ -80,15 +80,90 @@ A second reading of the plan found four more cases. Each held for the plan as wr
    * - S2
      - RF rows could stay on a schematic core with no wire loads, while the extracted core got only a DC row that capacitance can't move.
      - serious
-     - sparam, noise and tran will simulate the extracted core and fail without it, and wire loads stay only for the coil leads.
-     - Not built yet. Listed in signoff/pending (lna_core_rf_rows).
+     - sparam, noise, tran and core_dc simulate the extracted core and fail without it, and wire loads stay only for the coil leads.
+     - lna_core is the one cell of signoff/lna.toml, with its layout key.
    * - S3
      - The ring-down had no figure and no limit, so an internal oscillation that barely reaches RFOUT passed.
      - serious
      - tran prints the residual swing at C1, C2, VCC and RFOUT 3 to 8 ns after the tone stops.
-     - Row ringdown (at most 0.5 mV) at every corner, 0.058 mV at worst.
+     - Row ringdown (at most 0.5 mV) at every corner, 0.064 mV at worst.
    * - S4
      - Stability was never run where fast HBTs meet slow resistors and capacitors, since no locked corner has that crossing.
      - serious
      - Two corners of our own (hbt bcs with res and cap wcs, 2.2 V, -40 and 85 C) hold every row, stability and ring-down included.
-     - Rows stability and ringdown at fast_hbt_slow_rc_cold and fast_hbt_slow_rc_hot (mu 1.0235 at worst).
+     - Rows stability and ringdown at fast_hbt_slow_rc_cold and fast_hbt_slow_rc_hot (mu 1.0475 at worst).
+
+Review of the first cut
+-----------------------
+
+The first landed circuit was reviewed by reading its netlists and benches and by running the benches at the configured corners and at further points inside the specification's ranges. Its figures were from the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - At ff with hbt, res and cap bcs, 1.8 V and 85 C the lowest in-band S21 was 9.61 dB, and at hbt wcs with res and cap bcs, 1.8 V and 85 C it was 9.80 dB. The response peaked at 24.5 GHz and moved about 1.2 GHz with the MIM spread.
+     - serious
+     - Every crossing is a corner of signoff/lna.toml. The tanks were made broadband and centred on 24.125 GHz: an rppd across each collector coil (Rc1, Rc2) sets the loaded Q, Cc is large against Q3's input so that the interstage no longer depends on it, and the output tank holds far less MIM (Cp2 150 to 17 fF).
+     - Rows s21, s11, stability and function at all ten corners, on the extracted core (11.61 dB at worst). Row s21_mismatch_worst (20 samples at slow_hbt_fast_res_hot, 10.90 dB at worst).
+   * - C2
+     - S22 was -8.1 dB at typical but -2.5 to -3.8 dB at the other corners.
+     - moderate
+     - Rc2 sets the output tank's loss, and Cp2 is small.
+     - sparam s22_max_db at every corner (printed, no limit), -8.10 dB (slow_hot) at worst.
+   * - C3
+     - Cs1 and Cs2 were 82 by 82 um, over the kit's largest MIM (rule MIM.g, 5625 um2).
+     - serious
+     - Each is two 58 by 58 um instances, in the schematic and the layout.
+     - DRC and LVS in ``signoff run signoff/lna_core.toml``.
+   * - C4
+     - Rdamp (l = 0.35 um) and Rs2 (l = 0.4 um) were shorter than rppd's 0.5 um (rule Rppd.e).
+     - serious
+     - Both are 0.5 um long, with the width raised to keep the value (50 um and 23 um).
+     - DRC and LVS in ``signoff run signoff/lna_core.toml``.
+   * - C5
+     - Extraction would detune the tanks, and no RF row ran on the extracted core.
+     - serious
+     - lna_core is the one cell of signoff/lna.toml, with its layout, so every bench simulates its extraction. The estimated wire loads are gone, and only the coil leads outside the core stay (4 fF each). The coils and MIM sizes were tuned again on the extraction.
+     - Every row of signoff/lna.toml, printed as met on the extracted layout.
+   * - C6
+     - R2's comparison with S1 and S2 ideal also removed the bypass reactance that belongs to each tank.
+     - minor
+     - R2's test is S21 with VCC alone ideal, within 0.1 dB.
+     - ``make supply-check`` (fails over 0.1 dB), 0.006 dB.
+   * - C7
+     - Supply power was 9.06 mW against the 9 mW budget.
+     - minor
+     - Stage currents trimmed to 2.50 and 1.50 mA by the reference emitter resistors, and the cascode divider leaned from 70 to 61 uA.
+     - tran power_mw at tt, 8.93 mW.
+
+Review of the next steps
+------------------------
+
+One more reading covered the work planned for the drawn core and the model, with short schematic simulations on a scratch copy. The findings on the model (D2, D3, D5) come with the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - Removing Cb2 from the stage-1 leaf alone would no longer reach the simulation once sparam runs on the extracted core, because the layout script still draws it.
+     - blocker
+     - The fault's patch removes Cb2 from the leaf and from layout/lna_core.py, and its build line remakes the netlists, the LVS netlist and the GDS.
+     - The fault stage1_cb2_open in signoff/lna.toml, meant to fail spec:stability. It is not caught on the extracted core: mu stays 1.058 at fast_cold, because Rc1 and Rc2 damp both tanks, and only S21 collapses. It is listed in signoff/pending as a miss.
+   * - D4
+     - A stale unit inside a MIM bank passes LVS, which merges parallel devices and allows 1%.
+     - serious
+     - The stale size is planted on Cc, which stands alone on its nets.
+     - The fault stale_cc in signoff/lna_core.toml, which must fail lvs.

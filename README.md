@@ -1,6 +1,6 @@
 # 24 GHz low-noise amplifier on IHP SG13G2
 
-This is a hard macro for the receive channel of a contactless vital-sign radar: a two-stage, single-ended cascode LNA for 23.5 to 24.75 GHz on the open IHP SG13G2 kit. Both stages use inductive emitter degeneration, and each stage is biased by its own npn13G2 mirror from its own reference pin. The core holds the HBTs, the mirrors and every MIM capacitor. The five coils are lumped models with a Q of 15 at 24.125 GHz and sit outside the core.
+This is a hard macro for the receive channel of a contactless vital-sign radar: a two-stage, single-ended cascode LNA for 23.5 to 24.75 GHz on the open IHP SG13G2 kit. Both stages use inductive emitter degeneration, and each stage is biased by its own npn13G2 mirror from its own reference pin. The core holds the HBTs, the mirrors, every MIM capacitor and the rppd resistors, and is drawn by a KLayout script from the kit's PCells. The five coils are lumped models with a Q of 15 at 24.125 GHz and sit outside the core.
 
 ```
 RFIN -[Cin]- BX ~Lb~ B1 --- Q1 --- Q2 --- C1 ~Lc1~ S1 -[Rs1]- VCC
@@ -15,7 +15,7 @@ RFIN -[Cin]- BX ~Lb~ B1 --- Q1 --- Q2 --- C1 ~Lc1~ S1 -[Rs1]- VCC
                                                   GND
   ~L~ coil (in lna, outside the core)   [C] cap_cmim in series   Q2, Q4 common base
   Cp2 from C2 and Ro from RFOUT to GND   cascode bases from one VBE-tracking bias
-  damped 64 pF bulk decoupling on VCC
+  Rc1, Rc2 rppd across the collector coils, damped 64 pF bulk decoupling on VCC
 ```
 
 ## Ports
@@ -33,37 +33,49 @@ The core cell `lna_core` has a further pin for each coil terminal (BX, B1, E1, C
 
 ## Results
 
-The figures come from the schematic (the six xschem leaves with estimated wire loads, no layout yet), in the run `signoff run signoff/lna.toml` at the commit that carries this table. Corners are the locked tt, slow_hot, slow_cold and fast_cold plus two crossings of fast HBTs with slow resistors and capacitors at 2.2 V (-40 and 85 C).
+The figures come from the extracted core (capacitance extraction of the drawn `lna_core`, inside `lna` with its coils and coil leads). Each was printed by `signoff sim signoff/lna.toml BENCH --corner CORNER` (with `--samples 20` for the mismatch rows) at the commit that carries this table, and `signoff run signoff/lna.toml` runs the same benches. There are ten corners: the locked tt, slow_hot, slow_cold and fast_cold, and six crossings of fast or slow HBTs with fast or slow resistors and capacitors at 1.8 or 2.2 V and -40 or 85 C (signoff/lna.toml).
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
-| S21 at 24.125 GHz (sparam) | | 15.3 dB | |
-| Lowest S21, 23.5 to 24.75 GHz | at least 10 dB | 13.9 dB | 11.5 dB (fast_cold) |
-| Highest S11 in band | at most -7 dB | -13.6 dB | -10.9 dB (fast_cold) |
-| Lowest mu, 1 to 75 GHz | above 1 | 1.028 | 1.0235 (fast HBT, slow RC, 85 C) |
-| Noise figure at 24.125 GHz | at most 4.0 dB | 1.82 dB | 2.76 dB (slow_hot) |
-| Noise figure, stretch | at most 3.2 dB at typical | 1.82 dB | |
-| Transient gain, -40 dBm tone | at least 10 dB | 15.5 dB | 12.7 dB (slow_hot) |
-| Supply power, no signal | at most 18 mW | 9.06 mW | |
-| Lowest S21 over 20 mismatch samples | at least 10 dB | | 13.0 dB |
-| Noise figure over 20 mismatch samples | at most 4.0 dB | | 1.89 dB |
-| Stage currents (core_dc) | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.52 mA, 1.54 mA | 2.45 mA, 1.51 mA (slow_hot) |
-| Q1 and Q3 VCE (core_dc) | 0.5 to 1.6 V | 0.82 V, 0.81 V | 0.63 V, 0.61 V (slow_cold) |
-| Residual swing after the tone | at most 0.5 mV | 0.039 mV | 0.058 mV (slow_cold) |
+| S21 at 24.125 GHz (sparam) | | 15.31 dB | |
+| S21 at 23.5 and 24.75 GHz | | 15.22 dB, 15.11 dB | |
+| Lowest S21, 23.5 to 24.75 GHz | at least 10 dB | 15.11 dB | 11.61 dB (slow_hbt_fast_res_hot) |
+| Highest S11 in band | at most -7 dB | -14.87 dB | -12.92 dB (fast_cold) |
+| Highest S22 in band (no limit) | | -10.71 dB | -8.10 dB (slow_hot) |
+| Lowest mu, 1 to 75 GHz | above 1 | 1.0524 | 1.0475 (slow_hot) |
+| Noise figure at 24.125 GHz | at most 4.0 dB | 1.98 dB | 3.13 dB (slow_hbt_fast_rc_hot) |
+| Noise figure, stretch | at most 3.2 dB at typical | 1.98 dB | |
+| Transient gain, -40 dBm tone | at least 10 dB | 15.39 dB | 12.20 dB (slow_hbt_fast_res_hot) |
+| Supply power, no signal | at most 18 mW | 8.93 mW | |
+| Lowest S21 over 20 mismatch samples | at least 10 dB | 14.59 dB | 10.90 dB (slow_hbt_fast_res_hot) |
+| Noise figure over 20 mismatch samples | at most 4.0 dB | 2.03 dB | |
+| Stage currents (core_dc) | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.50 mA, 1.50 mA | 2.44 mA, 1.45 mA (slow_hbt_fast_res_hot) |
+| Q1 and Q3 VCE (core_dc) | 0.5 to 1.6 V | 0.82 V, 0.80 V | 0.63 V, 0.61 V (slow_cold) |
+| Q2 and Q4 peak VCE, -40 dBm tone | at most 2.2 V | 1.16 V, 1.19 V | 1.26 V, 1.30 V (slow_hbt_fast_rc_cold) |
+| Residual swing after the tone | at most 0.5 mV | 0.046 mV | 0.064 mV (slow_cold) |
+| S21 shift with VCC ideal (`make supply-check`) | at most 0.1 dB | 0.006 dB | |
 
-Input P1dB and the model's S21 wait for the real-number model, so they are not measured yet. Every open item is listed in `signoff/pending`.
+The drawn core is 331 by 346 um (114,530 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck and an LVS match of 47 devices and 14 ports. Input P1dB and the model's S21 wait for the real-number model, so they are not measured yet. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. Every open item is in `signoff/pending`.
+
+![Drawn core](doc/lna_core_layout.png)
+
+The picture is made by `make picture` from the GDS.
 
 ## Using it
 
-The project needs the `signoff` sign-off tool, ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from signoff is signed off. While rows are still listed in `signoff/pending`, signoff ends with `SIGNOFF OPEN` and the macro is not signed off.
+The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from signoff is signed off. While rows are still listed in `signoff/pending`, signoff ends with `SIGNOFF OPEN` and the macro is not signed off.
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the leaves and runs the four benches at typical in plain ngspice, then prints their figures |
+| `make netlists` | netlists the six xschem leaves |
+| `make layout` | draws the core into build/gds/lna_core.gds |
+| `make extracted` | extracts the core with `signoff extract` for runs by hand |
+| `make sim` | runs the four benches at typical on the extracted core in plain ngspice, then prints their figures |
 | `make check` | the measurement tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` (the test command) |
-| `make supply-check` | sparam with ideal AC grounds on the supply nodes, beside the real network |
+| `make supply-check` | sparam with VCC held ideal beside the real network, failing over 0.1 dB |
+| `make picture` | the layout picture doc/lna_core_layout.png |
 
-Each bench is a plain ngspice deck in `benches/` that also runs by hand at typical (`cd build/sim/X && ngspice -b ../../../benches/X.spice` with the kit's `.spiceinit` beside it). `benches/measure.tcl` turns the rawfiles that the decks write into figures (S-parameters and mu, noise figure and each device's share, transient gain, power and ring-down).
+Each bench is a plain ngspice deck in `benches/` that also runs by hand at typical on the extracted core (`cd build/sim/X && ngspice -b ../../../benches/X.spice` with the kit's `.spiceinit` beside it, after `make extracted`). `benches/measure.tcl` turns the rawfiles that the decks write into figures (S-parameters and mu, noise figure and each device's share, transient gain, power and ring-down).
 
 ## Files
 
@@ -71,8 +83,9 @@ Each bench is a plain ngspice deck in `benches/` that also runs by hand at typic
 |---|---|
 | `xschem/` | the six leaf schematics and the netlisting rc |
 | `spice/lna_core.spice` | the core: leaves, cascode bias and bulk decoupling |
-| `spice/lna.spice` | the macro: core, coil model and coils, estimated wire loads |
-| `benches/` | sparam, noise, tran and core_dc decks, the netlist and supply includes, `measure.tcl` |
-| `signoff/` | `lna.toml`, the locked `lna.limits.toml` and `pending` |
-| `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles |
-| `doc/` | design notes and the design review |
+| `spice/lna.spice` | the macro: core, coil model, coils and their leads |
+| `layout/` | `lna_core.py`, which draws the core, and `picture.py` |
+| `benches/` | sparam, noise, tran and core_dc decks, the netlist and supply includes, the supply check, `measure.tcl` |
+| `signoff/` | `lna.toml` (the whole amplifier on the extracted core), `lna_core.toml` (the drawn core), the locked `lna.limits.toml` and `pending` |
+| `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles, and the planted faults |
+| `doc/` | design notes, the design review and the layout picture |
