@@ -91,7 +91,7 @@ Early compression of the first broadband version
    With Rc1 at 0.86 kohm, Lc1 0.54 nH and Le2 1.9 nH, a -25 dBm tone lowered the transient gain by 0.96 dB at fast_cold and 1.07 dB at fast_hbt_slow_rc_cold, against 0.26 and 0.24 dB on the first cut. Less cascode bias, more Le2 and Cc back at 0.17 pF didn't help, so stage 1 compressed, driven by the resonant interstage swing. A lower interstage impedance (Rc1 0.43 kohm, Lc1 0.50 nH, Le2 1.15 nH) brought the drop to 0.68 and 0.81 dB, at a cost of 0.4 dB of worst-corner S21 and 0.08 dB of noise figure. Rc1 at 0.32 kohm with Le2 at 0.94 nH reached 0.55 dB, but the worst corner fell to about 11.4 dB.
 
 Open at mirror 2's emitter
-   The first full layout had one M2.b error and 27 nets against the schematic's 26. The Metal2 lead to the reference's emitter stopped 0.075 um short of the bar, because the single-emitter PCell's bar starts 0.925 um west of the emitter and the lead was placed from a wrong offset. The lead now lands on the bar. LVS had also listed ER and VD as unmatched, since the open confused these look-alike nets.
+   The first full layout had one M2.b error and 27 nets against the schematic's 26. The Metal2 wire to the reference's emitter stopped 0.075 um short of the bar, because the single-emitter PCell's bar starts 0.925 um west of the emitter and the wire was placed from a wrong offset. The wire now lands on the bar. LVS had also listed ER and VD as unmatched, since the open confused these look-alike nets.
 
 TopMetal1 notches at the bypass row
    The TopMetal1 bars that join the bypass MIMs' top plates sat 1.5 um above them and left gaps under 1.64 um (TM1.b). They now sit 2 um from the MIM edge.
