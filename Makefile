@@ -75,6 +75,7 @@ check: netlists test signoff
 supply-check: extracted
 	@mkdir -p build/sim/supply_check
 	cp $(KIT_SPICEINIT) build/sim/supply_check/.spiceinit
+	rm -f build/sim/supply_check/sparam_ideal_vcc.raw
 	cd build/sim/supply_check && ngspice -b ../../../benches/sparam_ideal_vcc.spice > run.log 2>&1
 	tclsh tools/sim_typical.tcl sparam > /dev/null
 	@tclsh benches/measure.tcl sparam build/sim/sparam/sparam.raw > build/sim/supply_check/real.txt

@@ -48,6 +48,8 @@ Layout
 Failures and fixes
 ------------------
 
+The notes from S2 left without a DC feed to the transient gain come from the first cut's schematic, and those from the output tank to the early compression from the broadband retune on the schematic, with the estimated wire loads. The layout notes are DRC and LVS rounds of ``signoff run signoff/lna_core.toml``, and the last note is from the extracted core.
+
 S2 left without a DC feed
    The first netlist bypassed S2 but fed it from nowhere, so stage 2's collector sat at 15 mV and S21 came out at -4 dB. S2 is now fed from VCC through a 9 ohm rppd (Rs2), which also keeps S2 a net of its own beside VCC.
 

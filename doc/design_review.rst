@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A mirror fault at half current moved input P1dB by 2 dB at most, inside the margin.
      - serious
      - Each fault's figure is computed before it is run. The circuit fault that moves the model is stage 2's emitter strapped to GND.
-     - The faults come with corners and mismatch, the model and the drawn core. They are listed in signoff/pending.
+     - The [[fault]] entries: stale_cc fails lvs in signoff/lna_core.toml, stage1_cb2_open is a listed miss of spec:stability (D1), and the gain fault comes with the model and is listed in signoff/pending.
    * - R6
      - The CPU budget left out fault reruns and the model's drive sweep.
      - serious
