@@ -145,10 +145,7 @@ proc analyse_levels {path} {
     if {$kept < $::MIN_KEPT} {
         fail "$path: too few window levels inside the device range ($kept, at least $::MIN_KEPT are needed)"
     }
-    foreach name {levels pin_max reference} {
-        dict set result $name [set $name]
-    }
-    return $result
+    dict create reference $reference levels $levels pin_max $pin_max
 }
 
 # Least squares of y = c1*x + c2*x^2, returning {c1 c2 rms}
