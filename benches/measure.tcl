@@ -572,10 +572,11 @@ proc window_points {raw start step count window label} {
     list $first $last
 }
 
-# Amplitude at f0 by a single-bin DFT over whole periods from sample first.
-# The integral is a trapezoid sum, and the last partial step up to the exact
-# end of the periods is interpolated to avoid leakage from a ragged edge.
-proc tone_amplitude {time samples first stop frequency} {
+# Phasor at f0 by a single-bin DFT over whole periods from sample first, as
+# {real imaginary} of the cosine amplitude. The integral is a trapezoid sum,
+# and the last partial step up to the exact end of the periods is interpolated
+# to avoid leakage from a ragged edge.
+proc tone_phasor {time samples first stop frequency} {
     set omega [expr {2.0 * acos(-1.0) * $frequency}]
     set real 0.0
     set imaginary 0.0
@@ -597,11 +598,12 @@ proc tone_amplitude {time samples first stop frequency} {
         set t $t_next
         set x $x_next
     }
-    expr {2.0 / ($stop - $begin) * hypot($real, $imaginary)}
+    set scale [expr {2.0 / ($stop - $begin)}]
+    list [expr {$scale * $real}] [expr {$scale * $imaginary}]
 }
 
-proc measure_tran {path words} {
-    set options [parse_tran_options $words]
+# Transient rawfile on a uniform time grid
+proc read_transient {path} {
     set raw [read_rawfile $path]
     expect_plot $raw "Transient Analysis"
     if {[dict get $raw complex]} {
@@ -612,8 +614,6 @@ proc measure_tran {path words} {
     if {$count < 2} {
         fail "$path: fewer than 2 time points"
     }
-
-    # Uniform grid
     set start [lindex $time 0]
     set step [expr {([lindex $time end] - $start) / ($count - 1)}]
     if {$step <= 0} {
@@ -626,6 +626,23 @@ proc measure_tran {path words} {
         }
         incr index
     }
+    list $raw $time $start $step $count
+}
+
+# Source and load phasors at f0 over the whole periods of a window
+proc window_phasors {raw time first end f0 source load} {
+    set begin [lindex $time $first]
+    set periods [expr {int(floor(($end - $begin) * $f0 + 1e-9))}]
+    if {$periods < $::MIN_PERIODS} {
+        fail "[dict get $raw path]: window from $begin s holds $periods periods of f0, fewer than $::MIN_PERIODS"
+    }
+    set stop [expr {min($begin + $periods / $f0, [lindex $time end])}]
+    list [tone_phasor $time $source $first $stop $f0] [tone_phasor $time $load $first $stop $f0]
+}
+
+proc measure_tran {path words} {
+    set options [parse_tran_options $words]
+    lassign [read_transient $path] raw time start step count
 
     set source [vector $raw v(src)]
     set load [vector $raw v(rfout)]
@@ -640,16 +657,10 @@ proc measure_tran {path words} {
     if {$step > 1.0 / ($::MIN_SAMPLES_PER_PERIOD * $f0)} {
         fail "$path: time step $step s is coarser than 1/($::MIN_SAMPLES_PER_PERIOD f0)"
     }
-    set first [lindex $window(tone) 0]
-    set begin [lindex $time $first]
-    set tone_end [lindex [dict get $options -tone] 1]
-    set periods [expr {int(floor(($tone_end - $begin) * $f0 + 1e-9))}]
-    if {$periods < $::MIN_PERIODS} {
-        fail "$path: tone window holds $periods periods of f0, fewer than $::MIN_PERIODS"
-    }
-    set stop [expr {min($begin + $periods / $f0, [lindex $time end])}]
-    set source_amplitude [tone_amplitude $time $source $first $stop $f0]
-    set load_amplitude [tone_amplitude $time $load $first $stop $f0]
+    lassign [window_phasors $raw $time [lindex $window(tone) 0] \
+        [lindex [dict get $options -tone] 1] $f0 $source $load] source_phasor load_phasor
+    set source_amplitude [cabs $source_phasor]
+    set load_amplitude [cabs $load_phasor]
     if {$source_amplitude <= 0 || $load_amplitude <= 0} {
         fail "$path: no tone at f0 on v(src) or v(rfout)"
     }
@@ -695,11 +706,124 @@ proc measure_tran {path words} {
     return $figures
 }
 
+# Drive levels
+
+proc parse_drive_options {words} {
+    set options [dict create -level {}]
+    while {[llength $words] > 0} {
+        set words [lassign $words option]
+        switch -- $option {
+            -f0 - -rs - -rl {
+                if {[dict exists $options $option]} {
+                    fail "option $option given twice"
+                }
+                set words [lassign $words value]
+                if {![is_number $value] || $value <= 0} {
+                    fail "option $option needs a positive number"
+                }
+                dict set options $option $value
+            }
+            -level {
+                set words [lassign $words begin end]
+                if {![is_number $begin] || ![is_number $end]} {
+                    fail "option -level needs two numbers"
+                }
+                if {$begin >= $end} {
+                    fail "option -level: window start must come before its end"
+                }
+                dict lappend options -level [list $begin $end]
+            }
+            default {
+                fail "unknown option '$option'"
+            }
+        }
+    }
+    foreach option {-f0 -rs -rl} {
+        if {![dict exists $options $option]} {
+            fail "option $option is missing"
+        }
+    }
+    if {[llength [dict get $options -level]] < 3} {
+        fail "at least three -level windows are needed"
+    }
+    return $options
+}
+
+# One row a level: available source power, transducer gain and phase at f0,
+# and the highest VBE and VCE of the probed devices while the level is on.
+# Device voltages come from vectors named vbe_* and vce_*.
+proc measure_drive {path words} {
+    set options [parse_drive_options $words]
+    lassign [read_transient $path] raw time start step count
+    set f0 [dict get $options -f0]
+    set rs [dict get $options -rs]
+    set rl [dict get $options -rl]
+    if {$step > 1.0 / ($::MIN_SAMPLES_PER_PERIOD * $f0)} {
+        fail "$path: time step $step s is coarser than 1/($::MIN_SAMPLES_PER_PERIOD f0)"
+    }
+    set source [vector $raw v(src)]
+    set load [vector $raw v(rfout)]
+
+    set probes {vbe {} vce {}}
+    set index 0
+    foreach name [dict get $raw names] {
+        if {[regexp -nocase {^(?:v\()?(vbe|vce)_[^()]+\)?$} $name -> kind]} {
+            dict lappend probes [string tolower $kind] [lindex [dict get $raw columns] $index]
+        }
+        incr index
+    }
+    foreach kind {vbe vce} {
+        if {[llength [dict get $probes $kind]] == 0} {
+            fail "$path: no ${kind}_* vectors"
+        }
+    }
+
+    set rows {}
+    set level 0
+    foreach window [dict get $options -level] {
+        incr level
+        lassign [window_points $raw $start $step $count $window "level $level"] first last
+        lassign [window_phasors $raw $time $first [lindex $window 1] $f0 $source $load] \
+            source_phasor load_phasor
+        set source_amplitude [cabs $source_phasor]
+        set load_amplitude [cabs $load_phasor]
+        if {$source_amplitude <= 0 || $load_amplitude <= 0} {
+            fail "$path: no tone at f0 on v(src) or v(rfout) in level $level"
+        }
+        set pin_dbm [expr {10.0 * log10($source_amplitude ** 2 / (8.0 * $rs) / 1e-3)}]
+        set gain_db [expr {10.0 * log10(4.0 * $rs / $rl * ($load_amplitude / $source_amplitude) ** 2)}]
+        lassign [cmul $load_phasor [conj $source_phasor]] real imaginary
+        set phase_deg [expr {atan2($imaginary, $real) * 180.0 / acos(-1.0)}]
+        set row [list $pin_dbm $gain_db $phase_deg]
+        foreach kind {vbe vce} {
+            set peak -Inf
+            foreach samples [dict get $probes $kind] {
+                set peak [expr {max($peak, [tcl::mathfunc::max {*}[lrange $samples $first $last]])}]
+            }
+            lappend row $peak
+        }
+        foreach value $row {
+            if {![is_finite $value]} {
+                fail "$path: level $level gives a figure that is not a finite number ($value)"
+            }
+        }
+        lappend rows $row
+    }
+
+    set lines [list "# drive levels of $path at [expr {$f0 / 1e9}] GHz" \
+        "# pin_dbm gain_db phase_deg vbe_peak_v vce_peak_v"]
+    foreach row $rows {
+        lappend lines [format "%.4f %.4f %.3f %.4f %.4f" {*}$row]
+    }
+    puts [join $lines \n]
+}
+
 # Command line
 
 proc main {arguments} {
     set usage "usage: measure.tcl sparam|noise FILE.raw\
-        | tran FILE.raw -f0 HZ -rs OHM -rl OHM -quiet T1 T2 -tone T3 T4 -silent T5 T6"
+        | tran FILE.raw -f0 HZ -rs OHM -rl OHM -quiet T1 T2 -tone T3 T4 -silent T5 T6\
+        | drive FILE.raw -f0 HZ -rs OHM -rl OHM -level T1 T2 -level T3 T4 -level T5 T6 ..."
     set words [lassign $arguments command path]
     if {$path eq ""} {
         fail $usage
@@ -713,6 +837,10 @@ proc main {arguments} {
         }
         tran {
             set figures [measure_tran $path $words]
+        }
+        drive {
+            measure_drive $path $words
+            return
         }
         default {
             fail $usage

@@ -1,16 +1,18 @@
 * supply feed and bias references of every bench
 
 * board supply, bond wire
-* Vsup and the references ramp from zero in a transient. DC analyses take the dc value.
-.param vdd=2.0 ramp=2n
-Vsup vs 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* Vsup and the references ramp from zero in a transient, or start at their DC
+* values with powerup=0 (a transient from the operating point). DC analyses
+* take the dc value.
+.param vdd=2.0 ramp=2n powerup=1
+Vsup vs 0 dc {vdd} pwl(0 {vdd*(1-powerup)} {ramp} {vdd})
 Cboard vs 0 100p
 Lbond vs bond 1n
 Rbond bond vcc 0.2
 
 * references from the board supply
 * Each is a 200 kohm Norton source, so it loads the pin as a real one would.
-Iref1 vs ib1 dc 250u pwl(0 0 {ramp} 250u)
+Iref1 vs ib1 dc 250u pwl(0 {250u*(1-powerup)} {ramp} 250u)
 Rref1 vs ib1 200k
-Iref2 vs ib2 dc 150u pwl(0 0 {ramp} 150u)
+Iref2 vs ib2 dc 150u pwl(0 {150u*(1-powerup)} {ramp} 150u)
 Rref2 vs ib2 200k

@@ -1,0 +1,266 @@
+# model: the real-number model fitted on the transistors at one corner
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set SPOT_FREQUENCY 24.125e9
+set R0 50.0
+
+# Drive window
+# Stage 2's swing into the load sets the output 1 dB point at about -7.5 dBm
+# whatever the gain (-7.7 dBm at typical, -6.5 dBm on the schematic with Le2
+# strapped), so the window is placed from the S21 of the same run and follows
+# the gain. Nine levels 1.5 dB apart straddle the expected input P1dB, and the
+# reference level sits 12 dB below the lowest of them.
+set OUTPUT_P1DB_DBM -7.5
+set LEVELS 9
+set LEVEL_STEP_DB 1.5
+set REFERENCE_BELOW_DB 12.0
+
+# Drive timing
+# The gain settles to within 0.03 dB about 1 ns after each step, so each level
+# is measured over the last 1 ns (24 periods) of its 2.5 ns.
+set REFERENCE_DWELL 3e-9
+set LEVEL_DWELL 2.5e-9
+set MEASURE 1e-9
+set EDGE 0.2e-9
+
+proc fail {message} {
+    error $message
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs a command in the run folder and returns its output, failing on a
+# non-zero exit
+proc run {label args} {
+    if {[catch {exec {*}$args 2>@1} output]} {
+        fail "$label failed: $output"
+    }
+    return $output
+}
+
+# ngspice exits 0 after many errors, so its log and the rawfile are checked too
+proc spice {name deck} {
+    set raw $name.raw
+    file delete -force $raw $name.log
+    write_text $name.spice $deck
+    if {[catch {exec ngspice -b $name.spice > $name.log 2>@1}]} {
+        fail "ngspice failed on $name, see [file join [pwd] $name.log]"
+    }
+    set log [read_text $name.log]
+    if {[regexp -line {^(Error|ERROR).*$} $log line]} {
+        fail "$name: $line"
+    }
+    if {![file isfile $raw]} {
+        fail "$name wrote no rawfile, see [file join [pwd] $name.log]"
+    }
+    return $raw
+}
+
+proc is_finite {value} {
+    expr {![catch {expr {$value > -Inf && $value < Inf}} finite] && $finite}
+}
+
+proc figures {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || ![is_finite $value]} {
+                fail "figure $name is not a number: $value"
+            }
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+proc figure {values name where} {
+    if {![dict exists $values $name]} {
+        fail "$where printed no $name"
+    }
+    dict get $values $name
+}
+
+proc measure {args} {
+    figures [run "measure.tcl [lindex $args 0]" tclsh [file join $::root benches measure.tcl] {*}$args]
+}
+
+proc source_amplitude {pin_dbm} {
+    expr {sqrt(8.0 * $::R0 * 1e-3 * pow(10.0, $pin_dbm / 10.0))}
+}
+
+proc main {} {
+    set folder [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set corner [environment SIGNOFF_CORNER]
+    set vdd [environment SIGNOFF_VDD]
+    set kit [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $kit]} {
+        fail "no $kit"
+    }
+    set ::env(PDK) ihp-sg13g2
+    cd $folder
+    file copy -force $kit .spiceinit
+
+    # The deck restates the corner's supply after supply.inc, whose own vdd
+    # would win otherwise: ngspice takes the last .param of a name.
+    set head [join [list \
+        "* model: the LNA at corner $corner" \
+        ".include $header" \
+        ".include $netlist" \
+        ".include [file join $::root spice lna.spice]" \
+        ".include [file join $::root benches supply.inc]" \
+        ".param vdd=$vdd powerup=0" \
+        "" \
+        "Xlna rfin rfout vcc 0 ib1 ib2 lna" \
+        ""] \n]
+
+    # Small signal
+    set raw [spice sparam "$head
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.control
+set num_threads=1
+set filetype=ascii
+sp lin 593 1e9 75e9
+write sparam.raw S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end
+"]
+    set s21_transistor [figure [measure sparam $raw] s21_db sparam]
+
+    # Noise
+    set raw [spice noise "$head
+Vsrc src 0 dc 0 ac 1
+Rsrc src rfin 50 noisy=0
+Rload rfout 0 50 noisy=0
+.options sparse
+.control
+set num_threads=1
+set filetype=ascii
+noise v(rfout) Vsrc lin 1 $::SPOT_FREQUENCY $::SPOT_FREQUENCY 1
+setplot noise1
+write noise.raw all
+.endc
+.end
+"]
+    set nf_transistor [figure [measure noise $raw] nf_db noise]
+
+    # Drive levels from the S21 of this run
+    set centre [expr {$::OUTPUT_P1DB_DBM + 1.0 - $s21_transistor}]
+    set lowest [expr {$centre - ($::LEVELS - 1) / 2.0 * $::LEVEL_STEP_DB}]
+    set levels [list [expr {$lowest - $::REFERENCE_BELOW_DB}]]
+    for {set index 0} {$index < $::LEVELS} {incr index} {
+        lappend levels [expr {$lowest + $index * $::LEVEL_STEP_DB}]
+    }
+
+    # Envelope and measurement windows
+    set amplitude [source_amplitude [lindex $levels 0]]
+    set points [list 0 $amplitude $::REFERENCE_DWELL $amplitude]
+    set windows [list -level [expr {$::REFERENCE_DWELL - $::MEASURE}] $::REFERENCE_DWELL]
+    set time $::REFERENCE_DWELL
+    foreach level [lrange $levels 1 end] {
+        set amplitude [source_amplitude $level]
+        lappend points [expr {$time + $::EDGE}] $amplitude
+        set time [expr {$time + $::LEVEL_DWELL}]
+        lappend points $time $amplitude
+        lappend windows -level [expr {$time - $::MEASURE}] $time
+    }
+    set envelope {}
+    foreach {t value} $points {
+        append envelope [format " %.6g %.8g" $t $value]
+    }
+
+    set probes {vbe_q1 vbe_q2 vbe_q3 vbe_q4 vce_q1 vce_q2 vce_q3 vce_q4}
+    set saved "v(src) v(rfout)"
+    foreach probe $probes {
+        append saved " v($probe)"
+    }
+    set raw [spice drive "$head
+.param f0=$::SPOT_FREQUENCY
+Venv envelope 0 pwl($envelope )
+Bsrc src 0 v = v(envelope) * sin(2*3.14159265358979*f0*time)
+Rsrc src rfin 50
+Rload rfout 0 50
+
+* device voltages
+Bvbe_q1 vbe_q1 0 v = v(xlna.b1) - v(xlna.e1)
+Bvce_q1 vce_q1 0 v = v(xlna.xcore.x1) - v(xlna.e1)
+Bvbe_q2 vbe_q2 0 v = v(xlna.xcore.xstage1_cb) - v(xlna.xcore.x1)
+Bvce_q2 vce_q2 0 v = v(xlna.c1) - v(xlna.xcore.x1)
+Bvbe_q3 vbe_q3 0 v = v(xlna.xcore.b3) - v(xlna.e3)
+Bvce_q3 vce_q3 0 v = v(xlna.xcore.x3) - v(xlna.e3)
+Bvbe_q4 vbe_q4 0 v = v(xlna.xcore.xstage2_cb) - v(xlna.xcore.x3)
+Bvce_q4 vce_q4 0 v = v(xlna.c2) - v(xlna.xcore.x3)
+
+.control
+set num_threads=1
+set filetype=ascii
+tran 1p $time 0 1p
+linearize $saved
+write drive.raw $saved
+.endc
+.end
+"]
+    write_text levels.txt [run "measure.tcl drive" tclsh [file join $::root benches measure.tcl] drive \
+        $raw -f0 $::SPOT_FREQUENCY -rs $::R0 -rl $::R0 {*}$windows]\n
+
+    # Fit
+    set fit [figures [run "fit" tclsh [file join $::root model fit.tcl] fit levels.txt \
+        -nf $nf_transistor -corner $corner -out params.txt]]
+
+    # Model in Icarus
+    set model [file join $::root model]
+    run iverilog iverilog -g2012 -o model.vvp -s lna_model_run \
+        [file join $model lna_model.sv] [file join $model lna_model_run.sv]
+    set measured [figures [run vvp vvp -n model.vvp +lna_params=params.txt +sweep=sweep.txt]]
+    set p1db [figures [run "P1dB search" tclsh [file join $::root model fit.tcl] p1db sweep.txt levels.txt]]
+
+    set s21_model [figure $measured s21_db model]
+    set results [list \
+        ip1db_dbm [figure $p1db ip1db_dbm "P1dB search"] \
+        ip1db_bound [figure $p1db ip1db_bound "P1dB search"] \
+        s21_db $s21_model \
+        s21_transistor_db $s21_transistor \
+        s21_error_db [expr {abs($s21_model - $s21_transistor)}] \
+        nf_db [figure $measured nf_db model] \
+        nf_transistor_db $nf_transistor \
+        direct_ip1db_dbm [figure $fit direct_ip1db_dbm fit] \
+        direct_ip1db_bound [figure $fit direct_ip1db_bound fit] \
+        levels_kept [figure $fit levels_kept fit] \
+        fit_rms_db [figure $fit fit_rms_db fit] \
+        drive_low_dbm $lowest \
+        drive_high_dbm [lindex $levels end]]
+    set lines {}
+    foreach {name value} $results {
+        if {![string is double -strict $value] || ![is_finite $value]} {
+            fail "$name is not a finite number ($value)"
+        }
+        lappend lines [format "%s = %.6g" $name $value]
+    }
+    puts [join $lines \n]
+}
+
+if {[catch {main} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
