@@ -1,0 +1,175 @@
+// Self-checking testbench of the LNA model against its own parameter file
+`timescale 1ps / 1ps
+
+module lna_model_tb #(
+  parameter integer MODEL_SEED = 1,
+  parameter integer SOURCE_SEED = 2
+);
+  import lna_model_pkg::*;
+
+  lna_model_bench #(
+    .MODEL_SEED(MODEL_SEED),
+    .SOURCE_SEED(SOURCE_SEED)
+  ) bench ();
+
+  string path;
+  string corner;
+  real gain_db;
+  real phase_deg;
+  real nf_db;
+  real pin_max_dbm;
+  real am_1;
+  real am_2;
+  real pm_1;
+  real pm_2;
+
+  integer checks = 0;
+  integer failures = 0;
+
+  function automatic real gain_change_db(real x);
+    return am_1 * x + am_2 * x * x;
+  endfunction
+
+  function automatic real phase_change_deg(real x);
+    return pm_1 * x + pm_2 * x * x;
+  endfunction
+
+  function automatic real magnitude(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Set 1 dB point: smallest positive root of am_1 x + am_2 x^2 = -1, or 0 if there is none
+  function automatic real compression_x();
+    real discriminant;
+    real roots [2];
+    real smallest;
+
+    if (am_2 == 0.0) return am_1 < 0.0 ? -1.0 / am_1 : 0.0;
+    discriminant = am_1 * am_1 - 4.0 * am_2;
+    if (discriminant < 0.0) return 0.0;
+    roots[0] = (-am_1 + $sqrt(discriminant)) / (2.0 * am_2);
+    roots[1] = (-am_1 - $sqrt(discriminant)) / (2.0 * am_2);
+    smallest = 0.0;
+    for (int index = 0; index < 2; index++)
+      if (roots[index] > 0.0 && (smallest == 0.0 || roots[index] < smallest))
+        smallest = roots[index];
+    return smallest;
+  endfunction
+
+  // Output power at drive x, in units of G p_max, held once it stops rising.
+  // We step along x 10^(dG/10) instead of solving for the peak, so the check
+  // does not share the model's closed form.
+  function automatic real held_output(real x_drive);
+    real x;
+    real value;
+    real highest;
+
+    highest = 0.0;
+    for (int step = 1; step <= 100000; step++) begin
+      x = x_drive * step / 100000.0;
+      value = x * $pow(10.0, gain_change_db(x) / 10.0);
+      if (value < highest) return highest;
+      highest = value;
+    end
+    return highest;
+  endfunction
+
+  task automatic report(input string name, input string figures, input bit ok);
+    $display("%-32s %s  %s", name, figures, ok ? "pass" : "FAIL");
+    checks++;
+    if (!ok) failures++;
+  endtask
+
+  initial begin : checks_run
+    real small_gain_db;
+    real small_phase_deg;
+    real measured_nf_db;
+    bit small_beyond;
+    real x_compression;
+    real pin_compression_dbm;
+    real compression_gain_db;
+    real compression_phase_deg;
+    real compression_db;
+    real phase_shift_deg;
+    real expected_shift_deg;
+    real pin_over_dbm;
+    real over_gain_db;
+    real over_phase_deg;
+    bit over_beyond;
+    real pout_over_dbm;
+    real expected_pout_dbm;
+
+    // Read our own copy after the model has read its file, so a bad file is reported by the model.
+    #1;
+    if (!$value$plusargs("lna_params=%s", path))
+      $fatal(1, "lna_model_tb: no parameter file, give +lna_params=FILE");
+    read_params(path, "lna_model_tb", corner, gain_db, phase_deg, nf_db, pin_max_dbm,
+                am_1, am_2, pm_1, pm_2);
+    $display("lna_model_tb: corner %s from %s", corner, path);
+
+    // small signal and noise floor
+    bench.measure_small_signal(pin_max_dbm, small_gain_db, small_phase_deg, measured_nf_db,
+                               small_beyond);
+    report("small-tone gain", $sformatf("%8.4f dB, set %8.4f dB, limit 0.05 dB",
+           small_gain_db, gain_db), magnitude(small_gain_db - gain_db) <= 0.05);
+    report("small-tone phase", $sformatf("%8.3f deg, set %8.3f deg, limit 0.1 deg",
+           small_phase_deg, phase_deg), magnitude(wrap_deg(small_phase_deg - phase_deg)) <= 0.1);
+    report("beyond_fit at small tone", $sformatf("%0d, set 0", small_beyond), small_beyond == 0);
+    report("noise figure", $sformatf("%8.4f dB, set %8.4f dB, limit 0.2 dB",
+           measured_nf_db, nf_db), magnitude(measured_nf_db - nf_db) <= 0.2);
+
+    // 1 dB compression point
+    x_compression = compression_x();
+    if (x_compression <= 0.0) begin
+      report("compression at set P1dB", "no 1 dB point in am_1 and am_2", 0);
+      report("AM-PM at set P1dB", "no 1 dB point in am_1 and am_2", 0);
+    end else begin
+      pin_compression_dbm = pin_max_dbm + 10.0 * $log10(x_compression);
+      bench.measure_tone(pin_compression_dbm, bench.TONE_SAMPLES, compression_gain_db,
+                         compression_phase_deg, over_beyond);
+      compression_db = small_gain_db - compression_gain_db;
+      report("compression at set P1dB", $sformatf("%8.4f dB at %.3f dBm, set 1 dB, limit 0.1 dB",
+             compression_db, pin_compression_dbm), magnitude(compression_db - 1.0) <= 0.1);
+
+      phase_shift_deg = wrap_deg(compression_phase_deg - small_phase_deg);
+      expected_shift_deg = phase_change_deg(x_compression)
+                           - phase_change_deg($pow(10.0, -bench.SMALL_TONE_BACKOFF_DB / 10.0));
+      report("AM-PM at set P1dB", $sformatf("%8.4f deg, set %8.4f deg, limit 0.1 deg",
+             phase_shift_deg, expected_shift_deg),
+             magnitude(phase_shift_deg - expected_shift_deg) <= 0.1);
+    end
+
+    // edge of the fit
+    bench.measure_tone(pin_max_dbm - 0.1, bench.TONE_SAMPLES, over_gain_db, over_phase_deg,
+                       over_beyond);
+    report("beyond_fit at pin_max - 0.1 dB", $sformatf("%0d, set 0", over_beyond), over_beyond == 0);
+    bench.measure_tone(pin_max_dbm + 0.1, bench.TONE_SAMPLES, over_gain_db, over_phase_deg,
+                       over_beyond);
+    report("beyond_fit at pin_max + 0.1 dB", $sformatf("%0d, set 1", over_beyond), over_beyond == 1);
+
+    // above the fit
+    pin_over_dbm = pin_max_dbm + 3.0;
+    bench.measure_tone(pin_over_dbm, bench.TONE_SAMPLES, over_gain_db, over_phase_deg,
+                       over_beyond);
+    report("beyond_fit at pin_max + 3 dB", $sformatf("%0d, set 1", over_beyond), over_beyond == 1);
+    pout_over_dbm = pin_over_dbm + over_gain_db;
+    expected_pout_dbm = pin_max_dbm + gain_db + 10.0 * $log10(held_output($pow(10.0, 0.3)));
+    report("output at pin_max + 3 dB", $sformatf("%8.4f dBm, set %8.4f dBm, limit 0.05 dB",
+           pout_over_dbm, expected_pout_dbm), magnitude(pout_over_dbm - expected_pout_dbm) <= 0.05);
+
+    // every sample
+    report("finite outputs", $sformatf("%0d of %0d samples not finite, limit 0",
+           bench.nonfinite_samples, bench.samples),
+           bench.samples > 0 && bench.nonfinite_samples == 0);
+    report("beyond_fit known", $sformatf("%0d of %0d samples unknown, limit 0",
+           bench.unknown_flags, bench.samples), bench.samples > 0 && bench.unknown_flags == 0);
+
+    if (failures == 0) begin
+      $display("PASS");
+      $finish(0);
+    end
+    $display("FAIL");
+    $fatal(0, "lna_model_tb: %0d of %0d checks failed", failures, checks);
+  end
+
+endmodule
