@@ -121,6 +121,41 @@ proc expect_failure {args} {
     if {[string trim $err] eq ""} {
         error "no message on stderr"
     }
+    return $err
+}
+
+proc expect_failure_with {text args} {
+    set err [expect_failure {*}$args]
+    if {[string first $text $err] < 0} {
+        error "message does not mention '$text': [string trim $err]"
+    }
+}
+
+# Rows of a drive table, after its two comment lines
+proc drive_rows {args} {
+    lassign [measure drive {*}$args] code out err
+    if {$code != 0} {
+        error "exit code $code: [string trim $err]"
+    }
+    set lines [split [string trimright $out \n] \n]
+    if {![string match "# *" [lindex $lines 0]]
+            || [lindex $lines 1] ne "# pin_dbm gain_db phase_deg vbe_peak_v vce_peak_v"} {
+        error "table does not begin with its two comment lines: [lrange $lines 0 1]"
+    }
+    set rows {}
+    foreach line [lrange $lines 2 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != 5} {
+            error "not a row of five figures: '$line'"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "not a number in row '$line'"
+            }
+        }
+        lappend rows $values
+    }
+    return $rows
 }
 
 # Pad formulas
@@ -284,6 +319,95 @@ check "tran: gain scales with the load resistance" {
     expect_near $result gain_db [expr {-6.0 + 10.0 * log10(2.0)}] 0.05
 }
 
+# Drive levels
+# The source steps through -20, -30 and -12 dBm available from 50 ohm, and a
+# series inductor of 50 ohm at f0 comes ahead of the 6 dB pad. The pad's input
+# is close to 50 ohm, so the inductor sets a phase of about -26.6 degrees and
+# adds about 1 dB to the pad's loss. The probes are DC values plus a scaled
+# copy of v(src), so each one peaks at DC + |scale| times the source amplitude.
+
+set drive(f0) 24.125e9
+set drive(inductance) 329.85e-12
+set drive(windows) {{0.3e-9 0.9e-9} {1.4e-9 2.0e-9} {2.5e-9 3.1e-9}}
+set drive(levels) {-20.0 -30.0 -12.0}
+set drive(vbe) {0.85 0.5 0.80 1.5}
+set drive(vce) {1.50 -2.0 1.55 1.0}
+
+proc source_amplitude {dbm rs} {
+    expr {sqrt(8.0 * $rs * 1e-3 * 10.0 ** ($dbm / 10.0))}
+}
+
+proc probe_peak {pairs amplitude} {
+    set peak -Inf
+    foreach {dc scale} $pairs {
+        set peak [expr {max($peak, $dc + abs($scale) * $amplitude)}]
+    }
+    return $peak
+}
+
+# Gain and phase of the series inductor and pad between 50 ohm ports
+proc drive_network {} {
+    set reactance [expr {2.0 * acos(-1.0) * $::drive(f0) * $::drive(inductance)}]
+    set input [pad_input_resistance $::pad6(shunt) $::pad6(series) $::pad6(shunt) 50.0]
+    set output [parallel $::pad6(shunt) 50.0]
+    set pad [expr {$output / ($::pad6(series) + $output)}]
+    set ratio_squared [expr {$input ** 2 / (($input + 50.0) ** 2 + $reactance ** 2) * $pad ** 2}]
+    list [expr {10.0 * log10(4.0 * $ratio_squared)}] \
+        [expr {-atan2($reactance, $input + 50.0) * 180.0 / acos(-1.0)}]
+}
+
+proc drive_options {order args} {
+    set options [list -f0 $::drive(f0) {*}$args]
+    foreach index $order {
+        lappend options -level {*}[lindex $::drive(windows) $index]
+    }
+    return $options
+}
+
+# Row n belongs to window n of order
+proc expect_drive_rows {rows order rs rl} {
+    if {[llength $rows] != [llength $order]} {
+        error "[llength $rows] rows for [llength $order] windows"
+    }
+    lassign [drive_network] gain phase
+    set gain [expr {$gain + 10.0 * log10($rs / $rl)}]
+    foreach row $rows index $order {
+        set dbm [lindex $::drive(levels) $index]
+        set amplitude [source_amplitude $dbm 50.0]
+        set expected [list \
+            pin_dbm [expr {$dbm - 10.0 * log10($rs / 50.0)}] 0.05 \
+            gain_db $gain 0.02 \
+            phase_deg $phase 0.1 \
+            vbe_peak_v [probe_peak $::drive(vbe) $amplitude] 0.002 \
+            vce_peak_v [probe_peak $::drive(vce) $amplitude] 0.002]
+        foreach value $row {name target tolerance} $expected {
+            if {abs($value - $target) > $tolerance} {
+                error "$dbm dBm level: $name = $value, expected [format %.4f $target] within $tolerance"
+            }
+        }
+    }
+}
+
+check "drive: levels of the stepped pad" {
+    simulate pad_drive.cir
+    set rows [drive_rows [output pad_drive.raw] {*}[drive_options {0 1 2} -rs 50 -rl 50]]
+    expect_drive_rows $rows {0 1 2} 50.0 50.0
+}
+
+check "drive: rows follow the -level options, not time" {
+    simulate pad_drive.cir
+    set rows [drive_rows [output pad_drive.raw] {*}[drive_options {2 0 1} -rs 50 -rl 50]]
+    expect_drive_rows $rows {2 0 1} 50.0 50.0
+}
+
+check "drive: power and gain follow -rs and -rl" {
+    simulate pad_drive.cir
+    set rows [drive_rows [output pad_drive.raw] {*}[drive_options {0 1 2} -rs 100 -rl 50]]
+    expect_drive_rows $rows {0 1 2} 100.0 50.0
+    set rows [drive_rows [output pad_drive.raw] {*}[drive_options {0 1 2} -rs 50 -rl 25]]
+    expect_drive_rows $rows {0 1 2} 50.0 25.0
+}
+
 # Failures
 
 check "fail: missing rawfile" {
@@ -337,6 +461,64 @@ check "fail: missing tran option" {
 check "fail: tran option that is not a number" {
     simulate pad_6db_tran.cir
     expect_failure tran [output pad_6db_tran.raw] -f0 24.125G -rs 50 -rl 50 {*}$windows
+}
+
+check "fail: drive with two -level windows" {
+    simulate pad_drive.cir
+    expect_failure_with "at least three -level windows" \
+        drive [output pad_drive.raw] {*}[drive_options {0 1} -rs 50 -rl 50]
+}
+
+check "fail: drive window past the end of the data" {
+    simulate pad_drive.cir
+    expect_failure_with "outside the data" drive [output pad_drive.raw] \
+        {*}[drive_options {0 1} -rs 50 -rl 50] -level 2.6e-9 3.4e-9
+}
+
+check "fail: drive window shorter than 10 periods" {
+    simulate pad_drive.cir
+    expect_failure_with "fewer than 10" drive [output pad_drive.raw] \
+        {*}[drive_options {0 1} -rs 50 -rl 50] -level 2.5e-9 2.85e-9
+}
+
+check "fail: drive without vbe probes" {
+    simulate pad_drive.cir
+    expect_failure_with "no vbe_* vectors" \
+        drive [output pad_drive_no_vbe.raw] {*}[drive_options {0 1 2} -rs 50 -rl 50]
+}
+
+check "fail: drive without vce probes" {
+    expect_failure_with "no vce_* vectors" \
+        drive [case drive_no_vce.txt] {*}[drive_options {0 1 2} -rs 50 -rl 50]
+}
+
+check "fail: missing drive option" {
+    simulate pad_drive.cir
+    expect_failure_with "option -rl is missing" \
+        drive [output pad_drive.raw] {*}[drive_options {0 1 2} -rs 50]
+}
+
+check "fail: drive option that is not a number" {
+    simulate pad_drive.cir
+    expect_failure_with "option -rs needs a positive number" \
+        drive [output pad_drive.raw] {*}[drive_options {0 1 2} -rs 50ohm -rl 50]
+}
+
+check "fail: drive window that is not a number" {
+    simulate pad_drive.cir
+    expect_failure_with "option -level needs two numbers" drive [output pad_drive.raw] \
+        {*}[drive_options {0 1} -rs 50 -rl 50] -level 2.5n 3.1n
+}
+
+check "fail: drive on the solver grid before linearize" {
+    simulate pad_drive.cir
+    expect_failure_with "not uniform" \
+        drive [output pad_drive_solver_grid.raw] {*}[drive_options {0 1 2} -rs 50 -rl 50]
+}
+
+check "fail: missing drive rawfile" {
+    expect_failure_with "rawfile not found" \
+        drive [output no_such_file.raw] {*}[drive_options {0 1 2} -rs 50 -rl 50]
 }
 
 # Summary
