@@ -6,12 +6,12 @@ set SPOT_FREQUENCY 24.125e9
 set R0 50.0
 
 # Drive window
-# Stage 2's swing into the load sets the output 1 dB point at about -7.5 dBm
-# whatever the gain (-7.7 dBm at typical, -6.5 dBm on the schematic with Le2
-# strapped), so the window is placed from the S21 of the same run and follows
-# the gain. Nine levels 1.5 dB apart straddle the expected input P1dB, and the
-# reference level sits 12 dB below the lowest of them.
-set OUTPUT_P1DB_DBM -7.5
+# Q3's emitter current clips first, so the output 1 dB point stays near
+# -6.5 dBm (-5.6 to -7.9 dBm over the corners) while the gain moves. The window
+# is therefore placed from the S21 of the same run and follows the gain. Nine
+# levels 1.5 dB apart straddle the expected input P1dB, and the reference
+# level sits 12 dB below the lowest of them.
+set OUTPUT_P1DB_DBM -6.5
 set LEVELS 9
 set LEVEL_STEP_DB 1.5
 set REFERENCE_BELOW_DB 12.0
@@ -231,7 +231,9 @@ write drive.raw $saved
     # Model in Icarus
     set model [file join $::root model]
     run iverilog iverilog -g2012 -o model.vvp -s lna_model_run \
-        [file join $model lna_model.sv] [file join $model lna_model_run.sv]
+        {*}[lmap name {lna_model_pkg lna_model lna_model_bench lna_model_run} {
+            file join $model $name.sv
+        }]
     set measured [figures [run vvp vvp -n model.vvp +lna_params=params.txt +sweep=sweep.txt]]
     set p1db [figures [run "P1dB search" tclsh [file join $::root model fit.tcl] p1db sweep.txt levels.txt]]
 

@@ -13,7 +13,7 @@ SIZES = {
     "stage1.Cs1a": ("58u", "58u"),
     "stage1.Cs1b": ("58u", "58u"),
     "stage1.Rs1": ("10u", "0.5u"),
-    "stage1.Rc1": ("1u", "1.4u"),
+    "stage1.Rc1": ("1u", "0.8u"),
     "stage2.Cc": ("15.6u", "15.6u"),
     "stage2.Q3": 10,
     "stage2.Q4": 10,
@@ -22,7 +22,7 @@ SIZES = {
     "stage2.Cs2a": ("58u", "58u"),
     "stage2.Cs2b": ("58u", "58u"),
     "stage2.Rs2": ("23u", "0.5u"),
-    "stage2.Rc2": ("1u", "2.6u"),
+    "stage2.Rc2": ("1u", "8u"),
     "mirror1.Qr": 1,
     "mirror1.Qr2": 1,
     "mirror1.Rr": ("0.5u", "190u"),
@@ -34,7 +34,7 @@ SIZES = {
     "mirror2.Re": ("4u", "1.35u"),
     "mirror2.Rb3": ("0.5u", "19u"),
     "mirror2.Cr": ("30u", "30u"),
-    "match_out.Cout": ("7.0u", "7.0u"),
+    "match_out.Cout": ("5.5u", "5.5u"),
     "match_out.Cp2": ("3.3u", "3.3u"),
     "match_out.Ro": ("0.5u", "3.6u"),
     "Rtop": ("1u", "24u"),
@@ -398,7 +398,7 @@ rect("M5", cp2.left + 0.5, SOUTH_BUS[0], cp2.right - 0.5, cp2.center().y)
 stack("M3", "M5", 240.5, SOUTH_BUS[0], 244.5, SOUTH_BUS[1])
 
 # Rc2: beside the C2 pin, S2 end back to its strap on Metal2
-rc2_bottom, rc2_top = rppd("stage2.Rc2", 236.5, 29.27)
+rc2_bottom, rc2_top = rppd("stage2.Rc2", 236.5, 23.87)
 rect("M1", 235, 32.2, rc2_top.right, 34)
 rect("M1", rc2_top.left, rc2_top.bottom, rc2_top.right, 34)
 rect("M1", rc2_bottom.left, 2, rc2_bottom.right, rc2_bottom.top)

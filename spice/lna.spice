@@ -17,7 +17,7 @@ XLb BX B1 coil inductance=0.36n
 XLe1 E1 GND coil inductance=90p
 XLc1 C1 S1 coil inductance=0.45n
 XLe2 E3 GND coil inductance=1.15n
-XLc2 C2 S2 coil inductance=0.39n
+XLc2 C2 S2 coil inductance=0.43n
 .ends lna_coils
 
 * coil leads outside the core

@@ -4,12 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {75 fF series arm of the
+T {46 fF series arm of the
 L-match, also the DC block} 200 -90 0 0 0.25 0.25 {}
 T {17 fF trim of the output
-tank; Rc2 keeps its Q low,
-so the MIM spread barely
-moves it} 20 120 0 0 0.25 0.25 {}
+tank} 20 120 0 0 0.25 0.25 {}
 T {2k: DC level on RFOUT, lossy
 below the band so mu > 1} 460 120 0 0 0.25 0.25 {}
 N 0 0 250 0 {}
@@ -21,8 +19,8 @@ C {devices/opin.sym} 600 0 0 0 {name=p2 lab=RFOUT sim_pinnumber=2}
 C {devices/iopin.sym} 0 240 0 1 {name=p3 lab=GND sim_pinnumber=3}
 C {sg13g2_pr/cap_cmim.sym} 280 0 3 0 {name=Cout
 model=cap_cmim
-w=7.0e-6
-l=7.0e-6
+w=5.5e-6
+l=5.5e-6
 m=1
 spiceprefix=X
 }

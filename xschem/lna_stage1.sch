@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 940 100 0 1 {name=l9 lab=GND}
 C {devices/lab_pin.sym} 940 -100 0 1 {name=l10 lab=GND}
 C {sg13g2_pr/rppd.sym} 1400 -290 0 0 {name=Rc1
 w=1e-6
-l=1.4e-6
+l=0.8e-6
 model=rppd
 body=GND
 spiceprefix=X
@@ -147,7 +147,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1400 -320 0 1 {name=l11 lab=S1}
 C {devices/lab_pin.sym} 1400 -260 0 1 {name=l12 lab=C1}
-T {0.43k across Lc1: low interstage
-Q and swing, so the band moves
-less and stage 1 compresses
-later at the cold fast corners} 1440 -310 0 0 0.25 0.25 {}
+T {0.28k across Lc1: low interstage
+gain, so Q3's current clips at a
+higher input and the band moves
+little with the MIM spread} 1440 -310 0 0 0.25 0.25 {}

@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 620 100 0 1 {name=l5 lab=GND}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l6 lab=GND}
 C {sg13g2_pr/rppd.sym} 1400 -290 0 0 {name=Rc2
 w=1e-6
-l=2.6e-6
+l=8e-6
 model=rppd
 body=GND
 spiceprefix=X
@@ -131,6 +131,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1400 -320 0 1 {name=l11 lab=S2}
 C {devices/lab_pin.sym} 1400 -260 0 1 {name=l12 lab=C2}
-T {0.73k across Lc2: gain after
-Q3, whose input compresses
-first, with S22 still low} 1440 -310 0 0 0.25 0.25 {}
+T {2.1k across Lc2: damps the
+output tank lightly, so the gain
+is taken after Q3, whose current
+clips first} 1440 -310 0 0 0.25 0.25 {}
