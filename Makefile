@@ -14,7 +14,8 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlists lvs-netlist layout extracted picture sim check test signoff supply-check clean
+.PHONY: all netlists lvs-netlist layout extracted picture sim check test signoff supply-check \
+    p1db-sweep model-records plots clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -63,6 +64,8 @@ sim: extracted
 
 test:
 	tclsh tests/measure_test.tcl
+	tclsh tests/fit_test.tcl
+	tclsh tests/model_test.tcl
 
 signoff: netlists lvs-netlist layout extracted
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
@@ -85,6 +88,21 @@ supply-check: extracted
 	        printf "%-12s real %8.3f dB  VCC ideal %8.3f dB  shift %.3f dB\n", $$1, $$3, $$5, shift } \
 	        END { if (NR != 4) { print "supply-check: S21 figures missing"; exit 1 } \
 	            printf "largest shift %.3f dB (at most 0.1)\n", worst; exit worst > 0.1 }'
+
+# model's input P1dB against a 1 dB drive sweep on the transistors, at tt and
+# fast_cold, failing over 0.5 dB
+p1db-sweep: extracted
+	tclsh tools/records.tcl sweep
+
+# model fitted at every corner, with its AM-AM and AM-PM curves
+model-records: extracted
+	tclsh tools/records.tcl model
+
+# datasheet curves (committed), from Debian's gnuplot-nox
+plots: model-records
+	@command -v gnuplot > /dev/null || { apt-get update && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
+	tclsh tools/records.tcl plots
 
 clean:
 	rm -rf build

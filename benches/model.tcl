@@ -24,6 +24,11 @@ set LEVEL_DWELL 2.5e-9
 set MEASURE 1e-9
 set EDGE 0.2e-9
 
+# 1 dB sweep for the check of the model's P1dB
+set SWEEP_LEVELS 17
+set SWEEP_DWELL 6e-9
+set SWEEP_MEASURE 2e-9
+
 proc fail {message} {
     error $message
 }
@@ -107,7 +112,86 @@ proc source_amplitude {pin_dbm} {
     expr {sqrt(8.0 * $::R0 * 1e-3 * pow(10.0, $pin_dbm / 10.0))}
 }
 
-proc main {} {
+# Drive levels pin_dbm (the first is the reference) in one transient from the
+# operating point, written to NAME.txt as measure.tcl's table
+proc drive {head name levels dwell measure} {
+    set amplitude [source_amplitude [lindex $levels 0]]
+    set points [list 0 $amplitude $::REFERENCE_DWELL $amplitude]
+    set windows [list -level [expr {$::REFERENCE_DWELL - $measure}] $::REFERENCE_DWELL]
+    set time $::REFERENCE_DWELL
+    foreach level [lrange $levels 1 end] {
+        set amplitude [source_amplitude $level]
+        lappend points [expr {$time + $::EDGE}] $amplitude
+        set time [expr {$time + $dwell}]
+        lappend points $time $amplitude
+        lappend windows -level [expr {$time - $measure}] $time
+    }
+    set envelope {}
+    foreach {t value} $points {
+        append envelope [format " %.6g %.8g" $t $value]
+    }
+
+    set saved "v(src) v(rfout)"
+    foreach probe {vbe_q1 vbe_q2 vbe_q3 vbe_q4 vce_q1 vce_q2 vce_q3 vce_q4} {
+        append saved " v($probe)"
+    }
+    set raw [spice $name "$head
+.param f0=$::SPOT_FREQUENCY
+Venv envelope 0 pwl($envelope )
+Bsrc src 0 v = v(envelope) * sin(2*3.14159265358979*f0*time)
+Rsrc src rfin 50
+Rload rfout 0 50
+
+* device voltages
+Bvbe_q1 vbe_q1 0 v = v(xlna.b1) - v(xlna.e1)
+Bvce_q1 vce_q1 0 v = v(xlna.xcore.x1) - v(xlna.e1)
+Bvbe_q2 vbe_q2 0 v = v(xlna.xcore.xstage1_cb) - v(xlna.xcore.x1)
+Bvce_q2 vce_q2 0 v = v(xlna.c1) - v(xlna.xcore.x1)
+Bvbe_q3 vbe_q3 0 v = v(xlna.xcore.b3) - v(xlna.e3)
+Bvce_q3 vce_q3 0 v = v(xlna.xcore.x3) - v(xlna.e3)
+Bvbe_q4 vbe_q4 0 v = v(xlna.xcore.xstage2_cb) - v(xlna.xcore.x3)
+Bvce_q4 vce_q4 0 v = v(xlna.c2) - v(xlna.xcore.x3)
+
+.control
+set num_threads=1
+set filetype=ascii
+tran 1p $time 0 1p
+linearize $saved
+write $name.raw $saved
+.endc
+.end
+"]
+    write_text $name.txt [run "measure.tcl drive" tclsh [file join $::root benches measure.tcl] drive \
+        $raw -f0 $::SPOT_FREQUENCY -rs $::R0 -rl $::R0 {*}$windows]\n
+    return $name.txt
+}
+
+# Levels of a window centred on the input P1dB expected from the gain
+proc window {s21_db count step} {
+    set centre [expr {$::OUTPUT_P1DB_DBM + 1.0 - $s21_db}]
+    set lowest [expr {$centre - ($count - 1) / 2.0 * $step}]
+    set levels [list [expr {$lowest - $::REFERENCE_BELOW_DB}]]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend levels [expr {$lowest + $index * $step}]
+    }
+    return $levels
+}
+
+proc print {results} {
+    set lines {}
+    foreach {name value} $results {
+        if {![string is double -strict $value] || ![is_finite $value]} {
+            fail "$name is not a finite number ($value)"
+        }
+        lappend lines [format "%s = %.6g" $name $value]
+    }
+    puts [join $lines \n]
+}
+
+proc main {mode} {
+    if {$mode ni {model sweep}} {
+        fail "usage: model.tcl ?model|sweep?"
+    }
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -166,63 +250,8 @@ write noise.raw all
     set nf_transistor [figure [measure noise $raw] nf_db noise]
 
     # Drive levels from the S21 of this run
-    set centre [expr {$::OUTPUT_P1DB_DBM + 1.0 - $s21_transistor}]
-    set lowest [expr {$centre - ($::LEVELS - 1) / 2.0 * $::LEVEL_STEP_DB}]
-    set levels [list [expr {$lowest - $::REFERENCE_BELOW_DB}]]
-    for {set index 0} {$index < $::LEVELS} {incr index} {
-        lappend levels [expr {$lowest + $index * $::LEVEL_STEP_DB}]
-    }
-
-    # Envelope and measurement windows
-    set amplitude [source_amplitude [lindex $levels 0]]
-    set points [list 0 $amplitude $::REFERENCE_DWELL $amplitude]
-    set windows [list -level [expr {$::REFERENCE_DWELL - $::MEASURE}] $::REFERENCE_DWELL]
-    set time $::REFERENCE_DWELL
-    foreach level [lrange $levels 1 end] {
-        set amplitude [source_amplitude $level]
-        lappend points [expr {$time + $::EDGE}] $amplitude
-        set time [expr {$time + $::LEVEL_DWELL}]
-        lappend points $time $amplitude
-        lappend windows -level [expr {$time - $::MEASURE}] $time
-    }
-    set envelope {}
-    foreach {t value} $points {
-        append envelope [format " %.6g %.8g" $t $value]
-    }
-
-    set probes {vbe_q1 vbe_q2 vbe_q3 vbe_q4 vce_q1 vce_q2 vce_q3 vce_q4}
-    set saved "v(src) v(rfout)"
-    foreach probe $probes {
-        append saved " v($probe)"
-    }
-    set raw [spice drive "$head
-.param f0=$::SPOT_FREQUENCY
-Venv envelope 0 pwl($envelope )
-Bsrc src 0 v = v(envelope) * sin(2*3.14159265358979*f0*time)
-Rsrc src rfin 50
-Rload rfout 0 50
-
-* device voltages
-Bvbe_q1 vbe_q1 0 v = v(xlna.b1) - v(xlna.e1)
-Bvce_q1 vce_q1 0 v = v(xlna.xcore.x1) - v(xlna.e1)
-Bvbe_q2 vbe_q2 0 v = v(xlna.xcore.xstage1_cb) - v(xlna.xcore.x1)
-Bvce_q2 vce_q2 0 v = v(xlna.c1) - v(xlna.xcore.x1)
-Bvbe_q3 vbe_q3 0 v = v(xlna.xcore.b3) - v(xlna.e3)
-Bvce_q3 vce_q3 0 v = v(xlna.xcore.x3) - v(xlna.e3)
-Bvbe_q4 vbe_q4 0 v = v(xlna.xcore.xstage2_cb) - v(xlna.xcore.x3)
-Bvce_q4 vce_q4 0 v = v(xlna.c2) - v(xlna.xcore.x3)
-
-.control
-set num_threads=1
-set filetype=ascii
-tran 1p $time 0 1p
-linearize $saved
-write drive.raw $saved
-.endc
-.end
-"]
-    write_text levels.txt [run "measure.tcl drive" tclsh [file join $::root benches measure.tcl] drive \
-        $raw -f0 $::SPOT_FREQUENCY -rs $::R0 -rl $::R0 {*}$windows]\n
+    set levels [window $s21_transistor $::LEVELS $::LEVEL_STEP_DB]
+    drive $head levels $levels $::LEVEL_DWELL $::MEASURE
 
     # Fit
     set fit [figures [run "fit" tclsh [file join $::root model fit.tcl] fit levels.txt \
@@ -238,8 +267,9 @@ write drive.raw $saved
     set p1db [figures [run "P1dB search" tclsh [file join $::root model fit.tcl] p1db sweep.txt levels.txt]]
 
     set s21_model [figure $measured s21_db model]
+    set ip1db [figure $p1db ip1db_dbm "P1dB search"]
     set results [list \
-        ip1db_dbm [figure $p1db ip1db_dbm "P1dB search"] \
+        ip1db_dbm $ip1db \
         ip1db_bound [figure $p1db ip1db_bound "P1dB search"] \
         s21_db $s21_model \
         s21_transistor_db $s21_transistor \
@@ -250,19 +280,28 @@ write drive.raw $saved
         direct_ip1db_bound [figure $fit direct_ip1db_bound fit] \
         levels_kept [figure $fit levels_kept fit] \
         fit_rms_db [figure $fit fit_rms_db fit] \
-        drive_low_dbm $lowest \
+        drive_low_dbm [lindex $levels 1] \
         drive_high_dbm [lindex $levels end]]
-    set lines {}
-    foreach {name value} $results {
-        if {![string is double -strict $value] || ![is_finite $value]} {
-            fail "$name is not a finite number ($value)"
-        }
-        lappend lines [format "%s = %.6g" $name $value]
+
+    # Check against a finer and slower sweep
+    # Each 1 dB level is held for 6 ns, to let the bias settle further than in
+    # the model's own window, and the direct interpolation of all levels is
+    # the reference for the model's P1dB.
+    if {$mode eq "sweep"} {
+        set levels [window $s21_transistor $::SWEEP_LEVELS 1.0]
+        drive $head sweep_levels $levels $::SWEEP_DWELL $::SWEEP_MEASURE
+        set direct [figures [run "fit of the 1 dB sweep" tclsh [file join $::root model fit.tcl] fit \
+            sweep_levels.txt -nf $nf_transistor -corner $corner -out sweep_params.txt]]
+        set reference [figure $direct direct_ip1db_dbm "fit of the 1 dB sweep"]
+        lappend results \
+            sweep_ip1db_dbm $reference \
+            sweep_ip1db_bound [figure $direct direct_ip1db_bound "fit of the 1 dB sweep"] \
+            sweep_error_db [expr {abs($ip1db - $reference)}]
     }
-    puts [join $lines \n]
+    print $results
 }
 
-if {[catch {main} message]} {
+if {[catch {main [expr {[llength $argv] ? [lindex $argv 0] : "model"}]} message]} {
     puts stderr "model: $message"
     exit 1
 }

@@ -17,9 +17,12 @@ Rload rfout 0 50 noisy=0
 .control
 set num_threads=1
 set filetype=ascii
-noise v(rfout) Vsrc lin 1 24.125e9 24.125e9 1
+* 0.125 GHz steps put 24.125 GHz on the grid
+noise v(rfout) Vsrc lin 11 23.5e9 24.75e9 1
 setplot noise1
 write noise.raw all
+let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+wrdata noise.dat nf_db
 .endc
 
 .end

@@ -1,0 +1,161 @@
+# Records too long for CI, from signoff sim runs on the extracted core
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+set SWEEP_CORNERS {tt fast_cold}
+set SWEEP_LIMIT_DB 0.5
+set PLOT_CORNERS {tt fast_cold slow_hot slow_hbt_fast_rc_hot}
+set RECORDS build/records
+
+proc fail {message} {
+    error $message
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Corner names of a configuration and the files it includes, in their order
+proc corners {config} {
+    set names {}
+    set text [read_text $config]
+    if {[regexp -line {^include = "([^"]+)"} $text -> included]} {
+        set names [corners $included]
+    }
+    foreach {- name} [regexp -all -inline {\[\[corner\]\]\s*\nname = "([^"]+)"} $text] {
+        lappend names $name
+    }
+    return $names
+}
+
+# One bench at one corner. Returns the figures and the run folder.
+proc simulate {config bench corner} {
+    if {[catch {exec signoff sim $config $bench --corner $corner 2>@1} output]} {
+        fail "signoff sim $config $bench --corner $corner failed:\n$output"
+    }
+    if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {
+        fail "signoff sim $config $bench --corner $corner printed no figures:\n$output"
+    }
+    set figures [dict create]
+    foreach pair [split $line ,] {
+        if {![regexp {^\s*([A-Za-z0-9_]+)=(\S+)\s*$} $pair -> name value]} {
+            fail "unreadable figure '$pair' from $bench at $corner"
+        }
+        dict set figures $name $value
+    }
+    set name [file rootname [file tail $config]]
+    set folder [file join build signoff $name.sim.$bench spec $bench $corner]
+    if {![file isdirectory $folder]} {
+        fail "no run folder $folder"
+    }
+    list $figures $folder
+}
+
+proc figure {figures name where} {
+    if {![dict exists $figures $name]} {
+        fail "$where printed no $name"
+    }
+    dict get $figures $name
+}
+
+proc copy_outputs {from to names} {
+    file mkdir $to
+    foreach name $names {
+        set path [file join $from $name]
+        if {![file isfile $path]} {
+            fail "the run wrote no $path"
+        }
+        file copy -force $path [file join $to $name]
+    }
+}
+
+proc record_sweep {} {
+    set lines [list "# model P1dB against direct interpolation of a 1 dB drive sweep (tools/records.tcl sweep)" \
+        "# corner model_ip1db_dbm sweep_ip1db_dbm levels_ip1db_dbm difference_db"]
+    set worst 0.0
+    foreach corner $::SWEEP_CORNERS {
+        lassign [simulate tools/p1db_sweep.toml p1db_sweep $corner] figures folder
+        foreach name {ip1db_bound sweep_ip1db_bound} {
+            if {[figure $figures $name $corner] != 0} {
+                fail "$name is [dict get $figures $name] at $corner, so the P1dB there is only a bound"
+            }
+        }
+        set error [figure $figures sweep_error_db $corner]
+        set worst [expr {max($worst, $error)}]
+        lappend lines [format "%-10s %8.2f %8.2f %8.2f %6.2f" $corner \
+            [figure $figures ip1db_dbm $corner] [figure $figures sweep_ip1db_dbm $corner] \
+            [figure $figures direct_ip1db_dbm $corner] $error]
+        copy_outputs $folder [file join $::RECORDS sweep $corner] {levels.txt sweep_levels.txt params.txt sweep.txt}
+    }
+    lappend lines [format "# largest difference %.2f dB, limit %.1f dB" $worst $::SWEEP_LIMIT_DB]
+    write_text [file join $::RECORDS p1db_sweep.txt] [join $lines \n]\n
+    puts [join $lines \n]
+    if {$worst > $::SWEEP_LIMIT_DB} {
+        fail "the model's P1dB is $worst dB from the 1 dB sweep, more than $::SWEEP_LIMIT_DB dB"
+    }
+}
+
+proc record_model {} {
+    set lines [list "# the model at every corner (tools/records.tcl model)" \
+        "# corner s21_db s21_transistor_db nf_db ip1db_dbm ip1db_bound direct_ip1db_dbm levels_kept fit_rms_db"]
+    foreach corner [corners signoff/lna.toml] {
+        lassign [simulate signoff/lna.toml model $corner] figures folder
+        set row [list $corner]
+        foreach name {s21_db s21_transistor_db nf_db ip1db_dbm ip1db_bound direct_ip1db_dbm levels_kept fit_rms_db} {
+            lappend row [figure $figures $name $corner]
+        }
+        lappend lines [join $row " "]
+        copy_outputs $folder [file join $::RECORDS model $corner] {levels.txt params.txt sweep.txt}
+    }
+    write_text [file join $::RECORDS model summary.txt] [join $lines \n]\n
+    puts [join $lines \n]
+}
+
+proc record_plots {} {
+    if {[auto_execok gnuplot] eq ""} {
+        fail "gnuplot is not on PATH (Debian's gnuplot-nox)"
+    }
+    set data [file join build plots]
+    foreach corner $::PLOT_CORNERS {
+        foreach bench {sparam noise} {
+            lassign [simulate signoff/lna.toml $bench $corner] figures folder
+            copy_outputs $folder [file join $data $corner] [list $bench.dat]
+        }
+        set records [file join $::RECORDS model $corner]
+        foreach name {levels.txt sweep.txt} {
+            if {![file isfile [file join $records $name]]} {
+                fail "no [file join $records $name], run make model-records first"
+            }
+        }
+        copy_outputs $records [file join $data $corner] {levels.txt sweep.txt}
+    }
+    foreach script [lsort [glob tools/plots/*.gp]] {
+        if {[catch {exec gnuplot -e "data='$data'; corners='$::PLOT_CORNERS'" $script 2>@1} output]} {
+            fail "gnuplot $script failed:\n$output"
+        }
+        puts "ran $script"
+    }
+}
+
+if {[catch {
+    switch -- [lindex $argv 0] {
+        sweep {record_sweep}
+        model {record_model}
+        plots {record_plots}
+        default {fail "usage: records.tcl sweep|model|plots"}
+    }
+} message]} {
+    puts stderr "records: $message"
+    exit 1
+}
