@@ -6,12 +6,13 @@ set SPOT_FREQUENCY 24.125e9
 set R0 50.0
 
 # Drive window
-# Q3's emitter current clips first, so the output 1 dB point stays near
-# -6.5 dBm (-5.6 to -7.9 dBm over the corners) while the gain moves. The window
-# is therefore placed from the S21 of the same run and follows the gain. Nine
-# levels 1.5 dB apart straddle the expected input P1dB, and the reference
-# level sits 12 dB below the lowest of them.
-set OUTPUT_P1DB_DBM -6.5
+# Q3's emitter current clips first, so the output 1 dB point stays between
+# -5.6 and -7.9 dBm over the corners while the gain moves by 6 dB. With Le2
+# strapped, stage 2 expands first and the point rises to about 0 dBm. The
+# window is therefore placed from the S21 of the same run, centred for an
+# output 1 dB point of -5.5 dBm. Nine levels 1.5 dB apart straddle the
+# expected input P1dB, and the reference level sits 12 dB below the lowest.
+set OUTPUT_P1DB_DBM -5.5
 set LEVELS 9
 set LEVEL_STEP_DB 1.5
 set REFERENCE_BELOW_DB 12.0
