@@ -8,7 +8,7 @@ set VCE_LIMIT 2.0
 set REFERENCE_GAP_DB 6.0
 set COMPRESSION_DB 1.0
 set MIN_LEVELS 3
-set MIN_KEPT 2
+set MIN_KEPT 3
 set MIN_SWEEP_ROWS 10
 
 # The model sets beyond_fit on the noisy input sample, so the bit is only
@@ -148,31 +148,57 @@ proc analyse_levels {path} {
     dict create reference $reference levels $levels pin_max $pin_max
 }
 
-# Least squares of y = c1*x + c2*x^2, returning {c1 c2 rms}
-proc fit_quadratic {xs ys what} {
-    set s2 0.0
-    set s3 0.0
-    set s4 0.0
-    set b1 0.0
-    set b2 0.0
-    foreach x $xs y $ys {
-        set s2 [expr {$s2 + $x ** 2}]
-        set s3 [expr {$s3 + $x ** 3}]
-        set s4 [expr {$s4 + $x ** 4}]
-        set b1 [expr {$b1 + $x * $y}]
-        set b2 [expr {$b2 + $x ** 2 * $y}]
+proc determinant {rows} {
+    lassign $rows first second third
+    lassign $first a b c
+    lassign $second d e f
+    lassign $third g h i
+    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
+}
+
+# Least squares of y = c1*x + c2*x^2 + c3*x^3, returning {c1 c2 c3 rms}
+proc fit_cubic {xs ys what} {
+    # Normal equations
+    set matrix {}
+    set moments {}
+    foreach row {1 2 3} {
+        set line {}
+        foreach column {1 2 3} {
+            set sum 0.0
+            foreach x $xs {
+                set sum [expr {$sum + $x ** ($row + $column)}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+        set moment 0.0
+        foreach x $xs y $ys {
+            set moment [expr {$moment + $x ** $row * $y}]
+        }
+        lappend moments $moment
     }
-    set determinant [expr {$s2 * $s4 - $s3 ** 2}]
-    if {!($determinant > $::SINGULAR_RATIO * $s2 * $s4)} {
+    set determinant [determinant $matrix]
+    set diagonal [expr {[lindex $matrix 0 0] * [lindex $matrix 1 1] * [lindex $matrix 2 2]}]
+    if {!($determinant > $::SINGULAR_RATIO * $diagonal)} {
         fail "singular normal equations in the $what fit"
     }
-    set c1 [expr {($b1 * $s4 - $b2 * $s3) / $determinant}]
-    set c2 [expr {($s2 * $b2 - $s3 * $b1) / $determinant}]
+
+    # Cramer's rule
+    set coefficients {}
+    foreach column {0 1 2} {
+        set replaced {}
+        foreach line $matrix moment $moments {
+            lappend replaced [lreplace $line $column $column $moment]
+        }
+        lappend coefficients [expr {[determinant $replaced] / $determinant}]
+    }
+    lassign $coefficients c1 c2 c3
+
     set sum 0.0
     foreach x $xs y $ys {
-        set sum [expr {$sum + ($y - $c1 * $x - $c2 * $x ** 2) ** 2}]
+        set sum [expr {$sum + ($y - $c1 * $x - $c2 * $x ** 2 - $c3 * $x ** 3) ** 2}]
     }
-    list $c1 $c2 [expr {sqrt($sum / [llength $xs])}]
+    list $c1 $c2 $c3 [expr {sqrt($sum / [llength $xs])}]
 }
 
 # First window level with 1 dB of compression, returning {pin bound}
@@ -252,8 +278,8 @@ proc command_fit {path words usage} {
             incr kept
         }
     }
-    lassign [fit_quadratic $xs $ys AM-AM] am_1 am_2 rms
-    lassign [fit_quadratic $xs $phases AM-PM] pm_1 pm_2
+    lassign [fit_cubic $xs $ys AM-AM] am_1 am_2 am_3 rms
+    lassign [fit_cubic $xs $phases AM-PM] pm_1 pm_2 pm_3
     lassign [direct_p1db $levels] direct direct_bound
 
     set parameters [list \
@@ -263,8 +289,10 @@ proc command_fit {path words usage} {
         pin_max_dbm $pin_max \
         am_1 $am_1 \
         am_2 $am_2 \
+        am_3 $am_3 \
         pm_1 $pm_1 \
-        pm_2 $pm_2]
+        pm_2 $pm_2 \
+        pm_3 $pm_3]
     set figures [list \
         [list direct_ip1db_dbm $direct %.4f] \
         [list direct_ip1db_bound $direct_bound %d] \

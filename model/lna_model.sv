@@ -1,9 +1,9 @@
-// The 24 GHz LNA is modelled on its complex envelope as a complex gain whose magnitude and phase
-// bend with the drive level (AM-AM and AM-PM), behind an input-referred noise source. On each
-// rising clock edge we add the noise to the input and apply the gain at the drive
-// x = |a|^2 / p_max. Above the drive where the output power stops rising, the gain curve is
-// frozen at that point, so the output never falls as the drive rises. Every number comes from
-// the corner's parameter file (+lna_params=FILE).
+// The 24 GHz LNA is modelled on its complex envelope as a complex gain behind an input-referred
+// noise source, with every number from the corner's parameter file (+lna_params=FILE). Up to the
+// drive x = |a|^2 / p_max = 1 the gain in dB and the phase follow cubics in x (AM-AM and AM-PM).
+// Beyond it we carry the gain on in dB at its slope at x = 1, kept between -1 and 0 dB/dB, and hold
+// the phase. If the output power stops rising inside the fit, the output and the phase are frozen
+// there for every larger drive.
 `timescale 1ps / 1ps
 
 module lna_model #(
@@ -19,6 +19,9 @@ module lna_model #(
 );
   import lna_model_pkg::*;
 
+  localparam integer HOLD_GRID = 10000;
+  localparam integer HOLD_BISECTIONS = 60;
+
   string path;
   string corner;
   real gain_db;
@@ -27,55 +30,54 @@ module lna_model #(
   real pin_max_dbm;
   real am_1;
   real am_2;
+  real am_3;
   real pm_1;
   real pm_2;
+  real pm_3;
 
   real p_max_w;
   real noise_power_w;
-  bit peaked;
-  real x_peak;
+  real slope_db;
+  bit held;
+  real x_hold;
   bit loaded = 0;
   integer seed = SEED;
 
   function automatic real gain_change_db(real x);
-    return am_1 * x + am_2 * x * x;
+    return am_1 * x + am_2 * x * x + am_3 * x * x * x;
   endfunction
 
   function automatic real phase_change_deg(real x);
-    return pm_1 * x + pm_2 * x * x;
+    return pm_1 * x + pm_2 * x * x + pm_3 * x * x * x;
   endfunction
 
-  // Smallest positive root of 1 + (ln10/10) x (am_1 + 2 am_2 x) = 0, where the output power peaks
-  task automatic find_peak(output bit found, output real x);
-    real quadratic;
-    real linear;
-    real discriminant;
-    real half_sum;
-    real roots [2];
+  // Slope of the output power in dB per dB of input
+  function automatic real output_slope(real x);
+    return 1.0 + LN10 / 10.0 * x * (am_1 + 2.0 * am_2 * x + 3.0 * am_3 * x * x);
+  endfunction
 
-    quadratic = 2.0 * LN10 / 10.0 * am_2;
-    linear = LN10 / 10.0 * am_1;
+  // First drive in (0, 1] where the output stops rising.
+  // The grid comes first so that bisection starts on the first crossing, not on a later one.
+  task automatic find_hold(output bit found, output real x);
+    real low;
+    real high;
+
     found = 0;
     x = INFINITY;
-
-    if (quadratic == 0.0) begin
-      if (linear < 0.0) begin
+    for (int step = 1; step <= HOLD_GRID && !found; step++)
+      if (output_slope(1.0 * step / HOLD_GRID) <= 0.0) begin
         found = 1;
-        x = -1.0 / linear;
+        low = 1.0 * (step - 1) / HOLD_GRID;
+        high = 1.0 * step / HOLD_GRID;
       end
-    end else begin
-      discriminant = linear * linear - 4.0 * quadratic;
-      if (discriminant >= 0.0) begin
-        // Take the root pair from the stable form to avoid cancellation when am_2 is small.
-        half_sum = -0.5 * (linear + (linear >= 0.0 ? 1.0 : -1.0) * $sqrt(discriminant));
-        roots[0] = half_sum / quadratic;
-        roots[1] = 1.0 / half_sum;
-        for (int index = 0; index < 2; index++)
-          if (roots[index] > 0.0 && roots[index] < x) begin
-            found = 1;
-            x = roots[index];
-          end
+
+    if (found) begin
+      for (int iteration = 0; iteration < HOLD_BISECTIONS; iteration++) begin
+        x = 0.5 * (low + high);
+        if (output_slope(x) <= 0.0) high = x;
+        else low = x;
       end
+      x = high;
     end
   endtask
 
@@ -84,13 +86,20 @@ module lna_model #(
     if (!$value$plusargs("lna_params=%s", path))
       $fatal(1, "%m: no parameter file, give +lna_params=FILE");
     read_params(path, $sformatf("%m"), corner, gain_db, phase_deg, nf_db, pin_max_dbm,
-                am_1, am_2, pm_1, pm_2);
+                am_1, am_2, am_3, pm_1, pm_2, pm_3);
     if (nf_db < 0.0)
       $fatal(1, "%m: %s: nf_db %g is below 0 dB", path, nf_db);
 
     p_max_w = 1.0e-3 * $pow(10.0, pin_max_dbm / 10.0);
     noise_power_w = ($pow(10.0, nf_db / 10.0) - 1.0) * BOLTZMANN * T0_KELVIN * SAMPLE_RATE_HZ;
-    find_peak(peaked, x_peak);
+
+    // Clamp the slope beyond the fit so that the gain never rises there and the output never falls.
+    // The -1 dB/dB side only binds when the output has already stopped rising inside the fit,
+    // and there the hold below takes over.
+    slope_db = LN10 / 10.0 * (am_1 + 2.0 * am_2 + 3.0 * am_3);
+    if (slope_db > 0.0) slope_db = 0.0;
+    if (slope_db < -1.0) slope_db = -1.0;
+    find_hold(held, x_hold);
     loaded = 1;
   end
 
@@ -101,7 +110,8 @@ module lna_model #(
     real a_i;
     real a_q;
     real x;
-    real level;
+    real change_db;
+    real change_deg;
     real magnitude;
     real angle;
 
@@ -113,11 +123,19 @@ module lna_model #(
     a_q = in_q + noise_q;
     x = (a_i * a_i + a_q * a_q) / p_max_w;
 
-    // AM-AM and AM-PM, frozen past the output peak
-    level = (peaked && x > x_peak) ? x_peak : x;
-    magnitude = $pow(10.0, (gain_db + gain_change_db(level)) / 20.0);
-    if (level < x) magnitude = magnitude * $sqrt(level / x);
-    angle = PI / 180.0 * (phase_deg + phase_change_deg(level));
+    // AM-AM and AM-PM
+    if (held && x > x_hold) begin
+      change_db = gain_change_db(x_hold) - 10.0 * $log10(x / x_hold);
+      change_deg = phase_change_deg(x_hold);
+    end else if (x > 1.0) begin
+      change_db = gain_change_db(1.0) + slope_db * 10.0 * $log10(x);
+      change_deg = phase_change_deg(1.0);
+    end else begin
+      change_db = gain_change_db(x);
+      change_deg = phase_change_deg(x);
+    end
+    magnitude = $pow(10.0, (gain_db + change_db) / 20.0);
+    angle = PI / 180.0 * (phase_deg + change_deg);
 
     // complex gain
     out_i <= magnitude * (a_i * $cos(angle) - a_q * $sin(angle));

@@ -10,7 +10,7 @@ package lna_model_pkg;
   localparam real INFINITY = 1.0 / 0.0;
 
   // Keys of the parameter file, corner first
-  localparam int KEY_COUNT = 9;
+  localparam int KEY_COUNT = 11;
 
   // A case list stands in for a string array parameter, which Icarus does not support yet.
   function automatic string key_name(int key);
@@ -22,8 +22,10 @@ package lna_model_pkg;
       4: return "pin_max_dbm";
       5: return "am_1";
       6: return "am_2";
-      7: return "pm_1";
-      8: return "pm_2";
+      7: return "am_3";
+      8: return "pm_1";
+      9: return "pm_2";
+      10: return "pm_3";
       default: return "";
     endcase
   endfunction
@@ -79,7 +81,8 @@ package lna_model_pkg;
   task automatic read_params(input string path, input string reader, output string corner,
                              output real gain_db, output real phase_deg, output real nf_db,
                              output real pin_max_dbm, output real am_1, output real am_2,
-                             output real pm_1, output real pm_2);
+                             output real am_3, output real pm_1, output real pm_2,
+                             output real pm_3);
     integer file;
     integer line_number;
     integer fields;
@@ -145,8 +148,10 @@ package lna_model_pkg;
     pin_max_dbm = values[4];
     am_1 = values[5];
     am_2 = values[6];
-    pm_1 = values[7];
-    pm_2 = values[8];
+    am_3 = values[7];
+    pm_1 = values[8];
+    pm_2 = values[9];
+    pm_3 = values[10];
   endtask
 
   // Complex Gaussian sample with E|n|^2 = power, half in I and half in Q (Box-Muller)

@@ -20,8 +20,10 @@ module lna_model_run;
   real pin_max_dbm;
   real am_1;
   real am_2;
+  real am_3;
   real pm_1;
   real pm_2;
+  real pm_3;
 
   task automatic require_finite_outputs(input string stage);
     if (bench.nonfinite_samples != 0)
@@ -50,7 +52,7 @@ module lna_model_run;
     if (!$value$plusargs("lna_params=%s", path))
       $fatal(1, "lna_model_run: no parameter file, give +lna_params=FILE");
     read_params(path, "lna_model_run", corner, gain_db, phase_deg, nf_db, pin_max_dbm,
-                am_1, am_2, pm_1, pm_2);
+                am_1, am_2, am_3, pm_1, pm_2, pm_3);
 
     // small signal
     bench.measure_small_signal(pin_max_dbm, small_gain_db, small_phase_deg, measured_nf_db, beyond);

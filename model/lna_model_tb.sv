@@ -20,59 +20,82 @@ module lna_model_tb #(
   real pin_max_dbm;
   real am_1;
   real am_2;
+  real am_3;
   real pm_1;
   real pm_2;
+  real pm_3;
 
   integer checks = 0;
   integer failures = 0;
 
+  localparam integer STEPS = 100000;
+
   function automatic real gain_change_db(real x);
-    return am_1 * x + am_2 * x * x;
+    return am_1 * x + am_2 * x * x + am_3 * x * x * x;
   endfunction
 
   function automatic real phase_change_deg(real x);
-    return pm_1 * x + pm_2 * x * x;
+    return pm_1 * x + pm_2 * x * x + pm_3 * x * x * x;
   endfunction
 
   function automatic real magnitude(real value);
     return value < 0.0 ? -value : value;
   endfunction
 
-  // Set 1 dB point: smallest positive root of am_1 x + am_2 x^2 = -1, or 0 if there is none
+  // Set 1 dB point: smallest root of dG(x) = -1 in (0, 1], or 0 if there is none.
+  // We step to the first drive at or below -1 dB and bisect back from there.
   function automatic real compression_x();
-    real discriminant;
-    real roots [2];
-    real smallest;
+    real low;
+    real high;
+    real middle;
 
-    if (am_2 == 0.0) return am_1 < 0.0 ? -1.0 / am_1 : 0.0;
-    discriminant = am_1 * am_1 - 4.0 * am_2;
-    if (discriminant < 0.0) return 0.0;
-    roots[0] = (-am_1 + $sqrt(discriminant)) / (2.0 * am_2);
-    roots[1] = (-am_1 - $sqrt(discriminant)) / (2.0 * am_2);
-    smallest = 0.0;
-    for (int index = 0; index < 2; index++)
-      if (roots[index] > 0.0 && (smallest == 0.0 || roots[index] < smallest))
-        smallest = roots[index];
-    return smallest;
+    for (int step = 1; step <= STEPS; step++) begin
+      high = 1.0 * step / STEPS;
+      if (gain_change_db(high) <= -1.0) begin
+        low = 1.0 * (step - 1) / STEPS;
+        for (int iteration = 0; iteration < 60; iteration++) begin
+          middle = 0.5 * (low + high);
+          if (gain_change_db(middle) <= -1.0) high = middle;
+          else low = middle;
+        end
+        return high;
+      end
+    end
+    return 0.0;
   endfunction
 
-  // Output power at drive x, in units of G p_max, held once it stops rising.
-  // We step along x 10^(dG/10) instead of solving for the peak, so the check
-  // does not share the model's closed form.
-  function automatic real held_output(real x_drive);
+  // Output power (in units of G p_max) and phase change at a drive x_drive > 1.
+  // We walk along the cubic looking for a fall in x 10^(dG/10) rather than solving for the
+  // peak, so the check does not share the model's search. Without a fall the gain goes on
+  // from x = 1 on a straight line in dB.
+  task automatic beyond_fit_response(input real x_drive, output real power,
+                                     output real change_deg, output string rule);
     real x;
     real value;
     real highest;
+    real slope;
 
     highest = 0.0;
-    for (int step = 1; step <= 100000; step++) begin
-      x = x_drive * step / 100000.0;
+    for (int step = 1; step <= STEPS; step++) begin
+      x = 1.0 * step / STEPS;
       value = x * $pow(10.0, gain_change_db(x) / 10.0);
-      if (value < highest) return highest;
+      if (value < highest) begin
+        x = 1.0 * (step - 1) / STEPS;
+        power = highest;
+        change_deg = phase_change_deg(x);
+        rule = $sformatf("held from x = %.4f", x);
+        return;
+      end
       highest = value;
     end
-    return highest;
-  endfunction
+
+    slope = LN10 / 10.0 * (am_1 + 2.0 * am_2 + 3.0 * am_3);
+    if (slope > 0.0) slope = 0.0;
+    if (slope < -1.0) slope = -1.0;
+    power = x_drive * $pow(10.0, (gain_change_db(1.0) + slope * 10.0 * $log10(x_drive)) / 10.0);
+    change_deg = phase_change_deg(1.0);
+    rule = $sformatf("line at %.4f dB/dB", slope);
+  endtask
 
   task automatic report(input string name, input string figures, input bit ok);
     $display("%-32s %s  %s", name, figures, ok ? "pass" : "FAIL");
@@ -92,11 +115,15 @@ module lna_model_tb #(
     real compression_db;
     real phase_shift_deg;
     real expected_shift_deg;
+    real edge_gain_db;
     real pin_over_dbm;
     real over_gain_db;
     real over_phase_deg;
     bit over_beyond;
     real pout_over_dbm;
+    real expected_power;
+    real expected_change_deg;
+    string rule;
     real expected_pout_dbm;
 
     // Read our own copy after the model has read its file, so a bad file is reported by the model.
@@ -104,7 +131,7 @@ module lna_model_tb #(
     if (!$value$plusargs("lna_params=%s", path))
       $fatal(1, "lna_model_tb: no parameter file, give +lna_params=FILE");
     read_params(path, "lna_model_tb", corner, gain_db, phase_deg, nf_db, pin_max_dbm,
-                am_1, am_2, pm_1, pm_2);
+                am_1, am_2, am_3, pm_1, pm_2, pm_3);
     $display("lna_model_tb: corner %s from %s", corner, path);
 
     // small signal and noise floor
@@ -121,8 +148,8 @@ module lna_model_tb #(
     // 1 dB compression point
     x_compression = compression_x();
     if (x_compression <= 0.0) begin
-      report("compression at set P1dB", "no 1 dB point in am_1 and am_2", 0);
-      report("AM-PM at set P1dB", "no 1 dB point in am_1 and am_2", 0);
+      report("compression at set P1dB", "no 1 dB point in (0, 1]", 0);
+      report("AM-PM at set P1dB", "no 1 dB point in (0, 1]", 0);
     end else begin
       pin_compression_dbm = pin_max_dbm + 10.0 * $log10(x_compression);
       bench.measure_tone(pin_compression_dbm, bench.TONE_SAMPLES, compression_gain_db,
@@ -143,7 +170,7 @@ module lna_model_tb #(
     bench.measure_tone(pin_max_dbm - 0.1, bench.TONE_SAMPLES, over_gain_db, over_phase_deg,
                        over_beyond);
     report("beyond_fit at pin_max - 0.1 dB", $sformatf("%0d, set 0", over_beyond), over_beyond == 0);
-    bench.measure_tone(pin_max_dbm + 0.1, bench.TONE_SAMPLES, over_gain_db, over_phase_deg,
+    bench.measure_tone(pin_max_dbm + 0.1, bench.TONE_SAMPLES, edge_gain_db, over_phase_deg,
                        over_beyond);
     report("beyond_fit at pin_max + 0.1 dB", $sformatf("%0d, set 1", over_beyond), over_beyond == 1);
 
@@ -152,10 +179,26 @@ module lna_model_tb #(
     bench.measure_tone(pin_over_dbm, bench.TONE_SAMPLES, over_gain_db, over_phase_deg,
                        over_beyond);
     report("beyond_fit at pin_max + 3 dB", $sformatf("%0d, set 1", over_beyond), over_beyond == 1);
+
+    beyond_fit_response($pow(10.0, 0.3), expected_power, expected_change_deg, rule);
     pout_over_dbm = pin_over_dbm + over_gain_db;
-    expected_pout_dbm = pin_max_dbm + gain_db + 10.0 * $log10(held_output($pow(10.0, 0.3)));
-    report("output at pin_max + 3 dB", $sformatf("%8.4f dBm, set %8.4f dBm, limit 0.05 dB",
-           pout_over_dbm, expected_pout_dbm), magnitude(pout_over_dbm - expected_pout_dbm) <= 0.05);
+    expected_pout_dbm = pin_max_dbm + gain_db + 10.0 * $log10(expected_power);
+    report("output at pin_max + 3 dB", $sformatf("%8.4f dBm, set %8.4f dBm (%s), limit 0.05 dB",
+           pout_over_dbm, expected_pout_dbm, rule),
+           magnitude(pout_over_dbm - expected_pout_dbm) <= 0.05);
+
+    phase_shift_deg = wrap_deg(over_phase_deg - small_phase_deg);
+    expected_shift_deg = expected_change_deg
+                         - phase_change_deg($pow(10.0, -bench.SMALL_TONE_BACKOFF_DB / 10.0));
+    report("AM-PM at pin_max + 3 dB", $sformatf("%8.4f deg, set %8.4f deg, limit 0.1 deg",
+           phase_shift_deg, expected_shift_deg),
+           magnitude(phase_shift_deg - expected_shift_deg) <= 0.1);
+
+    report("gain rise beyond the fit", $sformatf("%8.4f dB from pin_max + 0.1 dB, at most 0.01 dB",
+           over_gain_db - edge_gain_db), over_gain_db - edge_gain_db <= 0.01);
+    report("output rise beyond the fit",
+           $sformatf("%8.4f dB from pin_max + 0.1 dB, at least -0.01 dB",
+           over_gain_db - edge_gain_db + 2.9), over_gain_db - edge_gain_db + 2.9 >= -0.01);
 
     // every sample
     report("finite outputs", $sformatf("%0d of %0d samples not finite, limit 0",

@@ -1,6 +1,7 @@
 # Tests of model/fit.tcl on synthetic drive levels and model sweeps
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests model_sweep.tcl]
 set cases [file join $root tests cases]
 set work [file join $root build tests fit-[pid]]
 cd $root
@@ -106,6 +107,7 @@ proc expect_failure {args} {
     if {[file exists $params]} {
         error "parameter file written on failure"
     }
+    string trim $err
 }
 
 proc fit_failure {levels args} {
@@ -115,7 +117,7 @@ proc fit_failure {levels args} {
 # Parameter file
 # Every key must come exactly once, after the line naming the levels file.
 
-set PARAMETER_KEYS {corner gain_db phase_deg nf_db pin_max_dbm am_1 am_2 pm_1 pm_2}
+set PARAMETER_KEYS {corner gain_db phase_deg nf_db pin_max_dbm am_1 am_2 am_3 pm_1 pm_2 pm_3}
 
 proc fit_params {levels name} {
     set params [output $name.params]
@@ -144,17 +146,18 @@ proc fit_params {levels name} {
 }
 
 # Known curves
-# Levels follow y = a1 x + a2 x^2 with x = 10^((pin - top)/10), the reference at y = 0.
+# Levels follow y = a1 x + a2 x^2 + a3 x^3 with x = 10^((pin - top)/10), the reference at y = 0.
 
-proc curve {a1 a2 pin top} {
+proc curve {coefficients pin top} {
+    lassign $coefficients a1 a2 a3
     set x [expr {10.0 ** (($pin - $top) / 10.0)}]
-    expr {$a1 * $x + $a2 * $x ** 2}
+    expr {$a1 * $x + $a2 * $x ** 2 + $a3 * $x ** 3}
 }
 
 # Straight line between the two levels around y = -1
-proc interpolated_crossing {a1 a2 top below above} {
-    set y_below [curve $a1 $a2 $below $top]
-    set y_above [curve $a1 $a2 $above $top]
+proc interpolated_crossing {coefficients top below above} {
+    set y_below [curve $coefficients $below $top]
+    set y_above [curve $coefficients $above $top]
     if {$y_below <= -1.0 || $y_above > -1.0} {
         error "levels $below and $above dBm do not bracket 1 dB of compression"
     }
@@ -162,46 +165,64 @@ proc interpolated_crossing {a1 a2 top below above} {
 }
 
 # Exact crossing of a sweep that starts 25 dB below pin_max, where the gain is
-# already a1 x0 + a2 x0^2 away from the small-signal gain
-proc sweep_crossing {a1 a2 pin_max} {
-    set x0 [expr {10.0 ** -2.5}]
-    set target [expr {$a1 * $x0 + $a2 * $x0 ** 2 - 1.0}]
-    set x [expr {(-$a1 - sqrt($a1 ** 2 + 4.0 * $a2 * $target)) / (2.0 * $a2)}]
-    expr {$pin_max + 10.0 * log10($x)}
+# already y(pin_max - 25) away from the small-signal gain. We bisect between
+# the start and pin_max, so the curve must cross once in between.
+proc sweep_crossing {coefficients pin_max} {
+    set low [expr {$pin_max - 25.0}]
+    set high $pin_max
+    set target [expr {[curve $coefficients $low $pin_max] - 1.0}]
+    if {[curve $coefficients $high $pin_max] > $target} {
+        error "the curve does not compress 1 dB by $pin_max dBm"
+    }
+    for {set iteration 0} {$iteration < 60} {incr iteration} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[curve $coefficients $middle $pin_max] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
 }
 
 # Fit
 
 check "fit: known curve" {
     lassign [fit_params [case levels_known_curve.txt] known_curve] result params
-    expect_near $params am_1 -0.25 1e-4
-    expect_near $params am_2 -1.5 1e-4
+    expect_near $params am_1 -0.3 1e-4
+    expect_near $params am_2 -1.2 1e-4
+    expect_near $params am_3 -0.6 1e-4
     expect_near $params pm_1 2.0 1e-4
     expect_near $params pm_2 -6.0 1e-4
+    expect_near $params pm_3 2.5 1e-4
     expect_near $params gain_db 18.0 1e-9
     expect_near $params phase_deg 179.9 1e-9
     expect_near $params pin_max_dbm -10.0 1e-9
     expect_near $params nf_db 2.5 1e-9
     expect_equal $params corner tt
-    expect_near $result direct_ip1db_dbm [interpolated_crossing -0.25 -1.5 -10.0 -12.0 -10.0] 0.005
+    expect_near $result direct_ip1db_dbm [interpolated_crossing {-0.3 -1.2 -0.6} -10.0 -12.0 -10.0] 0.005
     expect_equal $result direct_ip1db_bound 0
     expect_equal $result levels_kept 6
     expect_equal $result levels_dropped 0
     expect_near $result fit_rms_db 0.0 1e-6
 }
 
+# Three kept levels fix the cubic exactly.
 check "fit: gain expansion before compression" {
     lassign [fit_params [case levels_expansion.txt] expansion] result params
     expect_near $params am_1 1.2 1e-4
-    expect_near $params am_2 -2.6 1e-4
+    expect_near $params am_2 -1.6 1e-4
+    expect_near $params am_3 -1.0 1e-4
     expect_near $params pm_1 -3.0 1e-4
     expect_near $params pm_2 -4.0 1e-4
+    expect_near $params pm_3 1.5 1e-4
     expect_near $params phase_deg -179.0 1e-9
     expect_near $params pin_max_dbm -6.0 1e-9
-    expect_near $result direct_ip1db_dbm [interpolated_crossing 1.2 -2.6 -6.0 -9.0 -6.0] 0.005
+    expect_near $result direct_ip1db_dbm [interpolated_crossing {1.2 -1.6 -1.0} -6.0 -9.0 -6.0] 0.005
     expect_equal $result direct_ip1db_bound 0
     expect_equal $result levels_kept 3
     expect_equal $result levels_dropped 1
+    expect_near $result fit_rms_db 0.0 1e-6
 }
 
 check "fit: ascending and descending levels give the same output" {
@@ -217,25 +238,27 @@ check "fit: ascending and descending levels give the same output" {
     }
     set up [lsearch -all -inline -not [split [read_text $ascending] \n] #*]
     set down [lsearch -all -inline -not [split [read_text $descending] \n] #*]
-    if {$up ne $down || [llength $up] < 9} {
+    if {$up ne $down || [llength $up] < 11} {
         error "parameter files differ"
     }
 }
 
 # The curve runs on x of the top level (-8 dBm), so the fit on pin_max = -12 dBm
-# sees a1 c and a2 c^2 with c = 10^(-0.4). The crossing lies between the two
-# levels outside the device range.
+# sees a1 c, a2 c^2 and a3 c^3 with c = 10^(-0.4). The crossing lies between the
+# two levels outside the device range.
 check "fit: levels outside the device range" {
     lassign [fit_params [case levels_over_range.txt] over_range] result params
     set c [expr {10.0 ** -0.4}]
     expect_near $params pin_max_dbm -12.0 1e-9
-    expect_near $params am_1 [expr {-0.2 * $c}] 1e-5
-    expect_near $params am_2 [expr {-0.9 * $c ** 2}] 1e-5
+    expect_near $params am_1 [expr {-1.2 * $c}] 1e-5
+    expect_near $params am_2 [expr {0.4 * $c ** 2}] 1e-5
+    expect_near $params am_3 [expr {-1.4 * $c ** 3}] 1e-5
     expect_near $params pm_1 $c 1e-5
     expect_near $params pm_2 [expr {3.0 * $c ** 2}] 1e-5
+    expect_near $params pm_3 [expr {-1.0 * $c ** 3}] 1e-5
     expect_equal $result levels_kept 5
     expect_equal $result levels_dropped 2
-    expect_near $result direct_ip1db_dbm [interpolated_crossing -0.2 -0.9 -8.0 -10.0 -8.0] 0.005
+    expect_near $result direct_ip1db_dbm [interpolated_crossing {-1.2 0.4 -1.4} -8.0 -10.0 -8.0] 0.005
     expect_equal $result direct_ip1db_bound 0
 }
 
@@ -244,8 +267,11 @@ check "fit: scatter orthogonal to the curve gives its rms" {
     expect_near $result fit_rms_db 0.05 1e-4
     expect_near $params am_1 -0.4 1e-4
     expect_near $params am_2 -0.8 1e-4
+    expect_near $params am_3 0.3 1e-4
     expect_near $params pm_1 0.5 1e-4
     expect_near $params pm_2 1.5 1e-4
+    expect_near $params pm_3 -0.5 1e-4
+    expect_equal $result levels_kept 5
 }
 
 check "fit: upper bound when the first level is compressed 3 dB" {
@@ -273,17 +299,45 @@ check "fit: corner and noise figure are copied" {
     }
 }
 
+# Levels of the extracted core
+# The direct P1dB interpolates between the levels at -23.3371 dBm (-0.8509 dB from
+# the reference) and -21.8371 dBm (-1.3346 dB).
+
+set typical_direct [expr {-23.3371 + 1.5 * (-1.0 + 0.8509) / (-1.3346 + 0.8509)}]
+
+check "fit: typical-corner levels of the extracted core" {
+    lassign [fit_params [case levels_typical_extracted.txt] typical] typical_result typical_params
+    puts "  fit_rms_db = [dict get $typical_result fit_rms_db],\
+        direct_ip1db_dbm = [dict get $typical_result direct_ip1db_dbm]"
+    expect_near $typical_result direct_ip1db_dbm $typical_direct 1e-4
+    expect_equal $typical_result direct_ip1db_bound 0
+    expect_equal $typical_result levels_kept 9
+    expect_equal $typical_result levels_dropped 0
+    if {!([dict get $typical_result fit_rms_db] < 0.1)} {
+        error "fit_rms_db = [dict get $typical_result fit_rms_db], expected below 0.1 dB"
+    }
+}
+
+check "p1db: model sweep of the typical-corner fit" {
+    set sweep [output typical_sweep.txt]
+    write_model_sweep $typical_params $sweep
+    set result [figures p1db $sweep [case levels_typical_extracted.txt]]
+    puts "  ip1db_dbm = [dict get $result ip1db_dbm], direct [format %.4f $typical_direct]"
+    expect_near $result ip1db_dbm $typical_direct 0.1
+    expect_equal $result ip1db_bound 0
+}
+
 # P1dB of the model
 
 check "p1db: known curve" {
     set result [figures p1db [case sweep_known_curve.txt] [case levels_known_curve.txt]]
-    expect_near $result ip1db_dbm [sweep_crossing -0.25 -1.5 -10.0] 0.02
+    expect_near $result ip1db_dbm [sweep_crossing {-0.3 -1.2 -0.6} -10.0] 0.02
     expect_equal $result ip1db_bound 0
 }
 
 check "p1db: gain expansion before compression" {
     set result [figures p1db [case sweep_expansion.txt] [case levels_expansion.txt]]
-    expect_near $result ip1db_dbm [sweep_crossing 1.2 -2.6 -6.0] 0.02
+    expect_near $result ip1db_dbm [sweep_crossing {1.2 -1.6 -1.0} -6.0] 0.02
     expect_equal $result ip1db_bound 0
 }
 
@@ -323,6 +377,18 @@ foreach file {
 } {
     check "fail: fit on $file" {
         fit_failure [case $file]
+    }
+}
+
+foreach {file phrase} {
+    levels_two_kept.txt "too few window levels inside the device range (2, at least 3 are needed)"
+    levels_singular.txt "singular normal equations in the AM-AM fit"
+} {
+    check "fail: fit on $file" {
+        set message [fit_failure [case $file]]
+        if {[string first $phrase $message] < 0} {
+            error "message is '$message'"
+        }
     }
 }
 

@@ -5,6 +5,7 @@ set cases [file join $root tests cases]
 set work [file join $root build model]
 cd $root
 file mkdir $work
+source [file join $root tests model_sweep.tcl]
 
 set passed 0
 set failed 0
@@ -101,7 +102,7 @@ if {!$built} {
 
 set params [lsort [glob -nocomplain -directory $cases model_params_*.txt]]
 check "parameter cases present" {
-    if {[llength $params] < 2} {
+    if {[llength $params] < 4} {
         error "found [llength $params] model_params_*.txt cases"
     }
 }
@@ -240,6 +241,31 @@ check "sweep file rows" {
     near [lindex $rows 0 2] [param $typical gain_db] 0.05 "gain at the lowest level"
 }
 
+# The noiseless sweep in tests/model_sweep.tcl makes the sweep cases of fit_test.tcl,
+# so it is held to the model here.
+check "sweep file matches the noiseless sweep" {
+    set expected [model_sweep [read_model_params $typical]]
+    set rows [lsearch -all -inline -not [split [string trimright [read_text $sweep] \n] \n] #*]
+    if {[llength $rows] != [llength $expected]} {
+        error "[llength $rows] rows, expected [llength $expected]"
+    }
+    set worst_gain 0.0
+    set worst_phase 0.0
+    foreach row $rows want $expected {
+        lassign $row pin pout gain phase beyond
+        lassign $want want_pin want_pout want_gain want_phase want_beyond
+        near $pin $want_pin 0.005 "pin"
+        near $gain $want_gain 0.01 "gain at $pin dBm"
+        near $phase $want_phase 0.05 "phase at $pin dBm"
+        if {$beyond != $want_beyond} {
+            error "beyond_fit is $beyond at $pin dBm, expected $want_beyond"
+        }
+        set worst_gain [expr {max($worst_gain, abs($gain - $want_gain))}]
+        set worst_phase [expr {max($worst_phase, abs($phase - $want_phase))}]
+    }
+    puts [format "  largest difference %.4f dB, %.4f deg" $worst_gain $worst_phase]
+}
+
 check "harness stops without +sweep" {
     expect_failure [simulate $harness +lna_params=$typical] "lna_model_run: no sweep file"
 }
@@ -253,6 +279,36 @@ check "harness stops on a garbled file" {
     set path [file join $cases model_garbled_value.txt]
     expect_failure [simulate $harness +lna_params=$path +sweep=[file join $work sweep_garbled.txt]] \
         "lna_model_run.bench.model: $path"
+}
+
+# Harness on the fit of the extracted core's levels at the typical corner
+
+set levels [file join $cases levels_typical_extracted.txt]
+set extracted_params [file join $work typical_extracted.params]
+set extracted_sweep [file join $work typical_extracted_sweep.txt]
+file delete $extracted_params $extracted_sweep
+
+check "model P1dB of the typical-corner fit" {
+    set fit [exec [info nameofexecutable] model/fit.tcl fit $levels -nf 2.5 -corner tt \
+        -out $extracted_params]
+    if {![regexp -line {^direct_ip1db_dbm = (\S+)$} $fit -> direct]} {
+        error "no direct_ip1db_dbm in: $fit"
+    }
+    lassign [simulate $harness +lna_params=$extracted_params +sweep=$extracted_sweep] status output
+    if {$status != 0} {
+        error "harness exit $status: $output"
+    }
+    set p1db [exec [info nameofexecutable] model/fit.tcl p1db $extracted_sweep $levels]
+    if {![regexp -line {^ip1db_dbm = (\S+)$} $p1db -> ip1db]
+            || ![regexp -line {^ip1db_bound = (\S+)$} $p1db -> bound]} {
+        error "no ip1db_dbm or ip1db_bound in: $p1db"
+    }
+    puts "  direct_ip1db_dbm = $direct, ip1db_dbm = $ip1db"
+    near $direct -22.8747 0.0001 direct_ip1db_dbm
+    near $ip1db $direct 0.1 ip1db_dbm
+    if {$bound != 0} {
+        error "ip1db_bound is $bound"
+    }
 }
 
 puts "$passed passed, $failed failed"
