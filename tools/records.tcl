@@ -47,6 +47,8 @@ proc simulate {config bench corner} {
     if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {
         fail "signoff sim $config $bench --corner $corner printed no figures:\n$output"
     }
+    # A long line ends in "and N more", for figures that signoff leaves out
+    regsub { and [0-9]+ more$} $line {} line
     set figures [dict create]
     foreach pair [split $line ,] {
         if {![regexp {^\s*([A-Za-z0-9_]+)=(\S+)\s*$} $pair -> name value]} {
