@@ -10,22 +10,22 @@ Q1 size
    We chose the number of Nx = 10 instances in Q1 from .noise. For each count the input match (Lb, Le1, Cin) and the interstage were searched again for the lowest noise figure with S11 under -13 dB and S21 near 15 dB, on the schematic before wire loads were added. Two instances gave 1.79 dB, three gave 2.03 dB and four gave 2.48 dB, so Q1 is two instances (20 emitters, 2.5 mA). The larger devices lose more to their capacitance and lower fT at this current than they gain from a lower optimum source resistance.
 
 Gain setting
-   On the first cut's schematic, Le2 at 0.6 nH gave 19.4 dB of S21 and 0.94 nH gave 15.3 dB, inside the 14 to 16 dB window, with no rppd across Lc1. The broadband retune below added Rc1 across Lc1 after all, to lower the interstage swing and the spread, and Le2 is now 1.15 nH. S21 at 24.125 GHz is 15.31 dB at typical on the extracted core.
+   On the first cut's schematic, Le2 at 0.6 nH gave 19.4 dB of S21 and 0.94 nH gave 15.3 dB, inside the 14 to 16 dB window, with no rppd across Lc1. The broadband retune below added Rc1 across Lc1 after all, to lower the interstage swing and the spread, and Le2 is now 1.15 nH. The input P1dB then moved gain from the interstage to the output (Input P1dB with 0.38 dB of margin, below): Rc1 is 0.28 kohm and Rc2 2.1 kohm. S21 at 24.125 GHz is 15.45 dB at typical on the extracted core.
 
 Noise shares
-   ``signoff sim signoff/lna.toml noise --corner tt`` on the extracted core gives 1.98 dB (F - 1 = 0.58). Of the amplifier's own output noise, Q1 makes 41% (20.5% per instance), Q2 20%, the Lb coil 14%, Rc1 6.5%, Q4 3.2%, Lc1 2.7%, Rc2 2.5%, Lc2 2.0%, Le1 1.8%, Q3 1.7% and Rb1 1.6%. The extraction renames devices, so the shares print as X37 and X38 (Q1), X40 and X41 (Q2), X23 (Rc1), X21 (Rc2) and X35 (Rb1), and build/extracted/lna_core.spice maps them. The highest figure over the ten corners is 3.13 dB at slow_hbt_fast_rc_hot, which leaves 0.87 dB to the 4.0 dB limit. On the first cut's schematic the figure was 1.82 dB, and Rc1 costs most of the difference.
+   The noise bench at tt on the extracted core gives 2.07 dB (F - 1 = 0.61). Of the amplifier's own output noise, Q1 makes 39% (19.4% per instance), Q2 19%, the Lb coil 13%, Rc1 9.6%, Q4 4.4%, Lc2 2.8%, Lc1 2.6%, Q3 2.0%, Le1 1.7% and Rb1 1.5%. The extraction renames devices, so the shares print as X37 and X38 (Q1), X40 and X41 (Q2), X23 (Rc1), X21 (Rc2) and X35 (Rb1), and build/extracted/lna_core.spice maps them. The highest figure over the ten corners is 3.30 dB at slow_hbt_fast_rc_hot, which leaves 0.70 dB to the 4.0 dB limit. On the first cut's schematic the figure was 1.82 dB, and Rc1 costs most of the difference. Before Rc1 was cut to 0.28 kohm for the input P1dB, the figures were 1.98 dB at tt and 3.13 dB at worst.
 
 Bench times
-   Wall time of ``signoff sim signoff/lna.toml BENCH --corner slow_cold --samples 0`` on the extracted core, signoff's start-up and extraction included: sparam 1.8 s, noise 1.6 s, core_dc 1.8 s and tran 24.3 s. ``signoff run signoff/lna_core.toml`` takes about 13 s (DRC 12 s on one thread). The whole run is recorded under Sign-off run times below.
+   Wall time of ``signoff sim signoff/lna.toml BENCH --corner slow_cold --samples 0`` on the extracted core, signoff's start-up and extraction included: sparam 1.8 s, noise 1.6 s, core_dc 1.8 s and tran 24.3 s. The model bench (sparam, noise, the stepped drive, the fit and the model in Icarus) took 12.8 s. ``signoff run signoff/lna_core.toml`` takes about 13 s (DRC 12 s on one thread). The whole run is recorded under Sign-off run times below.
 
 Supply isolation
-   ``make supply-check`` runs sparam once more with 1 uF from VCC to ground and fails if S21 moves by more than 0.1 dB. On the extracted core it moves by 0.006 dB at most, across the band and at 24.125 GHz, so the two stages don't couple through the bond wire and the bulk bank. The first cut compared against ideal S1 and S2 instead, which moved S21 by 0.49 dB, but that copy also removes the bypass reactance that is part of each tank, so it was no coupling test.
+   ``make supply-check`` runs sparam once more with 1 uF from VCC to ground and fails if S21 moves by more than 0.1 dB. On the extracted core it moves by 0.007 dB at most, across the band and at 24.125 GHz, so the two stages don't couple through the bond wire and the bulk bank. The first cut compared against ideal S1 and S2 instead, which moved S21 by 0.49 dB, but that copy also removes the bypass reactance that is part of each tank, so it was no coupling test.
 
 Compression by hand
-   Before the model exists we ran tran at typical on the first cut's schematic with the tone at -30, -25, -22 and -19 dBm (the deck with pin_dbm changed, run by hand). The gain was 15.39, 15.16, 14.56 and 13.53 dB against 15.47 dB at -40 dBm, so input P1dB sat near -21.8 dBm, and Q4's peak VCE reached 1.59 V at -19 dBm. On the extracted core at fast_cold, the same by-hand run gives 16.68 dB at -40 dBm and 16.05 dB at -25 dBm, a drop of 0.64 dB. Splitting the gain by node shows the input to C1 expanding by 0.5 dB while C1 to C2 loses 1.6 dB with about 0.3 V at C1, so at -25 dBm it is Q3's input that compresses. The cold fast corners sit about 1 dB from the input P1dB limit, and the ip1db row waits for the model's own figure.
+   Before the model exists we ran tran at typical on the first cut's schematic with the tone at -30, -25, -22 and -19 dBm (the deck with pin_dbm changed, run by hand). The gain was 15.39, 15.16, 14.56 and 13.53 dB against 15.47 dB at -40 dBm, so input P1dB sat near -21.8 dBm, and Q4's peak VCE reached 1.59 V at -19 dBm. On the extracted core at fast_cold, the same by-hand run gives 16.68 dB at -40 dBm and 16.05 dB at -25 dBm, a drop of 0.64 dB. Splitting the gain by node shows the input to C1 expanding by 0.5 dB while C1 to C2 loses 1.6 dB with about 0.3 V at C1, so at -25 dBm it is Q3's input that compresses. The model bench later measured the margin properly (Input P1dB with 0.38 dB of margin, below).
 
 Mirror mismatch
-   On the first cut's schematic, 20 mismatch samples at typical spread the stage-1 current from 2.31 to 2.88 mA (sigma 5.9%) and stage 2 from 1.44 to 1.79 mA (sigma 5.8%), and S21 in band with sigma 0.7 dB. Halving Rb1 and the reference's base resistor raised the stage-1 sigma, so the spread came from the VBE mismatch of the small references rather than from the base-current drops. Mirror 1's reference is now two Nx = 1 devices, which gives two mismatch draws, and the broadband tanks make S21 depend less on the stage-1 current. Over 20 samples at typical the lowest in-band S21 is 14.59 to 15.42 dB (sigma 0.25 dB) and the noise figure 1.89 to 2.03 dB. At slow_hbt_fast_res_hot, the corner of least S21, the lowest in-band S21 is 10.90 to 12.07 dB, which the row s21_mismatch_worst holds to 10 dB.
+   On the first cut's schematic, 20 mismatch samples at typical spread the stage-1 current from 2.31 to 2.88 mA (sigma 5.9%) and stage 2 from 1.44 to 1.79 mA (sigma 5.8%), and S21 in band with sigma 0.7 dB. Halving Rb1 and the reference's base resistor raised the stage-1 sigma, so the spread came from the VBE mismatch of the small references rather than from the base-current drops. Mirror 1's reference is now two Nx = 1 devices, which gives two mismatch draws, and the broadband tanks make S21 depend less on the stage-1 current. Over 20 samples at typical the lowest in-band S21 is 14.45 to 15.51 dB and the noise figure 1.98 to 2.12 dB. At slow_hbt_fast_res_hot, the corner of least S21 under mismatch, the lowest in-band S21 is 10.87 to 12.49 dB, which the row s21_mismatch_worst holds to 10 dB.
 
 Broadband tanks
    The first cut peaked at 24.5 GHz at typical, and the MIMs' plus or minus 10% moved the peak by -0.97 and +1.10 GHz. At 85 C with fast capacitors the band's low edge sat on the slope, at 9.63 dB at fast_hot_low and 9.83 dB at slow_hbt_fast_rc_hot. We made both tanks broadband instead of moving them. Rc1 (0.43 kohm of rppd across Lc1) sets the interstage's loaded Q, and Rc2 across Lc2 the output's. Cc went from 10.7 to 15.6 um, so it is large against Q3's input and the interstage takes its capacitance from Q2 and Q3 (48 fF more on Cc moves it by 0.01 GHz). Cp2 went from 150 to 17 fF and Cout from 5.3 to 7.0 um. On the schematic the response then peaked at 24.02 GHz, flat within 0.1 dB across the band at 14.90 dB, and the MIM spread moved the lowest in-band S21 by 0.15 dB where it had moved it by 3.2 dB. What still moves the peak is the HBT corner, since the tanks now take their capacitance from the devices.
@@ -34,21 +34,27 @@ Tuning knobs
    Measured on the schematic at typical: Lc1 plus or minus 5% moves the band centre by 0.4 GHz the other way, Rc1 longer by 0.2 um (51 ohm) adds 0.39 dB, Le2 up 5% takes 0.27 dB with no shift, and Lc2 plus or minus 5% moves the output tank by 0.25 GHz the other way and sets S22. After a change of Le2, mirror 2's Re has to be trimmed again, because it carries ten times the coil's DC resistance.
 
 Tuning on the extracted core
-   With the schematic's values (Lc1 0.50 nH, Lc2 0.46 nH, Rc2 0.49 kohm) the extracted core peaked near 22.5 GHz, with S21 of 14.34 dB at typical, a tilt of 1.3 dB across the band (14.90 dB at 23.5 GHz, 13.58 dB at 24.75 GHz) and 10.04 dB at slow_hbt_fast_rc_hot. The routing adds 18.3 fF at C1, 25.6 fF at X1 and 15.7 fF at C2. Lc1 went to 0.45 nH and Lc2 to 0.39 nH to recentre both tanks, and Rc2 went from 1.63 to 2.6 um long (0.73 kohm), which wins back the gain after Q3 without more swing at C1. Le2 stayed at 1.15 nH. At typical S21 is now 15.22 dB at 23.5 GHz and 15.11 dB at 24.75 GHz, and the lowest in-band S21 over the ten corners is 11.61 dB at slow_hbt_fast_res_hot. Two other tunings were rejected because the gain drop at -25 dBm at fast_cold grew: Le2 at 0.95 nH (0.88 dB, against 0.79 dB before the retune) and Rc1 at 1.8 um (0.87 dB). Le2 at 1.05 nH with Rc2 at 2.3 um gave 0.75 dB, and we kept the version that leaves Le2 alone (0.64 dB).
+   With the schematic's values (Lc1 0.50 nH, Lc2 0.46 nH, Rc2 0.49 kohm) the extracted core peaked near 22.5 GHz, with S21 of 14.34 dB at typical, a tilt of 1.3 dB across the band (14.90 dB at 23.5 GHz, 13.58 dB at 24.75 GHz) and 10.04 dB at slow_hbt_fast_rc_hot. The routing adds 18.3 fF at C1, 25.6 fF at X1 and 15.7 fF at C2. Lc1 went to 0.45 nH and Lc2 to 0.39 nH to recentre both tanks, and Rc2 went from 1.63 to 2.6 um long (0.73 kohm), which wins back the gain after Q3 without more swing at C1. Le2 stayed at 1.15 nH. At typical S21 is now 15.22 dB at 23.5 GHz and 15.11 dB at 24.75 GHz, and the lowest in-band S21 over the ten corners is 11.61 dB at slow_hbt_fast_res_hot. Two other tunings were rejected because the gain drop at -25 dBm at fast_cold grew: Le2 at 0.95 nH (0.88 dB, against 0.79 dB before the retune) and Rc1 at 1.8 um (0.87 dB). Le2 at 1.05 nH with Rc2 at 2.3 um gave 0.75 dB, and we kept the version that leaves Le2 alone (0.64 dB). The model bench then showed that this version had only 0.38 dB of input P1dB margin, and Rc1, Rc2, Cout and Lc2 changed again (below).
 
 Sign-off run times
-   ``bash .ci/run`` on a clean clone with an empty HOME took 74 s of wall time and 336 s of CPU time on 8 cores. Of that, ``signoff run signoff/lna.toml`` spent 50 s on the rows (ten corners, with 20 mismatch samples each of sparam and noise at tt and of sparam at slow_hbt_fast_res_hot) and 4 s on the Cb2 fault. ``signoff run signoff/lna_core.toml`` spent 7 s on DRC, 1 s each on LVS and extraction, and 4 s on the stale-Cc fault. The run aims at 30 minutes, so the model and its faults have room.
+   ``bash .ci/run`` on a clean clone with an empty HOME took 124 s of wall time and 525 s of CPU time on 8 cores, with the model bench in. Of that, ``signoff run signoff/lna.toml`` spent 52 s on the rows (ten corners, the model bench at each, and 20 mismatch samples each of sparam and noise at tt and of sparam at slow_hbt_fast_res_hot) and 37 s on its two faults, of which the gain fault reruns the model bench at ten corners. ``signoff run signoff/lna_core.toml`` spent 6 s on DRC, 1 s each on LVS and extraction, and 4 s on the stale-Cc fault. The tests of the measurements, the fit and the model take about 20 s. The run aims at 30 minutes.
 
 Corner probes
-   Besides the configured corners we ran sparam and noise at six more points inside the ranges: hbt wcs with res wcs and cap bcs, with res bcs and cap wcs, and with both bcs at 2.2 V, all at 85 C and the first two at 1.8 V; hbt bcs with res wcs and cap bcs at 1.8 V and 85 C; hbt bcs with res bcs and cap wcs at 2.2 V and -40 C; and hbt wcs with res and cap bcs at 1.8 V and -40 C. Fast resistors with slow capacitors and HBTs at 1.8 V and 85 C gave the least S21, 11.61 dB against 11.88 dB at the configured slow_hbt_fast_rc_hot, because fast resistors lower the loaded Q of both tanks. That point is now the corner slow_hbt_fast_res_hot and carries the mismatch row. The other points gave 12.13 to 16.51 dB, with noise figures of 1.19 to 3.06 dB.
+   Besides the configured corners we ran sparam and noise at six more points inside the ranges: hbt wcs with res wcs and cap bcs, with res bcs and cap wcs, and with both bcs at 2.2 V, all at 85 C and the first two at 1.8 V; hbt bcs with res wcs and cap bcs at 1.8 V and 85 C; hbt bcs with res bcs and cap wcs at 2.2 V and -40 C; and hbt wcs with res and cap bcs at 1.8 V and -40 C. Fast resistors with slow capacitors and HBTs at 1.8 V and 85 C gave the least S21, 11.61 dB against 11.88 dB at the configured slow_hbt_fast_rc_hot, because fast resistors lower the loaded Q of both tanks. That point is now the corner slow_hbt_fast_res_hot and carries the mismatch row. The other points gave 12.13 to 16.51 dB, with noise figures of 1.19 to 3.06 dB. After the P1dB resize we probed the input P1dB (direct interpolation of the drive levels, by hand) at eight more points: hbt bcs with res and cap wcs at -40 C and 1.8, 2.0 and 2.2 V and at 0 C and 2.2 V, hbt bcs at -40 C and 2.2 V with res wcs and cap bcs, with res bcs and cap wcs and with both typical, hbt wcs with res bcs and cap wcs at 2.2 V and 85 C, and hbt wcs with res and cap bcs at 1.8 V and 27 C. The lowest was -22.96 dBm, at hbt bcs with res and cap wcs, 1.8 V and -40 C, against -22.75 dBm at the configured fast_hbt_slow_rc_cold. Fast HBTs in the cold give the most gain, and the input P1dB falls with the gain.
 
 Layout
    layout/lna_core.py draws the core in 331 by 346 um (114,530 um2), with the RF path along one row from west to east: mirror 1's two references, Q1a, Q1b, Q2a and Q2b, then mirror 2's reference, Q3 and Q4. Each reference sits just west of its CE device in the same orientation. Q2 and Q4 are turned by 180 degrees, so C1 and C2 leave southward to their pins and the CB bases leave northward. The eight bulk MIMs form two rows at the north edge, and the four bypass MIMs a row south of them below a VCC lane that holds Rs1, Rs2 and Rdamp. The coil pins sit on TopMetal2 along the south edge, and five ptap1 cells tie the substrate to GND. Extraction puts 12.3 fF on BX, 15.4 fF on B1, 20.2 fF on E1, 18.3 fF on C1, 25.6 fF on X1, 15.6 fF on B3, 12.0 fF on E3, 12.8 fF on X3, 15.7 fF on C2 and 11.1 fF on RFOUT, with the PCells' own strips and the MIM plates' fringes counted. The coil leads outside the core are 4 fF each in spice/lna.spice.
 
+Model and P1dB
+   The model bench places nine drive levels 1.5 dB apart around the input P1dB that the same run's S21 predicts for an output 1 dB point of -5.5 dBm, with a reference level 12 dB below them, and holds each level for 2.5 ns in one transient from the operating point. The gain settles to within 0.03 dB about 1 ns after each step (a by-hand run at tt held -28 dBm for 10 ns and moved by 0.03 dB), so each level is read over its last 1 ns. The fit is a cubic in the drive power for the gain in dB and for the phase. Over the ten corners of the sign-off run every level stayed inside the model card's range, the fit's rms error was 0.067 to 0.134 dB, the model's input P1dB was -19.15 to -22.49 dBm and the direct interpolation -19.08 to -22.68 dBm, and the model's S21 was within 0.049 dB of sparam. ``make model-records`` keeps the levels, the parameters and the model's AM-AM and AM-PM sweep of every corner in build/records/model.
+
+P1dB sweep
+   ``make p1db-sweep`` runs the model bench once more at tt and fast_cold with a second transient of 17 levels 1 dB apart, each held for 6 ns and read over its last 2 ns, and compares the model's input P1dB with the direct interpolation of those levels. It gave -20.84 against -20.91 dBm at tt (0.08 dB) and -21.68 against -21.54 dBm at fast_cold (0.13 dB), within the 0.5 dB allowed. The direct interpolation of the model bench's own nine levels gave -20.92 and -21.73 dBm, so the shorter steps lose almost nothing. build/records/p1db_sweep.txt keeps the record.
+
 Failures and fixes
 ------------------
 
-The notes from S2 left without a DC feed to the transient gain come from the first cut's schematic, and those from the output tank to the early compression from the broadband retune on the schematic, with the estimated wire loads. The layout notes are DRC and LVS rounds of ``signoff run signoff/lna_core.toml``, and the last note is from the extracted core.
+The notes from S2 left without a DC feed to the transient gain come from the first cut's schematic, and those from the output tank to the early compression from the broadband retune on the schematic, with the estimated wire loads. The layout notes are DRC and LVS rounds of ``signoff run signoff/lna_core.toml``, and the notes from the Cb2 fault on are from the extracted core.
 
 S2 left without a DC feed
    The first netlist bypassed S2 but fed it from nowhere, so stage 2's collector sat at 15 mV and S21 came out at -4 dB. S2 is now fed from VCC through a 9 ohm rppd (Rs2), which also keeps S2 a net of its own beside VCC.
@@ -66,7 +72,7 @@ Output mismatched
    With Cout and Lc2 alone the collector saw the coil's own loss (Q times omega L, about 1.8 kohm) and S22 was -2.4 dB. A 150 fF MIM (Cp2) from C2 to GND with Lc2 at 0.2 nH lowers the tank impedance, and S22 is now -8.1 dB at typical. It was -2.5 to -5 dB at the other corners, because the MIM's spread moved the output tank. Rc2 and a 17 fF Cp2 (Broadband tanks, above) now keep S22 at -8.1 dB or better at every corner.
 
 mu at the edge of 1 at low frequency
-   Below the band the DC-blocked output looked almost lossless, S22 was close to 0 dB and mu was 1.0003 at 1 GHz. A 2 kohm rppd from RFOUT to GND makes the output lossy there, costs about 0.1 dB of gain and gives RFOUT a DC level. mu was then at least 1.0235 from 1 to 75 GHz at every corner, lowest at 75 GHz. With the broadband tanks it is at least 1.0475, lowest at 1 GHz.
+   Below the band the DC-blocked output looked almost lossless, S22 was close to 0 dB and mu was 1.0003 at 1 GHz. A 2 kohm rppd from RFOUT to GND makes the output lossy there, costs about 0.1 dB of gain and gives RFOUT a DC level. mu was then at least 1.0235 from 1 to 75 GHz at every corner, lowest at 75 GHz. With the broadband tanks it was at least 1.0475, lowest at 1 GHz. With the lighter output damping of the P1dB resize it is at least 1.0369, now lowest at 75 GHz, and an sp run by hand from 1 to 200 GHz keeps it above 1.016 at fast_hbt_slow_rc_hot and 1.021 at tt, falling slowly.
 
 Bypass reactance in the tanks
    With 5 pF bypasses, making S1 and S2 ideal moved S21 by 0.78 dB at 24.125 GHz (1.7 dB in band), and making VCC ideal moved it by 0.085 dB. We doubled both bypasses to 10 pF, the top of the plan's range, doubled the bulk bank to 64 pF to keep it at three times the bypasses, and tuned again. The shifts are now 0.49 dB and 0.02 dB.
@@ -111,4 +117,13 @@ Layout behind the retuned schematic
    When the layout took Rc1, Rc2 and mirror 1's second reference, the two references sat 0.30 um apart (pSD.b wants 0.31 um), and the second reference's emitter wire on Metal2 crossed the Metal1-to-Metal3 stack of the shared base, which put its base and emitter on one net. The reference moved to x = 17.5 um, and each device's emitter wire now runs right of its centre and its base wire left of it.
 
 Cb2 fault not caught by the stability row
-   The planted fault that leaves Cb2 out of stage 1 (in the leaf and in the layout script) was expected to take mu under 1 at fast_cold, as it did on the first cut (-1.06 at 2.1 GHz). On the extracted core mu stays 1.058 at fast_cold and at least 1.0475 at every corner, lowest at 1 GHz as without the fault, while S21 at 24.125 GHz falls to between 1.3 and 5.6 dB. Rc1 and Rc2 now load both collector tanks, and their loss outweighs the negative resistance of a cascode whose base sees the 2.7 kohm bias feed. The design is not made weaker to catch it, so the fault stays in signoff/lna.toml and is listed in signoff/pending as a miss.
+   The planted fault that leaves Cb2 out of stage 1 (in the leaf and in the layout script) was expected to take mu under 1 at fast_cold, as it did on the first cut (-1.06 at 2.1 GHz). On the extracted core mu stays 1.058 at fast_cold and at least 1.0475 at every corner, lowest at 1 GHz as without the fault, while S21 at 24.125 GHz falls to between 1.3 and 5.6 dB. Rc1 and Rc2 now load both collector tanks, and their loss outweighs the negative resistance of a cascode whose base sees the 2.7 kohm bias feed. The design is not made weaker to catch it, so the fault stays in signoff/lna.toml and is listed in signoff/pending as a miss. After the P1dB resize it is still missed: mu stays at least 1.037 at every corner, and S21 falls to 2.4 to 7.3 dB.
+
+Quadratic AM-AM off by 0.45 dB
+   The first fit took the gain change as a quadratic in the drive power. On the typical corner's levels it left 0.135 dB rms and put the model's input P1dB at -23.32 dBm, where the direct interpolation of the same levels gave -22.87 dBm. The levels compress faster than a quadratic allows in the middle of the window and slower at its top. A cubic fits them to 0.086 dB rms and gives -22.85 dBm, so the model, the fit and their tests moved to cubics, with the slope beyond the fit kept between -1 and 0 dB/dB.
+
+Input P1dB with 0.38 dB of margin
+   The first model runs on the extracted core gave a direct input P1dB of -24.62 dBm at fast_hbt_slow_rc_cold, 0.38 dB from the limit, while the lowest in-band S21 had 1.61 dB. A by-hand transient at that corner showed Q3's emitter current swinging 1.79 mA about 1.64 mA at -25 dBm, so stage 2 runs out of current first, and its input swing sets the point. The input P1dB then rises only with less interstage gain, while gain taken after Q3 is free. We tried, on the extracted netlist with edited sizes at tt, fast_hbt_slow_rc_cold and slow_hbt_fast_res_hot: Rc2 at 5.2 um alone (S21 up 0.8 dB, P1dB unchanged), Rc1 at 1.0 um alone (P1dB up 1.15 dB, S21 down 1.2 dB), Le2 at 1.4 nH (P1dB up 0.4 to 0.5 dB, S21 down 1.1 to 1.3 dB), both Rc1 at 1.0 um and Rc2 at 5.2 um (P1dB -23.49 dBm, worst S21 11.21 dB), and then the output match with Cout at 5.5 or 6 um and Lc2 retuned. We kept Rc1 at 0.8 um (0.28 kohm), Rc2 at 8 um (2.1 kohm), Cout at 5.5 um (46 fF) and Lc2 at 0.43 nH. On the extracted core the worst input P1dB is now -22.68 dBm (direct) and -22.49 dBm (model), the lowest in-band S21 11.61 dB, and the power is unchanged. The price is 0.17 dB of noise figure at the worst corner (3.30 dB) and S22, which went from -8.1 to -5.1 dB at worst and has no limit.
+
+Gain fault expected from the schematic trial
+   The gain fault's first expectation came from the schematic trial of the design review, where strapping E3 raised S21 by 22 dB, and put the input P1dB near -43.7 dBm. On the extracted core, sparam with the patch gives 29.8 dB at tt, 14.4 dB over clean, and a by-hand drive sweep shows stage 2 expanding before it compresses, because without degeneration its mean current rises with the drive. The input P1dB fell to about -28.6 dBm at tt. The header was written again with those figures before the model bench ran the fault. In the sign-off run the fault fails spec:ip1db at every corner, from -26.82 dBm (slow_hbt_fast_res_hot, interpolated) to -39.06 dBm (fast_hbt_slow_rc_cold). At tt and fast_hbt_slow_rc_cold the levels at the top of the window drive Q4's VCE past 2.0 V before 1 dB of compression, so the bench prints the highest kept level as a lower bound there, and that bound is already under the limit.

@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Nothing set the gain. A cascode into a Q = 15 tank gives 35 to 40 dB, which costs input P1dB one for one.
      - blocker
      - Le2 degenerates stage 2 and sets the gain (1.15 nH). Rc1 across Lc1 was added later for the broadband interstage (C1).
-     - sparam s21_db at tt (15.31 dB) and fast_cold (16.59 dB). The model's input P1dB comes with the model.
+     - sparam s21_db at tt (15.45 dB) and fast_hbt_slow_rc_cold (18.19 dB). Rows ip1db and direct_ip1db at every corner (-22.49 and -22.68 dBm at worst).
    * - R2
      - Both collector coils returned through the damped VCC decoupling, so the stages shared a resistance in series with each tank.
      - blocker
@@ -31,12 +31,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - One Nx = 10 device can't be noise-matched to 50 ohm at 2.5 mA, and a 3 kohm base feed adds up to 1.1 dB.
      - serious
      - Q1 is two repeated Nx = 10 instances (two gave 1.79 dB, three 2.03 dB, four 2.48 dB in .noise). Rb1 is 10 kohm. The noise budget is kept in linear F.
-     - noise with per-device shares at tt (design notes), and the row nf at every corner (3.13 dB at worst). A -25 dBm tone at fast_cold, run by hand, lowers the gain by 0.64 dB.
+     - noise with per-device shares at tt (design notes), and the row nf at every corner (3.30 dB at worst).
    * - R5
      - A mirror fault at half current moved input P1dB by 2 dB at most, inside the margin.
      - serious
      - Each fault's figure is computed before it is run. The circuit fault that moves the model is stage 2's emitter strapped to GND.
-     - The [[fault]] entries: stale_cc fails lvs in signoff/lna_core.toml, stage1_cb2_open is a listed miss of spec:stability (D1), and the gain fault comes with the model and is listed in signoff/pending.
+     - The [[fault]] entries: stale_cc fails lvs in signoff/lna_core.toml, stage2_e3_strap fails spec:ip1db at every corner (D2, D3), and stage1_cb2_open is a listed miss of spec:stability (D1).
    * - R6
      - The CPU budget left out fault reruns and the model's drive sweep.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Five drive levels 6 dB apart could not fit compression with gain expansion.
      - serious
      - About nine levels 1.5 dB apart, levels outside the model card's range dropped, and a make target against a 1 dB-step sweep.
-     - Comes with the model.
+     - ``make p1db-sweep`` (0.08 dB at tt and 0.13 dB at fast_cold against 0.5 dB) and the model bench's nine levels at every corner (design notes, Model and P1dB).
    * - R8
      - A ratiometric cascode bias left Q1 0.37 to 0.46 V of VCE at slow_cold.
      - minor
@@ -76,7 +76,7 @@ A second reading of the plan found four more cases. Each held for the plan as wr
      - The compression fit drops every level that drives a VCE past its limit, so it can extrapolate a P1dB from nearly linear points while the amplifier compresses below -25 dBm.
      - serious
      - The model will never report a P1dB above the highest level kept in its fit, and a direct P1dB from all levels will be held to -25 dBm at every corner.
-     - Not built yet. The rule stands in signoff/pending (model_p1db_fit).
+     - model/fit.tcl with its tests (tests/fit_test.tcl: both bounds, levels over the device range), and the project row direct_ip1db at every corner (-22.68 dBm at worst).
    * - S2
      - RF rows could stay on a schematic core with no wire loads, while the extracted core got only a DC row that capacitance can't move.
      - serious
@@ -91,7 +91,7 @@ A second reading of the plan found four more cases. Each held for the plan as wr
      - Stability was never run where fast HBTs meet slow resistors and capacitors, since no locked corner has that crossing.
      - serious
      - Two corners of our own (hbt bcs with res and cap wcs, 2.2 V, -40 and 85 C) hold every row, stability and ring-down included.
-     - Rows stability and ringdown at fast_hbt_slow_rc_cold and fast_hbt_slow_rc_hot (mu 1.0475 at worst).
+     - Rows stability and ringdown at fast_hbt_slow_rc_cold and fast_hbt_slow_rc_hot (mu 1.0369 at worst).
 
 Review of the first cut
 -----------------------
@@ -111,7 +111,7 @@ The first landed circuit was reviewed by reading its netlists and benches and by
      - At ff with hbt, res and cap bcs, 1.8 V and 85 C the lowest in-band S21 was 9.61 dB, and at hbt wcs with res and cap bcs, 1.8 V and 85 C it was 9.80 dB. The response peaked at 24.5 GHz and moved about 1.2 GHz with the MIM spread.
      - serious
      - Every crossing is a corner of signoff/lna.toml. The tanks were made broadband and centred on 24.125 GHz: an rppd across each collector coil (Rc1, Rc2) sets the loaded Q, Cc is large against Q3's input so that the interstage no longer depends on it, and the output tank holds far less MIM (Cp2 150 to 17 fF).
-     - Rows s21, s11, stability and function at all ten corners, on the extracted core (11.61 dB at worst). Row s21_mismatch_worst (20 samples at slow_hbt_fast_res_hot, 10.90 dB at worst).
+     - Rows s21, s11, stability and function at all ten corners, on the extracted core (11.61 dB at worst). Row s21_mismatch_worst (20 samples at slow_hbt_fast_res_hot, 10.87 dB at worst).
    * - C2
      - S22 was -8.1 dB at typical but -2.5 to -3.8 dB at the other corners.
      - moderate
@@ -146,7 +146,7 @@ The first landed circuit was reviewed by reading its netlists and benches and by
 Review of the next steps
 ------------------------
 
-One more reading covered the work planned for the drawn core and the model, with short schematic simulations on a scratch copy. The findings on the model (D2, D3, D5) come with the model.
+One more reading covered the work planned for the drawn core and the model, with short schematic simulations on a scratch copy. D2, D3 and D5 concern the model and its fault.
 
 .. list-table::
    :header-rows: 1
@@ -161,9 +161,24 @@ One more reading covered the work planned for the drawn core and the model, with
      - Removing Cb2 from the stage-1 leaf alone would no longer reach the simulation once sparam runs on the extracted core, because the layout script still draws it.
      - blocker
      - The fault's patch removes Cb2 from the leaf and from layout/lna_core.py, and its build line remakes the netlists, the LVS netlist and the GDS.
-     - The fault stage1_cb2_open in signoff/lna.toml, meant to fail spec:stability. It is not caught on the extracted core: mu stays 1.058 at fast_cold, because Rc1 and Rc2 damp both tanks, and only S21 collapses. It is listed in signoff/pending as a miss.
+     - The fault stage1_cb2_open in signoff/lna.toml, meant to fail spec:stability. It is not caught on the extracted core: mu stays at least 1.037 at every corner, because Rc1 and Rc2 damp both tanks, and only S21 collapses. It is listed in signoff/pending as a miss.
    * - D4
      - A stale unit inside a MIM bank passes LVS, which merges parallel devices and allows 1%.
      - serious
      - The stale size is planted on Cc, which stands alone on its nets.
      - The fault stale_cc in signoff/lna_core.toml, which must fail lvs.
+   * - D2
+     - A strap from E3 to GND drawn in the layout alone shorts two core ports, so extraction stops and the fault is a crash, not a catch.
+     - blocker
+     - The slip is made in the stage-2 leaf and in the layout script alike (Q3's emitter on GND, E3 left on a stub), and the fault's build line remakes the netlists and the GDS.
+     - stage2_e3_strap in signoff/lna.toml: LVS matches with the patch, and the fault fails spec:ip1db at every corner.
+   * - D3
+     - Under the gain fault, a drive window placed around the clean P1dB lands where the amplifier is far compressed, every level is dropped and the bench fails.
+     - blocker
+     - The window is placed from the S21 of the same run, and a P1dB outside the kept levels is printed as a bound (the lowest kept level when it is already 1 dB compressed, the highest when none is).
+     - The fault run: interpolated at slow_hbt_fast_res_hot (-26.82 dBm), lower bounds at tt and fast_hbt_slow_rc_cold, all under -25 dBm. tests/fit_test.tcl covers both bounds.
+   * - D5
+     - ``$isunknown`` on a real output goes wrong in Icarus 13, and a NaN or infinity from a log of zero power would go unseen.
+     - serious
+     - The testbench checks every real output sample for NaN and infinity, and keeps ``$isunknown`` for the bit output beyond_fit.
+     - tests/model_test.tcl runs model/lna_model_tb.sv on every parameter case.

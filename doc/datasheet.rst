@@ -1,0 +1,292 @@
+24 GHz low-noise amplifier on IHP SG13G2
+=========================================
+
+The macro is the first gain stage of a 24 GHz receive channel for a contactless vital-sign radar. It amplifies 23.5 to 24.75 GHz from a 50 ohm antenna port into a 50 ohm load with about 15.5 dB of gain and 2.1 dB of noise figure at typical, from a 2.0 V supply at 8.9 mW. Two single-ended cascode stages of npn13G2 HBTs each have inductive emitter degeneration, and each is biased by its own current mirror from its own reference pin. The drawn core (``lna_core``) holds the HBTs, the mirrors, every MIM capacitor and the rppd resistors. The five coils sit outside it as lumped models with a Q of 15.
+
+Block diagram
+-------------
+
+::
+
+   RFIN -[Cin]- BX ~Lb~ B1 --- Q1 --- Q2 --- C1 ~Lc1~ S1 -[Rs1]- VCC
+                           |     |      |      |         |
+                    Rb1 ---+    E1     Cb2    [Cc]      Cs1
+                     |          ~Le1    |      |
+        IB1 --- mirror 1         |     GND     B3 --- Q3 --- Q4 --- C2 ~Lc2~ S2 -[Rs2]- VCC
+                                GND            |      |      |      |         |
+                                        Rb3 ---+     E3     Cb4   [Cout]     Cs2
+                                         |           ~Le2    |      |
+                             IB2 --- mirror 2         |     GND   RFOUT
+                                                     GND
+     ~L~ coil (in lna, outside the core)   [C] cap_cmim in series   Q2, Q4 common base
+     Cp2 from C2 and Ro from RFOUT to GND   cascode bases from one VBE-tracking bias
+     Rc1, Rc2 rppd across the collector coils, damped 64 pF bulk decoupling on VCC
+
+Q1 (two Nx = 10 devices at 2.5 mA) is sized for noise match, and Lb, Le1 and Cin match it to 50 ohm. Le2 sets the gain of stage 2 (1.5 mA). Rc1 across Lc1 keeps the interstage gain low, and Rc2 across Lc2 damps the output tank lightly, so the gain is taken after Q3, whose emitter current clips first under a large drive. Cout and Cp2 match the output.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RFIN
+     - input
+     - 50 ohm RF input, DC-blocked on die
+   * - RFOUT
+     - output
+     - 50 ohm RF output, DC-blocked on die, 2 kohm to GND
+   * - VCC
+     - supply
+     - 1.8 to 2.2 V, 2.0 V typical
+   * - GND
+     - ground
+     - the only ground, also the substrate
+   * - IB1
+     - input
+     - stage-1 reference current, 250 uA into the pin
+   * - IB2
+     - input
+     - stage-2 reference current, 150 uA into the pin
+
+The core cell ``lna_core`` has the pins above and one TopMetal2 pin at its south edge for each coil terminal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core pin
+     - Coil
+     - Value (Q = 15 at 24.125 GHz)
+   * - BX, B1
+     - Lb, input series coil
+     - 0.36 nH
+   * - E1, GND
+     - Le1, stage-1 emitter
+     - 90 pH
+   * - C1, S1
+     - Lc1, interstage tank
+     - 0.45 nH
+   * - E3, GND
+     - Le2, stage-2 emitter
+     - 1.15 nH
+   * - C2, S2
+     - Lc2, output tank
+     - 0.43 nH
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+   * - Supply VCC
+     - 1.8 V
+     - 2.0 V
+     - 2.2 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - IB1 (into the pin)
+     -
+     - 250 uA
+     -
+   * - IB2 (into the pin)
+     -
+     - 150 uA
+     -
+
+The benches feed each reference as a Norton source (the current in parallel with 200 kohm from the board supply), and the stage currents follow the references one to ten. The supply reaches VCC through 1 nH and 0.2 ohm of bond wire with 100 pF on the board.
+
+Instantiating the macro
+-----------------------
+
+``spice/lna.spice`` holds the top level. It places the extracted or schematic ``lna_core``, the coil model and the five coils, and a 4 fF lead for each coil terminal::
+
+   .include lna_core.spice       * extracted core (make extracted) or build/lvs/lna_core.spice
+   .include spice/lna.spice
+   Xlna rfin rfout vcc 0 ib1 ib2 lna
+
+Each coil is an inductor in series with a constant resistor of omega L / Q at 24.125 GHz, noisy at the circuit temperature. It therefore assumes a spiral whose loss is fixed across the band, with no self-resonance, no coupling between coils and no substrate loss, and it is lossier than a real spiral below the band and less lossy above it. A coil that is drawn later must keep its inductance within the tuning described in the design notes and its Q near 15 at 24.125 GHz, and its own capacitance then adds to the 4 fF leads.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from ``signoff run signoff/lna.toml`` as ``.ci/run`` runs it on a clean clone (build/signoff/lna/spec/values.csv), on the capacitance extraction of the drawn core with the coil models. Only documents changed after that run. Input P1dB and the model's S21 are on the real-number model fitted at each corner, and the direct P1dB is interpolated between the transistor drive levels of the same run. The worst figure is over the ten corners of signoff/lna.toml: the four locked ones (tt, slow_hot, slow_cold, fast_cold) and six crossings of fast or slow HBTs with fast or slow resistors and capacitors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 22 22
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Worst (corner)
+     - From
+   * - S21, 23.5 to 24.75 GHz (lowest)
+     - at least 10 dB
+     - 15.02 dB
+     - 11.61 dB (slow_hbt_fast_rc_hot)
+     - extracted layout
+   * - S21 at 24.125 GHz
+     -
+     - 15.45 dB
+     - 12.12 dB (slow_hbt_fast_rc_hot)
+     - extracted layout
+   * - S11 in band (highest)
+     - at most -7 dB
+     - -15.33 dB
+     - -13.05 dB (fast_cold)
+     - extracted layout
+   * - S22 in band (highest)
+     - none
+     - -9.21 dB
+     - -5.07 dB (fast_cold)
+     - extracted layout
+   * - mu, 1 to 75 GHz (lowest)
+     - above 1
+     - 1.0427
+     - 1.0369 (fast_hbt_slow_rc_hot)
+     - extracted layout
+   * - Noise figure at 24.125 GHz
+     - at most 4.0 dB
+     - 2.07 dB
+     - 3.30 dB (slow_hbt_fast_rc_hot)
+     - extracted layout
+   * - Noise figure, stretch
+     - at most 3.2 dB at typical
+     - 2.07 dB
+     -
+     - extracted layout
+   * - Input P1dB at 24.125 GHz
+     - at least -25 dBm
+     - -20.84 dBm
+     - -22.49 dBm (fast_hbt_slow_rc_cold)
+     - model
+   * - Input P1dB, direct from the drive levels
+     - at least -25 dBm
+     - -20.92 dBm
+     - -22.68 dBm (fast_hbt_slow_rc_cold)
+     - extracted layout
+   * - Model S21 against the transistors
+     - within 0.5 dB
+     - 0.017 dB
+     - 0.049 dB (fast_cold)
+     - model and extracted layout
+   * - Supply power, no signal, 2.0 V, 27 C
+     - at most 18 mW
+     - 8.93 mW
+     -
+     - extracted layout
+   * - Transient gain, -40 dBm tone
+     - at least 10 dB
+     - 15.55 dB
+     - 12.23 dB (slow_hbt_fast_rc_hot)
+     - extracted layout
+   * - S21 in band over 20 mismatch samples
+     - at least 10 dB
+     - 14.45 dB (lowest sample)
+     - 10.87 dB (slow_hbt_fast_res_hot)
+     - extracted layout
+   * - Noise figure over 20 mismatch samples
+     - at most 4.0 dB
+     - 2.12 dB (highest sample)
+     -
+     - extracted layout
+   * - Stage currents
+     - 2.0 to 3.0 mA, 1.2 to 1.8 mA
+     - 2.50 mA, 1.50 mA
+     - 2.44 to 2.55 mA, 1.45 to 1.56 mA
+     - extracted layout
+   * - Q1 and Q3 VCE
+     - 0.5 to 1.6 V
+     - 0.82 V, 0.80 V
+     - 0.62 V, 0.61 V (slow_cold)
+     - extracted layout
+   * - Q2 and Q4 peak VCE, -40 dBm tone
+     - at most 2.2 V
+     - 1.15 V, 1.21 V
+     - 1.25 V, 1.32 V (slow_hbt_fast_rc_cold)
+     - extracted layout
+   * - Residual swing after the tone
+     - at most 0.5 mV
+     - 0.049 mV
+     - 0.070 mV (slow_cold)
+     - extracted layout
+
+S22 has no limit. It is the price of the light output damping that buys the input P1dB, and the image-reject mixer that follows should expect a return loss of 5 dB at the cold fast corner. mu is lowest at the top of its range (75 GHz), and a run by hand from 1 to 200 GHz kept it above 1.016 at fast_hbt_slow_rc_hot.
+
+Curves
+------
+
+The plots are made by ``make plots`` from the output of the sparam and noise benches and of ``make model-records``, at tt and at three extreme corners. They are committed in doc/.
+
+.. image:: plot_sparam.png
+
+S21, S11 (solid) and S22 (dotted) of the extracted core. The dashed lines mark the band.
+
+.. image:: plot_noise.png
+
+Noise figure over the band from the noise bench (.noise with 50 ohm noiseless ports, T0 = 290 K).
+
+.. image:: plot_p1db.png
+
+Gain against available input power: the model fitted at each corner (lines, drawn up to the highest drive level kept in its fit) beside the transistor drive levels that it was fitted to (points). The dashed line is the -25 dBm limit.
+
+Real-number model
+-----------------
+
+``model/lna_model.sv`` models the amplifier on its complex envelope at 24.125 GHz, for system simulations and for records too long for transistor runs. Its parameters come from a file that the model bench writes at each corner (``build/records/model/CORNER/params.txt`` after ``make model-records``). The module reads it at time 0 from the plusarg ``+lna_params=FILE`` and stops on a missing, repeated, unknown or garbled entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Description
+   * - clk
+     - bit
+     - sample clock, one sample on each rising edge
+   * - in_i, in_q
+     - real
+     - incident wave at RFIN in sqrt(W), so that in_i^2 + in_q^2 is the power
+   * - out_i, out_q
+     - real
+     - wave delivered to the 50 ohm load, same units
+   * - beyond_fit
+     - logic
+     - asserted while the drive is above the highest transistor level kept in the fit
+
+Parameters are ``SAMPLE_RATE_HZ`` (the clock rate, which sets the noise bandwidth, 1 GHz by default) and ``SEED`` (1). The input-referred noise is complex Gaussian with (F - 1) k T0 fs of power per sample. For a drive x = p / p_max, where p_max is the highest kept level, the gain in dB and the phase change follow cubics in x (am_1 to am_3, pm_1 to pm_3), so gain expansion before compression is allowed. Above x = 1 the gain continues at its slope at x = 1, kept between -1 and 0 dB/dB, and the phase is held. If the output power stops rising inside the fit, the output is held there.
+
+The model bench (``tclsh benches/model.tcl``, run by signoff at each corner) simulates the extracted core with its coils: sparam for S21, .noise for the noise figure, and one transient from the operating point that steps the drive through a reference level and nine levels 1.5 dB apart, placed from the S21 of the same run. Levels that drive any HBT's VBE past 0.96 V or VCE past 2.0 V (the model card's measured range) are left out of the fit. The bench then fits the cubics, runs the model in Icarus and finds its input P1dB from a drive sweep. The fit never reports a P1dB above the highest kept level, and where even the lowest kept level is more than 1 dB compressed, it prints that level as an upper bound (``ip1db_bound`` is 1, or -1 for a lower bound). At every corner of the sign-off run all nine levels were kept and no bound was needed.
+
+``make p1db-sweep`` checks the model's P1dB against direct interpolation of a 1 dB-step drive sweep held 6 ns at each level. The difference was 0.08 dB at tt and 0.13 dB at fast_cold, against 0.5 dB allowed (design notes, Model and P1dB).
+
+What changed from the published SiGe receivers
+----------------------------------------------
+
+The architecture follows the cascode LNAs of SiGe sub-THz receivers, such as the single-stage 240 GHz cascode in *Design of a 240-GHz Low Noise Amplifier in 130-nm SiGe BiCMOS technology* (Politecnico di Torino). Three things differ at 24 GHz on SG13G2.
+
+Lower fmax, and what it buys at 24 GHz
+   That design uses SG13G3, whose fastest HBTs reach fT of 470 GHz and fmax of 650 GHz (Section 3.2), and its comparison notes that an SG13G2 amplifier near 240 GHz works beyond fmax/2 and must be biased at the current of peak fmax rather than of least noise (Section 5.4). At 24 GHz npn13G2 has an order of magnitude in hand, so we bias Q1 for noise match (two Nx = 10 devices at 2.5 mA), spend the surplus gain on emitter degeneration in both stages, and use two stages where the thesis needs one cascode for all of its gain.
+
+Breakdown near 1.6 V, and the bias that follows
+   SG13G3's fast HBT has a BVCEO of 1.5 V (Section 3.2), and the npn13G2 model card flags VCE above 1.6 V. A cascode splits the supply between two devices, so from 1.8 to 2.2 V each CE device keeps 0.61 to 1.01 V and each CB device about 1.1 to 1.25 V at DC (an operating point run by hand at slow_hot, slow_cold and fast_cold), and no DC VCE reaches 1.6 V. The CB bases come from one VBE-tracking divider that follows VCC, and each CE device has its own ratioed mirror with rppd ballast in the bases and in the reference's emitter, which matches the coil's DC drop. This follows the thesis's split bias branches (Section 4.7) and the per-stage on-die mirrors of *How it works* (SiGe chips, from specification to verified layout), topology.
+
+Stubs turned into lumped coils
+   At 240 GHz the thesis matches with transmission-line stubs that also carry the bias (Section 4.6). At 24 GHz a quarter-wave line on chip is about 1.5 mm long, so we use lumped coils instead, each with a stated Q of 15 and kept outside the drawn core, and the bias enters through the coils' AC-grounded ends (S1, S2) and the mirrors. The coil model's assumptions are given under Instantiating the macro. Because the coils are not drawn, the drawn core's extraction holds only capacitance, and all inductance is in the coil models.
+
+Layout
+------
+
+.. image:: lna_core_layout.png
+
+The core is 331 by 346 um (114,530 um2), drawn by ``layout/lna_core.py`` from the kit's PCells. It has zero DRC errors in the kit's KLayout deck and an LVS match of 47 devices and 14 ports. The RF path runs west to east along one row, the coil pins sit on TopMetal2 at the south edge, and the bypass and bulk MIMs fill the north half. The picture is made by ``make picture``.

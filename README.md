@@ -33,29 +33,35 @@ The core cell `lna_core` has a further pin for each coil terminal (BX, B1, E1, C
 
 ## Results
 
-The figures come from the extracted core (capacitance extraction of the drawn `lna_core`, inside `lna` with its coils and coil leads). Each was printed by `signoff sim signoff/lna.toml BENCH --corner CORNER` (with `--samples 20` for the mismatch rows) at the commit that carries this table, and `signoff run signoff/lna.toml` runs the same benches. There are ten corners: the locked tt, slow_hot, slow_cold and fast_cold, and six crossings of fast or slow HBTs with fast or slow resistors and capacitors at 1.8 or 2.2 V and -40 or 85 C (signoff/lna.toml).
+The full datasheet, with the curves, the model and what changed from the published SiGe receivers, is [doc/datasheet.rst](doc/datasheet.rst).
+
+The figures come from the extracted core (capacitance extraction of the drawn `lna_core`, inside `lna` with its coils and coil leads), as `signoff run signoff/lna.toml` printed them in `.ci/run` on a clean clone. Input P1dB and the model's S21 come from the real-number model fitted at each corner, and the direct P1dB from the transistor drive levels of the same run. There are ten corners: the locked tt, slow_hot, slow_cold and fast_cold, and six crossings of fast or slow HBTs with fast or slow resistors and capacitors at 1.8 or 2.2 V and -40 or 85 C (signoff/lna.toml).
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
-| S21 at 24.125 GHz (sparam) | | 15.31 dB | |
-| S21 at 23.5 and 24.75 GHz | | 15.22 dB, 15.11 dB | |
-| Lowest S21, 23.5 to 24.75 GHz | at least 10 dB | 15.11 dB | 11.61 dB (slow_hbt_fast_res_hot) |
-| Highest S11 in band | at most -7 dB | -14.87 dB | -12.92 dB (fast_cold) |
-| Highest S22 in band (no limit) | | -10.71 dB | -8.10 dB (slow_hot) |
-| Lowest mu, 1 to 75 GHz | above 1 | 1.0524 | 1.0475 (slow_hot) |
-| Noise figure at 24.125 GHz | at most 4.0 dB | 1.98 dB | 3.13 dB (slow_hbt_fast_rc_hot) |
-| Noise figure, stretch | at most 3.2 dB at typical | 1.98 dB | |
-| Transient gain, -40 dBm tone | at least 10 dB | 15.39 dB | 12.20 dB (slow_hbt_fast_res_hot) |
+| S21 at 24.125 GHz (sparam) | | 15.45 dB | 12.12 dB (slow_hbt_fast_rc_hot) |
+| S21 at 23.5 and 24.75 GHz | | 15.02 dB, 15.42 dB | |
+| Lowest S21, 23.5 to 24.75 GHz | at least 10 dB | 15.02 dB | 11.61 dB (slow_hbt_fast_rc_hot) |
+| Highest S11 in band | at most -7 dB | -15.33 dB | -13.05 dB (fast_cold) |
+| Highest S22 in band (no limit) | | -9.21 dB | -5.07 dB (fast_cold) |
+| Lowest mu, 1 to 75 GHz | above 1 | 1.0427 | 1.0369 (fast_hbt_slow_rc_hot) |
+| Noise figure at 24.125 GHz | at most 4.0 dB | 2.07 dB | 3.30 dB (slow_hbt_fast_rc_hot) |
+| Noise figure, stretch | at most 3.2 dB at typical | 2.07 dB | |
+| Input P1dB (model) | at least -25 dBm | -20.84 dBm | -22.49 dBm (fast_hbt_slow_rc_cold) |
+| Input P1dB, direct from the drive levels | at least -25 dBm | -20.92 dBm | -22.68 dBm (fast_hbt_slow_rc_cold) |
+| Model S21 against the transistors | within 0.5 dB | 0.017 dB | 0.049 dB (fast_cold) |
+| Model P1dB against a 1 dB drive sweep (`make p1db-sweep`) | within 0.5 dB | 0.08 dB | 0.13 dB (fast_cold) |
+| Transient gain, -40 dBm tone | at least 10 dB | 15.55 dB | 12.23 dB (slow_hbt_fast_rc_hot) |
 | Supply power, no signal | at most 18 mW | 8.93 mW | |
-| Lowest S21 over 20 mismatch samples | at least 10 dB | 14.59 dB | 10.90 dB (slow_hbt_fast_res_hot) |
-| Noise figure over 20 mismatch samples | at most 4.0 dB | 2.03 dB | |
-| Stage currents (core_dc) | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.50 mA, 1.50 mA | 2.44 mA, 1.45 mA (slow_hbt_fast_res_hot) |
-| Q1 and Q3 VCE (core_dc) | 0.5 to 1.6 V | 0.82 V, 0.80 V | 0.63 V, 0.61 V (slow_cold) |
-| Q2 and Q4 peak VCE, -40 dBm tone | at most 2.2 V | 1.16 V, 1.19 V | 1.26 V, 1.30 V (slow_hbt_fast_rc_cold) |
-| Residual swing after the tone | at most 0.5 mV | 0.046 mV | 0.064 mV (slow_cold) |
-| S21 shift with VCC ideal (`make supply-check`) | at most 0.1 dB | 0.006 dB | |
+| Lowest S21 over 20 mismatch samples | at least 10 dB | 14.45 dB | 10.87 dB (slow_hbt_fast_res_hot) |
+| Noise figure over 20 mismatch samples | at most 4.0 dB | 2.12 dB | |
+| Stage currents (core_dc) | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.50 mA, 1.50 mA | 2.44 mA, 1.45 mA (slow_hbt_fast_rc_hot) |
+| Q1 and Q3 VCE (core_dc) | 0.5 to 1.6 V | 0.82 V, 0.80 V | 0.62 V, 0.61 V (slow_cold) |
+| Q2 and Q4 peak VCE, -40 dBm tone | at most 2.2 V | 1.15 V, 1.21 V | 1.25 V, 1.32 V (slow_hbt_fast_rc_cold) |
+| Residual swing after the tone | at most 0.5 mV | 0.049 mV | 0.070 mV (slow_cold) |
+| S21 shift with VCC ideal (`make supply-check`) | at most 0.1 dB | 0.007 dB | |
 
-The drawn core is 331 by 346 um (114,530 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck and an LVS match of 47 devices and 14 ports. Input P1dB and the model's S21 wait for the real-number model, so they are not measured yet. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. Every open item is in `signoff/pending`.
+The drawn core is 331 by 346 um (114,530 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck and an LVS match of 47 devices and 14 ports. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, and the stale Cc fault by LVS. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss in `signoff/pending`, which is the only open item, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`.
 
 ![Drawn core](doc/lna_core_layout.png)
 
@@ -63,7 +69,7 @@ The picture is made by `make picture` from the GDS.
 
 ## Using it
 
-The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from signoff is signed off. While rows are still listed in `signoff/pending`, signoff ends with `SIGNOFF OPEN` and the macro is not signed off.
+The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout, Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`, and gnuplot (Debian's gnuplot-nox) for `make plots`. Only a last line of `SIGNOFF PASS` from signoff is signed off. While rows are still listed in `signoff/pending`, signoff ends with `SIGNOFF OPEN` and the macro is not signed off.
 
 | Command | What it does |
 |---|---|
@@ -71,11 +77,14 @@ The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout and t
 | `make layout` | draws the core into build/gds/lna_core.gds |
 | `make extracted` | extracts the core with `signoff extract` for runs by hand |
 | `make sim` | runs the four benches at typical on the extracted core in plain ngspice, then prints their figures |
-| `make check` | the measurement tests, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` (the test command) |
+| `make check` | the tests of the measurements, the fit and the model, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` (the test command) |
 | `make supply-check` | sparam with VCC held ideal beside the real network, failing over 0.1 dB |
 | `make picture` | the layout picture doc/lna_core_layout.png |
+| `make p1db-sweep` | the model's input P1dB against a 1 dB drive sweep of the transistors at tt and fast_cold, failing over 0.5 dB |
+| `make model-records` | the model fitted at every corner, with its AM-AM and AM-PM curves, in build/records/model |
+| `make plots` | the datasheet's curves in doc/ (installs Debian's gnuplot-nox if it is missing) |
 
-Each bench is a plain ngspice deck in `benches/` that also runs by hand at typical on the extracted core (`cd build/sim/X && ngspice -b ../../../benches/X.spice` with the kit's `.spiceinit` beside it, after `make extracted`). `benches/measure.tcl` turns the rawfiles that the decks write into figures (S-parameters and mu, noise figure and each device's share, transient gain, power and ring-down).
+Each bench is a plain ngspice deck in `benches/` that also runs by hand at typical on the extracted core (`cd build/sim/X && ngspice -b ../../../benches/X.spice` with the kit's `.spiceinit` beside it, after `make extracted`). `benches/measure.tcl` turns the rawfiles that the decks write into figures (S-parameters and mu, noise figure and each device's share, transient gain, power and ring-down, and the table of drive levels). The model bench `benches/model.tcl` is a command bench: signoff runs it at each corner, and it simulates the extracted core, fits the model with `model/fit.tcl` and measures the model in Icarus.
 
 ## Files
 
@@ -85,7 +94,9 @@ Each bench is a plain ngspice deck in `benches/` that also runs by hand at typic
 | `spice/lna_core.spice` | the core: leaves, cascode bias and bulk decoupling |
 | `spice/lna.spice` | the macro: core, coil model, coils and their leads |
 | `layout/` | `lna_core.py`, which draws the core, and `picture.py` |
-| `benches/` | sparam, noise, tran and core_dc decks, the netlist and supply includes, the supply check, `measure.tcl` |
+| `benches/` | sparam, noise, tran and core_dc decks, the model bench, the netlist and supply includes, the supply check, `measure.tcl` |
+| `model/` | the real-number SystemVerilog model, its self-checking testbench, the harness that the model bench runs, and `fit.tcl` (the compression fit and the P1dB search) |
+| `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`) |
 | `signoff/` | `lna.toml` (the whole amplifier on the extracted core), `lna_core.toml` (the drawn core), the locked `lna.limits.toml` and `pending` |
-| `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles, and the planted faults |
-| `doc/` | design notes, the design review and the layout picture |
+| `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles, of `fit.tcl` on synthetic drive levels and sweeps, and of the model (its testbench on every parameter case, garbled files that must stop it), and the planted faults |
+| `doc/` | the datasheet with its plots, design notes, the design review and the layout picture |
