@@ -43,7 +43,7 @@ Corner probes
    Besides the configured corners we ran sparam and noise at six more points inside the ranges: hbt wcs with res wcs and cap bcs, with res bcs and cap wcs, and with both bcs at 2.2 V, all at 85 C and the first two at 1.8 V; hbt bcs with res wcs and cap bcs at 1.8 V and 85 C; hbt bcs with res bcs and cap wcs at 2.2 V and -40 C; and hbt wcs with res and cap bcs at 1.8 V and -40 C. Fast resistors with slow capacitors and HBTs at 1.8 V and 85 C gave the least S21, 11.61 dB against 11.88 dB at the configured slow_hbt_fast_rc_hot, because fast resistors lower the loaded Q of both tanks. That point is now the corner slow_hbt_fast_res_hot and carries the mismatch row. The other points gave 12.13 to 16.51 dB, with noise figures of 1.19 to 3.06 dB. After the P1dB resize we probed the input P1dB (direct interpolation of the drive levels, by hand) at eight more points: hbt bcs with res and cap wcs at -40 C and 1.8, 2.0 and 2.2 V and at 0 C and 2.2 V, hbt bcs at -40 C and 2.2 V with res wcs and cap bcs, with res bcs and cap wcs and with both typical, hbt wcs with res bcs and cap wcs at 2.2 V and 85 C, and hbt wcs with res and cap bcs at 1.8 V and 27 C. The lowest was -22.96 dBm, at hbt bcs with res and cap wcs, 1.8 V and -40 C, against -22.75 dBm at the configured fast_hbt_slow_rc_cold. Fast HBTs in the cold give the most gain, and the input P1dB falls with the gain.
 
 Layout
-   layout/lna_core.py draws the core in 331 by 346 um (114,530 um2), with the RF path along one row from west to east: mirror 1's two references, Q1a, Q1b, Q2a and Q2b, then mirror 2's reference, Q3 and Q4. Each reference sits just west of its CE device in the same orientation. Q2 and Q4 are turned by 180 degrees, so C1 and C2 leave southward to their pins and the CB bases leave northward. The eight bulk MIMs form two rows at the north edge, and the four bypass MIMs a row south of them below a VCC lane that holds Rs1, Rs2 and Rdamp. The coil pins sit on TopMetal2 along the south edge, and five ptap1 cells tie the substrate to GND. Extraction puts 12.3 fF on BX, 15.4 fF on B1, 20.2 fF on E1, 18.3 fF on C1, 25.6 fF on X1, 15.6 fF on B3, 12.0 fF on E3, 12.8 fF on X3, 15.7 fF on C2 and 11.1 fF on RFOUT, with the PCells' own strips and the MIM plates' fringes counted. The coil leads outside the core are 4 fF each in spice/lna.spice.
+   layout/lna_core.py draws the core in 331 by 346 um (114,530 um2), with the RF path along one row from west to east: mirror 1's two references, Q1a, Q1b, Q2a and Q2b, then mirror 2's reference, Q3 and Q4. Each reference sits just west of its CE device in the same orientation. Q2 and Q4 are turned by 180 degrees, so C1 and C2 leave southward to their pins and the CB bases leave northward. The eight bulk MIMs form two rows at the north edge, and the four bypass MIMs a row south of them below a VCC lane that holds Rs1, Rs2 and Rdamp. The coil pins sit on TopMetal2 along the south edge, and five ptap1 cells tie the substrate to GND. Extraction puts 12.3 fF on BX, 15.4 fF on B1, 20.2 fF on E1, 18.4 fF on C1, 25.6 fF on X1, 15.6 fF on B3, 12.0 fF on E3, 12.8 fF on X3, 15.5 fF on C2 and 10.8 fF on RFOUT (after the P1dB resize), with the PCells' own strips and the MIM plates' fringes counted. The coil leads outside the core are 4 fF each in spice/lna.spice.
 
 Model and P1dB
    The model bench places nine drive levels 1.5 dB apart around the input P1dB that the same run's S21 predicts for an output 1 dB point of -5.5 dBm, with a reference level 12 dB below them, and holds each level for 2.5 ns in one transient from the operating point. The gain settles to within 0.03 dB about 1 ns after each step (a by-hand run at tt held -28 dBm for 10 ns and moved by 0.03 dB), so each level is read over its last 1 ns. The fit is a cubic in the drive power for the gain in dB and for the phase. Over the ten corners of the sign-off run every level stayed inside the model card's range, the fit's rms error was 0.067 to 0.134 dB, the model's input P1dB was -19.15 to -22.49 dBm and the direct interpolation -19.08 to -22.68 dBm, and the model's S21 was within 0.049 dB of sparam. ``make model-records`` keeps the levels, the parameters and the model's AM-AM and AM-PM sweep of every corner in build/records/model.
