@@ -1,85 +1,14 @@
 # Tests of model/fit.tcl on synthetic drive levels and model sweeps
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 source [file join $root tests model_sweep.tcl]
-set cases [file join $root tests cases]
+set script model/fit.tcl
+set pass_label ok
 set work [file join $root build tests fit-[pid]]
-cd $root
 file delete -force $work
 file mkdir $work
 
-set passed 0
-set failed 0
-
 # Harness
-
-proc check {name body} {
-    if {[catch {uplevel #0 $body} message]} {
-        incr ::failed
-        puts "FAIL $name: $message"
-    } else {
-        incr ::passed
-        puts "ok $name"
-    }
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc case {name} {
-    file join tests cases $name
-}
-
-proc output {name} {
-    file join $::work $name
-}
-
-# Exit code, stdout and stderr of one fit.tcl run
-proc run_fit {args} {
-    set out [file join $::work fit.out]
-    set err [file join $::work fit.err]
-    set code 0
-    if {[catch {exec [info nameofexecutable] model/fit.tcl {*}$args >$out 2>$err} message options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} {
-            error $message
-        }
-        set code [lindex $status 2]
-    }
-    list $code [read_text $out] [read_text $err]
-}
-
-proc figures {args} {
-    lassign [run_fit {*}$args] code out err
-    if {$code != 0} {
-        error "exit code $code: [string trim $err]"
-    }
-    set result [dict create]
-    foreach line [split [string trimright $out \n] \n] {
-        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            error "not a figure line: '$line'"
-        }
-        if {[dict exists $result $name]} {
-            error "$name printed twice"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
-proc expect_near {values name expected tolerance} {
-    if {![dict exists $values $name]} {
-        error "$name not given"
-    }
-    set value [dict get $values $name]
-    if {!(abs($value - $expected) <= $tolerance)} {
-        error "$name = $value, expected $expected within $tolerance"
-    }
-}
 
 proc expect_equal {values name expected} {
     if {![dict exists $values $name]} {
@@ -91,27 +20,21 @@ proc expect_equal {values name expected} {
 }
 
 # A fit run must leave no parameter file behind when it fails.
-proc expect_failure {args} {
+proc expect_fit_failure {args} {
     set params [output failed.params]
     file delete $params
-    lassign [run_fit {*}$args] code out err
-    if {$code != 1} {
-        error "exit code $code, expected 1"
-    }
-    if {$out ne ""} {
-        error "printed figures on failure: [string trim $out]"
-    }
-    if {![string match "fit: ?*" [string trim $err]]} {
-        error "no message on stderr"
+    set message [expect_failure {*}$args]
+    if {![string match "fit: ?*" $message]} {
+        error "message does not begin with 'fit: ': $message"
     }
     if {[file exists $params]} {
         error "parameter file written on failure"
     }
-    string trim $err
+    return $message
 }
 
 proc fit_failure {levels args} {
-    expect_failure fit $levels -nf 2.5 -corner tt -out [output failed.params] {*}$args
+    expect_fit_failure fit $levels -nf 2.5 -corner tt -out [output failed.params] {*}$args
 }
 
 # Parameter file
@@ -228,8 +151,8 @@ check "fit: gain expansion before compression" {
 check "fit: ascending and descending levels give the same output" {
     set ascending [output ascending.params]
     set descending [output descending.params]
-    lassign [run_fit fit [case levels_known_curve.txt] -nf 2.5 -corner tt -out $ascending] code_up out_up
-    lassign [run_fit fit [case levels_known_curve_descending.txt] -nf 2.5 -corner tt -out $descending] code_down out_down
+    lassign [run_script fit [case levels_known_curve.txt] -nf 2.5 -corner tt -out $ascending] code_up out_up
+    lassign [run_script fit [case levels_known_curve_descending.txt] -nf 2.5 -corner tt -out $descending] code_down out_down
     if {$code_up != 0 || $code_down != 0} {
         error "exit codes $code_up and $code_down"
     }
@@ -393,15 +316,15 @@ foreach {file phrase} {
 }
 
 check "fail: p1db on a garbled levels file" {
-    expect_failure p1db [case sweep_known_curve.txt] [case levels_garbled_number.txt]
+    expect_fit_failure p1db [case sweep_known_curve.txt] [case levels_garbled_number.txt]
 }
 
 check "fail: missing sweep file" {
-    expect_failure p1db [output no_such_sweep.txt] [case levels_known_curve.txt]
+    expect_fit_failure p1db [output no_such_sweep.txt] [case levels_known_curve.txt]
 }
 
 check "fail: p1db with a missing levels file" {
-    expect_failure p1db [case sweep_known_curve.txt] [output no_such_levels.txt]
+    expect_fit_failure p1db [case sweep_known_curve.txt] [output no_such_levels.txt]
 }
 
 foreach file {
@@ -409,14 +332,14 @@ foreach file {
     sweep_beyond_fit_two.txt sweep_nine_rows.txt sweep_short_range.txt
 } {
     check "fail: p1db on $file" {
-        expect_failure p1db [case $file] [case [expr {$file eq "sweep_short_range.txt"
+        expect_fit_failure p1db [case $file] [case [expr {$file eq "sweep_short_range.txt"
             ? "levels_no_compression.txt" : "levels_known_curve.txt"}]]
     }
 }
 
 # beyond_fit of the sweep rises at -10 dBm, but these levels keep up to -12 dBm.
 check "fail: sweep from another fit" {
-    expect_failure p1db [case sweep_known_curve.txt] [case levels_over_range.txt]
+    expect_fit_failure p1db [case sweep_known_curve.txt] [case levels_over_range.txt]
 }
 
 foreach {label options} {
@@ -427,33 +350,25 @@ foreach {label options} {
     "an option given twice" {-nf 2.5 -corner tt -corner ff}
 } {
     check "fail: fit with $label" {
-        expect_failure fit [case levels_known_curve.txt] {*}$options -out [output failed.params]
+        expect_fit_failure fit [case levels_known_curve.txt] {*}$options -out [output failed.params]
     }
 }
 
 check "fail: fit without -out" {
-    expect_failure fit [case levels_known_curve.txt] -nf 2.5 -corner tt
+    expect_fit_failure fit [case levels_known_curve.txt] -nf 2.5 -corner tt
 }
 
 check "fail: fit into a missing folder" {
-    expect_failure fit [case levels_known_curve.txt] -nf 2.5 -corner tt \
+    expect_fit_failure fit [case levels_known_curve.txt] -nf 2.5 -corner tt \
         -out [output no_such_folder/tt.params]
 }
 
 check "fail: unknown command" {
-    expect_failure sweep [case levels_known_curve.txt]
+    expect_fit_failure sweep [case levels_known_curve.txt]
 }
 
 check "fail: p1db with a third file" {
-    expect_failure p1db [case sweep_known_curve.txt] [case levels_known_curve.txt] [case levels_expansion.txt]
+    expect_fit_failure p1db [case sweep_known_curve.txt] [case levels_known_curve.txt] [case levels_expansion.txt]
 }
 
-# Summary
-# The work folder stays behind when a test fails, for a look at the files.
-if {$failed == 0} {
-    file delete -force $work
-} else {
-    puts "outputs are in $work"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary outputs

@@ -1,34 +1,13 @@
 # Tests of benches/measure.tcl on pads and hand-written rawfiles
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+set script benches/measure.tcl
 set work [file join $root build tests measure-[pid]]
-cd $root
 file delete -force $work
 file mkdir $work
-
-set passed 0
-set failed 0
 set simulated [dict create]
 
 # Harness
-
-proc check {name body} {
-    if {[catch {uplevel #0 $body} message]} {
-        incr ::failed
-        puts "FAIL $name: $message"
-    } else {
-        incr ::passed
-        puts "pass $name"
-    }
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Runs ngspice once per deck in the work folder, where the deck writes its rawfiles
 proc simulate {deck} {
@@ -50,57 +29,6 @@ proc simulate {deck} {
     }
 }
 
-proc output {name} {
-    file join $::work $name
-}
-
-proc case {name} {
-    file join $::cases $name
-}
-
-# Exit code, stdout and stderr of one measure.tcl run
-proc measure {args} {
-    set out [file join $::work measure.out]
-    set err [file join $::work measure.err]
-    set code 0
-    if {[catch {exec [info nameofexecutable] benches/measure.tcl {*}$args >$out 2>$err} message options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} {
-            error $message
-        }
-        set code [lindex $status 2]
-    }
-    list $code [read_text $out] [read_text $err]
-}
-
-proc figures {args} {
-    lassign [measure {*}$args] code out err
-    if {$code != 0} {
-        error "exit code $code: [string trim $err]"
-    }
-    set result [dict create]
-    foreach line [split [string trimright $out \n] \n] {
-        if {![regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-            error "not a figure line: '$line'"
-        }
-        if {[dict exists $result $name]} {
-            error "$name printed twice"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
-proc expect_near {figures name expected tolerance} {
-    if {![dict exists $figures $name]} {
-        error "$name not printed"
-    }
-    set value [dict get $figures $name]
-    if {abs($value - $expected) > $tolerance} {
-        error "$name = $value, expected $expected within $tolerance"
-    }
-}
-
 proc expect_below {figures name limit} {
     if {![dict exists $figures $name]} {
         error "$name not printed"
@@ -110,30 +38,16 @@ proc expect_below {figures name limit} {
     }
 }
 
-proc expect_failure {args} {
-    lassign [measure {*}$args] code out err
-    if {$code != 1} {
-        error "exit code $code, expected 1"
-    }
-    if {$out ne ""} {
-        error "printed figures on failure: [string trim $out]"
-    }
-    if {[string trim $err] eq ""} {
-        error "no message on stderr"
-    }
-    return $err
-}
-
 proc expect_failure_with {text args} {
     set err [expect_failure {*}$args]
     if {[string first $text $err] < 0} {
-        error "message does not mention '$text': [string trim $err]"
+        error "message does not mention '$text': $err"
     }
 }
 
 # Rows of a drive table, after its two comment lines
 proc drive_rows {args} {
-    lassign [measure drive {*}$args] code out err
+    lassign [run_script drive {*}$args] code out err
     if {$code != 0} {
         error "exit code $code: [string trim $err]"
     }
@@ -521,12 +435,4 @@ check "fail: missing drive rawfile" {
         drive [output no_such_file.raw] {*}[drive_options {0 1 2} -rs 50 -rl 50]
 }
 
-# Summary
-# The work folder stays behind when a test fails, for a look at the logs.
-if {$failed == 0} {
-    file delete -force $work
-} else {
-    puts "rawfiles and logs are in $work"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary "rawfiles and logs"

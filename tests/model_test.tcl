@@ -1,33 +1,11 @@
 # Tests of the LNA model, its testbench and the model bench harness
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set cases [file join $root tests cases]
-set work [file join $root build model]
-cd $root
-file mkdir $work
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 source [file join $root tests model_sweep.tcl]
-
-set passed 0
-set failed 0
+set work [file join $root build model]
+file mkdir $work
 
 # Harness
-
-proc check {name body} {
-    if {[catch {uplevel #0 $body} message]} {
-        incr ::failed
-        puts "FAIL $name: $message"
-    } else {
-        incr ::passed
-        puts "pass $name"
-    }
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc compile {image top args} {
     set sources [list model/lna_model_pkg.sv model/lna_model.sv model/lna_model_bench.sv model/$top.sv]
@@ -48,7 +26,7 @@ proc simulate {image args} {
     return [list $status $output]
 }
 
-proc expect_failure {result phrase} {
+proc expect_stop {result phrase} {
     lassign $result status output
     if {$status == 0} {
         error "vvp exited 0"
@@ -134,20 +112,20 @@ foreach path $garbled {
             error "no \"# expect:\" line"
         }
         set result [simulate $testbench +lna_params=$path]
-        expect_failure $result "lna_model_tb.bench.model: $path"
-        expect_failure $result $phrase
+        expect_stop $result "lna_model_tb.bench.model: $path"
+        expect_stop $result $phrase
     }
 }
 
 set typical [file join $cases model_params_expansion.txt]
 
 check "model stops without +lna_params" {
-    expect_failure [simulate $testbench] "lna_model_tb.bench.model: no parameter file"
+    expect_stop [simulate $testbench] "lna_model_tb.bench.model: no parameter file"
 }
 
 check "model stops on a missing file" {
     set path [file join $cases model_params_not_there.txt]
-    expect_failure [simulate $testbench +lna_params=$path] "cannot open parameter file $path"
+    expect_stop [simulate $testbench +lna_params=$path] "cannot open parameter file $path"
 }
 
 # Seeds
@@ -267,17 +245,17 @@ check "sweep file matches the noiseless sweep" {
 }
 
 check "harness stops without +sweep" {
-    expect_failure [simulate $harness +lna_params=$typical] "lna_model_run: no sweep file"
+    expect_stop [simulate $harness +lna_params=$typical] "lna_model_run: no sweep file"
 }
 
 check "harness stops on an unwritable sweep file" {
     set path [file join $work no_such_folder sweep.txt]
-    expect_failure [simulate $harness +lna_params=$typical +sweep=$path] "cannot write $path"
+    expect_stop [simulate $harness +lna_params=$typical +sweep=$path] "cannot write $path"
 }
 
 check "harness stops on a garbled file" {
     set path [file join $cases model_garbled_value.txt]
-    expect_failure [simulate $harness +lna_params=$path +sweep=[file join $work sweep_garbled.txt]] \
+    expect_stop [simulate $harness +lna_params=$path +sweep=[file join $work sweep_garbled.txt]] \
         "lna_model_run.bench.model: $path"
 }
 
