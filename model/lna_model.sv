@@ -23,17 +23,7 @@ module lna_model #(
   localparam integer HOLD_BISECTIONS = 60;
 
   string path;
-  string corner;
-  real gain_db;
-  real phase_deg;
-  real nf_db;
-  real pin_max_dbm;
-  real am_1;
-  real am_2;
-  real am_3;
-  real pm_1;
-  real pm_2;
-  real pm_3;
+  lna_params params;
 
   real p_max_w;
   real noise_power_w;
@@ -44,16 +34,17 @@ module lna_model #(
   integer seed = SEED;
 
   function automatic real gain_change_db(real x);
-    return am_1 * x + am_2 * x * x + am_3 * x * x * x;
+    return params.am_1 * x + params.am_2 * x * x + params.am_3 * x * x * x;
   endfunction
 
   function automatic real phase_change_deg(real x);
-    return pm_1 * x + pm_2 * x * x + pm_3 * x * x * x;
+    return params.pm_1 * x + params.pm_2 * x * x + params.pm_3 * x * x * x;
   endfunction
 
   // Slope of the output power in dB per dB of input
   function automatic real output_slope(real x);
-    return 1.0 + LN10 / 10.0 * x * (am_1 + 2.0 * am_2 * x + 3.0 * am_3 * x * x);
+    return 1.0 + LN10 / 10.0 * x
+           * (params.am_1 + 2.0 * params.am_2 * x + 3.0 * params.am_3 * x * x);
   endfunction
 
   // First drive in (0, 1] where the output stops rising.
@@ -85,18 +76,18 @@ module lna_model #(
   initial begin
     if (!$value$plusargs("lna_params=%s", path))
       $fatal(1, "%m: no parameter file, give +lna_params=FILE");
-    read_params(path, $sformatf("%m"), corner, gain_db, phase_deg, nf_db, pin_max_dbm,
-                am_1, am_2, am_3, pm_1, pm_2, pm_3);
-    if (nf_db < 0.0)
-      $fatal(1, "%m: %s: nf_db %g is below 0 dB", path, nf_db);
+    read_params(path, $sformatf("%m"), params);
+    if (params.nf_db < 0.0)
+      $fatal(1, "%m: %s: nf_db %g is below 0 dB", path, params.nf_db);
 
-    p_max_w = 1.0e-3 * $pow(10.0, pin_max_dbm / 10.0);
-    noise_power_w = ($pow(10.0, nf_db / 10.0) - 1.0) * BOLTZMANN * T0_KELVIN * SAMPLE_RATE_HZ;
+    p_max_w = 1.0e-3 * $pow(10.0, params.pin_max_dbm / 10.0);
+    noise_power_w = ($pow(10.0, params.nf_db / 10.0) - 1.0) * BOLTZMANN * T0_KELVIN
+                    * SAMPLE_RATE_HZ;
 
     // Clamp the slope beyond the fit so that the gain never rises there and the output never falls.
     // The -1 dB/dB side only binds when the output has already stopped rising inside the fit,
     // and there the hold below takes over.
-    slope_db = LN10 / 10.0 * (am_1 + 2.0 * am_2 + 3.0 * am_3);
+    slope_db = LN10 / 10.0 * (params.am_1 + 2.0 * params.am_2 + 3.0 * params.am_3);
     if (slope_db > 0.0) slope_db = 0.0;
     if (slope_db < -1.0) slope_db = -1.0;
     find_hold(held, x_hold);
@@ -134,8 +125,8 @@ module lna_model #(
       change_db = gain_change_db(x);
       change_deg = phase_change_deg(x);
     end
-    magnitude = $pow(10.0, (gain_db + change_db) / 20.0);
-    angle = PI / 180.0 * (phase_deg + change_deg);
+    magnitude = $pow(10.0, (params.gain_db + change_db) / 20.0);
+    angle = PI / 180.0 * (params.phase_deg + change_deg);
 
     // complex gain
     out_i <= magnitude * (a_i * $cos(angle) - a_q * $sin(angle));

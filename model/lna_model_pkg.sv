@@ -12,6 +12,21 @@ package lna_model_pkg;
   // Keys of the parameter file, corner first
   localparam int KEY_COUNT = 11;
 
+  // Icarus 13 does not support unpacked structs, so a class holds one corner's parameters.
+  class lna_params;
+    string corner;
+    real gain_db;
+    real phase_deg;
+    real nf_db;
+    real pin_max_dbm;
+    real am_1;
+    real am_2;
+    real am_3;
+    real pm_1;
+    real pm_2;
+    real pm_3;
+  endclass
+
   // A case list stands in for a string array parameter, which Icarus does not support yet.
   function automatic string key_name(int key);
     case (key)
@@ -78,11 +93,7 @@ package lna_model_pkg;
 
   // Reads one corner's parameter file and stops the run on any fault in it.
   // The reader names the instance that asked, so the message says who stopped.
-  task automatic read_params(input string path, input string reader, output string corner,
-                             output real gain_db, output real phase_deg, output real nf_db,
-                             output real pin_max_dbm, output real am_1, output real am_2,
-                             output real am_3, output real pm_1, output real pm_2,
-                             output real pm_3);
+  task automatic read_params(input string path, input string reader, output lna_params params);
     integer file;
     integer line_number;
     integer fields;
@@ -99,7 +110,7 @@ package lna_model_pkg;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "%s: cannot open parameter file %s", reader, path);
     for (key = 0; key < KEY_COUNT; key++) seen[key] = 0;
-    corner = "";
+    params = new;
 
     line_number = 0;
     while ($fgets(line, file)) begin
@@ -125,7 +136,7 @@ package lna_model_pkg;
       seen[key] = 1;
 
       if (key == 0) begin
-        corner = value;
+        params.corner = value;
         continue;
       end
       if (!is_number(value))
@@ -142,16 +153,16 @@ package lna_model_pkg;
       if (!seen[key]) missing = {missing, " ", key_name(key)};
     if (missing.len() > 0) $fatal(1, "%s: %s: missing%s", reader, path, missing);
 
-    gain_db = values[1];
-    phase_deg = values[2];
-    nf_db = values[3];
-    pin_max_dbm = values[4];
-    am_1 = values[5];
-    am_2 = values[6];
-    am_3 = values[7];
-    pm_1 = values[8];
-    pm_2 = values[9];
-    pm_3 = values[10];
+    params.gain_db = values[1];
+    params.phase_deg = values[2];
+    params.nf_db = values[3];
+    params.pin_max_dbm = values[4];
+    params.am_1 = values[5];
+    params.am_2 = values[6];
+    params.am_3 = values[7];
+    params.pm_1 = values[8];
+    params.pm_2 = values[9];
+    params.pm_3 = values[10];
   endtask
 
   // Complex Gaussian sample with E|n|^2 = power, half in I and half in Q (Box-Muller)

@@ -13,17 +13,7 @@ module lna_model_run;
 
   string path;
   string sweep_path;
-  string corner;
-  real gain_db;
-  real phase_deg;
-  real nf_db;
-  real pin_max_dbm;
-  real am_1;
-  real am_2;
-  real am_3;
-  real pm_1;
-  real pm_2;
-  real pm_3;
+  lna_params params;
 
   task automatic require_finite_outputs(input string stage);
     if (bench.nonfinite_samples != 0)
@@ -51,11 +41,11 @@ module lna_model_run;
     #1;
     if (!$value$plusargs("lna_params=%s", path))
       $fatal(1, "lna_model_run: no parameter file, give +lna_params=FILE");
-    read_params(path, "lna_model_run", corner, gain_db, phase_deg, nf_db, pin_max_dbm,
-                am_1, am_2, am_3, pm_1, pm_2, pm_3);
+    read_params(path, "lna_model_run", params);
 
     // small signal
-    bench.measure_small_signal(pin_max_dbm, small_gain_db, small_phase_deg, measured_nf_db, beyond);
+    bench.measure_small_signal(params.pin_max_dbm, small_gain_db, small_phase_deg, measured_nf_db,
+                               beyond);
     require_finite_outputs("the small-signal measurement");
     $display("s21_db = %.3f", small_gain_db);
     $display("s21_phase_deg = %.3f", small_phase_deg);
@@ -64,12 +54,12 @@ module lna_model_run;
     // drive sweep
     sweep = $fopen(sweep_path, "w");
     if (sweep == 0) $fatal(1, "lna_model_run: cannot write %s", sweep_path);
-    $fdisplay(sweep, "# lna_model drive sweep of corner %s, %0d samples a level", corner,
+    $fdisplay(sweep, "# lna_model drive sweep of corner %s, %0d samples a level", params.corner,
               SWEEP_SAMPLES);
     $fdisplay(sweep, "# pin_dbm pout_dbm gain_db phase_deg beyond_fit");
 
     for (int level = SWEEP_FIRST; level <= SWEEP_LAST; level++) begin
-      pin_dbm = pin_max_dbm + level / 10.0;
+      pin_dbm = params.pin_max_dbm + level / 10.0;
       bench.measure_tone(pin_dbm, SWEEP_SAMPLES, level_gain_db, level_phase_deg, beyond);
       require_finite_outputs($sformatf("the sweep at %.2f dBm", pin_dbm));
 

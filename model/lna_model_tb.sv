@@ -13,17 +13,7 @@ module lna_model_tb #(
   ) bench ();
 
   string path;
-  string corner;
-  real gain_db;
-  real phase_deg;
-  real nf_db;
-  real pin_max_dbm;
-  real am_1;
-  real am_2;
-  real am_3;
-  real pm_1;
-  real pm_2;
-  real pm_3;
+  lna_params params;
 
   integer checks = 0;
   integer failures = 0;
@@ -31,11 +21,11 @@ module lna_model_tb #(
   localparam integer STEPS = 100000;
 
   function automatic real gain_change_db(real x);
-    return am_1 * x + am_2 * x * x + am_3 * x * x * x;
+    return params.am_1 * x + params.am_2 * x * x + params.am_3 * x * x * x;
   endfunction
 
   function automatic real phase_change_deg(real x);
-    return pm_1 * x + pm_2 * x * x + pm_3 * x * x * x;
+    return params.pm_1 * x + params.pm_2 * x * x + params.pm_3 * x * x * x;
   endfunction
 
   function automatic real magnitude(real value);
@@ -89,7 +79,7 @@ module lna_model_tb #(
       highest = value;
     end
 
-    slope = LN10 / 10.0 * (am_1 + 2.0 * am_2 + 3.0 * am_3);
+    slope = LN10 / 10.0 * (params.am_1 + 2.0 * params.am_2 + 3.0 * params.am_3);
     if (slope > 0.0) slope = 0.0;
     if (slope < -1.0) slope = -1.0;
     power = x_drive * $pow(10.0, (gain_change_db(1.0) + slope * 10.0 * $log10(x_drive)) / 10.0);
@@ -130,20 +120,20 @@ module lna_model_tb #(
     #1;
     if (!$value$plusargs("lna_params=%s", path))
       $fatal(1, "lna_model_tb: no parameter file, give +lna_params=FILE");
-    read_params(path, "lna_model_tb", corner, gain_db, phase_deg, nf_db, pin_max_dbm,
-                am_1, am_2, am_3, pm_1, pm_2, pm_3);
-    $display("lna_model_tb: corner %s from %s", corner, path);
+    read_params(path, "lna_model_tb", params);
+    $display("lna_model_tb: corner %s from %s", params.corner, path);
 
     // small signal and noise floor
-    bench.measure_small_signal(pin_max_dbm, small_gain_db, small_phase_deg, measured_nf_db,
+    bench.measure_small_signal(params.pin_max_dbm, small_gain_db, small_phase_deg, measured_nf_db,
                                small_beyond);
     report("small-tone gain", $sformatf("%8.4f dB, set %8.4f dB, limit 0.05 dB",
-           small_gain_db, gain_db), magnitude(small_gain_db - gain_db) <= 0.05);
+           small_gain_db, params.gain_db), magnitude(small_gain_db - params.gain_db) <= 0.05);
     report("small-tone phase", $sformatf("%8.3f deg, set %8.3f deg, limit 0.1 deg",
-           small_phase_deg, phase_deg), magnitude(wrap_deg(small_phase_deg - phase_deg)) <= 0.1);
+           small_phase_deg, params.phase_deg),
+           magnitude(wrap_deg(small_phase_deg - params.phase_deg)) <= 0.1);
     report("beyond_fit at small tone", $sformatf("%0d, set 0", small_beyond), small_beyond == 0);
     report("noise figure", $sformatf("%8.4f dB, set %8.4f dB, limit 0.2 dB",
-           measured_nf_db, nf_db), magnitude(measured_nf_db - nf_db) <= 0.2);
+           measured_nf_db, params.nf_db), magnitude(measured_nf_db - params.nf_db) <= 0.2);
 
     // 1 dB compression point
     x_compression = compression_x();
@@ -151,7 +141,7 @@ module lna_model_tb #(
       report("compression at set P1dB", "no 1 dB point in (0, 1]", 0);
       report("AM-PM at set P1dB", "no 1 dB point in (0, 1]", 0);
     end else begin
-      pin_compression_dbm = pin_max_dbm + 10.0 * $log10(x_compression);
+      pin_compression_dbm = params.pin_max_dbm + 10.0 * $log10(x_compression);
       bench.measure_tone(pin_compression_dbm, bench.TONE_SAMPLES, compression_gain_db,
                          compression_phase_deg, over_beyond);
       compression_db = small_gain_db - compression_gain_db;
@@ -167,22 +157,22 @@ module lna_model_tb #(
     end
 
     // edge of the fit
-    bench.measure_tone(pin_max_dbm - 0.1, bench.TONE_SAMPLES, over_gain_db, over_phase_deg,
-                       over_beyond);
+    bench.measure_tone(params.pin_max_dbm - 0.1, bench.TONE_SAMPLES, over_gain_db,
+                       over_phase_deg, over_beyond);
     report("beyond_fit at pin_max - 0.1 dB", $sformatf("%0d, set 0", over_beyond), over_beyond == 0);
-    bench.measure_tone(pin_max_dbm + 0.1, bench.TONE_SAMPLES, edge_gain_db, over_phase_deg,
-                       over_beyond);
+    bench.measure_tone(params.pin_max_dbm + 0.1, bench.TONE_SAMPLES, edge_gain_db,
+                       over_phase_deg, over_beyond);
     report("beyond_fit at pin_max + 0.1 dB", $sformatf("%0d, set 1", over_beyond), over_beyond == 1);
 
     // above the fit
-    pin_over_dbm = pin_max_dbm + 3.0;
+    pin_over_dbm = params.pin_max_dbm + 3.0;
     bench.measure_tone(pin_over_dbm, bench.TONE_SAMPLES, over_gain_db, over_phase_deg,
                        over_beyond);
     report("beyond_fit at pin_max + 3 dB", $sformatf("%0d, set 1", over_beyond), over_beyond == 1);
 
     beyond_fit_response($pow(10.0, 0.3), expected_power, expected_change_deg, rule);
     pout_over_dbm = pin_over_dbm + over_gain_db;
-    expected_pout_dbm = pin_max_dbm + gain_db + 10.0 * $log10(expected_power);
+    expected_pout_dbm = params.pin_max_dbm + params.gain_db + 10.0 * $log10(expected_power);
     report("output at pin_max + 3 dB", $sformatf("%8.4f dBm, set %8.4f dBm (%s), limit 0.05 dB",
            pout_over_dbm, expected_pout_dbm, rule),
            magnitude(pout_over_dbm - expected_pout_dbm) <= 0.05);
