@@ -1,5 +1,7 @@
 # Bench figures from ngspice ASCII rawfiles
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools helpers.tcl]
+
 # Band, spot frequency and stability range
 set BAND_LOW 23.5e9
 set BAND_HIGH 24.75e9
@@ -30,18 +32,6 @@ set SHARE_SUM_HIGH 1.02
 set MIN_PERIODS 10
 set MIN_SAMPLES_PER_PERIOD 20
 
-proc fail {message} {
-    return -code error -errorcode MEASURE $message
-}
-
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc is_finite {value} {
-    expr {[string is double -strict $value] && $value > -Inf && $value < Inf}
-}
-
 # Rawfile reader
 
 proc parse_variable {line} {
@@ -64,12 +54,8 @@ proc read_rawfile {path} {
     if {![file isfile $path]} {
         fail "rawfile not found: $path"
     }
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "cannot read $path: $message"
+    if {[catch {read_text $path} text]} {
+        fail "cannot read $path: $text"
     }
     set lines [split [string map {\r ""} $text] \n]
     set count [llength $lines]

@@ -1,6 +1,7 @@
 # model: the real-number model fitted on the transistors at one corner
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools helpers.tcl]
 
 set SPOT_FREQUENCY 24.125e9
 set R0 50.0
@@ -30,28 +31,11 @@ set SWEEP_LEVELS 17
 set SWEEP_DWELL 6e-9
 set SWEEP_MEASURE 2e-9
 
-proc fail {message} {
-    error $message
-}
-
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
     }
     return $::env($name)
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Runs a command in the run folder and returns its output, failing on a
@@ -81,15 +65,11 @@ proc spice {name deck} {
     return $raw
 }
 
-proc is_finite {value} {
-    expr {![catch {expr {$value > -Inf && $value < Inf}} finite] && $finite}
-}
-
 proc figures {text} {
     set found [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value] || ![is_finite $value]} {
+            if {![is_finite $value]} {
                 fail "figure $name is not a number: $value"
             }
             dict set found $name $value
@@ -181,7 +161,7 @@ proc window {s21_db count step} {
 proc print {results} {
     set lines {}
     foreach {name value} $results {
-        if {![string is double -strict $value] || ![is_finite $value]} {
+        if {![is_finite $value]} {
             fail "$name is not a finite number ($value)"
         }
         lappend lines [format "%s = %.6g" $name $value]

@@ -1,5 +1,7 @@
 # Compression fit of the transistor drive levels, and the input P1dB of the model
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools helpers.tcl]
+
 # Device range of the npn13G2 model card
 set VBE_LIMIT 0.96
 set VCE_LIMIT 2.0
@@ -19,18 +21,6 @@ set BEYOND_FIT_MARGIN_DB 0.05
 # taken as singular.
 set SINGULAR_RATIO 1e-12
 
-proc fail {message} {
-    return -code error -errorcode FIT $message
-}
-
-proc is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc is_finite {value} {
-    expr {[string is double -strict $value] && $value > -Inf && $value < Inf}
-}
-
 proc wrap_degrees {angle} {
     set angle [expr {fmod($angle, 360.0)}]
     if {$angle > 180.0} {
@@ -48,12 +38,8 @@ proc read_table {path columns} {
     if {![file isfile $path]} {
         fail "file not found: $path"
     }
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "cannot read $path: $message"
+    if {[catch {read_text $path} text]} {
+        fail "cannot read $path: $text"
     }
     set rows {}
     set number 0

@@ -1,30 +1,13 @@
 # Records too long for CI, from signoff sim runs on the extracted core
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools helpers.tcl]
 cd $root
 
 set SWEEP_CORNERS {tt fast_cold}
 set SWEEP_LIMIT_DB 0.5
 set PLOT_CORNERS {tt fast_cold slow_hot slow_hbt_fast_rc_hot}
 set RECORDS build/records
-
-proc fail {message} {
-    error $message
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # Corner names of a configuration and the files it includes, in their order
 proc corners {config} {

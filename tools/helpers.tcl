@@ -1,0 +1,27 @@
+# Number and file helpers of the bench, fit and record scripts
+
+proc fail {message} {
+    return -code error $message
+}
+
+proc is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc is_finite {value} {
+    expr {[string is double -strict $value] && $value > -Inf && $value < Inf}
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
