@@ -833,16 +833,7 @@ proc main {arguments} {
         }
     }
 
-    # Every figure is checked before the first is printed, so a failed run prints none.
-    set lines {}
-    foreach figure $figures {
-        lassign $figure name value format
-        if {![is_finite $value]} {
-            fail "$name is not a finite number ($value)"
-        }
-        lappend lines "$name = [format $format $value]"
-    }
-    puts [join $lines \n]
+    puts [join [check_figures $figures] \n]
 }
 
 if {[catch {main $argv} message]} {

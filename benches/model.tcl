@@ -158,17 +158,6 @@ proc window {s21_db count step} {
     return $levels
 }
 
-proc print {results} {
-    set lines {}
-    foreach {name value} $results {
-        if {![is_finite $value]} {
-            fail "$name is not a finite number ($value)"
-        }
-        lappend lines [format "%s = %.6g" $name $value]
-    }
-    puts [join $lines \n]
-}
-
 proc main {mode} {
     if {$mode ni {model sweep}} {
         fail "usage: model.tcl ?model|sweep?"
@@ -279,7 +268,8 @@ write noise.raw all
             sweep_ip1db_bound [figure $direct direct_ip1db_bound "fit of the 1 dB sweep"] \
             sweep_error_db [expr {abs($ip1db - $reference)}]
     }
-    print $results
+    set rows [lmap {name value} $results {list $name $value %.6g}]
+    puts [join [check_figures $rows] \n]
 }
 
 if {[catch {main [expr {[llength $argv] ? [lindex $argv 0] : "model"}]} message]} {

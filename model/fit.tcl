@@ -397,19 +397,6 @@ proc sweep_p1db {path sweep pin_max} {
     list $pin_max -1
 }
 
-# Every figure is checked before the first is printed, so a failed run prints none.
-proc check_figures {figures} {
-    set lines {}
-    foreach figure $figures {
-        lassign $figure name value format
-        if {![is_finite $value]} {
-            fail "$name is not a finite number ($value)"
-        }
-        lappend lines "$name = [format $format $value]"
-    }
-    return $lines
-}
-
 # Command line
 
 proc main {arguments} {

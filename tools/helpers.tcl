@@ -12,6 +12,20 @@ proc is_finite {value} {
     expr {[string is double -strict $value] && $value > -Inf && $value < Inf}
 }
 
+# Lines "name = value" of {name value format} figures. Every figure is checked
+# before the first line is made, so a failed run prints none.
+proc check_figures {figures} {
+    set lines {}
+    foreach figure $figures {
+        lassign $figure name value format
+        if {![is_finite $value]} {
+            fail "$name is not a finite number ($value)"
+        }
+        lappend lines "$name = [format $format $value]"
+    }
+    return $lines
+}
+
 proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
