@@ -1,6 +1,7 @@
 # model: the real-number model fitted on the transistors at one corner
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools helpers.tcl]
 
 set SPOT_FREQUENCY 24.125e9
 set R0 50.0
@@ -30,28 +31,11 @@ set SWEEP_LEVELS 17
 set SWEEP_DWELL 6e-9
 set SWEEP_MEASURE 2e-9
 
-proc fail {message} {
-    error $message
-}
-
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
     }
     return $::env($name)
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Runs a command in the run folder and returns its output, failing on a
@@ -81,15 +65,11 @@ proc spice {name deck} {
     return $raw
 }
 
-proc is_finite {value} {
-    expr {![catch {expr {$value > -Inf && $value < Inf}} finite] && $finite}
-}
-
 proc figures {text} {
     set found [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value] || ![is_finite $value]} {
+            if {![is_finite $value]} {
                 fail "figure $name is not a number: $value"
             }
             dict set found $name $value
@@ -176,17 +156,6 @@ proc window {s21_db count step} {
         lappend levels [expr {$lowest + $index * $step}]
     }
     return $levels
-}
-
-proc print {results} {
-    set lines {}
-    foreach {name value} $results {
-        if {![string is double -strict $value] || ![is_finite $value]} {
-            fail "$name is not a finite number ($value)"
-        }
-        lappend lines [format "%s = %.6g" $name $value]
-    }
-    puts [join $lines \n]
 }
 
 proc main {mode} {
@@ -299,7 +268,8 @@ write noise.raw all
             sweep_ip1db_bound [figure $direct direct_ip1db_bound "fit of the 1 dB sweep"] \
             sweep_error_db [expr {abs($ip1db - $reference)}]
     }
-    print $results
+    set rows [lmap {name value} $results {list $name $value %.6g}]
+    puts [join [check_figures $rows] \n]
 }
 
 if {[catch {main [expr {[llength $argv] ? [lindex $argv 0] : "model"}]} message]} {
