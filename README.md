@@ -96,7 +96,7 @@ Each bench is a plain ngspice deck in `benches/` that also runs by hand at typic
 | `layout/` | `lna_core.py`, which draws the core, and `picture.py` |
 | `benches/` | sparam, noise, tran and core_dc decks, the model bench, the netlist and supply includes, the supply check, `measure.tcl` |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench, the harness that the model bench runs, and `fit.tcl` (the compression fit and the P1dB search) |
-| `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`) |
+| `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`), and `helpers.tcl`, the number and file helpers of the Tcl scripts |
 | `signoff/` | `lna.toml` (the whole amplifier on the extracted core), `lna_core.toml` (the drawn core), the locked `lna.limits.toml` and `pending` |
-| `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles, of `fit.tcl` on synthetic drive levels and sweeps, and of the model (its testbench on every parameter case, garbled files that must stop it), and the planted faults |
+| `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles, of `fit.tcl` on synthetic drive levels and sweeps, and of the model (its testbench on every parameter case, garbled files that must stop it), their shared `harness.tcl`, and the planted faults |
 | `doc/` | the datasheet with its plots, design notes, the design review and the layout picture |
