@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The CPU budget left out fault reruns and the model's drive sweep.
      - serious
      - Bench times are measured and the whole run is timed.
-     - Design notes: 1.8 s, 1.6 s, 24.3 s and 1.8 s for sparam, noise, tran and core_dc at slow_cold on the extracted core, and the wall time of the whole run.
+     - Design notes: 1.8 s, 1.6 s, 24.3 s, 1.8 s and 12.8 s for sparam, noise, tran, core_dc and the model bench at slow_cold on the extracted core, and the wall time of the whole run with the gain fault's reruns (153 s).
    * - R7
      - Five drive levels 6 dB apart could not fit compression with gain expansion.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A ratiometric cascode bias left Q1 0.37 to 0.46 V of VCE at slow_cold.
      - minor
      - A diode-connected npn13G2 over an rppd sets the cascode bases one VBE plus about 0.8 V above ground.
-     - core_dc rows headroom_q1 and headroom_q3 (0.63 V and 0.61 V at slow_cold, at most 1.01 V).
+     - core_dc rows headroom_q1 and headroom_q3 (0.62 V and 0.61 V at slow_cold, at most 1.01 V).
    * - R9
      - core_dc on the bare core had no DC path through the coils.
      - minor
@@ -86,7 +86,7 @@ A second reading of the plan found four more cases. Each held for the plan as wr
      - The ring-down had no figure and no limit, so an internal oscillation that barely reaches RFOUT passed.
      - serious
      - tran prints the residual swing at C1, C2, VCC and RFOUT 3 to 8 ns after the tone stops.
-     - Row ringdown (at most 0.5 mV) at every corner, 0.064 mV at worst.
+     - Row ringdown (at most 0.5 mV) at every corner, 0.070 mV at worst.
    * - S4
      - Stability was never run where fast HBTs meet slow resistors and capacitors, since no locked corner has that crossing.
      - serious

@@ -8,8 +8,11 @@ proc is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
+# Tcl raises an error on comparing NaN, so a NaN is caught here and reads as
+# not finite
 proc is_finite {value} {
-    expr {[string is double -strict $value] && $value > -Inf && $value < Inf}
+    expr {[string is double -strict $value]
+        && ![catch {expr {$value > -Inf && $value < Inf}} finite] && $finite}
 }
 
 # Lines "name = value" of {name value format} figures. Every figure is checked
