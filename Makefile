@@ -42,9 +42,12 @@ build/lvs/lna_core.spice: $(NETLISTS) spice/lna_core.spice
 # drawn core, from the kit's PCells
 layout: build/gds/lna_core.gds
 
+# The kit's PCell library writes and deletes fixed file names in the temporary
+# folder, so two builds at once (the fault copies of a sign-off run) break each
+# other unless each has a folder of its own.
 build/gds/lna_core.gds: layout/lna_core.py
-	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/lna_core.py > build/gds/lna_core.log 2>&1 || { cat build/gds/lna_core.log; exit 1; }
+	@mkdir -p $(@D)/tmp
+	TMPDIR=$(CURDIR)/$(@D)/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/lna_core.py > build/gds/lna_core.log 2>&1 || { cat build/gds/lna_core.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 
 # extracted core for runs by hand (signoff extracts its own)
@@ -57,7 +60,8 @@ build/extracted/lna_core.spice: build/gds/lna_core.gds build/lvs/lna_core.spice 
 picture: doc/lna_core_layout.png
 
 doc/lna_core_layout.png: build/gds/lna_core.gds layout/picture.py
-	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/picture.py
+	@mkdir -p build/gds/tmp
+	TMPDIR=$(CURDIR)/build/gds/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/picture.py
 
 sim: extracted
 	tclsh tools/sim_typical.tcl $(BENCHES)

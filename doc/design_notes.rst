@@ -130,3 +130,6 @@ Input P1dB with 0.38 dB of margin
 
 Gain fault expected from the schematic trial
    The gain fault's first expectation came from the schematic trial of the design review, where strapping E3 raised S21 by 22 dB, and put the input P1dB near -43.7 dBm. On the extracted core, sparam with the patch gives 29.8 dB at tt, 14.4 dB over clean, and a by-hand drive sweep shows stage 2 expanding before it compresses, because without degeneration its mean current rises with the drive. The input P1dB fell to about -28.6 dBm at tt. The header was written again with those figures before the model bench ran the fault. In the sign-off run the fault fails spec:ip1db at every corner, from -26.82 dBm (slow_hbt_fast_res_hot, interpolated) to -39.06 dBm (fast_hbt_slow_rc_cold). At tt and fast_hbt_slow_rc_cold the levels at the top of the window drive Q4's VCE past 2.0 V before 1 dB of compression, so the bench prints the highest kept level as a lower bound there, and that bound is already under the limit.
+
+Fault build broken by the kit's temporary files
+   In one clean-clone CI run the Cb2 fault's build stopped with a missing /tmp/rfpmos_code_pre.py. signoff builds the fault copies at the same time, and the kit's PCell library writes and deletes fixed file names in the temporary folder while KLayout loads it, so two layout builds at once can delete each other's file. The layout and picture targets now give KLayout a temporary folder of their own under build/gds. The gain fault could have failed the same way, which would have counted as no catch.
