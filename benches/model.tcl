@@ -175,15 +175,28 @@ proc main {mode} {
     cd $folder
     file copy -force $kit .spiceinit
 
-    # The deck restates the corner's supply after supply.inc, whose own vdd
-    # would win otherwise: ngspice takes the last .param of a name.
+    # References of the operating mode, nominal where none is set
+    set references ""
+    foreach name {ib1_ua ib2_ua} {
+        set variable SIGNOFF_[string toupper $name]
+        if {[info exists ::env($variable)] && $::env($variable) ne ""} {
+            if {![is_number $::env($variable)] || $::env($variable) <= 0} {
+                fail "$variable is not a positive number: $::env($variable)"
+            }
+            append references " $name=$::env($variable)"
+        }
+    }
+
+    # The deck restates the corner's supply and the mode's references after
+    # supply.inc, whose own would win otherwise: ngspice takes the last .param
+    # of a name.
     set head [join [list \
         "* model: the LNA at corner $corner" \
         ".include $header" \
         ".include $netlist" \
         ".include [file join $::root spice lna.spice]" \
         ".include [file join $::root benches supply.inc]" \
-        ".param vdd=$vdd powerup=0" \
+        ".param vdd=$vdd powerup=0$references" \
         "" \
         "Xlna rfin rfout vcc 0 ib1 ib2 lna" \
         ""] \n]

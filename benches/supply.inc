@@ -12,7 +12,10 @@ Rbond bond vcc 0.2
 
 * references from the board supply
 * Each is a 200 kohm Norton source, so it loads the pin as a real one would.
-Iref1 vs ib1 dc 250u pwl(0 {250u*(1-powerup)} {ramp} 250u)
+* The nominal pair is the default, and an operating mode sets its own.
+.param ib1_ua=250 ib2_ua=150
+.param ref1={ib1_ua*1e-6} ref2={ib2_ua*1e-6}
+Iref1 vs ib1 dc {ref1} pwl(0 {ref1*(1-powerup)} {ramp} {ref1})
 Rref1 vs ib1 200k
-Iref2 vs ib2 dc 150u pwl(0 {150u*(1-powerup)} {ramp} 150u)
+Iref2 vs ib2 dc {ref2} pwl(0 {ref2*(1-powerup)} {ramp} {ref2})
 Rref2 vs ib2 200k
