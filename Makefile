@@ -15,7 +15,7 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all netlists lvs-netlist layout extracted picture sim check test signoff supply-check \
-    p1db-sweep model-records plots clean
+    p1db-sweep model-records overdrive-sweep plots clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -101,6 +101,10 @@ p1db-sweep: extracted
 # model fitted at every corner, with its AM-AM and AM-PM curves
 model-records: extracted
 	tclsh tools/records.tcl model
+
+# overdrive burst from -20 to 0 dBm at tt, fast_cold and slow_cold
+overdrive-sweep: extracted
+	tclsh tools/records.tcl overdrive
 
 # datasheet curves (committed), from Debian's gnuplot-nox
 plots: model-records

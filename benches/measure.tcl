@@ -499,8 +499,9 @@ proc measure_noise {path} {
 
 # Transient
 
-proc parse_tran_options {words} {
-    set arity {-f0 1 -rs 1 -rl 1 -quiet 2 -tone 2 -silent 2}
+# Options of the tran and probe commands: three positive numbers and the
+# windows named in arity, each a start and an end
+proc parse_tran_options {words {arity {-f0 1 -rs 1 -rl 1 -quiet 2 -tone 2 -silent 2}}} {
     set options [dict create]
     while {[llength $words] > 0} {
         set words [lassign $words option]
@@ -533,7 +534,7 @@ proc parse_tran_options {words} {
             fail "option $option must be positive"
         }
     }
-    foreach option {-quiet -tone -silent} {
+    foreach option [dict keys [dict filter $arity value 2]] {
         lassign [dict get $options $option] begin end
         if {$begin >= $end} {
             fail "option $option: window start must come before its end"
@@ -692,6 +693,36 @@ proc measure_tran {path words} {
     return $figures
 }
 
+# Probe tone before and after a burst
+
+proc measure_probe {path words} {
+    set options [parse_tran_options $words {-f0 1 -rs 1 -rl 1 -before 2 -after 2}]
+    lassign [read_transient $path] raw time start step count
+    set f0 [dict get $options -f0]
+    if {$step > 1.0 / ($::MIN_SAMPLES_PER_PERIOD * $f0)} {
+        fail "$path: time step $step s is coarser than 1/($::MIN_SAMPLES_PER_PERIOD f0)"
+    }
+    set source [vector $raw v(src)]
+    set load [vector $raw v(rfout)]
+    set scale [expr {4.0 * [dict get $options -rs] / [dict get $options -rl]}]
+
+    foreach label {before after} {
+        set window [dict get $options -$label]
+        lassign [window_points $raw $start $step $count $window $label] first
+        lassign [window_phasors $raw $time $first [lindex $window 1] $f0 $source $load] \
+            source_phasor load_phasor
+        set source_amplitude [cabs $source_phasor]
+        set load_amplitude [cabs $load_phasor]
+        if {$source_amplitude <= 0 || $load_amplitude <= 0} {
+            fail "$path: no tone at f0 on v(src) or v(rfout) $label the burst"
+        }
+        set gain($label) [expr {10.0 * log10($scale * ($load_amplitude / $source_amplitude) ** 2)}]
+    }
+    list [list probe_gain_db $gain(before) %.6g] \
+        [list recovered_gain_db $gain(after) %.6g] \
+        [list gain_shift_db [expr {$gain(after) - $gain(before)}] %.6g]
+}
+
 # Drive levels
 
 proc parse_drive_options {words} {
@@ -809,6 +840,7 @@ proc measure_drive {path words} {
 proc main {arguments} {
     set usage "usage: measure.tcl sparam|noise FILE.raw\
         | tran FILE.raw -f0 HZ -rs OHM -rl OHM -quiet T1 T2 -tone T3 T4 -silent T5 T6\
+        | probe FILE.raw -f0 HZ -rs OHM -rl OHM -before T1 T2 -after T3 T4\
         | drive FILE.raw -f0 HZ -rs OHM -rl OHM -level T1 T2 -level T3 T4 -level T5 T6 ..."
     set words [lassign $arguments command path]
     if {$path eq ""} {
@@ -823,6 +855,9 @@ proc main {arguments} {
         }
         tran {
             set figures [measure_tran $path $words]
+        }
+        probe {
+            set figures [measure_probe $path $words]
         }
         drive {
             measure_drive $path $words

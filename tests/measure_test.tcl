@@ -233,6 +233,70 @@ check "tran: gain scales with the load resistance" {
     expect_near $result gain_db [expr {-6.0 + 10.0 * log10(2.0)}] 0.05
 }
 
+# Probe before and after a burst
+# The path's voltage gain steps between 0.5 and 0.4 at 2 ns, so with 50 ohm at
+# both ports the gain is 0 dB on one side and 20 log10(0.8) - 0 = -1.94 dB
+# lower on the other.
+
+set probe_options {-f0 24.125e9 -rs 50 -rl 50 -before 0.5e-9 1.5e-9 -after 2.5e-9 3.5e-9}
+set probe_step [expr {20.0 * log10(0.4 / 0.5)}]
+
+check "probe: gain falls after the burst" {
+    simulate probe_down.cir
+    set result [figures probe [output probe_down.raw] {*}$probe_options]
+    expect_near $result probe_gain_db 0.0 0.01
+    expect_near $result recovered_gain_db $probe_step 0.01
+    expect_near $result gain_shift_db $probe_step 0.01
+}
+
+check "probe: gain rises after the burst" {
+    simulate probe_up.cir
+    set result [figures probe [output probe_up.raw] {*}$probe_options]
+    expect_near $result probe_gain_db $probe_step 0.01
+    expect_near $result recovered_gain_db 0.0 0.01
+    expect_near $result gain_shift_db [expr {-$probe_step}] 0.01
+}
+
+check "probe: windows swapped give the opposite shift" {
+    simulate probe_down.cir
+    set result [figures probe [output probe_down.raw] -f0 24.125e9 -rs 50 -rl 50 \
+        -before 2.5e-9 3.5e-9 -after 0.5e-9 1.5e-9]
+    expect_near $result gain_shift_db [expr {-$probe_step}] 0.01
+}
+
+check "probe: gain scales with the load resistance" {
+    simulate probe_down.cir
+    set result [figures probe [output probe_down.raw] -f0 24.125e9 -rs 50 -rl 25 \
+        -before 0.5e-9 1.5e-9 -after 2.5e-9 3.5e-9]
+    expect_near $result probe_gain_db [expr {10.0 * log10(2.0)}] 0.01
+    expect_near $result gain_shift_db $probe_step 0.01
+}
+
+check "fail: probe of a missing rawfile" {
+    expect_failure probe [output no_such_probe.raw] {*}$probe_options
+}
+
+check "fail: probe window past the end of the data" {
+    simulate probe_down.cir
+    expect_failure probe [output probe_down.raw] -f0 24.125e9 -rs 50 -rl 50 \
+        -before 0.5e-9 1.5e-9 -after 2.5e-9 4.0e-9
+}
+
+check "fail: probe without its after window" {
+    simulate probe_down.cir
+    expect_failure probe [output probe_down.raw] -f0 24.125e9 -rs 50 -rl 50 -before 0.5e-9 1.5e-9
+}
+
+check "fail: probe on the solver grid before linearize" {
+    simulate pad_6db_tran.cir
+    expect_failure probe [output pad_6db_tran_solver_grid.raw] {*}$probe_options
+}
+
+check "fail: probe of S-parameters" {
+    simulate pad_3db_sparam.cir
+    expect_failure probe [output pad_3db_sparam.raw] {*}$probe_options
+}
+
 # Drive levels
 # The source steps through -20, -30 and -12 dBm available from 50 ohm, and a
 # series inductor of 50 ohm at f0 comes ahead of the 6 dB pad. The pad's input

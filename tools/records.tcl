@@ -8,6 +8,10 @@ set SWEEP_CORNERS {tt fast_cold}
 set SWEEP_LIMIT_DB 0.5
 set PLOT_CORNERS {tt fast_cold slow_hot slow_hbt_fast_rc_hot}
 set RECORDS build/records
+set OVERDRIVE_CORNERS {tt fast_cold slow_cold}
+set OVERDRIVE_LOW -20
+set OVERDRIVE_HIGH 0
+set OVERDRIVE_STEP 2
 
 # Corner names of a configuration and the files it includes, in their order
 proc corners {config} {
@@ -107,6 +111,77 @@ proc record_model {} {
     puts [join $lines \n]
 }
 
+# Burst sweep of the overdrive bench, with the level at which each limit is
+# first passed. signoff prints only some figures on its line, so the rows'
+# figures are read from the run's values.csv.
+proc record_overdrive {} {
+    set levels {}
+    for {set level $::OVERDRIVE_LOW} {$level <= $::OVERDRIVE_HIGH} {incr level $::OVERDRIVE_STEP} {
+        lappend levels $level
+    }
+    set folder [file join $::RECORDS overdrive]
+    set run [file join $folder run]
+    set command [list signoff sim signoff/lna.toml overdrive --corner [join $::OVERDRIVE_CORNERS ,] \
+        --at pin_dbm=[join $levels ,] --out $run -j 2]
+    # signoff sim exits 1 on a missed row, which a sweep past the rating is
+    # meant to find, so only a run that did not finish is a failure here
+    catch {exec {*}$command 2>@1} output
+    write_text [file join $folder run.log] $output\n
+    if {![regexp -line {^Not a sign-off\. } $output] || [regexp -line {^(error|Error|ERROR)\M} $output]} {
+        fail "[join $command] did not finish:\n$output"
+    }
+
+    # row, corner and level to figure
+    set values [dict create]
+    set text [read_text [file join $run spec values.csv]]
+    foreach line [lrange [split [string trim $text] \n] 1 end] {
+        set fields [split $line ,]
+        lassign $fields row where value
+        if {![regexp {^(\S+) pin_dbm=(\S+)$} $where -> corner level] || ![is_finite $value]} {
+            fail "unreadable line in values.csv: $line"
+        }
+        dict set values $row $corner [expr {round($level)}] $value
+    }
+
+    set limits {
+        overdrive_vbe {max 1.6} overdrive_vcb {max 5.1} overdrive_vce_fed {max 1.6}
+        overdrive_vce_q2 {max 2.2} overdrive_vce_q4 {max 2.2} overdrive_gain_recovery {range 0.5}
+        overdrive_stage1_recovery {range 5} overdrive_stage2_recovery {range 5}
+    }
+    set lines [list "# overdrive burst sweep (tools/records.tcl overdrive), extracted core" \
+        "# corner pin_dbm [dict keys $limits]"]
+    set summary [list "# first level (dBm) at which each limit is passed, or 'none' up to $::OVERDRIVE_HIGH dBm" \
+        "# corner [dict keys $limits]"]
+    foreach corner $::OVERDRIVE_CORNERS {
+        set first [dict create]
+        foreach level $levels {
+            set row [list $corner $level]
+            dict for {name limit} $limits {
+                if {![dict exists $values $name $corner $level]} {
+                    fail "no $name at $corner and $level dBm in the run"
+                }
+                set value [dict get $values $name $corner $level]
+                lappend row [format %.4g $value]
+                lassign $limit kind bound
+                set passed [expr {$kind eq "max" ? $value > $bound : abs($value) > $bound}]
+                if {$passed && ![dict exists $first $name]} {
+                    dict set first $name $level
+                }
+            }
+            lappend lines [join $row " "]
+        }
+        set row [list $corner]
+        foreach name [dict keys $limits] {
+            lappend row [expr {[dict exists $first $name] ? [dict get $first $name] : "none"}]
+        }
+        lappend summary [join $row " "]
+    }
+    write_text [file join $folder levels.txt] [join $lines \n]\n
+    write_text [file join $folder summary.txt] [join $summary \n]\n
+    puts [join $lines \n]
+    puts [join $summary \n]
+}
+
 proc record_plots {} {
     if {[auto_execok gnuplot] eq ""} {
         fail "gnuplot is not on PATH (Debian's gnuplot-nox)"
@@ -138,7 +213,8 @@ if {[catch {
         sweep {record_sweep}
         model {record_model}
         plots {record_plots}
-        default {fail "usage: records.tcl sweep|model|plots"}
+        overdrive {record_overdrive}
+        default {fail "usage: records.tcl sweep|model|overdrive|plots"}
     }
 } message]} {
     puts stderr "records: $message"
