@@ -54,6 +54,22 @@ One chain, not two stages
 P1dB sweep
    ``make p1db-sweep`` runs the model bench once more at tt and fast_cold with a second transient of 17 levels 1 dB apart, each held for 6 ns and read over its last 2 ns, and compares the model's input P1dB with the direct interpolation of those levels. It gave -20.84 against -20.91 dBm at tt (0.08 dB) and -21.68 against -21.54 dBm at fast_cold (0.13 dB), within the 0.5 dB allowed. The direct interpolation of the model bench's own nine levels gave -20.92 and -21.73 dBm, so the shorter steps lose almost nothing. build/records/p1db_sweep.txt keeps the record.
 
+Maximum input power
+   The overdrive bench starts from the operating point with a -40 dBm probe tone, adds a 20 ns burst at 24.125 GHz from 5 to 25 ns, and reads the probe gain and the stage currents again from 35 to 36 ns, 10 ns after the burst. The rating is -18 dBm, because Q3's VCE binds first. At -18 dBm over the ten corners of ``signoff sim signoff/lna.toml overdrive`` the largest VCE of a device with a resistive base feed is 1.503 V (Q3 at fast_hbt_slow_rc_cold), Q2 and Q4 reach 1.760 and 1.839 V, the largest VBE magnitude is 0.915 V and the largest reverse VCB 1.081 V. The probe gain is at most 0.08 dB low 10 ns after the burst, and the stage currents are within 2.1%. At -17 dBm Q3 reaches 1.565 V at fast_hbt_slow_rc_cold and at -16 dBm 1.635 V. Six more points by hand at -18 dBm (hbt bcs at -40 C and 2.2 V with res and cap wcs and bcs mixed or typical, at 0 C, at 2.0 V, and hbt typical) gave 1.36 to 1.49 V for Q3, so the configured corner is the worst one seen.
+
+Overdrive sweep
+   ``make overdrive-sweep`` runs the overdrive bench from -20 to 0 dBm in 2 dB steps at tt, fast_cold and slow_cold and keeps the table in build/records/overdrive. The first level at which each limit is passed:
+
+   ========== ======== ======== ========= ========= ========= ========== =============== ===============
+   Corner     VBE      VCB      VCE, fed  VCE Q2    VCE Q4    Gain back  Stage 1 back    Stage 2 back
+   ========== ======== ======== ========= ========= ========= ========== =============== ===============
+   tt         none     none     -12 dBm   -8 dBm    -6 dBm    -8 dBm     -10 dBm         -8 dBm
+   fast_cold  none     none     -14 dBm   -10 dBm   -12 dBm   0 dBm      -2 dBm          0 dBm
+   slow_cold  none     none     -10 dBm   -8 dBm    -2 dBm    -8 dBm     -12 dBm         -10 dBm
+   ========== ======== ======== ========= ========= ========= ========== =============== ===============
+
+   No device passes vbe_max or vbc_max up to 0 dBm (at most 1.17 V and 3.02 V, both at fast_cold). At tt a 0 dBm burst leaves stage 1 57% low and the probe gain 4.7 dB low 10 ns after it.
+
 Failures and fixes
 ------------------
 
@@ -133,3 +149,13 @@ Gain fault expected from the schematic trial
 
 Fault build broken by the kit's temporary files
    In one clean-clone CI run the Cb2 fault's build stopped with a missing /tmp/rfpmos_code_pre.py. signoff builds the fault copies at the same time, and the kit's PCell library writes and deletes fixed file names in the temporary folder while KLayout loads it, so two layout builds at once can delete each other's file. The layout and picture targets now give KLayout a temporary folder of their own under build/gds. The gain fault could have failed the same way, which would have counted as no catch.
+
+Overdrive at -10 dBm
+   A -10 dBm burst at fast_hbt_slow_rc_cold takes Q2 to 2.52 V, Q4 to 2.24 V and Q3 to 2.12 V, and at tt stage 1 is 19% low 5 ns after the burst and 6.8% low 10 ns after it. Stage 1 stays nearly linear up to -10 dBm (C1 swings about 0.93 V at -14 dBm there), and Q3's emitter follows its base down through Le2, so Q3's VCE is C1's swing on top of its 0.8 V. During the burst the rectified base current pulls B1 down through Rb1 by about 20 mV, with Cin and Q1's input holding it, and the current recovers with B1 over about 4.5 ns. We made three attempts on scratch copies of the extracted core, and none reached -10 dBm while keeping the locked rows' margins (lowest in-band S21 at least 11.5 dB, NF at most 3.4 dB, input P1dB at least -23 dBm):
+
+   1. Antiparallel pairs of diode-connected Nx = 1 HBTs across Lc1 and Lc2, to clip both tanks near 0.9 V. At -10 dBm Q2 fell to 2.13 V and Q4 to 2.03 V at most (fast_hbt_slow_rc_cold and fast_cold), but Q3 stayed at 1.99 V, and at -16 dBm it was 1.66 V, no better than without the clamps, because the diodes turn on above the swing that already takes Q3 past 1.6 V. The stage-2 current was 11% high 10 ns after a -10 dBm burst.
+   2. Less swing at B3 for the same stage-2 current, with a shunt capacitor at B3 and a smaller Le2. 0.25 pF with Le2 at 0.7 nH cut S21 at tt to 4.8 dB. 80 fF with Le2 at 0.45 nH gave 16.18 dB and 2.13 dB NF at tt and lowered Q3 to 1.80 V at -10 dBm, but Q4 rose to 2.71 V at -10 dBm and 2.32 V at -16 dBm, because stage 2 with less degeneration rectifies more. The rating fell.
+   3. Faster recovery, with Rb1 and Rb3 cut to a third (6.3 um) and the references' base feeds to 63 um. 10 ns after a -10 dBm burst both stage currents were within 1.6% at tt, slow_cold and fast_hbt_slow_rc_cold, but at slow_hbt_fast_rc_hot the NF rose from 3.30 to 3.42 dB and the lowest in-band S21 fell from 11.61 to 11.28 dB, outside the margins. Q3's VCE did not change.
+
+   The circuit is therefore unchanged, and the datasheet rates the input at -18 dBm, the highest level in the 2 dB grid at which every limit holds at every corner with some margin. Reaching -10 dBm needs the interstage swing limited near 0.5 V without loading the interstage at -22 dBm, which no device of this kit's three (npn13G2, rppd, cap_cmim) does passively, since a junction clamps near 0.8 to 0.95 V.
+
