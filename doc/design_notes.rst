@@ -157,7 +157,7 @@ Overdrive at -10 dBm
    2. Less swing at B3 for the same stage-2 current, with a shunt capacitor at B3 and a smaller Le2. 0.25 pF with Le2 at 0.7 nH cut S21 at tt to 4.8 dB. 80 fF with Le2 at 0.45 nH gave 16.18 dB and 2.13 dB NF at tt and lowered Q3 to 1.80 V at -10 dBm, but Q4 rose to 2.71 V at -10 dBm and 2.32 V at -16 dBm, because stage 2 with less degeneration rectifies more. The rating fell.
    3. Faster recovery, with Rb1 and Rb3 cut to a third (6.3 um) and the references' base feeds to 63 um. 10 ns after a -10 dBm burst both stage currents were within 1.6% at tt, slow_cold and fast_hbt_slow_rc_cold, but at slow_hbt_fast_rc_hot the NF rose from 3.30 to 3.42 dB and the lowest in-band S21 fell from 11.61 to 11.28 dB, outside the margins. Q3's VCE did not change.
 
-   Stage 2 also has a limit that no bias split can move. Q3 and Q4 share the supply, so their DC VCEs add up to about VCC less E3's few millivolts, 2.2 V at fast_cold, while their limits add up to 3.8 V. That leaves 1.6 V for the two peak swings together. In the sweep at fast_cold a -10 dBm burst swings Q3 by 1.12 V and Q4 by 1.22 V above their DC values, 2.34 V in all, and at -14 dBm by 0.78 and 0.82 V. A cascode bias for stage 2 that does not follow VCC could move up to 0.3 V of DC headroom from Q4 to Q3 and might reach about -15 dBm, but not -10 dBm.
+   Stage 2 also has a limit that no bias split can move. Q3 and Q4 share the supply, so their DC VCEs add up to about VCC less the drops on Rs2 and Le2, 2.16 V at fast_cold (core_dc), while their limits add up to 3.8 V. That leaves 1.64 V for the two peak swings together. In the sweep at fast_cold a -10 dBm burst swings Q3 by 1.14 V and Q4 by 1.24 V above their DC values, 2.38 V in all, and a -14 dBm burst by 0.80 and 0.83 V. A cascode bias for stage 2 that does not follow VCC could move up to 0.3 V of DC headroom from Q4 to Q3 and might reach about -15 dBm, but not -10 dBm.
 
    The circuit is therefore unchanged, and the datasheet rates the input at -18 dBm, the highest level in the 2 dB grid at which every limit holds at every corner with some margin. Reaching -10 dBm needs the interstage swing limited near 0.5 V without loading the interstage at -22 dBm, which no device of this kit's three (npn13G2, rppd, cap_cmim) does passively, since a junction clamps near 0.8 to 0.95 V.
 
