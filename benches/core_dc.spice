@@ -3,7 +3,11 @@
 .include lna_netlist.inc
 .include supply.inc
 
-Xlna rfin rfout vcc 0 ib1 ib2 lna
+Xlna rfin rfout vcc 0 pin_ib1 pin_ib2 lna
+
+* reference current meters
+Vmeter_ib1 ib1 pin_ib1 0
+Vmeter_ib2 ib2 pin_ib2 0
 
 * 50 ohm ports
 Rsrc rfin 0 50
@@ -24,7 +28,15 @@ let vce_q3 = v(xlna.xcore.x3) - v(xlna.e3)
 let vce_q4 = v(xlna.c2) - v(xlna.xcore.x3)
 
 let supply_ma = -1e3 * i(vsup)
+
+* reference currents into the pins, and each stage against ten times its own
+let i_ref1_ua = 1e6 * i(vmeter_ib1)
+let i_ref2_ua = 1e6 * i(vmeter_ib2)
+let ratio_stage1 = i_stage1_ma / (10e-3 * i_ref1_ua)
+let ratio_stage2 = i_stage2_ma / (10e-3 * i_ref2_ua)
+
 print i_stage1_ma i_stage2_ma vce_q1 vce_q2 vce_q3 vce_q4 supply_ma
+print i_ref1_ua i_ref2_ua ratio_stage1 ratio_stage2
 .endc
 
 .end
