@@ -133,3 +133,35 @@ Gain fault expected from the schematic trial
 
 Fault build broken by the kit's temporary files
    In one clean-clone CI run the Cb2 fault's build stopped with a missing /tmp/rfpmos_code_pre.py. signoff builds the fault copies at the same time, and the kit's PCell library writes and deletes fixed file names in the temporary folder while KLayout loads it, so two layout builds at once can delete each other's file. The layout and picture targets now give KLayout a temporary folder of their own under build/gds. The gain fault could have failed the same way, which would have counted as no catch.
+
+Low-gain mode
+-------------
+
+The low-gain mode runs IB1 at 125 uA and IB2 at 215 uA, which puts stage 1 at 1.29 mA and stage 2 at 2.12 mA at typical. Its rows in signoff/lna.toml carry that pair in ``at``. The figures here come from ``signoff sim signoff/lna.toml BENCH --corner CORNER --at ib1_ua=X --at ib2_ua=Y`` on the extracted core, and the input P1dB comes from the model bench in the same run.
+
+Q4's collector swing caps the output 1 dB point, so the input P1dB rises only as far as the gain falls. Less IB1 takes gain away, and more IB2 lets Q3 carry a larger swing before its current clips. Two corners pull against each other. The input P1dB is lowest at fast_hbt_slow_rc_cold, which has the most gain. The model bench's top drive level is the first to leave the card's range at fast_cold, where Q4's VCE passes 2.0 V. That top level sits at about +1.5 dBm of output less its compression, because the window follows the small-signal gain. Under heavy drive the gain at fast_cold settles between 10.5 and 12 dB for every pair with IB1 at 175 uA or less, so a lower IB1 leaves less compression at the top of the window and more swing at Q4. More IB2 adds swing as well. Both changes that raise the input P1dB therefore push the top level out of range.
+
+We tried these pairs at fast_hbt_slow_rc_cold and fast_cold before writing the rows:
+
+=============  ===================================  ========================  ===========================
+IB1, IB2 (uA)  P1dB at fast_hbt_slow_rc_cold (dBm)  Levels kept at fast_cold  Top two levels at fast_cold
+=============  ===================================  ========================  ===========================
+200, 300       -17.13 model, -17.29 direct          6                         2.089 V, 2.159 V
+175, 175       -20.49 model, -20.70 direct          9                         1.896 V, 1.987 V
+175, 185       -20.12 model, -20.28 direct          9                         1.908 V, 1.997 V
+115, 200       -17.49 model, -17.71 direct          8                         1.968 V, 2.090 V
+125, 225       -17.22 model, -17.31 direct          8                         1.986 V, 2.089 V
+125, 215       -17.55 model, -17.68 direct          8                         1.972 V, 2.078 V
+=============  ===================================  ========================  ===========================
+
+The last column is the highest VCE in the drive table (Q4's) at the two highest levels.
+
+The first pair shows why dropped levels matter. At fast_cold it kept six levels, and the model's P1dB stopped at the highest kept level (-18.65 dBm, printed as a bound) where the direct interpolation gave -16.31 dBm. Where fast_cold keeps all nine levels, the best input P1dB at fast_hbt_slow_rc_cold was -20.12 dBm (175 and 185 uA), under the -19 dBm of the mode's rows. No pair keeps all nine levels with the rows met, so the stretch row lowgain_levels_kept prints the miss at fast_cold.
+
+We chose 125 and 215 uA. At fast_cold the dropped level is 4.4 dB above the 1 dB point (-16.41 dBm direct), the fit keeps the eight levels below it, and the next level down peaks at 1.972 V, which leaves 28 mV before a second level goes. The model's P1dB is interpolated at every corner, never a bound. The pair 125 and 225 uA comes 0.3 dB nearer the aim of -17 dBm but leaves 14 mV, and 115 and 200 uA costs 0.6 dB more of the lowest S21. The worst low-gain figures over the ten corners are an input P1dB of -17.55 dBm on the model and -17.68 dBm direct (fast_hbt_slow_rc_cold), S11 of -10.89 dB (slow_hot), mu of 1.0369 (fast_hbt_slow_rc_hot) and a model S21 error of 0.061 dB (fast_hot_low). The supply power is 7.62 mW at typical.
+
+S21 at 24.125 GHz spreads from 8.66 to 15.66 dB over the corners in this mode, so the hot corners with slow HBTs pay for the lower gain. At slow_hbt_fast_rc_hot the lowest in-band S21 is 8.15 dB and the noise figure 4.85 dB, against the specification's 10 dB and 4.0 dB. The stretch rows lowgain_s21 and lowgain_nf print both.
+
+core_dc measures the current into each reference pin through a 0 V source and divides each stage current by ten times it. The pin current includes the share of the reference's 200 kohm source resistance (131.0 uA into IB1 and 220.7 uA into IB2 at typical in this mode). The ratios stay within 0.931 to 0.998 in both modes. The lowest are stage 2 at fast_cold in this mode (0.931) and at slow_hbt_fast_rc_hot in the nominal mode (0.935).
+
+At slow_cold in this mode, with ``--samples 0``, sparam took 2.1 s of wall time, noise 1.9 s, core_dc 2.0 s, tran 30.7 s and the model bench 16.9 s.
