@@ -15,7 +15,7 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all netlists lvs-netlist layout extracted picture sim check test signoff supply-check \
-    p1db-sweep model-records plots clean
+    p1db-sweep model-records bias-sweep plots clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -102,11 +102,16 @@ p1db-sweep: extracted
 model-records: extracted
 	tclsh tools/records.tcl model
 
+# both references from 0.5 to 1.5 times nominal at three corners, and the
+# low-gain pair of the lowgain_ rows (or LOWGAIN="IB1_UA IB2_UA" for a trial)
+bias-sweep: extracted
+	tclsh tools/records.tcl bias $(LOWGAIN)
+
 # datasheet curves (committed), from Debian's gnuplot-nox
 plots: model-records
 	@command -v gnuplot > /dev/null || { apt-get update && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
-	tclsh tools/records.tcl plots
+	tclsh tools/records.tcl plots $(LOWGAIN)
 
 clean:
 	rm -rf build

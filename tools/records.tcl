@@ -9,6 +9,28 @@ set SWEEP_LIMIT_DB 0.5
 set PLOT_CORNERS {tt fast_cold slow_hot slow_hbt_fast_rc_hot}
 set RECORDS build/records
 
+# bias sweep: both references scaled together from 0.5 to 1.5 times nominal
+set BIAS_CORNERS {tt slow_hbt_fast_rc_hot fast_cold}
+set BIAS_NOMINAL {250 150}
+set BIAS_SCALES {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
+set BIAS_BENCHES {sparam noise model tran}
+set BIAS_COLUMNS {
+    {sparam s21_db} {sparam s21_min_db} {sparam s11_max_db} {sparam mu_min} {noise nf_db}
+    {model ip1db_dbm} {model ip1db_bound} {model direct_ip1db_dbm} {model direct_ip1db_bound}
+    {tran power_mw}
+}
+
+# Rows of the specification that the sweep judges: name, bench, figure, bound,
+# limit and the corners where the row applies
+set BIAS_ROWS {
+    {s21 sparam s21_min_db min 10 dB {}}
+    {nf noise nf_db max 4.0 dB {}}
+    {s11 sparam s11_max_db max -7 dB {}}
+    {stability sparam mu_min min 1 {} {}}
+    {ip1db model ip1db_dbm min -25 dBm {}}
+    {power tran power_mw max 18 mW {tt}}
+}
+
 # Corner names of a configuration and the files it includes, in their order
 proc corners {config} {
     set names {}
@@ -22,6 +44,20 @@ proc corners {config} {
     return $names
 }
 
+# Figures of one line that signoff sim printed
+proc parse_figures {line where} {
+    # A long line ends in "and N more", for figures that signoff leaves out
+    regsub { and [0-9]+ more$} $line {} line
+    set figures [dict create]
+    foreach pair [split $line ,] {
+        if {![regexp {^\s*([A-Za-z0-9_]+)=(\S+)\s*$} $pair -> name value]} {
+            fail "unreadable figure '$pair' from $where"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # One bench at one corner. Returns the figures and the run folder.
 proc simulate {config bench corner} {
     if {[catch {exec signoff sim $config $bench --corner $corner 2>@1} output]} {
@@ -30,15 +66,7 @@ proc simulate {config bench corner} {
     if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {
         fail "signoff sim $config $bench --corner $corner printed no figures:\n$output"
     }
-    # A long line ends in "and N more", for figures that signoff leaves out
-    regsub { and [0-9]+ more$} $line {} line
-    set figures [dict create]
-    foreach pair [split $line ,] {
-        if {![regexp {^\s*([A-Za-z0-9_]+)=(\S+)\s*$} $pair -> name value]} {
-            fail "unreadable figure '$pair' from $bench at $corner"
-        }
-        dict set figures $name $value
-    }
+    set figures [parse_figures $line "$bench at $corner"]
     set name [file rootname [file tail $config]]
     set folder [file join build signoff $name.sim.$bench spec $bench $corner]
     if {![file isdirectory $folder]} {
@@ -107,7 +135,267 @@ proc record_model {} {
     puts [join $lines \n]
 }
 
-proc record_plots {} {
+# Pairs {row ib1_ua ib2_ua} of the lowgain_ rows of a configuration and its includes
+proc lowgain_rows {config} {
+    set rows {}
+    set text [read_text $config]
+    if {[regexp -line {^include = "([^"]+)"} $text -> included]} {
+        set rows [lowgain_rows $included]
+    }
+    foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
+        set body [string range $text [lindex $block 1]+1 end]
+        regexp {^(.*?)(\n\[|$)} $body -> body
+        if {![regexp -line {^name = "(lowgain_[^"]*)"} $body -> name]} {
+            continue
+        }
+        if {![regexp -line {^at = \{(.*)\}\s*$} $body -> at]} {
+            fail "$config: row $name has no at with the low-gain pair"
+        }
+        set pair {}
+        foreach parameter {ib1_ua ib2_ua} {
+            set pattern [string map [list NAME $parameter] {NAME\s*=\s*(\[[^]]*\]|[^,\}\s]+)}]
+            if {![regexp $pattern $at -> value]} {
+                fail "$config: row $name sets no $parameter in its at"
+            }
+            set value [string trim $value {[] }]
+            if {![is_number $value] || $value <= 0} {
+                fail "$config: row $name sets $parameter to '$value', not one positive number"
+            }
+            lappend pair $value
+        }
+        lappend rows [list $name {*}$pair]
+    }
+    return $rows
+}
+
+# Low-gain pair from the arguments (IB1_UA IB2_UA) or else from the lowgain_
+# rows of signoff/lna.toml. Returns {ib1_ua ib2_ua source}.
+proc lowgain_pair {arguments} {
+    if {[llength $arguments] == 2} {
+        foreach value $arguments {
+            if {![is_number $value] || $value <= 0} {
+                fail "the low-gain pair must be two positive currents in uA, not '$arguments'"
+            }
+        }
+        return [list {*}$arguments "given as LOWGAIN"]
+    }
+    if {[llength $arguments] != 0} {
+        fail "the low-gain pair must be two currents in uA (LOWGAIN=\"IB1_UA IB2_UA\"), not '$arguments'"
+    }
+    set rows [lowgain_rows signoff/lna.toml]
+    if {![llength $rows]} {
+        fail "signoff/lna.toml has no lowgain_ rows, so the low-gain mode has no pair;\
+            give one for a trial as LOWGAIN=\"IB1_UA IB2_UA\""
+    }
+    lassign [lindex $rows 0] first ib1 ib2
+    foreach row $rows {
+        lassign $row name other1 other2
+        if {$other1 != $ib1 || $other2 != $ib2} {
+            fail "lowgain_ rows disagree on the pair: $first at $ib1 and $ib2 uA, $name at $other1 and $other2 uA"
+        }
+    }
+    list $ib1 $ib2 "from the lowgain_ rows of signoff/lna.toml"
+}
+
+# Every bias bench at the sweep's corners at one pair of references. Returns
+# a dict of corner and bench to figures.
+proc bias_point {ib1 ib2 folder} {
+    set command [list signoff sim signoff/lna.toml {*}$::BIAS_BENCHES \
+        --corner [join $::BIAS_CORNERS ,] --at ib1_ua=$ib1 --at ib2_ua=$ib2 \
+        --samples 0 -j 2 --out $folder]
+    # signoff sim also exits 1 when a row only misses its limit, which a sweep
+    # past the limits must allow. Every row has to be measured all the same.
+    set status [catch {exec {*}$command 2>@1} output options]
+    if {$status && ([lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"
+            || [regexp -line {^row \S+, not measured} $output]
+            || ![regexp -line {^Not a sign-off} $output])} {
+        fail "[join $command] failed:\n$output"
+    }
+    write_text [file join $folder sim.log] $output\n
+    set results [dict create]
+    foreach corner $::BIAS_CORNERS {
+        foreach bench $::BIAS_BENCHES {
+            set where "$bench at $corner, IB1 $ib1 uA and IB2 $ib2 uA"
+            if {![regexp -line "^$bench $corner ib1_ua=\\S+ ib2_ua=\\S+: (.*)\$" $output -> line]} {
+                fail "signoff sim printed no figures of $where:\n$output"
+            }
+            if {![regexp {^[A-Za-z0-9_]+=} $line]} {
+                fail "no figures of $where: $line"
+            }
+            dict set results $corner $bench [parse_figures $line $where]
+        }
+    }
+    return $results
+}
+
+proc bias_line {scale ib1 ib2 figures where} {
+    set row [list [format %.2f $scale] $ib1 $ib2]
+    foreach column $::BIAS_COLUMNS {
+        lassign $column bench name
+        lappend row [figure [dict get $figures $bench] $name "$bench ($where)"]
+    }
+    join $row " "
+}
+
+# Verdict of a row at one point: holds, lost, or open where a P1dB bound lies
+# on the wrong side of the limit. Returns the verdict and the figure.
+proc bias_verdict {row figures} {
+    lassign $row name bench figure bound limit unit
+    set value [dict get $figures $bench $figure]
+    set holds [expr {$bound eq "min" ? $value >= $limit : $value <= $limit}]
+    set text [string trim "$value $unit"]
+    if {$bench eq "model"} {
+        switch -- [dict get $figures model ip1db_bound] {
+            1 {set text "at most $text"}
+            -1 {set text "at least $text"}
+        }
+        if {[string match "at most*" $text] && $holds || [string match "at least*" $text] && !$holds} {
+            return [list open $text]
+        }
+    }
+    list [expr {$holds ? "holds" : "lost"}] $text
+}
+
+# First scale away from nominal, in one direction, where a row stops holding
+proc bias_first_loss {row points scales} {
+    foreach scale $scales {
+        lassign [bias_verdict $row [dict get $points $scale]] verdict text
+        if {$verdict ne "holds"} {
+            return "$verdict at $scale ($text)"
+        }
+    }
+    return "holds to [lindex $scales end]"
+}
+
+# Points of a corner's table: scale to bench to figures
+proc bias_table {path} {
+    set points [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set values [lassign $line scale]
+        if {[llength $values] != [llength $::BIAS_COLUMNS] + 2} {
+            fail "$path: the line '$line' has not one value for each column"
+        }
+        foreach column $::BIAS_COLUMNS value [lrange $values 2 end] {
+            lassign $column bench figure
+            dict set points $scale $bench $figure $value
+        }
+    }
+    return $points
+}
+
+# Where each row is first lost below and above nominal, from the tables
+proc bias_summary {folder} {
+    lassign $::BIAS_NOMINAL nominal_ib1 nominal_ib2
+    set summary [list \
+        "# bias sweep on the extracted core (signoff sim), IB1 = $nominal_ib1 uA x scale, IB2 = $nominal_ib2 uA x scale" \
+        "# first scale below and above nominal where each row of the specification is lost" \
+        [format "# %-10s %-10s %-21s %-34s %s" row limit corner below above]]
+    foreach row $::BIAS_ROWS {
+        lassign $row name bench figure bound limit unit corners
+        if {![llength $corners]} {
+            set corners $::BIAS_CORNERS
+        }
+        set text [string trim "[expr {$bound eq "min" ? ">=" : "<="}] $limit $unit"]
+        foreach corner $corners {
+            set points [bias_table [file join $folder $corner.txt]]
+            set below {}
+            set above {}
+            set nominal {}
+            foreach scale [lsort -real [dict keys $points]] {
+                if {$scale < 1.0} {
+                    set below [linsert $below 0 $scale]
+                } elseif {$scale > 1.0} {
+                    lappend above $scale
+                } else {
+                    set nominal $scale
+                }
+            }
+            if {$nominal eq ""} {
+                fail "[file join $folder $corner.txt] has no nominal point"
+            }
+            lassign [bias_verdict $row [dict get $points $nominal]] verdict value
+            if {$verdict ne "holds"} {
+                set down "$verdict at $nominal ($value)"
+                set up $down
+            } else {
+                set down [bias_first_loss $row $points $below]
+                set up [bias_first_loss $row $points $above]
+            }
+            lappend summary [format "%-12s %-10s %-21s %-34s %s" $name $text $corner $down $up]
+        }
+    }
+    write_text [file join $folder summary.txt] [join $summary \n]\n
+    puts [join $summary \n]
+}
+
+proc record_bias {arguments} {
+    lassign [lowgain_pair $arguments] lowgain_ib1 lowgain_ib2 source
+    lassign $::BIAS_NOMINAL nominal_ib1 nominal_ib2
+    set folder [file join $::RECORDS bias_sweep]
+    file delete -force $folder
+    set header "# scale ib1_ua ib2_ua"
+    foreach column $::BIAS_COLUMNS {
+        append header " [lindex $column 1]"
+    }
+
+    # scaled pairs
+    set lines [dict create]
+    foreach scale $::BIAS_SCALES {
+        set ib1 [format %g [expr {$nominal_ib1 * $scale}]]
+        set ib2 [format %g [expr {$nominal_ib2 * $scale}]]
+        puts "scale $scale: IB1 $ib1 uA, IB2 $ib2 uA"
+        set results [bias_point $ib1 $ib2 [file join $folder runs scale_$scale]]
+        foreach corner $::BIAS_CORNERS {
+            dict lappend lines $corner [bias_line $scale $ib1 $ib2 [dict get $results $corner] "$corner, scale $scale"]
+        }
+    }
+    foreach corner $::BIAS_CORNERS {
+        write_text [file join $folder $corner.txt] [join [list \
+            "# $corner, both references scaled from nominal (tools/records.tcl bias)" \
+            $header {*}[dict get $lines $corner]] \n]\n
+    }
+
+    # low-gain pair, placed at the scale of its stage-1 reference
+    puts "low gain: IB1 $lowgain_ib1 uA, IB2 $lowgain_ib2 uA ($source)"
+    set results [bias_point $lowgain_ib1 $lowgain_ib2 [file join $folder runs lowgain]]
+    set scale [expr {double($lowgain_ib1) / $nominal_ib1}]
+    foreach corner $::BIAS_CORNERS {
+        write_text [file join $folder ${corner}_lowgain.txt] [join [list \
+            "# $corner, low-gain pair $lowgain_ib1 $lowgain_ib2 uA $source (tools/records.tcl bias)" \
+            $header [bias_line $scale $lowgain_ib1 $lowgain_ib2 [dict get $results $corner] "$corner, low gain"]] \n]\n
+    }
+
+    bias_summary $folder
+}
+
+# Bias tables for the plot, checked against the low-gain pair of today
+proc bias_plot_data {arguments} {
+    lassign [lowgain_pair $arguments] ib1 ib2 source
+    set folder [file join $::RECORDS bias_sweep]
+    foreach corner $::BIAS_CORNERS {
+        foreach name [list $corner.txt ${corner}_lowgain.txt] {
+            if {![file isfile [file join $folder $name]]} {
+                fail "no [file join $folder $name], run make bias-sweep first"
+            }
+        }
+        set line [lindex [split [read_text [file join $folder ${corner}_lowgain.txt]] \n] 2]
+        lassign $line - recorded1 recorded2
+        if {$recorded1 != $ib1 || $recorded2 != $ib2} {
+            fail "the bias sweep ran the low-gain pair at $recorded1 and $recorded2 uA,\
+                but the pair is now $ib1 and $ib2 uA ($source); run make bias-sweep again"
+        }
+    }
+    set label "IB1 $ib1 uA, IB2 $ib2 uA"
+    if {$source eq "given as LOWGAIN"} {
+        append label ", trial pair"
+    }
+    list $folder $label
+}
+
+proc record_plots {arguments} {
     if {[auto_execok gnuplot] eq ""} {
         fail "gnuplot is not on PATH (Debian's gnuplot-nox)"
     }
@@ -126,19 +414,32 @@ proc record_plots {} {
         copy_outputs $records [file join $data $corner] {levels.txt sweep.txt}
     }
     foreach script [lsort [glob tools/plots/*.gp]] {
-        if {[catch {exec gnuplot -e "data='$data'; corners='$::PLOT_CORNERS'" $script 2>@1} output]} {
-            fail "gnuplot $script failed:\n$output"
+        if {$script eq "tools/plots/bias.gp"} {
+            continue
         }
-        puts "ran $script"
+        gnuplot $script "data='$data'; corners='$::PLOT_CORNERS'"
     }
+
+    # The bias plot goes last, so that a missing or stale sweep leaves the
+    # other plots made.
+    lassign [bias_plot_data $arguments] folder label
+    gnuplot tools/plots/bias.gp "data='$folder'; corners='$::BIAS_CORNERS'; lowgain='$label'"
+}
+
+proc gnuplot {script variables} {
+    if {[catch {exec gnuplot -e $variables $script 2>@1} output]} {
+        fail "gnuplot $script failed:\n$output"
+    }
+    puts "ran $script"
 }
 
 if {[catch {
     switch -- [lindex $argv 0] {
         sweep {record_sweep}
         model {record_model}
-        plots {record_plots}
-        default {fail "usage: records.tcl sweep|model|plots"}
+        plots {record_plots [lrange $argv 1 end]}
+        bias {record_bias [lrange $argv 1 end]}
+        default {fail "usage: records.tcl sweep|model|plots|bias ?IB1_UA IB2_UA?"}
     }
 } message]} {
     puts stderr "records: $message"
