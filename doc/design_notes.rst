@@ -133,3 +133,51 @@ Gain fault expected from the schematic trial
 
 Fault build broken by the kit's temporary files
    In one clean-clone CI run the Cb2 fault's build stopped with a missing /tmp/rfpmos_code_pre.py. signoff builds the fault copies at the same time, and the kit's PCell library writes and deletes fixed file names in the temporary folder while KLayout loads it, so two layout builds at once can delete each other's file. The layout and picture targets now give KLayout a temporary folder of their own under build/gds. The gain fault could have failed the same way, which would have counted as no catch.
+
+Stability fault
+---------------
+
+The Cb2 fault is a listed miss, so the stability row has a second planted fault that it catches (tests/faults/stage2_cb4_e3.patch). Cb4, which holds Q4's base at RF ground, is returned to E3 instead of GND. In the stage-2 leaf it is a pin labelled E3 where GND was meant, and in the layout script Cb4's bottom plate runs on Metal5 to the E3 strap instead of to the ground bus. Because the slip is in both views, LVS still matches and the E3 and GND ports stay apart in the extraction. Q4's base then sits on the top of Le2 (1.15 nH), and a common-base device with an inductive base shows negative resistance at its collector.
+
+We worked out the expected mu before the fault ran. On a scratch copy of the extracted core with only Cb4's lower terminal moved from GND to E3, the sparam deck run by hand gave the figures in the first column below. A further 8 fF on E3, for the Metal5 route, took fast_cold from 0.936 to 0.851, so every corner was expected at or under 0.963, twice the clean margin of 0.0369 below 1. The second column is ``signoff sim signoff/lna.toml sparam`` at the ten corners in a clone with the patch applied and built, on the extracted core of the patched layout. The route and Cb4's plate take E3 from 12.0 to 31.0 fF there, which is why mu falls further than expected.
+
+=====================  ===============  ========  ========  ====================
+Corner                 Expected mu_min  mu_min    At (GHz)  S21 at 24.125 GHz
+=====================  ===============  ========  ========  ====================
+tt                     0.767            0.425     28.0      6.61 dB
+slow_hot               0.547            0.175     26.3      10.99 dB
+slow_cold              0.815            0.516     27.6      9.37 dB
+fast_cold              0.936            0.740     30.3      3.74 dB
+fast_hbt_slow_rc_cold  0.929            0.820     30.3      7.10 dB
+fast_hbt_slow_rc_hot   0.832            0.549     28.4      7.03 dB
+fast_hot_low           0.727            0.354     28.5      3.67 dB
+slow_hbt_fast_rc_hot   0.384            0.025     27.0      6.36 dB
+slow_hbt_fast_res_hot  0.603            0.254     26.4      10.30 dB
+slow_hbt_fast_rc_cold  0.741            0.379     28.4      5.30 dB
+=====================  ===============  ========  ========  ====================
+
+mu under 1 means that some passive source or load makes the amplifier oscillate. With 50 ohm on both ports the patched core still rings down in the tran bench at slow_hbt_fast_rc_hot, although its C2 swing 3 to 8 ns after the tone (0.71 mV) is over the ring-down limit. Its output impedance there is -45 + j5 ohm at 27 GHz, and with the load changed by hand to 40 ohm in series with 1.2 pF (a reflection of about 0.12) the same deck oscillates at 26.6 GHz with about 0.3 V at C2 before the tone starts. The clean core rings down under that load.
+
+``signoff run signoff/lna.toml --only faults`` then caught the fault at every corner, with the same ten figures (0.025 to 0.820), beside the gain fault, while the Cb2 fault stays the listed miss.
+
+Bias sweep
+----------
+
+``make bias-sweep`` scales both references together from 0.5 to 1.5 times nominal in steps of 0.1 (IB1 = 250 uA and IB2 = 150 uA times the scale) and runs sparam, noise, model and tran at each point with ``signoff sim --at`` on the extracted core, at tt, slow_hbt_fast_rc_hot and fast_cold. It also runs the low-gain pair, which it takes from the ``at`` of the rows named ``lowgain_`` in signoff/lna.toml. Until those rows exist it stops with a message, and a pair can be given for a trial (``make bias-sweep LOWGAIN="200 250"``). Each corner gets a table in build/records/bias_sweep, and summary.txt there says where each row of the specification is first lost. ``make plots`` draws doc/plot_bias.png from the tables, with the low-gain pair at the scale of its IB1 and labelled as a trial pair when it was given by hand.
+
+The run below is ``make bias-sweep LOWGAIN="200 250"`` on this circuit, on the extracted core. Above nominal every row holds up to 1.5 at every corner, where the power at tt is 13.16 mW. Below nominal the first scale at which a row is lost is:
+
+=====================  ================  ======================  ======================  ======================
+Row                    Limit             tt                      slow_hbt_fast_rc_hot    fast_cold
+=====================  ================  ======================  ======================  ======================
+lowest in-band S21     at least 10 dB    holds to 0.5 (10.70)    0.7 (9.20 dB)           holds to 0.5 (11.78)
+noise figure           at most 4.0 dB    holds to 0.5 (3.09)     0.7 (4.04 dB)           holds to 0.5 (1.76)
+highest in-band S11    at most -7 dB     holds to 0.5            holds to 0.5            holds to 0.5
+mu, 1 to 75 GHz        above 1           holds to 0.5            holds to 0.5            holds to 0.5
+input P1dB (model)     at least -25 dBm  open at 0.5             open at 0.6             open at 0.5
+power                  at most 18 mW     holds to 0.5
+=====================  ================  ======================  ======================  ======================
+
+The input P1dB is open, not lost, at the lowest points. The model bench places its drive window for an output 1 dB point of -5.5 dBm, and at half the currents the output compresses sooner, so even the lowest level is more than 1 dB down and the bench prints only an upper bound (-21.65 dBm at tt, -19.03 dBm at 0.6 at slow_hbt_fast_rc_hot and -23.29 dBm at fast_cold). From 0.6 or 0.7 up, where the figure is interpolated, it is at least -23.76 dBm (fast_cold at 0.6). It rises with the currents above nominal, to -18.97 dBm at tt at 1.5, since Q3, whose emitter current clips first, then has more current to swing. At slow_hbt_fast_rc_hot the noise figure reaches the limit first, at 4.04 dB at 0.7, with the lowest S21 at 9.20 dB at the same point, so that corner bounds how far the references can be lowered.
+
+With the trial pair of 200 and 250 uA, S21 at 24.125 GHz is 14.92 dB at tt, the input P1dB -16.75 dBm (-17.52 dBm at fast_cold and -15.35 dBm at slow_hbt_fast_rc_hot) and the power 9.95 mW. These figures change with the pair that the low-gain rows settle on.
