@@ -616,15 +616,27 @@ proc read_transient {path} {
     list $raw $time $start $step $count
 }
 
-# Source and load phasors at f0 over the whole periods of a window
-proc window_phasors {raw time first end f0 source load} {
+# Source and load phasors at f0 over the whole periods of a window, each
+# with some tone on it
+proc window_phasors {raw time first end f0 source load label} {
     set begin [lindex $time $first]
     set periods [expr {int(floor(($end - $begin) * $f0 + 1e-9))}]
     if {$periods < $::MIN_PERIODS} {
         fail "[dict get $raw path]: window from $begin s holds $periods periods of f0, fewer than $::MIN_PERIODS"
     }
     set stop [expr {min($begin + $periods / $f0, [lindex $time end])}]
-    list [tone_phasor $time $source $first $stop $f0] [tone_phasor $time $load $first $stop $f0]
+    set phasors [list [tone_phasor $time $source $first $stop $f0] [tone_phasor $time $load $first $stop $f0]]
+    foreach phasor $phasors {
+        if {[cabs $phasor] <= 0} {
+            fail "[dict get $raw path]: no tone at f0 on v(src) or v(rfout) in the $label window"
+        }
+    }
+    return $phasors
+}
+
+# Transducer gain in dB from the source EMF and load phasors
+proc transducer_gain_db {source_phasor load_phasor rs rl} {
+    expr {10.0 * log10(4.0 * $rs / $rl * ([cabs $load_phasor] / [cabs $source_phasor]) ** 2)}
 }
 
 proc measure_tran {path words} {
@@ -645,15 +657,9 @@ proc measure_tran {path words} {
         fail "$path: time step $step s is coarser than 1/($::MIN_SAMPLES_PER_PERIOD f0)"
     }
     lassign [window_phasors $raw $time [lindex $window(tone) 0] \
-        [lindex [dict get $options -tone] 1] $f0 $source $load] source_phasor load_phasor
-    set source_amplitude [cabs $source_phasor]
-    set load_amplitude [cabs $load_phasor]
-    if {$source_amplitude <= 0 || $load_amplitude <= 0} {
-        fail "$path: no tone at f0 on v(src) or v(rfout)"
-    }
-    set ratio [expr {4.0 * [dict get $options -rs] / [dict get $options -rl] \
-        * ($load_amplitude / $source_amplitude) ** 2}]
-    set figures [list [list gain_db [expr {10.0 * log10($ratio)}] %.6g]]
+        [lindex [dict get $options -tone] 1] $f0 $source $load tone] source_phasor load_phasor
+    set gain [transducer_gain_db $source_phasor $load_phasor [dict get $options -rs] [dict get $options -rl]]
+    set figures [list [list gain_db $gain %.6g]]
 
     # Quiet supply power
     # The source current is negative while it delivers power.
@@ -704,19 +710,14 @@ proc measure_probe {path words} {
     }
     set source [vector $raw v(src)]
     set load [vector $raw v(rfout)]
-    set scale [expr {4.0 * [dict get $options -rs] / [dict get $options -rl]}]
 
     foreach label {before after} {
         set window [dict get $options -$label]
         lassign [window_points $raw $start $step $count $window $label] first
-        lassign [window_phasors $raw $time $first [lindex $window 1] $f0 $source $load] \
+        lassign [window_phasors $raw $time $first [lindex $window 1] $f0 $source $load $label] \
             source_phasor load_phasor
-        set source_amplitude [cabs $source_phasor]
-        set load_amplitude [cabs $load_phasor]
-        if {$source_amplitude <= 0 || $load_amplitude <= 0} {
-            fail "$path: no tone at f0 on v(src) or v(rfout) $label the burst"
-        }
-        set gain($label) [expr {10.0 * log10($scale * ($load_amplitude / $source_amplitude) ** 2)}]
+        set gain($label) [transducer_gain_db $source_phasor $load_phasor \
+            [dict get $options -rs] [dict get $options -rl]]
     }
     list [list probe_gain_db $gain(before) %.6g] \
         [list recovered_gain_db $gain(after) %.6g] \
@@ -800,15 +801,10 @@ proc measure_drive {path words} {
     foreach window [dict get $options -level] {
         incr level
         lassign [window_points $raw $start $step $count $window "level $level"] first last
-        lassign [window_phasors $raw $time $first [lindex $window 1] $f0 $source $load] \
+        lassign [window_phasors $raw $time $first [lindex $window 1] $f0 $source $load "level $level"] \
             source_phasor load_phasor
-        set source_amplitude [cabs $source_phasor]
-        set load_amplitude [cabs $load_phasor]
-        if {$source_amplitude <= 0 || $load_amplitude <= 0} {
-            fail "$path: no tone at f0 on v(src) or v(rfout) in level $level"
-        }
-        set pin_dbm [expr {10.0 * log10($source_amplitude ** 2 / (8.0 * $rs) / 1e-3)}]
-        set gain_db [expr {10.0 * log10(4.0 * $rs / $rl * ($load_amplitude / $source_amplitude) ** 2)}]
+        set pin_dbm [expr {10.0 * log10([cabs $source_phasor] ** 2 / (8.0 * $rs) / 1e-3)}]
+        set gain_db [transducer_gain_db $source_phasor $load_phasor $rs $rl]
         lassign [cmul $load_phasor [conj $source_phasor]] real imaginary
         set phase_deg [expr {atan2($imaginary, $real) * 180.0 / acos(-1.0)}]
         set row [list $pin_dbm $gain_db $phase_deg]

@@ -1,7 +1,7 @@
 24 GHz low-noise amplifier on IHP SG13G2
 =========================================
 
-The macro is the first gain stage of a 24 GHz receive channel for a contactless vital-sign radar. It amplifies 23.5 to 24.75 GHz from a 50 ohm antenna port into a 50 ohm load with about 15.5 dB of gain and 2.1 dB of noise figure at typical, from a 2.0 V supply at 8.9 mW. Two single-ended cascode stages of npn13G2 HBTs each have inductive emitter degeneration, and each is biased by its own current mirror from its own reference pin. The drawn core (``lna_core``) holds the HBTs, the mirrors, every MIM capacitor and the rppd resistors. The five coils sit outside it as lumped models with a Q of 15.
+The macro is the first gain stage of a 24 GHz receive channel for a contactless vital-sign radar. It amplifies 23.5 to 24.75 GHz from a 50 ohm antenna port into a 50 ohm load with about 15.5 dB of gain and 2.1 dB of noise figure at typical, from a 2.0 V supply at 8.9 mW. Two single-ended cascode stages of npn13G2 HBTs each have inductive emitter degeneration, and each is biased by its own current mirror from its own reference pin. The stage currents follow the reference pins, so a second pair of references gives a low-gain mode for strong signals. The input is rated for bursts of -18 dBm. The drawn core (``lna_core``) holds the HBTs, the mirrors, every MIM capacitor and the rppd resistors. The five coils sit outside it as lumped models with a Q of 15.
 
 Block diagram
 -------------
@@ -94,14 +94,22 @@ Operating conditions
      - -40 C
      - 27 C
      - 85 C
-   * - IB1 (into the pin)
+   * - IB1 (into the pin), nominal mode
      -
      - 250 uA
      -
-   * - IB2 (into the pin)
+   * - IB2 (into the pin), nominal mode
      -
      - 150 uA
      -
+   * - IB1 and IB2, low-gain mode
+     -
+     - 125 uA, 215 uA
+     -
+   * - Input power at RFIN, 24.125 GHz
+     -
+     -
+     - -18 dBm
 
 The benches feed each reference as a Norton source (the current in parallel with 200 kohm from the board supply), and the stage currents follow the references one to ten. The supply reaches VCC through 1 nH and 0.2 ohm of bond wire with 100 pF on the board.
 
@@ -223,6 +231,135 @@ Every figure below is from ``signoff run signoff/lna.toml`` as ``.ci/run`` runs 
 
 S22 has no limit. It is the price of the light output damping that buys the input P1dB, and the image-reject mixer that follows should expect a return loss of 5 dB at the cold fast corner. mu is lowest at the top of its range (75 GHz), and a run by hand from 1 to 200 GHz kept it above 1.016 at fast_hbt_slow_rc_hot.
 
+Operating modes
+---------------
+
+The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone. The nominal mode holds every row of the specification. The low-gain mode lowers IB1 to 125 uA and raises IB2 to 215 uA, which puts stage 1 at 1.29 mA and stage 2 at 2.12 mA at typical. Less current in stage 1 takes gain away, and more in stage 2 lets Q3 swing further before its emitter current clips. Q4's swing caps the output 1 dB point near +1.5 dBm, so the input P1dB rises only as far as the gain falls. The mode is meant for a near reflector or a strong transmitter leak, when the noise figure matters less than the headroom. It has its own rows in signoff/lna.toml, and S21 and NF are printed there against the specification's limits without gating anything.
+
+Every figure in the table is from the same ``signoff run signoff/lna.toml`` on a clean clone as the electrical characteristics above, on the extracted core, except S21 at 24.125 GHz in the low-gain mode, which comes from ``signoff sim signoff/lna.toml sparam --at ib1_ua=125 --at ib2_ua=215`` at the ten corners. The worst figure is over the ten corners, and the input P1dB is on the model unless it says direct.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 16 12 30
+
+   * - Parameter
+     - Limit in the low-gain mode
+     - Nominal, typical and worst
+     - Low gain, typical
+     - Low gain, worst (corner)
+   * - Input P1dB (model)
+     - at least -19 dBm
+     - -20.84, -22.49 dBm
+     - -14.80 dBm
+     - -17.55 dBm (fast_hbt_slow_rc_cold)
+   * - Input P1dB, direct
+     - at least -19 dBm
+     - -20.92, -22.68 dBm
+     - -14.94 dBm
+     - -17.68 dBm (fast_hbt_slow_rc_cold)
+   * - Drive levels kept by the model bench
+     - all nine
+     - 9, 9
+     - 9
+     - 8 (fast_cold), unmet
+   * - S11 in band (highest)
+     - at most -7 dB
+     - -15.33, -13.05 dB
+     - -11.90 dB
+     - -10.89 dB (slow_hot)
+   * - mu, 1 to 75 GHz (lowest)
+     - above 1
+     - 1.0427, 1.0369
+     - 1.0426
+     - 1.0369 (fast_hbt_slow_rc_hot)
+   * - Model S21 against the transistors
+     - within 0.5 dB
+     - 0.017, 0.049 dB
+     - 0.013 dB
+     - 0.061 dB (fast_hot_low)
+   * - Supply power, 2.0 V, 27 C
+     - at most 18 mW
+     - 8.93 mW
+     - 7.62 mW
+     -
+   * - Stage 1 against ten times IB1
+     - 0.9 to 1.1
+     - 0.977, 0.956
+     - 0.982
+     - 0.960 (slow_hbt_fast_rc_hot)
+   * - Stage 2 against ten times IB2
+     - 0.9 to 1.1
+     - 0.963, 0.935
+     - 0.959
+     - 0.931 (fast_cold)
+   * - S21 at 24.125 GHz
+     - printed
+     - 15.45, 12.12 dB
+     - 12.40 dB
+     - 8.66 dB (slow_hbt_fast_rc_hot)
+   * - S21, 23.5 to 24.75 GHz (lowest)
+     - printed
+     - 15.02, 11.61 dB
+     - 11.96 dB
+     - 8.15 dB (slow_hbt_fast_rc_hot)
+   * - Noise figure at 24.125 GHz
+     - printed
+     - 2.07, 3.30 dB
+     - 2.96 dB
+     - 4.85 dB (slow_hbt_fast_rc_hot)
+
+The reference currents in the ratios are measured at the pins, and include what flows through each reference's 200 kohm source resistance (131 uA and 221 uA at typical in the low-gain mode). In the low-gain mode the hot corners with slow HBTs fall below the specification's S21 and NF, so the mode is not a drop-in for the nominal one there.
+
+One goal of the mode is not met. At fast_cold its top drive level, 4.4 dB past the 1 dB point, takes Q4's VCE to 2.078 V, so the model bench keeps eight of its nine levels. The 1 dB point itself is reached inside the model card's range and interpolated, not bounded. Of six pairs tried, those that keep all nine levels there reach at best -20.12 dBm, under the mode's -19 dBm, so the row stands in signoff/pending (design notes, Low-gain mode).
+
+Maximum input power
+-------------------
+
+RFIN takes bursts of up to -18 dBm at 24.125 GHz at every corner without stress past the npn13G2 model card's limits, and the amplifier is back to within 0.1 dB of its small-signal gain 10 ns after the burst ends. The overdrive bench runs a -40 dBm probe tone from the operating point, adds a 20 ns burst at the rated power from 5 to 25 ns, and reads the probe gain and the stage currents again from 35 to 36 ns. Figures are from the same sign-off run on the extracted core, nominal mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 30
+
+   * - During a -18 dBm burst
+     - Limit
+     - Typical
+     - Worst (corner)
+   * - Largest VBE magnitude, any HBT
+     - at most 1.6 V
+     - 0.845 V
+     - 0.915 V (slow_cold)
+   * - Largest reverse VCB, any HBT
+     - at most 5.1 V
+     - 0.947 V
+     - 1.081 V (fast_cold)
+   * - Largest VCE of Q1, Q3, the references and the cascode-bias diode
+     - at most 1.6 V
+     - 1.237 V
+     - 1.503 V (fast_hbt_slow_rc_cold)
+   * - Q2 peak VCE
+     - at most 2.2 V
+     - 1.525 V
+     - 1.760 V (fast_hbt_slow_rc_cold)
+   * - Q4 peak VCE
+     - at most 2.2 V
+     - 1.623 V
+     - 1.839 V (fast_cold)
+   * - Probe gain 10 ns after, against before
+     - within 0.5 dB
+     - -0.05 dB
+     - -0.08 dB (fast_hbt_slow_rc_hot)
+   * - Stage-1 current 10 ns after
+     - within 5%
+     - -1.0%
+     - -2.1% (fast_hbt_slow_rc_cold)
+   * - Stage-2 current 10 ns after
+     - within 5%
+     - -0.8%
+     - +2.1% (fast_hbt_slow_rc_cold)
+
+Q3 sets the rating. Its emitter follows its base through Le2, so its VCE carries the whole interstage swing, and at -17 dBm it reaches 1.565 V at fast_hbt_slow_rc_cold. ``make overdrive-sweep`` steps the burst from -20 to 0 dBm at tt, fast_cold and slow_cold (design notes, Overdrive sweep). Q3 passes 1.6 V first, at -14 dBm at fast_cold and -12 dBm at tt. Next go Q4's 2.2 V at fast_cold and the stage-1 recovery at slow_cold, both at -12 dBm, and Q2's 2.2 V from -10 dBm. No HBT passes vbe_max or vbc_max up to 0 dBm, but a 0 dBm burst leaves stage 1 57% low and the gain 4.7 dB low 10 ns after it at tt. The aim was -10 dBm. Three recorded attempts (clamps across the collector coils, a smaller Le2 behind a divider at B3, and smaller base feeds for a faster recovery) each lost margin on a locked row or moved the stress to Q4 (design notes, Overdrive at -10 dBm).
+
 Curves
 ------
 
@@ -239,6 +376,10 @@ Noise figure over the band from the noise bench (.noise with 50 ohm noiseless po
 .. image:: plot_p1db.png
 
 Gain against available input power: the model fitted at each corner (lines, drawn up to the highest drive level kept in its fit) beside the transistor drive levels that it was fitted to (points). The dashed line is the -25 dBm limit.
+
+.. image:: plot_bias.png
+
+S21, noise figure, the model's input P1dB and the supply power with both references scaled together from 0.5 to 1.5 times the nominal pair, from ``make bias-sweep`` on the extracted core at tt, slow_hbt_fast_rc_hot and fast_cold. The nominal mode sits at 1.0, and the low-gain mode is drawn as its own points at its stage-1 scale (0.5). Below nominal, slow_hbt_fast_rc_hot loses the lowest in-band S21 and the noise figure first, at 0.7 of nominal, while tt and fast_cold hold every row down to 0.5. At the lowest scales the model bench's drive window starts above the 1 dB point and gives only an upper bound on the input P1dB. Above nominal every row holds up to 1.5 times, at 13.2 mW at tt.
 
 Real-number model
 -----------------

@@ -182,3 +182,43 @@ One more reading covered the work planned for the drawn core and the model, with
      - serious
      - The testbench checks every real output sample for NaN and infinity, and keeps ``$isunknown`` for the bit output beyond_fit.
      - tests/model_test.tcl runs model/lna_model_tb.sv on every parameter case.
+
+Review of the work beyond the specification
+-------------------------------------------
+
+The operating modes, the input rating and the integration views were reviewed against the built design, with short runs on scratch copies of the extracted core (core_dc, sparam, noise and the model bench at other reference currents, an overdrive transient and a .sp noise run beside the noise bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1
+     - ngspice's .sp noise is scaled by kT at the circuit temperature, so Touchstone noise parameters would be off away from 27 C (2.84 dB against the noise bench's 3.30 dB at slow_hbt_fast_rc_hot).
+     - serious
+     - The Touchstone writer is to multiply Rn and Fmin - 1 by T / 290 K and leave the optimum source reflection alone.
+     - Open. The Touchstone files and their read-back at a typical, a hot and a cold corner come with the integration views, which are not built yet.
+   * - E2
+     - A rating on vbe_max and vbc_max alone would pass 0 dBm while Q3 reaches 2.06 V of VCE at -10 dBm and fast_cold.
+     - serious
+     - One maximum input power at which no HBT passes vbe_max or vbc_max, no HBT with a resistive base feed passes 1.6 V of VCE, Q2 and Q4 stay at or under 2.2 V, and the probe gain and stage currents recover within 10 ns. Three attempts at -10 dBm are recorded in the design notes (Overdrive at -10 dBm), and none held the locked rows' margins, so the rating is -18 dBm.
+     - The overdrive rows at every corner and ``make overdrive-sweep`` (design notes, Maximum input power and Overdrive sweep).
+   * - E3
+     - A low-power mode with every row fails S21 (7.59 dB) and NF (4.78 dB) at 138 and 83 uA.
+     - serious
+     - No low-power mode. Both references are swept together from 0.5 to 1.5 times nominal outside CI.
+     - ``make bias-sweep`` and doc/plot_bias.png (design notes, Bias sweep).
+   * - E4
+     - Raising the references cannot show a higher input P1dB, because Q4's swing caps the output 1 dB point and the model bench drops the top levels.
+     - serious
+     - A low-gain mode at IB1 125 uA and IB2 215 uA, chosen from six recorded pairs, with rows at every corner. No pair keeps all nine drive levels at fast_cold and also reaches -19 dBm, so the level row is unmet there (eight levels, the dropped one 4.4 dB past the 1 dB point).
+     - The lowgain_ rows at every corner, and lowgain_levels_kept in signoff/pending (design notes, Low-gain mode).
+   * - E5
+     - The new stability fault named no figure, and a fault tied to a mode would rerun only the nominal row.
+     - minor
+     - stage2_cb4_e3 returns Cb4 to E3 in the leaf and the layout script, and its header gives the expected mu (0.384 to 0.936 over the corners) computed before it ran.
+     - The [[fault]] stage2_cb4_e3 fails spec:stability at every corner (design notes, Stability fault).

@@ -29,6 +29,8 @@ RFIN -[Cin]- BX ~Lb~ B1 --- Q1 --- Q2 --- C1 ~Lc1~ S1 -[Rs1]- VCC
 | IB1 | input | stage-1 reference, 250 uA into the pin |
 | IB2 | input | stage-2 reference, 150 uA into the pin |
 
+The references also set the mode: 250 and 150 uA for the nominal mode, 125 and 215 uA for the low-gain mode. RFIN is rated for bursts of -18 dBm at 24.125 GHz.
+
 The core cell `lna_core` has a further pin for each coil terminal (BX, B1, E1, C1, S1, E3, C2, S2).
 
 ## Results
@@ -60,8 +62,25 @@ The figures come from the extracted core (capacitance extraction of the drawn `l
 | Q2 and Q4 peak VCE, -40 dBm tone | at most 2.2 V | 1.15 V, 1.21 V | 1.25 V, 1.32 V (slow_hbt_fast_rc_cold) |
 | Residual swing after the tone | at most 0.5 mV | 0.049 mV | 0.070 mV (slow_cold) |
 | S21 shift with VCC ideal (`make supply-check`) | at most 0.1 dB | 0.007 dB | |
+| Mirror ratios, stage against ten times its pin current (core_dc) | 0.9 to 1.1 | 0.977, 0.963 | 0.956, 0.935 (slow_hbt_fast_rc_hot) |
+| Low-gain mode: input P1dB (model) | at least -19 dBm | -14.80 dBm | -17.55 dBm (fast_hbt_slow_rc_cold) |
+| Low-gain mode: input P1dB, direct | at least -19 dBm | -14.94 dBm | -17.68 dBm (fast_hbt_slow_rc_cold) |
+| Low-gain mode: drive levels kept by the model bench | all nine | 9 | 8 (fast_cold), unmet and pending |
+| Low-gain mode: highest S11 in band | at most -7 dB | -11.90 dB | -10.89 dB (slow_hot) |
+| Low-gain mode: lowest mu | above 1 | 1.0426 | 1.0369 (fast_hbt_slow_rc_hot) |
+| Low-gain mode: model S21 against the transistors | within 0.5 dB | 0.013 dB | 0.061 dB (fast_hot_low) |
+| Low-gain mode: supply power | at most 18 mW | 7.62 mW | |
+| Low-gain mode: mirror ratios | 0.9 to 1.1 | 0.982, 0.959 | 0.960 (slow_hbt_fast_rc_hot), 0.931 (fast_cold) |
+| Low-gain mode: lowest S21 in band and NF (printed) | | 11.96 dB, 2.96 dB | 8.15 dB, 4.85 dB (slow_hbt_fast_rc_hot) |
+| -18 dBm burst: largest VCE of Q1, Q3, references and bias diode | at most 1.6 V | 1.24 V | 1.50 V (fast_hbt_slow_rc_cold) |
+| -18 dBm burst: Q2 and Q4 peak VCE | at most 2.2 V | 1.52 V, 1.62 V | 1.76 V (fast_hbt_slow_rc_cold), 1.84 V (fast_cold) |
+| -18 dBm burst: largest VBE magnitude and reverse VCB | at most 1.6 V, 5.1 V | 0.84 V, 0.95 V | 0.92 V (slow_cold), 1.08 V (fast_cold) |
+| -18 dBm burst: probe gain 10 ns after | within 0.5 dB | -0.05 dB | -0.08 dB (fast_hbt_slow_rc_hot) |
+| -18 dBm burst: stage currents 10 ns after | within 5% | -1.0%, -0.8% | -2.1%, +2.1% (fast_hbt_slow_rc_cold) |
 
-The drawn core is 331 by 346 um (114,530 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck and an LVS match of 47 devices and 14 ports. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, and the stale Cc fault by LVS. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss in `signoff/pending`, which is the only open item, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`.
+The drawn core is 331 by 346 um (114,530 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck and an LVS match of 47 devices and 14 ports. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, the stability fault (Cb4 returned to E3 instead of GND, which takes mu to between 0.025 and 0.820) by the stability row at every corner, and the stale Cc fault by LVS. Two items stay open in `signoff/pending`, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. In the low-gain mode the model bench keeps eight of its nine drive levels at fast_cold, where no pair that keeps all nine reaches -19 dBm.
+
+The input rating aimed at -10 dBm. Q3, whose VCE carries the whole interstage swing, passes 1.6 V from -17 dBm, and three recorded attempts to raise that point lost margin on locked rows, so the rating is -18 dBm (doc/design_notes.rst, Overdrive at -10 dBm).
 
 ![Drawn core](doc/lna_core_layout.png)
 
@@ -82,9 +101,11 @@ The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout, Icar
 | `make picture` | the layout picture doc/lna_core_layout.png |
 | `make p1db-sweep` | the model's input P1dB against a 1 dB drive sweep of the transistors at tt and fast_cold, failing over 0.5 dB |
 | `make model-records` | the model fitted at every corner, with its AM-AM and AM-PM curves, in build/records/model |
-| `make plots` | the datasheet's curves in doc/ (installs Debian's gnuplot-nox if it is missing) |
+| `make overdrive-sweep` | the overdrive bench from -20 to 0 dBm at tt, fast_cold and slow_cold, with the level at which each limit is first passed, in build/records/overdrive |
+| `make bias-sweep` | both references scaled together from 0.5 to 1.5 times nominal, and the low-gain pair, at tt, slow_hbt_fast_rc_hot and fast_cold, in build/records/bias_sweep |
+| `make plots` | the datasheet's curves in doc/ (installs Debian's gnuplot-nox if it is missing), the bias plot after `make bias-sweep` |
 
-Each bench is a plain ngspice deck in `benches/` that also runs by hand at typical on the extracted core (`cd build/sim/X && ngspice -b ../../../benches/X.spice` with the kit's `.spiceinit` beside it, after `make extracted`). `benches/measure.tcl` turns the rawfiles that the decks write into figures (S-parameters and mu, noise figure and each device's share, transient gain, power and ring-down, and the table of drive levels). The model bench `benches/model.tcl` is a command bench: signoff runs it at each corner, and it simulates the extracted core, fits the model with `model/fit.tcl` and measures the model in Icarus.
+Each bench is a plain ngspice deck in `benches/` that also runs by hand at typical on the extracted core (`cd build/sim/X && ngspice -b ../../../benches/X.spice` with the kit's `.spiceinit` beside it, after `make extracted`). `benches/measure.tcl` turns the rawfiles that the decks write into figures (S-parameters and mu, noise figure and each device's share, transient gain, power and ring-down, the probe gain before and after an overdrive burst, and the table of drive levels). The model bench `benches/model.tcl` is a command bench: signoff runs it at each corner, and it simulates the extracted core, fits the model with `model/fit.tcl` and measures the model in Icarus.
 
 ## Files
 
@@ -94,7 +115,7 @@ Each bench is a plain ngspice deck in `benches/` that also runs by hand at typic
 | `spice/lna_core.spice` | the core: leaves, cascode bias and bulk decoupling |
 | `spice/lna.spice` | the macro: core, coil model, coils and their leads |
 | `layout/` | `lna_core.py`, which draws the core, and `picture.py` |
-| `benches/` | sparam, noise, tran and core_dc decks, the model bench, the netlist and supply includes, the supply check, `measure.tcl` |
+| `benches/` | sparam, noise, tran, core_dc and overdrive decks, the model bench, the netlist and supply includes, the supply check, `measure.tcl` |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench, the harness that the model bench runs, and `fit.tcl` (the compression fit and the P1dB search) |
 | `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`), and `helpers.tcl`, the number and file helpers of the Tcl scripts |
 | `signoff/` | `lna.toml` (the whole amplifier on the extracted core), `lna_core.toml` (the drawn core), the locked `lna.limits.toml` and `pending` |
