@@ -225,7 +225,7 @@ Bias sweep
 
 ``make bias-sweep`` scales both references together from 0.5 to 1.5 times nominal in steps of 0.1 (IB1 = 250 uA and IB2 = 150 uA times the scale) and runs sparam, noise, model and tran at each point with ``signoff sim --at`` on the extracted core, at tt, slow_hbt_fast_rc_hot and fast_cold. It also runs the low-gain pair, which it takes from the ``at`` of the rows named ``lowgain_`` in signoff/lna.toml. Until those rows exist it stops with a message, and a pair can be given for a trial (``make bias-sweep LOWGAIN="200 250"``). Each corner gets a table in build/records/bias_sweep, and summary.txt there says where each row of the specification is first lost. ``make plots`` draws doc/plot_bias.png from the tables, with the low-gain pair at the scale of its IB1 and labelled as a trial pair when it was given by hand.
 
-The run below is ``make bias-sweep LOWGAIN="200 250"`` on this circuit, on the extracted core. Above nominal every row holds up to 1.5 at every corner, where the power at tt is 13.16 mW. Below nominal the first scale at which a row is lost is:
+The run below is ``make bias-sweep`` with the low-gain rows in place, on the extracted core. Above nominal every row holds up to 1.5 at every corner, where the power at tt is 13.16 mW. Below nominal the first scale at which a row is lost is:
 
 =====================  ================  ======================  ======================  ======================
 Row                    Limit             tt                      slow_hbt_fast_rc_hot    fast_cold
@@ -240,4 +240,4 @@ power                  at most 18 mW     holds to 0.5
 
 The input P1dB is open, not lost, at the lowest points. The model bench places its drive window for an output 1 dB point of -5.5 dBm, and at half the currents the output compresses sooner, so even the lowest level is more than 1 dB down and the bench prints only an upper bound (-21.65 dBm at tt, -19.03 dBm at 0.6 at slow_hbt_fast_rc_hot and -23.29 dBm at fast_cold). From 0.6 or 0.7 up, where the figure is interpolated, it is at least -23.76 dBm (fast_cold at 0.6). It rises with the currents above nominal, to -18.97 dBm at tt at 1.5, since Q3, whose emitter current clips first, then has more current to swing. At slow_hbt_fast_rc_hot the noise figure reaches the limit first, at 4.04 dB at 0.7, with the lowest S21 at 9.20 dB at the same point, so that corner bounds how far the references can be lowered.
 
-With the trial pair of 200 and 250 uA, S21 at 24.125 GHz is 14.92 dB at tt, the input P1dB -16.75 dBm (-17.52 dBm at fast_cold and -15.35 dBm at slow_hbt_fast_rc_hot) and the power 9.95 mW. These figures change with the pair that the low-gain rows settle on.
+In the same run the low-gain pair (125 and 215 uA) gives 12.40 dB of S21 at 24.125 GHz, 2.96 dB of NF and an input P1dB of -14.80 dBm at tt at 7.62 mW, 13.53 dB, 1.71 dB and -16.31 dBm at fast_cold, and 8.66 dB, 4.85 dB and -12.64 dBm at slow_hbt_fast_rc_hot. The plot draws these at the scale of IB1 (0.5).

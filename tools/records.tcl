@@ -62,11 +62,22 @@ proc parse_figures {line where} {
     return $figures
 }
 
+# signoff sim exits 1 when a row only misses its limit, which records of a
+# sweep or of a mode with an open row must allow. A run counts only when it
+# finished and measured every row.
+proc signoff_sim {args} {
+    set status [catch {exec signoff sim {*}$args 2>@1} output options]
+    if {$status && ([lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"
+            || [regexp -line {^row \S+, not measured} $output]
+            || ![regexp -line {^Not a sign-off} $output])} {
+        fail "signoff sim [join $args] failed:\n$output"
+    }
+    return $output
+}
+
 # One bench at one corner. Returns the figures and the run folder.
 proc simulate {config bench corner} {
-    if {[catch {exec signoff sim $config $bench --corner $corner 2>@1} output]} {
-        fail "signoff sim $config $bench --corner $corner failed:\n$output"
-    }
+    set output [signoff_sim $config $bench --corner $corner]
     if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {
         fail "signoff sim $config $bench --corner $corner printed no figures:\n$output"
     }
@@ -149,15 +160,9 @@ proc record_overdrive {} {
     }
     set folder [file join $::RECORDS overdrive]
     set run [file join $folder run]
-    set command [list signoff sim signoff/lna.toml overdrive --corner [join $::OVERDRIVE_CORNERS ,] \
+    set output [signoff_sim signoff/lna.toml overdrive --corner [join $::OVERDRIVE_CORNERS ,] \
         --at pin_dbm=[join $levels ,] --out $run -j 2]
-    # signoff sim exits 1 on a missed row, which a sweep past the rating is
-    # meant to find, so only a run that did not finish is a failure here
-    catch {exec {*}$command 2>@1} output
     write_text [file join $folder run.log] $output\n
-    if {![regexp -line {^Not a sign-off\. } $output] || [regexp -line {^(error|Error|ERROR)\M} $output]} {
-        fail "[join $command] did not finish:\n$output"
-    }
 
     # row, corner and level to figure
     set values [dict create]
@@ -276,17 +281,9 @@ proc lowgain_pair {arguments} {
 # Every bias bench at the sweep's corners at one pair of references. Returns
 # a dict of corner and bench to figures.
 proc bias_point {ib1 ib2 folder} {
-    set command [list signoff sim signoff/lna.toml {*}$::BIAS_BENCHES \
+    set output [signoff_sim signoff/lna.toml {*}$::BIAS_BENCHES \
         --corner [join $::BIAS_CORNERS ,] --at ib1_ua=$ib1 --at ib2_ua=$ib2 \
         --samples 0 -j 2 --out $folder]
-    # signoff sim also exits 1 when a row only misses its limit, which a sweep
-    # past the limits must allow. Every row has to be measured all the same.
-    set status [catch {exec {*}$command 2>@1} output options]
-    if {$status && ([lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"
-            || [regexp -line {^row \S+, not measured} $output]
-            || ![regexp -line {^Not a sign-off} $output])} {
-        fail "[join $command] failed:\n$output"
-    }
     write_text [file join $folder sim.log] $output\n
     set results [dict create]
     foreach corner $::BIAS_CORNERS {
