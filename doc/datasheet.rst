@@ -234,7 +234,7 @@ S22 has no limit. It is the price of the light output damping that buys the inpu
 Operating modes
 ---------------
 
-The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone. The nominal mode holds every row of the specification. The low-gain mode lowers IB1 to 125 uA and raises IB2 to 215 uA, which puts stage 1 at 1.29 mA and stage 2 at 2.12 mA at typical. Less current in stage 1 takes gain away, and more in stage 2 lets Q3 swing further before its emitter current clips. Q4's swing caps the output 1 dB point near +1.5 dBm, so the input P1dB rises only as far as the gain falls. The mode is meant for a near reflector or a strong transmitter leak, when the noise figure matters less than the headroom. It has its own rows in signoff/lna.toml, and S21 and NF are printed there against the specification's limits without gating anything.
+The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone. The nominal mode holds every row of the specification. The low-gain mode lowers IB1 to 125 uA and raises IB2 to 215 uA, which puts stage 1 at 1.29 mA and stage 2 at 2.12 mA at typical (core_dc in ``signoff sim`` with the pair, extracted core). Less current in stage 1 takes gain away, and more in stage 2 lets Q3 swing further before its emitter current clips. Q4's swing caps the output 1 dB point, which is the input P1dB plus S21 less 1 dB: about -6.4 dBm in the nominal mode and -3.4 dBm in this one at typical. The input P1dB therefore rises only about as far as the gain falls. The mode is meant for a near reflector or a strong transmitter leak, when the noise figure matters less than the headroom. It has its own rows in signoff/lna.toml, and S21 and NF are printed there against the specification's limits without gating anything.
 
 Every figure in the table is from the same ``signoff run signoff/lna.toml`` on a clean clone as the electrical characteristics above, on the extracted core, except S21 at 24.125 GHz in the low-gain mode, which comes from ``signoff sim signoff/lna.toml sparam --at ib1_ua=125 --at ib2_ua=215`` at the ten corners. The worst figure is over the ten corners, and the input P1dB is on the model unless it says direct.
 
@@ -308,7 +308,7 @@ Every figure in the table is from the same ``signoff run signoff/lna.toml`` on a
      - 2.96 dB
      - 4.85 dB (slow_hbt_fast_rc_hot)
 
-The reference currents in the ratios are measured at the pins, and include what flows through each reference's 200 kohm source resistance (131 uA and 221 uA at typical in the low-gain mode). In the low-gain mode the hot corners with slow HBTs fall below the specification's S21 and NF, so the mode is not a drop-in for the nominal one there.
+The reference currents in the ratios are measured at the pins, and include what flows through each reference's 200 kohm source resistance (131 uA and 221 uA at typical in the low-gain mode, from the same core_dc runs). In the low-gain mode the hot corners with slow HBTs fall below the specification's S21 and NF, so the mode is not a drop-in for the nominal one there.
 
 One goal of the mode is not met. At fast_cold its top drive level, 4.4 dB past the 1 dB point, takes Q4's VCE to 2.078 V, so the model bench keeps eight of its nine levels. The 1 dB point itself is reached inside the model card's range and interpolated, not bounded. Of six pairs tried, those that keep all nine levels there reach at best -20.12 dBm, under the mode's -19 dBm, so the row stands in signoff/pending (design notes, Low-gain mode).
 
@@ -358,7 +358,7 @@ RFIN takes bursts of up to -18 dBm at 24.125 GHz at every corner without stress 
      - -0.8%
      - +2.1% (fast_hbt_slow_rc_cold)
 
-Q3 sets the rating. Its emitter follows its base through Le2, so its VCE carries the whole interstage swing, and at -17 dBm it reaches 1.565 V at fast_hbt_slow_rc_cold. ``make overdrive-sweep`` steps the burst from -20 to 0 dBm at tt, fast_cold and slow_cold (design notes, Overdrive sweep). Q3 passes 1.6 V first, at -14 dBm at fast_cold and -12 dBm at tt. Next go Q4's 2.2 V at fast_cold and the stage-1 recovery at slow_cold, both at -12 dBm, and Q2's 2.2 V from -10 dBm. No HBT passes vbe_max or vbc_max up to 0 dBm, but a 0 dBm burst leaves stage 1 57% low and the gain 4.7 dB low 10 ns after it at tt. The aim was -10 dBm. Three recorded attempts (clamps across the collector coils, a smaller Le2 behind a divider at B3, and smaller base feeds for a faster recovery) each lost margin on a locked row or moved the stress to Q4 (design notes, Overdrive at -10 dBm).
+Q3 sets the rating. Its emitter follows its base through Le2, so its VCE carries the whole interstage swing, and at -17 dBm it reaches 1.565 V at fast_hbt_slow_rc_cold (``signoff sim`` of the overdrive bench at that corner, extracted core). ``make overdrive-sweep`` steps the burst from -20 to 0 dBm at tt, fast_cold and slow_cold (design notes, Overdrive sweep). Q3 passes 1.6 V first, at -14 dBm at fast_cold and -12 dBm at tt. Next go Q4's 2.2 V at fast_cold and the stage-1 recovery at slow_cold, both at -12 dBm, and Q2's 2.2 V from -10 dBm. No HBT passes vbe_max or vbc_max up to 0 dBm, but a 0 dBm burst leaves stage 1 57% low and the gain 4.7 dB low 10 ns after it at tt. The aim was -10 dBm. Three recorded attempts (clamps across the collector coils, a smaller Le2 behind a divider at B3, and smaller base feeds for a faster recovery) each lost margin on a locked row or moved the stress to Q4 (design notes, Overdrive at -10 dBm).
 
 Curves
 ------

@@ -241,3 +241,6 @@ power                  at most 18 mW     holds to 0.5
 The input P1dB is open, not lost, at the lowest points. The model bench places its drive window for an output 1 dB point of -5.5 dBm, and at half the currents the output compresses sooner, so even the lowest level is more than 1 dB down and the bench prints only an upper bound (-21.65 dBm at tt, -19.03 dBm at 0.6 at slow_hbt_fast_rc_hot and -23.29 dBm at fast_cold). From 0.6 or 0.7 up, where the figure is interpolated, it is at least -23.76 dBm (fast_cold at 0.6). It rises with the currents above nominal, to -18.97 dBm at tt at 1.5, since Q3, whose emitter current clips first, then has more current to swing. At slow_hbt_fast_rc_hot the noise figure reaches the limit first, at 4.04 dB at 0.7, with the lowest S21 at 9.20 dB at the same point, so that corner bounds how far the references can be lowered.
 
 In the same run the low-gain pair (125 and 215 uA) gives 12.40 dB of S21 at 24.125 GHz, 2.96 dB of NF and an input P1dB of -14.80 dBm at tt at 7.62 mW, 13.53 dB, 1.71 dB and -16.31 dBm at fast_cold, and 8.66 dB, 4.85 dB and -12.64 dBm at slow_hbt_fast_rc_hot. The plot draws these at the scale of IB1 (0.5).
+
+Records stopped by the open low-gain row
+   After the low-gain rows went in, ``make plots`` stopped in its model records. ``signoff sim signoff/lna.toml model`` also runs every row's ``at`` point, and it exits 1 when lowgain_levels_kept misses at fast_cold, which the records took for a failed run. tools/records.tcl now runs signoff sim through one proc that accepts a missed row but still fails on a run that did not finish or left a row unmeasured, and the overdrive and bias sweeps use the same proc.
