@@ -234,7 +234,7 @@ S22 has no limit. It is the price of the light output damping that buys the inpu
 Operating modes
 ---------------
 
-The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone. The nominal mode holds every row of the specification. The low-gain mode lowers IB1 to 125 uA and raises IB2 to 215 uA, which puts stage 1 at 1.29 mA and stage 2 at 2.12 mA at typical (core_dc in ``signoff sim`` with the pair, extracted core). Less current in stage 1 takes gain away, and more in stage 2 lets Q3 swing further before its emitter current clips. Q4's swing caps the output 1 dB point, which is the input P1dB plus S21 less 1 dB: about -6.4 dBm in the nominal mode and -3.4 dBm in this one at typical. The input P1dB therefore rises only about as far as the gain falls. The mode is meant for a near reflector or a strong transmitter leak, when the noise figure matters less than the headroom. It has its own rows in signoff/lna.toml, and S21 and NF are printed there against the specification's limits without gating anything.
+The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone. The nominal mode holds every row of the specification. The low-gain mode lowers IB1 to 125 uA and raises IB2 to 215 uA, which puts stage 1 at 1.29 mA and stage 2 at 2.12 mA at typical (core_dc in ``signoff sim`` with the pair, extracted core). Less current in stage 1 takes gain away, and more in stage 2 lets Q3 swing further before its emitter current clips. Stage 2's output swing caps the output 1 dB point, which is the input P1dB plus S21 less 1 dB: about -6.4 dBm in the nominal mode and -3.4 dBm in this one at typical. The input P1dB therefore rises only about as far as the gain falls. The mode is meant for a near reflector or a strong transmitter leak, when the noise figure matters less than the headroom. It has its own rows in signoff/lna.toml, and S21 and NF are printed there against the specification's limits without gating anything.
 
 Every figure in the table is from the same ``signoff run signoff/lna.toml`` on a clean clone as the electrical characteristics above, on the extracted core, except S21 at 24.125 GHz in the low-gain mode, which comes from ``signoff sim signoff/lna.toml sparam --at ib1_ua=125 --at ib2_ua=215`` at the ten corners. The worst figure is over the ten corners, and the input P1dB is on the model unless it says direct.
 

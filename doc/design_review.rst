@@ -206,7 +206,7 @@ The operating modes, the input rating and the integration views were reviewed ag
      - A rating on vbe_max and vbc_max alone would pass 0 dBm while Q3 reaches 2.06 V of VCE at -10 dBm and fast_cold.
      - serious
      - One maximum input power at which no HBT passes vbe_max or vbc_max, no HBT with a resistive base feed passes 1.6 V of VCE, Q2 and Q4 stay at or under 2.2 V, and the probe gain and stage currents recover within 10 ns. Three attempts at -10 dBm are recorded in the design notes (Overdrive at -10 dBm), and none held the locked rows' margins, so the rating is -18 dBm.
-     - The overdrive rows at every corner and ``make overdrive-sweep`` (design notes, Maximum input power and Overdrive sweep).
+     - The overdrive rows at every corner (Q3's VCE at most 1.50 V, at fast_hbt_slow_rc_cold, in the sign-off run on the extracted core) and ``make overdrive-sweep`` (design notes, Maximum input power and Overdrive sweep).
    * - E3
      - A low-power mode with every row fails S21 (7.59 dB) and NF (4.78 dB) at 138 and 83 uA.
      - serious
@@ -215,7 +215,7 @@ The operating modes, the input rating and the integration views were reviewed ag
    * - E4
      - Raising the references cannot show a higher input P1dB, because Q4's swing caps the output 1 dB point and the model bench drops the top levels.
      - serious
-     - A low-gain mode at IB1 125 uA and IB2 215 uA, chosen from six recorded pairs, with rows at every corner. No pair keeps all nine drive levels at fast_cold and also reaches -19 dBm, so the level row is unmet there (eight levels, the dropped one 4.4 dB past the 1 dB point).
+     - A low-gain mode at IB1 125 uA and IB2 215 uA, chosen from six recorded pairs, with rows at every corner. None of the six pairs keeps all nine drive levels at fast_cold and also reaches -19 dBm, so the level row is unmet there (eight levels, the dropped one 4.4 dB past the 1 dB point).
      - The lowgain_ rows at every corner, and lowgain_levels_kept in signoff/pending (design notes, Low-gain mode).
    * - E5
      - The new stability fault named no figure, and a fault tied to a mode would rerun only the nominal row.
