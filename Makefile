@@ -15,7 +15,7 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all netlists lvs-netlist layout extracted picture sim check test signoff supply-check \
-    p1db-sweep model-records overdrive-sweep bias-sweep plots clean
+    p1db-sweep model-records overdrive-sweep bias-sweep plots touchstone venv readback views clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -39,16 +39,16 @@ build/lvs/lna_core.spice: $(NETLISTS) spice/lna_core.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-# drawn core, from the kit's PCells
-layout: build/gds/lna_core.gds
+# drawn core and its LEF abstract, from the kit's PCells
+layout: build/gds/lna_core.gds build/lef/lna_core.lef
 
 # The kit's PCell library writes and deletes fixed file names in the temporary
 # folder, so two builds at once (the fault copies of a sign-off run) break each
 # other unless each has a folder of its own.
-build/gds/lna_core.gds: layout/lna_core.py
-	@mkdir -p $(@D)/tmp
-	TMPDIR=$(CURDIR)/$(@D)/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/lna_core.py > build/gds/lna_core.log 2>&1 || { cat build/gds/lna_core.log; exit 1; }
-	@test -s $@ || { echo "$@: not written"; exit 1; }
+build/gds/lna_core.gds build/lef/lna_core.lef &: layout/lna_core.py
+	@mkdir -p build/gds/tmp
+	TMPDIR=$(CURDIR)/build/gds/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -r layout/lna_core.py > build/gds/lna_core.log 2>&1 || { cat build/gds/lna_core.log; exit 1; }
+	@for view in build/gds/lna_core.gds build/lef/lna_core.lef; do test -s $$view || { echo "$$view: not written"; exit 1; }; done
 
 # extracted core for runs by hand (signoff extracts its own)
 extracted: build/extracted/lna_core.spice
@@ -70,13 +70,34 @@ test:
 	tclsh tests/measure_test.tcl
 	tclsh tests/fit_test.tcl
 	tclsh tests/model_test.tcl
+	tclsh tests/touchstone_test.tcl
 
 signoff: netlists lvs-netlist layout extracted
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
-check: netlists test signoff
+check: netlists test signoff readback
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Touchstone files with noise parameters, every corner and mode
+touchstone: extracted
+	tclsh tools/views.tcl touchstone
+
+# scikit-rf for the read-back, in a virtual environment under build/
+venv: build/venv/installed
+
+build/venv/installed:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --no-cache-dir --disable-pip-version-check scikit-rf==2.3.0
+	touch $@
+
+# typical, hot and cold Touchstone files of each mode read back by scikit-rf
+readback: touchstone venv
+	tclsh tools/views.tcl readback
+
+# every view of the macro in build/views, with a manifest
+views: layout extracted touchstone
+	tclsh tools/views.tcl views
 
 # S21 with VCC ideal against the real supply network, within 0.1 dB
 supply-check: extracted

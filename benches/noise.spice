@@ -21,8 +21,6 @@ set filetype=ascii
 noise v(rfout) Vsrc lin 11 23.5e9 24.75e9 1
 setplot noise1
 write noise.raw all
-let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
-wrdata noise.dat nf_db
 .endc
 
 .end

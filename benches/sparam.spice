@@ -15,10 +15,6 @@ set num_threads=1
 set filetype=ascii
 sp lin 593 1e9 75e9
 write sparam.raw S_1_1 S_2_1 S_1_2 S_2_2
-let s21_db = db(S_2_1)
-let s11_db = db(S_1_1)
-let s22_db = db(S_2_2)
-wrdata sparam.dat s21_db s11_db s22_db
 .endc
 
 .end

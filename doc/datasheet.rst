@@ -52,7 +52,7 @@ Ports
      - input
      - stage-2 reference current, 150 uA into the pin
 
-The core cell ``lna_core`` has the pins above and one TopMetal2 pin at its south edge for each coil terminal.
+The core cell ``lna_core`` has the pins above and one TopMetal2 pin for each coil terminal, BX at the west edge and the others at the south edge (Integration, below).
 
 .. list-table::
    :header-rows: 1
@@ -431,3 +431,236 @@ Layout
 .. image:: lna_core_layout.png
 
 The core is 331 by 346 um (114,530 um2), drawn by ``layout/lna_core.py`` from the kit's PCells. It has zero DRC errors in the kit's KLayout deck and an LVS match of 47 devices and 14 ports. The RF path runs west to east along one row, the coil pins sit on TopMetal2 at the south edge, and the bypass and bulk MIMs fill the north half. The picture is made by ``make picture``.
+
+Integration
+-----------
+
+``make views`` builds every view of the macro into build/views, with a manifest that names the run behind each file. Nothing in it is committed. It needs the kit under ``$PDK_ROOT`` and the scikit-rf environment of ``make venv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - File in build/views
+     - Contents
+     - Used for
+   * - gds/lna_core.gds
+     - the drawn core
+     - the chip's GDS, DRC and LVS
+   * - lef/lna_core.lef
+     - LEF abstract, CLASS BLOCK
+     - placement with OpenROAD or by hand
+   * - extracted/lna_core.spice
+     - core netlist with the extracted wiring capacitance
+     - transistor simulation with the integrator's own coils
+   * - spice/lna.spice
+     - the top level with the Q = 15 coil models and 4 fF leads
+     - the reference for the coils and the figures of this datasheet
+   * - touchstone/lna_MODE_CORNER.s2p
+     - S-parameters and noise parameters, both modes, ten corners
+     - system and link simulation
+   * - model/lna_model_MODE_CORNER.txt
+     - parameters of the real-number model, both modes, ten corners
+     - ``model/lna_model.sv`` (copied beside them) through ``+lna_params=FILE``
+
+Placing the core
+~~~~~~~~~~~~~~~~
+
+The abstract is 331 by 346 um with its origin at the core's south-west corner, the same as the GDS. Every metal from Metal1 to TopMetal2 is obstructed over the whole core except at the pins, so no wire of the chip may cross it. Each pin is a rectangle on the core's edge, and the router reaches it from outside. signoff's lef check holds the abstract to the layout on every run of ``signoff run signoff/lna_core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 12 20 30
+
+   * - Pin
+     - Layer
+     - LEF direction, use
+     - Edge
+     - Rectangle (um)
+     - Connects to
+   * - RFIN
+     - TopMetal1
+     - input, signal
+     - west
+     - 0, 66 to 2, 70
+     - 50 ohm antenna line
+   * - RFOUT
+     - TopMetal2
+     - output, signal
+     - east
+     - 328, 14.75 to 331, 17.25
+     - 50 ohm line to the mixer
+   * - VCC
+     - TopMetal2
+     - inout, power
+     - west
+     - 0, 184 to 3, 189
+     - supply pad
+   * - GND
+     - Metal5
+     - inout, ground
+     - west
+     - 0, 95 to 3, 97
+     - the chip's ground plane
+   * - IB1
+     - Metal3
+     - input, signal
+     - west
+     - 0, 44.5 to 2, 46.5
+     - stage-1 reference source
+   * - IB2
+     - Metal4
+     - input, signal
+     - north
+     - 169.7, 344 to 170.7, 346
+     - stage-2 reference source
+   * - BX
+     - TopMetal2
+     - inout, signal
+     - west
+     - 0, 56 to 3, 60
+     - Lb
+   * - B1
+     - TopMetal2
+     - inout, signal
+     - south
+     - 75, 0 to 79, 4
+     - Lb
+   * - E1
+     - TopMetal2
+     - inout, signal
+     - south
+     - 48, 0 to 52, 4
+     - Le1 to ground
+   * - C1
+     - TopMetal2
+     - inout, signal
+     - south
+     - 128.5, 0 to 132.5, 4
+     - Lc1
+   * - S1
+     - TopMetal2
+     - inout, signal
+     - south
+     - 159.5, 0 to 163.5, 4
+     - Lc1
+   * - E3
+     - TopMetal2
+     - inout, signal
+     - south
+     - 189, 0 to 193, 4
+     - Le2 to ground
+   * - S2
+     - TopMetal2
+     - inout, signal
+     - south
+     - 178, 0 to 182, 4
+     - Lc2
+   * - C2
+     - TopMetal2
+     - inout, signal
+     - south
+     - 231.5, 0 to 235.5, 4
+     - Lc2
+
+Coils
+~~~~~
+
+The five coils are placed outside the core, against its south-west corner and its south edge, each joined to its pins through about 40 um of 6 um TopMetal2. The figures of this datasheet include that lead as 4 fF at each coil terminal, so a longer lead adds its own capacitance to the tanks and must be taken into the coil's design. Lb spans from BX on the west edge to B1 on the south edge and sits at the corner between them. Lc1 spans C1 and S1, and Lc2 spans C2 and S2, whose pins lie on either side of E3, so Le2 and Lc2 must be drawn apart from each other.
+
+The emitter coils end on ground. Le1 is only 90 pH, of the order of a few tens of micrometres of wire, so its ground return is part of the coil. The coil's ground end must join the chip's ground plane right beside the coil, on the same plane that the core's GND pin is tied to, and the inductance of that path counts towards the 90 pH. As an example, with Le1 at 110 pH (20 pH of unplanned ground return) S21 at 24.125 GHz drops from 15.45 to 14.85 dB and the noise figure rises from 2.07 to 2.14 dB, and at 130 pH they are 14.29 and 2.22 dB (sparam and noise benches run by hand at typical on the extracted core, with Le1 changed in a copy of ``spice/lna.spice``). Le2 (1.15 nH) is less sensitive, but its ground return belongs to it in the same way.
+
+Supply and references
+~~~~~~~~~~~~~~~~~~~~~
+
+VCC is fed from a pad. The benches model the feed as 1 nH and 0.2 ohm of bond wire with 100 pF on the board, and the core carries its own 64 pF of damped bulk decoupling. With that feed, holding VCC ideal moves S21 by 0.007 dB at most (``make supply-check``), so the macro needs no further decoupling at its pin. The collector coils draw their current through S1 and S2 from on-die resistors on VCC, and the core's GND pin carries the whole supply current (4.46 mA at typical).
+
+Each reference is a current into its pin, from a source tied to VCC such as a PMOS mirror output. The pin sits at one VBE above its emitter resistor, 0.83 V at typical and 0.90 V at slow_cold (core_dc run by hand at those corners, extracted core), so a source from a 1.8 V supply keeps about 0.9 V of compliance. The benches feed each pin through a Norton source of 200 kohm to the supply, and the stage currents follow the pin currents one to ten (Electrical characteristics).
+
+Touchstone files
+~~~~~~~~~~~~~~~~
+
+``make touchstone`` writes ``build/touchstone/lna_MODE_CORNER.s2p`` for the nominal and low-gain modes at each of the ten corners, from the extracted core with its coil models, leads and supply feed (``signoff sim tools/touchstone.toml touchstone`` at each corner, and ``benches/touchstone.tcl``). Port 1 is RFIN and port 2 is RFOUT, both referred to 50 ohm. Each file is Touchstone 1.1 with the option line ``# GHz S MA R 50``. It holds S-parameters from 1 to 75 GHz in 0.125 GHz steps, from the same sp analysis as the sparam bench, and a noise block from 18 to 30 GHz with NFmin in dB, the optimum source reflection in magnitude and angle, and Rn normalised to 50 ohm. Comment lines at the top name the corner, its temperature and supply, and the reference currents.
+
+ngspice scales its sp noise by kT at the circuit temperature instead of at 290 K, so the writer multiplies Rn and Fmin - 1 by T / 290 K and leaves the optimum reflection as it is. The files therefore follow the standard definition with T0 = 290 K at every temperature, as the noise bench does. In CI, scikit-rf reads back the typical, slow_hbt_fast_rc_hot and fast_cold files of both modes (``make readback``), and its S21 and noise figure at a 50 ohm source agree with the sparam and noise benches of the same corner within 0.05 and 0.1 dB.
+
+A simulator that reads Touchstone noise data (scikit-rf, Qucs-S or a commercial RF tool) can use the files directly, for example ``skrf.Network("lna_nominal_tt.s2p").nf(50)``. They describe the macro with the coil models of this datasheet. A chip with other coils must simulate ``extracted/lna_core.spice`` with its own coil models instead.
+
+The figures at 24.125 GHz in ``build/touchstone/summary.txt`` of the run behind this section were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, corner
+     - S21
+     - NF at 50 ohm
+     - NFmin
+     - Optimum reflection
+     - Rn / 50
+   * - nominal, tt
+     - 15.45 dB
+     - 2.07 dB
+     - 2.06 dB
+     - 0.089 at 66 deg
+     - 0.245
+   * - nominal, fast_cold
+     - 16.05 dB
+     - 1.26 dB
+     - 1.20 dB
+     - 0.192 at 57 deg
+     - 0.161
+   * - nominal, slow_hbt_fast_rc_hot
+     - 12.12 dB
+     - 3.30 dB
+     - 3.30 dB
+     - 0.021 at 156 deg
+     - 0.382
+   * - low gain, tt
+     - 12.40 dB
+     - 2.96 dB
+     - 2.94 dB
+     - 0.089 at 134 deg
+     - 0.293
+   * - low gain, slow_hbt_fast_rc_hot
+     - 8.66 dB
+     - 4.85 dB
+     - 4.79 dB
+     - 0.123 at -175 deg
+     - 0.496
+
+The optimum reflection stays within 0.2 of the centre of the Smith chart at every corner, so the input match is already close to the noise match and a 50 ohm source costs at most 0.07 dB against NFmin (0.069 dB in the low-gain mode at fast_hot_low).
+
+Cascade with a mixer
+~~~~~~~~~~~~~~~~~~~~
+
+The receiver's noise figure follows from Friis' formula, F = F1 + (F2 - 1) / G1, with the amplifier's noise factor F1 and transducer gain G1 from the table above and the mixer's noise factor F2. As an example, we take a mixer with a 10 dB noise figure for a 50 ohm source and a 50 ohm input. The amplifier's S22 of -9 dB at typical makes its available gain about 0.5 dB higher than its transducer gain, which this example leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, corner
+     - Amplifier S21, NF
+     - Receiver NF with a 10 dB mixer
+     - Mixer's share of the noise
+   * - nominal, tt
+     - 15.45 dB, 2.07 dB
+     - 2.72 dB
+     - 30%
+   * - nominal, fast_cold
+     - 16.05 dB, 1.26 dB
+     - 1.93 dB
+     - 40%
+   * - nominal, slow_hbt_fast_rc_hot
+     - 12.12 dB, 3.30 dB
+     - 4.30 dB
+     - 33%
+   * - low gain, tt
+     - 12.40 dB, 2.96 dB
+     - 3.97 dB
+     - 35%
+   * - low gain, slow_hbt_fast_rc_hot
+     - 8.66 dB, 4.85 dB
+     - 6.31 dB
+     - 37%
+
+About a third of the receiver's excess noise comes from the mixer, so a mixer with a noise figure much above 10 dB would want a second gain stage or a higher-gain amplifier. In the low-gain mode the mixer's share grows as the gain falls, which is the price of the higher input P1dB.

@@ -150,6 +150,9 @@ Gain fault expected from the schematic trial
 Fault build broken by the kit's temporary files
    In one clean-clone CI run the Cb2 fault's build stopped with a missing /tmp/rfpmos_code_pre.py. signoff builds the fault copies at the same time, and the kit's PCell library writes and deletes fixed file names in the temporary folder while KLayout loads it, so two layout builds at once can delete each other's file. The layout and picture targets now give KLayout a temporary folder of their own under build/gds. The gain fault could have failed the same way, which would have counted as no catch.
 
+Touchstone noise with KLU
+   The first trial of the Touchstone deck at typical ran sp with noise on ngspice's default KLU solver and gave NFmin 0.95 dB and Rn 12.1 kohm at 24.125 GHz, with the noise figure at 50 ohm at 1.69 dB, against 2.00 dB, 11.9 ohm and 2.02 dB from the same deck on the sparse solver. The noise bench already runs .noise on the sparse solver for the same reason. The Touchstone deck sets ``.options sparse`` too. On the passive networks of the writer's tests both solvers agree, so the fault shows only on the amplifier.
+
 Overdrive at -10 dBm
    A -10 dBm burst at fast_hbt_slow_rc_cold takes Q2 to 2.52 V, Q4 to 2.24 V and Q3 to 2.12 V, and at tt stage 1 is 19% low 5 ns after the burst and 6.8% low 10 ns after it. Stage 1 stays nearly linear up to -10 dBm (C1 swings about 0.93 V at -14 dBm there), and Q3's emitter follows its base down through Le2, so Q3's VCE is C1's swing on top of its 0.8 V. During the burst the rectified base current pulls B1 down through Rb1 by about 20 mV, with Cin and Q1's input holding it, and the current recovers with B1 over about 4.5 ns. We made three attempts on scratch copies of the extracted core, and none reached -10 dBm while keeping the locked rows' margins (lowest in-band S21 at least 11.5 dB, NF at most 3.4 dB, input P1dB at least -23 dBm):
 
@@ -244,3 +247,18 @@ In the same run the low-gain pair (125 and 215 uA) gives 12.40 dB of S21 at 24.1
 
 Records stopped by the open low-gain row
    After the low-gain rows went in, ``make plots`` stopped in its model records. ``signoff sim signoff/lna.toml model`` also runs every row's ``at`` point, and it exits 1 when lowgain_levels_kept misses at fast_cold, which the records took for a failed run. tools/records.tcl now runs signoff sim through one proc that accepts a missed row but still fails on a run that did not finish or left a row unmeasured, and the overdrive and bias sweeps use the same proc.
+
+Integration views
+-----------------
+
+LEF obstructions
+   The abstract obstructs every metal from Metal1 to TopMetal2 over the whole core except at the pins, rather than only the drawn metal. The core uses all seven metals, its MIM banks cover most of the north half on Metal5 and TopMetal1, and a wire routed across the RF path or the tanks would couple into them, so no routing over the core is allowed. The obstructions are the block less the pin rectangles, cut into rectangles by KLayout's trapezoid decomposition, and the layout script fails when a piece is not a rectangle, when the drawn core leaves the 331 by 346 um block, or when its pins are not the 14 ports. signoff's lef check passes with 14 pins and no metal outside a PIN or OBS.
+
+Touchstone files
+   ``make touchstone`` ran both modes at the ten corners in 8 s of wall time on 8 cores (20 runs of the touchstone bench). At 24.125 GHz the noise figure at 50 ohm computed from each file's noise block agrees with the noise bench to 0.001 dB at every corner that the read-back runs, and without the T / 290 K rescale it would have read 2.84 dB against 3.30 dB at slow_hbt_fast_rc_hot. The optimum source reflection stays under 0.2 in magnitude at every corner and in both modes (0.192 at fast_cold, nominal mode), so the input match sits close to the noise match and the noise figure at 50 ohm is at most 0.069 dB above NFmin.
+
+Le1 ground return
+   We ran sparam and noise by hand at typical on the extracted core with Le1 raised in a copy of spice/lna.spice, to give the integrator a figure for the ground path of the emitter coil. At 90, 110 and 130 pH S21 at 24.125 GHz is 15.45, 14.85 and 14.29 dB, the lowest in-band S21 15.02, 14.40 and 13.83 dB, the highest in-band S11 -15.33, -16.81 and -16.20 dB, and the noise figure 2.07, 2.14 and 2.22 dB. Each 20 pH of ground return therefore costs about 0.6 dB of gain at typical. The worst corner's lowest in-band S21 (11.61 dB at slow_hbt_fast_rc_hot) leaves 1.61 dB to the limit, and that corner was not run with a longer Le1.
+
+Views
+   ``make views`` took 61 s of wall time on 8 cores, most of it the model bench at ten corners in both modes. The manifest lists 46 files: the GDS, the LEF, the extracted netlist, the top-level netlist, the two model sources, 20 Touchstone files and 20 model parameter files.

@@ -200,8 +200,8 @@ The operating modes, the input rating and the integration views were reviewed ag
    * - E1
      - ngspice's .sp noise is scaled by kT at the circuit temperature, so Touchstone noise parameters would be off away from 27 C (2.84 dB against the noise bench's 3.30 dB at slow_hbt_fast_rc_hot).
      - serious
-     - The Touchstone writer is to multiply Rn and Fmin - 1 by T / 290 K and leave the optimum source reflection alone.
-     - Open. The Touchstone files and their read-back at a typical, a hot and a cold corner come with the integration views, which are not built yet.
+     - The Touchstone writer (benches/touchstone.tcl) multiplies Rn and Fmin - 1 by T / 290 K and leaves the optimum source reflection alone.
+     - tests/touchstone_test.tcl: a matched 3 dB pad gives NFmin 3.00 dB at 290 K and 3.48 dB at 85 C, where ngspice prints 3.00 dB at both. ``make readback`` in CI at tt, slow_hbt_fast_rc_hot and fast_cold in both modes: scikit-rf's noise figure at 50 ohm is within 0.001 dB of the noise bench (3.301 dB at slow_hbt_fast_rc_hot).
    * - E2
      - A rating on vbe_max and vbc_max alone would pass 0 dBm while Q3 reaches 2.06 V of VCE at -10 dBm and fast_cold.
      - serious

@@ -1,4 +1,6 @@
 # lna_core: drawn core of the 24 GHz LNA, from the kit's PCells (run by make layout)
+import os
+
 import pya
 
 # device sizes, keyed by schematic instance
@@ -60,6 +62,27 @@ METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 DRAWING = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0),
            "TM1": (126, 0), "TM2": (134, 0)}
 PIN = {name: (layer, 2) for name, (layer, _) in DRAWING.items()}
+LEF_NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5",
+             "TM1": "TopMetal1", "TM2": "TopMetal2"}
+
+# LEF direction and use of each port
+PORTS = {
+    "RFIN": ("INPUT", "SIGNAL"),
+    "RFOUT": ("OUTPUT", "SIGNAL"),
+    "VCC": ("INOUT", "POWER"),
+    "GND": ("INOUT", "GROUND"),
+    "IB1": ("INPUT", "SIGNAL"),
+    "IB2": ("INPUT", "SIGNAL"),
+    "BX": ("INOUT", "SIGNAL"),
+    "B1": ("INOUT", "SIGNAL"),
+    "E1": ("INOUT", "SIGNAL"),
+    "C1": ("INOUT", "SIGNAL"),
+    "S1": ("INOUT", "SIGNAL"),
+    "E3": ("INOUT", "SIGNAL"),
+    "C2": ("INOUT", "SIGNAL"),
+    "S2": ("INOUT", "SIGNAL"),
+}
+pins = []
 
 # via between METALS[i] and METALS[i + 1]: layer, size, space, enclosure
 VIAS = [((19, 0), 0.19, 0.29, 0.06), ((29, 0), 0.19, 0.29, 0.06),
@@ -115,6 +138,7 @@ def stack(lower, upper, x1, y1, x2, y2):
 
 
 def pin(metal, name, x1, y1, x2, y2):
+    pins.append((name, metal, pya.DBox(x1, y1, x2, y2)))
     rect(metal, x1, y1, x2, y2)
     rect(metal, x1, y1, x2, y2, PIN[metal])
     text = pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
@@ -495,3 +519,50 @@ for row in (row_b, row_c):
         rect("M5", left_plate.right - 1, middle - 5, right_plate.left + 1, middle + 5)
 
 layout.write("build/gds/lna_core.gds")
+
+
+# LEF abstract
+# Every metal that the core uses is obstructed over the whole block but for
+# the pins, because no wire of the level above may cross the RF core.
+def lef_rect(box):
+    return "RECT %.3f %.3f %.3f %.3f ;" % (box.left, box.bottom, box.right, box.top)
+
+
+def write_lef(path):
+    block = pya.DBox(0, 0, WIDTH, HEIGHT)
+    if not top.dbbox().inside(block):
+        raise RuntimeError("drawn core %s is larger than the block %s" % (top.dbbox(), block))
+    if sorted(name for name, _, _ in pins) != sorted(PORTS):
+        raise RuntimeError("drawn pins %s are not the ports %s" % (sorted(name for name, _, _ in pins), sorted(PORTS)))
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             "MACRO lna_core", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", "  FOREIGN lna_core 0 0 ;",
+             "  SIZE %.3f BY %.3f ;" % (WIDTH, HEIGHT), "  SYMMETRY X Y ;"]
+    for name, metal, box in pins:
+        direction, use = PORTS[name]
+        lines += ["  PIN %s" % name, "    DIRECTION %s ;" % direction, "    USE %s ;" % use,
+                  "    PORT", "      LAYER %s ;" % LEF_NAMES[metal], "        " + lef_rect(box),
+                  "    END", "  END %s" % name]
+
+    lines.append("  OBS")
+    unit = layout.dbu
+    for metal in METALS:
+        drawn = pya.Region(top.begin_shapes_rec(layout.layer(*DRAWING[metal])))
+        if drawn.is_empty():
+            continue
+        free = pya.Region(block.to_itype(unit))
+        for _, pin_metal, box in pins:
+            if pin_metal == metal:
+                free -= pya.Region(box.to_itype(unit))
+        lines.append("    LAYER %s ;" % LEF_NAMES[metal])
+        for piece in free.decompose_trapezoids_to_region(pya.Polygon.TD_htrapezoids).each():
+            if not piece.is_box():
+                raise RuntimeError("obstruction on %s is not a rectangle: %s" % (metal, piece))
+            lines.append("      " + lef_rect(piece.bbox().to_dtype(unit)))
+    lines += ["  END", "END lna_core", "", "END LIBRARY"]
+
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as lef:
+        lef.write("\n".join(lines) + "\n")
+
+
+write_lef("build/lef/lna_core.lef")

@@ -81,6 +81,19 @@ proc expect_near {values name expected tolerance} {
     }
 }
 
+proc expect_below {values name limit} {
+    if {![dict exists $values $name]} {
+        error "$name not given"
+    }
+    expect_below_value $name [dict get $values $name] $limit
+}
+
+proc expect_below_value {label value limit} {
+    if {!($value < $limit)} {
+        error "$label = $value, expected below $limit"
+    }
+}
+
 # A failed run exits 1 and prints a message on stderr and no figures.
 # Returns the message.
 proc expect_failure {args} {
@@ -95,6 +108,35 @@ proc expect_failure {args} {
         error "no message on stderr"
     }
     string trim $err
+}
+
+proc expect_failure_with {text args} {
+    set err [expect_failure {*}$args]
+    if {[string first $text $err] < 0} {
+        error "message does not mention '$text': $err"
+    }
+}
+
+# Runs ngspice once per deck in the work folder, where the deck writes its rawfiles
+set simulated [dict create]
+
+proc simulate {deck} {
+    if {![dict exists $::simulated $deck]} {
+        if {[auto_execok ngspice] eq ""} {
+            dict set ::simulated $deck "ngspice is not on PATH"
+        } else {
+            set log [file join $::work [file rootname $deck].log]
+            set here [pwd]
+            cd $::work
+            set status [catch {exec ngspice -b [file join $::cases $deck] >$log 2>@1}]
+            cd $here
+            dict set ::simulated $deck [expr {$status ? "ngspice failed on $deck, see $log" : ""}]
+        }
+    }
+    set problem [dict get $::simulated $deck]
+    if {$problem ne ""} {
+        error $problem
+    }
 }
 
 # Summary

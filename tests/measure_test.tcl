@@ -5,45 +5,8 @@ set script benches/measure.tcl
 set work [file join $root build tests measure-[pid]]
 file delete -force $work
 file mkdir $work
-set simulated [dict create]
 
 # Harness
-
-# Runs ngspice once per deck in the work folder, where the deck writes its rawfiles
-proc simulate {deck} {
-    if {![dict exists $::simulated $deck]} {
-        if {[auto_execok ngspice] eq ""} {
-            dict set ::simulated $deck "ngspice is not on PATH"
-        } else {
-            set log [file join $::work [file rootname $deck].log]
-            set here [pwd]
-            cd $::work
-            set status [catch {exec ngspice -b [file join $::cases $deck] >$log 2>@1}]
-            cd $here
-            dict set ::simulated $deck [expr {$status ? "ngspice failed on $deck, see $log" : ""}]
-        }
-    }
-    set problem [dict get $::simulated $deck]
-    if {$problem ne ""} {
-        error $problem
-    }
-}
-
-proc expect_below {figures name limit} {
-    if {![dict exists $figures $name]} {
-        error "$name not printed"
-    }
-    if {[dict get $figures $name] >= $limit} {
-        error "$name = [dict get $figures $name], expected below $limit"
-    }
-}
-
-proc expect_failure_with {text args} {
-    set err [expect_failure {*}$args]
-    if {[string first $text $err] < 0} {
-        error "message does not mention '$text': $err"
-    }
-}
 
 # Rows of a drive table, after its two comment lines
 proc drive_rows {args} {

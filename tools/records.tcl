@@ -2,6 +2,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools helpers.tcl]
+source [file join $root tools signoff_runs.tcl]
+source [file join $root benches rawfile.tcl]
 cd $root
 
 set SWEEP_CORNERS {tt fast_cold}
@@ -15,7 +17,7 @@ set OVERDRIVE_STEP 2
 
 # bias sweep: both references scaled together from 0.5 to 1.5 times nominal
 set BIAS_CORNERS {tt slow_hbt_fast_rc_hot fast_cold}
-set BIAS_NOMINAL {250 150}
+set BIAS_NOMINAL $NOMINAL_PAIR
 set BIAS_SCALES {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
 set BIAS_BENCHES {sparam noise model tran}
 set BIAS_COLUMNS {
@@ -33,79 +35,6 @@ set BIAS_ROWS {
     {stability sparam mu_min min 1 {} {}}
     {ip1db model ip1db_dbm min -25 dBm {}}
     {power tran power_mw max 18 mW {tt}}
-}
-
-# Corner names of a configuration and the files it includes, in their order
-proc corners {config} {
-    set names {}
-    set text [read_text $config]
-    if {[regexp -line {^include = "([^"]+)"} $text -> included]} {
-        set names [corners $included]
-    }
-    foreach {- name} [regexp -all -inline {\[\[corner\]\]\s*\nname = "([^"]+)"} $text] {
-        lappend names $name
-    }
-    return $names
-}
-
-# Figures of one line that signoff sim printed
-proc parse_figures {line where} {
-    # A long line ends in "and N more", for figures that signoff leaves out
-    regsub { and [0-9]+ more$} $line {} line
-    set figures [dict create]
-    foreach pair [split $line ,] {
-        if {![regexp {^\s*([A-Za-z0-9_]+)=(\S+)\s*$} $pair -> name value]} {
-            fail "unreadable figure '$pair' from $where"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
-# signoff sim exits 1 when a row only misses its limit, which records of a
-# sweep or of a mode with an open row must allow. A run counts only when it
-# finished and measured every row.
-proc signoff_sim {args} {
-    set status [catch {exec signoff sim {*}$args 2>@1} output options]
-    if {$status && ([lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"
-            || [regexp -line {^row \S+, not measured} $output]
-            || ![regexp -line {^Not a sign-off} $output])} {
-        fail "signoff sim [join $args] failed:\n$output"
-    }
-    return $output
-}
-
-# One bench at one corner. Returns the figures and the run folder.
-proc simulate {config bench corner} {
-    set output [signoff_sim $config $bench --corner $corner]
-    if {![regexp -line "^$bench $corner: (.*)\$" $output -> line]} {
-        fail "signoff sim $config $bench --corner $corner printed no figures:\n$output"
-    }
-    set figures [parse_figures $line "$bench at $corner"]
-    set name [file rootname [file tail $config]]
-    set folder [file join build signoff $name.sim.$bench spec $bench $corner]
-    if {![file isdirectory $folder]} {
-        fail "no run folder $folder"
-    }
-    list $figures $folder
-}
-
-proc figure {figures name where} {
-    if {![dict exists $figures $name]} {
-        fail "$where printed no $name"
-    }
-    dict get $figures $name
-}
-
-proc copy_outputs {from to names} {
-    file mkdir $to
-    foreach name $names {
-        set path [file join $from $name]
-        if {![file isfile $path]} {
-            fail "the run wrote no $path"
-        }
-        file copy -force $path [file join $to $name]
-    }
 }
 
 proc record_sweep {} {
@@ -213,69 +142,6 @@ proc record_overdrive {} {
     write_text [file join $folder summary.txt] [join $summary \n]\n
     puts [join $lines \n]
     puts [join $summary \n]
-}
-
-
-# Pairs {row ib1_ua ib2_ua} of the lowgain_ rows of a configuration and its includes
-proc lowgain_rows {config} {
-    set rows {}
-    set text [read_text $config]
-    if {[regexp -line {^include = "([^"]+)"} $text -> included]} {
-        set rows [lowgain_rows $included]
-    }
-    foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
-        set body [string range $text [lindex $block 1]+1 end]
-        regexp {^(.*?)(\n\[|$)} $body -> body
-        if {![regexp -line {^name = "(lowgain_[^"]*)"} $body -> name]} {
-            continue
-        }
-        if {![regexp -line {^at = \{(.*)\}\s*$} $body -> at]} {
-            fail "$config: row $name has no at with the low-gain pair"
-        }
-        set pair {}
-        foreach parameter {ib1_ua ib2_ua} {
-            set pattern [string map [list NAME $parameter] {NAME\s*=\s*(\[[^]]*\]|[^,\}\s]+)}]
-            if {![regexp $pattern $at -> value]} {
-                fail "$config: row $name sets no $parameter in its at"
-            }
-            set value [string trim $value {[] }]
-            if {![is_number $value] || $value <= 0} {
-                fail "$config: row $name sets $parameter to '$value', not one positive number"
-            }
-            lappend pair $value
-        }
-        lappend rows [list $name {*}$pair]
-    }
-    return $rows
-}
-
-# Low-gain pair from the arguments (IB1_UA IB2_UA) or else from the lowgain_
-# rows of signoff/lna.toml. Returns {ib1_ua ib2_ua source}.
-proc lowgain_pair {arguments} {
-    if {[llength $arguments] == 2} {
-        foreach value $arguments {
-            if {![is_number $value] || $value <= 0} {
-                fail "the low-gain pair must be two positive currents in uA, not '$arguments'"
-            }
-        }
-        return [list {*}$arguments "given as LOWGAIN"]
-    }
-    if {[llength $arguments] != 0} {
-        fail "the low-gain pair must be two currents in uA (LOWGAIN=\"IB1_UA IB2_UA\"), not '$arguments'"
-    }
-    set rows [lowgain_rows signoff/lna.toml]
-    if {![llength $rows]} {
-        fail "signoff/lna.toml has no lowgain_ rows, so the low-gain mode has no pair;\
-            give one for a trial as LOWGAIN=\"IB1_UA IB2_UA\""
-    }
-    lassign [lindex $rows 0] first ib1 ib2
-    foreach row $rows {
-        lassign $row name other1 other2
-        if {$other1 != $ib1 || $other2 != $ib2} {
-            fail "lowgain_ rows disagree on the pair: $first at $ib1 and $ib2 uA, $name at $other1 and $other2 uA"
-        }
-    }
-    list $ib1 $ib2 "from the lowgain_ rows of signoff/lna.toml"
 }
 
 # Every bias bench at the sweep's corners at one pair of references. Returns
@@ -468,6 +334,34 @@ proc bias_plot_data {arguments} {
     list $folder $label
 }
 
+# Plot columns from the benches' rawfiles
+proc sparam_columns {path} {
+    set raw [read_rawfile $path]
+    expect_plot $raw "SP Analysis"
+    set lines [list "# frequency_ghz s21_db s11_db s22_db"]
+    foreach frequency [scale $raw frequency] s11 [vector $raw S_1_1] s21 [vector $raw S_2_1] s22 [vector $raw S_2_2] {
+        set row [list [format %.4f [expr {$frequency / 1e9}]]]
+        foreach value [list $s21 $s11 $s22] {
+            lassign $value re im
+            lappend row [format %.4f [expr {20.0 * log10(hypot($re, $im))}]]
+        }
+        lappend lines [join $row " "]
+    }
+    join $lines \n
+}
+
+# F with the standard T0 = 290 K, as the noise bench gives it
+proc noise_columns {path} {
+    set raw [read_rawfile $path]
+    expect_plot $raw "Noise Spectral Density"
+    set lines [list "# frequency_ghz nf_db"]
+    foreach frequency [scale $raw frequency] input [vector $raw inoise_spectrum] {
+        set factor [expr {1.0 + $input ** 2 / (4.0 * 1.380649e-23 * 290.0 * 50.0)}]
+        lappend lines [format "%.4f %.4f" [expr {$frequency / 1e9}] [expr {10.0 * log10($factor)}]]
+    }
+    join $lines \n
+}
+
 proc record_plots {arguments} {
     if {[auto_execok gnuplot] eq ""} {
         fail "gnuplot is not on PATH (Debian's gnuplot-nox)"
@@ -476,7 +370,7 @@ proc record_plots {arguments} {
     foreach corner $::PLOT_CORNERS {
         foreach bench {sparam noise} {
             lassign [simulate signoff/lna.toml $bench $corner] figures folder
-            copy_outputs $folder [file join $data $corner] [list $bench.dat]
+            write_text [file join $data $corner $bench.txt] [${bench}_columns [file join $folder $bench.raw]]\n
         }
         set records [file join $::RECORDS model $corner]
         foreach name {levels.txt sweep.txt} {

@@ -78,7 +78,7 @@ The figures come from the extracted core (capacitance extraction of the drawn `l
 | -18 dBm burst: probe gain 10 ns after | within 0.5 dB | -0.05 dB | -0.08 dB (fast_hbt_slow_rc_hot) |
 | -18 dBm burst: stage currents 10 ns after | within 5% | -1.0%, -0.8% | -2.1%, +2.1% (fast_hbt_slow_rc_cold) |
 
-The drawn core is 331 by 346 um (114,530 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck and an LVS match of 47 devices and 14 ports. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, the stability fault (Cb4 returned to E3 instead of GND, which takes mu to between 0.025 and 0.820) by the stability row at every corner, and the stale Cc fault by LVS. Two items stay open in `signoff/pending`, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. In the low-gain mode the model bench keeps eight of its nine drive levels at fast_cold, where no pair that keeps all nine reaches -19 dBm.
+The drawn core is 331 by 346 um (114,530 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck, an LVS match of 47 devices and 14 ports, and a LEF abstract that passes signoff's lef check. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, the stability fault (Cb4 returned to E3 instead of GND, which takes mu to between 0.025 and 0.820) by the stability row at every corner, and the stale Cc fault by LVS. Two items stay open in `signoff/pending`, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. In the low-gain mode the model bench keeps eight of its nine drive levels at fast_cold, where no pair that keeps all nine reaches -19 dBm.
 
 The input rating aimed at -10 dBm. Q3, whose VCE carries the whole interstage swing, reaches 1.565 V at -17 dBm and 1.635 V at -16 dBm at fast_hbt_slow_rc_cold (`signoff sim` of the overdrive bench on the extracted core), and three recorded attempts to raise that point lost margin on locked rows, so the rating is -18 dBm (doc/design_notes.rst, Overdrive at -10 dBm).
 
@@ -88,24 +88,30 @@ The picture is made by `make picture` from the GDS.
 
 ## Using it
 
-The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout, Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`, and gnuplot (Debian's gnuplot-nox) for `make plots`. Only a last line of `SIGNOFF PASS` from signoff is signed off. While rows are still listed in `signoff/pending`, signoff ends with `SIGNOFF OPEN` and the macro is not signed off.
+The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout, Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`, scikit-rf from PyPI for the Touchstone read-back (`make venv` installs it into build/venv), and gnuplot (Debian's gnuplot-nox) for `make plots`. Only a last line of `SIGNOFF PASS` from signoff is signed off. While rows are still listed in `signoff/pending`, signoff ends with `SIGNOFF OPEN` and the macro is not signed off.
 
 | Command | What it does |
 |---|---|
 | `make netlists` | netlists the six xschem leaves |
-| `make layout` | draws the core into build/gds/lna_core.gds |
+| `make layout` | draws the core into build/gds/lna_core.gds and its LEF abstract into build/lef/lna_core.lef |
 | `make extracted` | extracts the core with `signoff extract` for runs by hand |
 | `make sim` | runs the four benches at typical on the extracted core in plain ngspice, then prints their figures |
-| `make check` | the tests of the measurements, the fit and the model, then `signoff run` on each configuration in `signoff/`, then `signoff/pending` (the test command) |
+| `make check` | the tests of the measurements, the fit, the model and the Touchstone writer, then `signoff run` on each configuration in `signoff/`, the Touchstone read-back, then `signoff/pending` (the test command) |
 | `make supply-check` | sparam with VCC held ideal beside the real network, failing over 0.1 dB |
 | `make picture` | the layout picture doc/lna_core_layout.png |
 | `make p1db-sweep` | the model's input P1dB against a 1 dB drive sweep of the transistors at tt and fast_cold, failing over 0.5 dB |
 | `make model-records` | the model fitted at every corner, with its AM-AM and AM-PM curves, in build/records/model |
 | `make overdrive-sweep` | the overdrive bench from -20 to 0 dBm at tt, fast_cold and slow_cold, with the level at which each limit is first passed, in build/records/overdrive |
 | `make bias-sweep` | both references scaled together from 0.5 to 1.5 times nominal, and the low-gain pair, at tt, slow_hbt_fast_rc_hot and fast_cold, in build/records/bias_sweep |
+| `make venv` | a Python environment in build/venv with scikit-rf, for the read-back |
+| `make touchstone` | the Touchstone files with noise parameters of both modes at every corner, in build/touchstone |
+| `make readback` | scikit-rf reads the tt, slow_hbt_fast_rc_hot and fast_cold files back, against the sparam and noise benches |
+| `make views` | every view for integration (GDS, LEF, extracted netlist, Touchstone files, model parameters) in build/views, with a manifest |
 | `make plots` | the datasheet's curves in doc/ (installs Debian's gnuplot-nox if it is missing), the bias plot after `make bias-sweep` |
 
-Each bench is a plain ngspice deck in `benches/` that also runs by hand at typical on the extracted core (`cd build/sim/X && ngspice -b ../../../benches/X.spice` with the kit's `.spiceinit` beside it, after `make extracted`). `benches/measure.tcl` turns the rawfiles that the decks write into figures (S-parameters and mu, noise figure and each device's share, transient gain, power and ring-down, the probe gain before and after an overdrive burst, and the table of drive levels). The model bench `benches/model.tcl` is a command bench: signoff runs it at each corner, and it simulates the extracted core, fits the model with `model/fit.tcl` and measures the model in Icarus.
+For integration, set `PDK_ROOT` and run `make venv` once, then `make views`. The datasheet's Integration section gives the pin positions, where the coils go, and how to use each view.
+
+Each bench is a plain ngspice deck in `benches/` that also runs by hand at typical on the extracted core (`cd build/sim/X && ngspice -b ../../../benches/X.spice` with the kit's `.spiceinit` beside it, after `make extracted`). `benches/measure.tcl` turns the rawfiles that the decks write into figures, through the one rawfile reader in `benches/rawfile.tcl` (S-parameters and mu, noise figure and each device's share, transient gain, power and ring-down, the probe gain before and after an overdrive burst, and the table of drive levels). The model bench `benches/model.tcl` is a command bench: signoff runs it at each corner, and it simulates the extracted core, fits the model with `model/fit.tcl` and measures the model in Icarus.
 
 ## Files
 
@@ -114,10 +120,10 @@ Each bench is a plain ngspice deck in `benches/` that also runs by hand at typic
 | `xschem/` | the six leaf schematics and the netlisting rc |
 | `spice/lna_core.spice` | the core: leaves, cascode bias and bulk decoupling |
 | `spice/lna.spice` | the macro: core, coil model, coils and their leads |
-| `layout/` | `lna_core.py`, which draws the core, and `picture.py` |
-| `benches/` | sparam, noise, tran, core_dc and overdrive decks, the model bench, the netlist and supply includes, the supply check, `measure.tcl` |
+| `layout/` | `lna_core.py`, which draws the core and writes its LEF abstract, and `picture.py` |
+| `benches/` | sparam, noise, tran, core_dc, overdrive and touchstone decks, the model bench, the netlist and supply includes, the supply check, `measure.tcl`, the rawfile reader `rawfile.tcl` and the Touchstone writer `touchstone.tcl` |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench, the harness that the model bench runs, and `fit.tcl` (the compression fit and the P1dB search) |
-| `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`), and `helpers.tcl`, the number and file helpers of the Tcl scripts |
+| `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`), the views (`views.tcl` and the Touchstone bench's configuration `touchstone.toml`), `signoff_runs.tcl` for the scripts' signoff sim runs, and `helpers.tcl`, the number and file helpers of the Tcl scripts |
 | `signoff/` | `lna.toml` (the whole amplifier on the extracted core), `lna_core.toml` (the drawn core), the locked `lna.limits.toml` and `pending` |
-| `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles, of `fit.tcl` on synthetic drive levels and sweeps, and of the model (its testbench on every parameter case, garbled files that must stop it), their shared `harness.tcl`, and the planted faults |
+| `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles, of `fit.tcl` on synthetic drive levels and sweeps, of the model (its testbench on every parameter case, garbled files that must stop it) and of the Touchstone writer on pads and a lossy network, their shared `harness.tcl`, the scikit-rf read-back `touchstone_readback.py`, and the planted faults |
 | `doc/` | the datasheet with its plots, design notes, the design review and the layout picture |
