@@ -580,7 +580,7 @@ Each reference is a current into its pin, from a source tied to VCC such as a PM
 Touchstone files
 ~~~~~~~~~~~~~~~~
 
-``make touchstone`` writes ``build/touchstone/lna_MODE_CORNER.s2p`` for the nominal and low-gain modes at each of the ten corners, from the extracted core with its coil models, leads and supply feed (``signoff sim tools/touchstone.toml touchstone`` at each corner, and ``benches/touchstone.tcl``). Port 1 is RFIN and port 2 is RFOUT, both referred to 50 ohm. Each file is Touchstone 1.1 with the option line ``# GHz S MA R 50``. It holds S-parameters from 1 to 75 GHz in 0.125 GHz steps, from the same sp analysis as the sparam bench, and a noise block from 18 to 30 GHz with NFmin in dB, the optimum source reflection in magnitude and angle, and Rn normalised to 50 ohm. Comment lines at the top name the corner, its temperature and supply, and the reference currents.
+``make touchstone`` writes ``build/touchstone/lna_MODE_CORNER.s2p`` for the nominal and low-gain modes at each of the ten corners, from the extracted core with its coil models, leads and supply feed (``signoff sim tools/touchstone.toml touchstone`` at each corner, and ``benches/touchstone.tcl``). Port 1 is RFIN and port 2 is RFOUT, both referred to 50 ohm. Each file is Touchstone 1.1 with the option line ``# GHz S MA R 50``. It holds S-parameters from 1 to 75 GHz in 0.125 GHz steps, from an sp analysis with the sparam bench's grid and ports, and a noise block from 18 to 30 GHz with NFmin in dB, the optimum source reflection in magnitude and angle, and Rn normalised to 50 ohm. Comment lines at the top name the corner, its temperature and supply, and the reference currents.
 
 ngspice scales its sp noise by kT at the circuit temperature instead of at 290 K, so the writer multiplies Rn and Fmin - 1 by T / 290 K and leaves the optimum reflection as it is. The files therefore follow the standard definition with T0 = 290 K at every temperature, as the noise bench does. In CI, scikit-rf reads back the typical, slow_hbt_fast_rc_hot and fast_cold files of both modes (``make readback``), and its S21 and noise figure at a 50 ohm source agree with the sparam and noise benches of the same corner within 0.05 and 0.1 dB.
 
