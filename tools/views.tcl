@@ -99,6 +99,14 @@ proc readback {} {
     }
 }
 
+proc copy_view {source target} {
+    if {![file isfile $source]} {
+        fail "no $source to copy into the views"
+    }
+    file mkdir [file dirname $target]
+    file copy -force $source $target
+}
+
 # Model parameters of every corner and mode
 proc model_views {folder} {
     set corners [corners signoff/lna.toml]
@@ -112,8 +120,7 @@ proc model_views {folder} {
         foreach corner $corners {
             lassign [pair_run $output $out model $corner $ib1 $ib2] figures run
             set target [file join $folder model lna_model_${name}_$corner.txt]
-            copy_outputs $run [file dirname $target] params.txt
-            file rename -force [file join [file dirname $target] params.txt] $target
+            copy_view [file join $run params.txt] $target
             lappend made [list $target "model parameters, $name mode (IB1 $ib1 uA, IB2 $ib2 uA), $corner" \
                 "signoff sim signoff/lna.toml model --corner $corner --at ib1_ua=$ib1 --at ib2_ua=$ib2 (benches/model.tcl on the extracted core)"]
         }
@@ -134,23 +141,15 @@ proc make_views {} {
         model/lna_model_pkg.sv model/lna_model_pkg.sv "real-number model package and parameter reader" "committed source"
         model/lna_model.sv model/lna_model.sv "real-number model" "committed source"
     } {
-        if {![file isfile $source]} {
-            fail "no $source to copy into the views"
-        }
-        file mkdir [file dirname [file join $folder $target]]
-        file copy -force $source [file join $folder $target]
+        copy_view $source [file join $folder $target]
         lappend entries [list [file join $folder $target] $what $run]
     }
     foreach mode [modes] {
         lassign $mode name ib1 ib2
         foreach corner [corners tools/touchstone.toml] {
             set source [touchstone_name $name $corner]
-            if {![file isfile $source]} {
-                fail "no $source, run make touchstone first"
-            }
             set target [file join $folder touchstone [file tail $source]]
-            file mkdir [file dirname $target]
-            file copy -force $source $target
+            copy_view $source $target
             lappend entries [list $target "Touchstone 1.1, S 1 to 75 GHz, noise 18 to 30 GHz, $name mode (IB1 $ib1 uA, IB2 $ib2 uA), $corner" \
                 "signoff sim tools/touchstone.toml touchstone --corner $corner --at ib1_ua=$ib1 --at ib2_ua=$ib2 (make touchstone)"]
         }
