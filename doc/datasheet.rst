@@ -573,7 +573,7 @@ The emitter coils end on ground. Le1 is only 90 pH, of the order of a few tens o
 Supply and references
 ~~~~~~~~~~~~~~~~~~~~~
 
-VCC is fed from a pad. The benches model the feed as 1 nH and 0.2 ohm of bond wire with 100 pF on the board, and the core carries its own 64 pF of damped bulk decoupling. With that feed, holding VCC ideal moves S21 by 0.007 dB at most (``make supply-check``), so the macro needs no further decoupling at its pin. The collector coils draw their current through S1 and S2 from on-die resistors on VCC, and the core's GND pin carries the whole supply current (4.46 mA at typical).
+VCC is fed from a pad. The benches model the feed as 1 nH and 0.2 ohm of bond wire with 100 pF on the board, and the core carries its own 64 pF of damped bulk decoupling. With that feed, holding VCC ideal moves S21 by 0.007 dB at most (``make supply-check`` at typical on the extracted core), so the macro needs no further decoupling at its pin. The collector coils draw their current through S1 and S2 from on-die resistors on VCC, and the core's GND pin carries the whole supply current (4.46 mA at typical, ``signoff sim`` of core_dc on the extracted core).
 
 Each reference is a current into its pin, from a source tied to VCC such as a PMOS mirror output. The pin sits at one VBE above its emitter resistor, 0.83 V at typical and 0.90 V at slow_cold (core_dc run by hand at those corners, extracted core), so a source from a 1.8 V supply keeps about 0.9 V of compliance. The benches feed each pin through a Norton source of 200 kohm to the supply, and the stage currents follow the pin currents one to ten (Electrical characteristics).
 
@@ -586,7 +586,7 @@ ngspice scales its sp noise by kT at the circuit temperature instead of at 290 K
 
 A simulator that reads Touchstone noise data (scikit-rf, Qucs-S or a commercial RF tool) can use the files directly, for example ``skrf.Network("lna_nominal_tt.s2p").nf(50)``. They describe the macro with the coil models of this datasheet. A chip with other coils must simulate ``extracted/lna_core.spice`` with its own coil models instead.
 
-The figures at 24.125 GHz in ``build/touchstone/summary.txt`` of the run behind this section were:
+The figures at 24.125 GHz below are from ``build/touchstone/summary.txt`` of ``make touchstone`` in the clean-clone ``.ci/run``, on the extracted core with the coil models:
 
 .. list-table::
    :header-rows: 1

@@ -154,14 +154,7 @@ proc bias_point {ib1 ib2 folder} {
     set results [dict create]
     foreach corner $::BIAS_CORNERS {
         foreach bench $::BIAS_BENCHES {
-            set where "$bench at $corner, IB1 $ib1 uA and IB2 $ib2 uA"
-            if {![regexp -line "^$bench $corner ib1_ua=\\S+ ib2_ua=\\S+: (.*)\$" $output -> line]} {
-                fail "signoff sim printed no figures of $where:\n$output"
-            }
-            if {![regexp {^[A-Za-z0-9_]+=} $line]} {
-                fail "no figures of $where: $line"
-            }
-            dict set results $corner $bench [parse_figures $line $where]
+            dict set results $corner $bench [lindex [pair_run $output $folder $bench $corner $ib1 $ib2] 0]
         }
     }
     return $results

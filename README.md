@@ -78,7 +78,7 @@ The figures come from the extracted core (capacitance extraction of the drawn `l
 | -18 dBm burst: probe gain 10 ns after | within 0.5 dB | -0.05 dB | -0.08 dB (fast_hbt_slow_rc_hot) |
 | -18 dBm burst: stage currents 10 ns after | within 5% | -1.0%, -0.8% | -2.1%, +2.1% (fast_hbt_slow_rc_cold) |
 
-The drawn core is 331 by 346 um (114,530 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck, an LVS match of 47 devices and 14 ports, and a LEF abstract that passes signoff's lef check. In the same run scikit-rf read back the Touchstone files of tt, slow_hbt_fast_rc_hot and fast_cold in both modes (`make readback`), and its S21 and its noise figure at a 50 ohm source matched the sparam and noise benches within 0.001 dB. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, the stability fault (Cb4 returned to E3 instead of GND, which takes mu to between 0.025 and 0.820) by the stability row at every corner, and the stale Cc fault by LVS. Two items stay open in `signoff/pending`, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. In the low-gain mode the model bench keeps eight of its nine drive levels at fast_cold, where no pair that keeps all nine reaches -19 dBm.
+The drawn core is 331 by 346 um (114,530 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck, an LVS match of 47 devices and 14 ports, and a LEF abstract that passes signoff's lef check. In the clean-clone `.ci/run`, scikit-rf read back the Touchstone files (from the extracted core with its coil models) of tt, slow_hbt_fast_rc_hot and fast_cold in both modes (`make readback`), and its S21 and its noise figure at a 50 ohm source matched the sparam and noise benches within 0.001 dB. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, the stability fault (Cb4 returned to E3 instead of GND, which takes mu to between 0.025 and 0.820) by the stability row at every corner, and the stale Cc fault by LVS. Two items stay open in `signoff/pending`, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. In the low-gain mode the model bench keeps eight of its nine drive levels at fast_cold, where no pair that keeps all nine reaches -19 dBm.
 
 The input rating aimed at -10 dBm. Q3, whose VCE carries the whole interstage swing, reaches 1.565 V at -17 dBm and 1.635 V at -16 dBm at fast_hbt_slow_rc_cold (`signoff sim` of the overdrive bench on the extracted core), and three recorded attempts to raise that point lost margin on locked rows, so the rating is -18 dBm (doc/design_notes.rst, Overdrive at -10 dBm).
 
