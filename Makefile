@@ -15,7 +15,7 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all netlists lvs-netlist layout extracted picture sim check test signoff supply-check \
-    p1db-sweep model-records overdrive-sweep bias-sweep plots touchstone venv readback views clean
+    p1db-sweep model-records overdrive-sweep bias-sweep coil-sweep plots touchstone venv readback views clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -51,10 +51,14 @@ build/gds/lna_core.gds build/lef/lna_core.lef &: layout/lna_core.py
 	@for view in build/gds/lna_core.gds build/lef/lna_core.lef; do test -s $$view || { echo "$$view: not written"; exit 1; }; done
 
 # extracted core for runs by hand (signoff extracts its own)
-extracted: build/extracted/lna_core.spice
+extracted: build/extracted/lna_core.spice build/extracted/lna_core.names
 
 build/extracted/lna_core.spice: build/gds/lna_core.gds build/lvs/lna_core.spice signoff/lna_core.toml
 	signoff extract signoff/lna_core.toml lna_core
+
+# schematic names of the extracted devices, for the noise shares
+build/extracted/lna_core.names: build/extracted/lna_core.spice build/lvs/lna_core.spice tools/device_names.tcl
+	tclsh tools/device_names.tcl $(word 1,$^) $(word 2,$^) $@
 
 # picture of the drawn core for the README (committed)
 picture: doc/lna_core_layout.png
@@ -132,7 +136,12 @@ overdrive-sweep: extracted
 bias-sweep: extracted
 	tclsh tools/records.tcl bias $(LOWGAIN)
 
-# datasheet curves (committed), from Debian's gnuplot-nox
+# each coil's scale, Q, own capacitance and DC share alone at five corners
+coil-sweep: extracted
+	tclsh tools/records.tcl coils
+
+# datasheet curves (committed), from Debian's gnuplot-nox, and the bias and
+# coil plots from the records of their sweeps
 plots: model-records
 	@command -v gnuplot > /dev/null || { apt-get update && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }

@@ -24,7 +24,7 @@ let i_stage2_ma = 1e3 * i(l.xlna.xcoils.xle2.l1)
 * collector-emitter voltages
 let vce_q1 = v(xlna.xcore.x1) - v(xlna.e1)
 let vce_q2 = v(xlna.c1) - v(xlna.xcore.x1)
-let vce_q3 = v(xlna.xcore.x3) - v(xlna.e3)
+let vce_q3 = v(xlna.xcore.x3) - v(xlna.xcore.xstage2_eq)
 let vce_q4 = v(xlna.c2) - v(xlna.xcore.x3)
 
 let supply_ma = -1e3 * i(vsup)

@@ -30,6 +30,10 @@ set SHARE_FLOOR 1e-4
 set SHARE_SUM_LOW 0.98
 set SHARE_SUM_HIGH 1.02
 
+# Instance paths of the macro and its extracted core in the noise deck
+set MACRO_PATH xlna
+set CORE_PATH {xlna xcore}
+
 # Tone window
 set MIN_PERIODS 10
 set MIN_SAMPLES_PER_PERIOD 20
@@ -172,7 +176,144 @@ proc figure_safe {text} {
     string trim $text _
 }
 
-proc measure_noise {path} {
+# Device map of tools/device_names.tcl, by extracted name in lower case:
+# the schematic name, the model, the words of the extracted line and the
+# extracted name as written
+proc read_device_names {path} {
+    if {![file readable $path]} {
+        fail "$path: device map not found"
+    }
+    set names [dict create]
+    set shorts [dict create]
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set model [lindex [lsearch -all -inline -not -glob $words *=*] end]
+        if {[llength $words] < 4 || [lsearch -exact [lrange $words 2 end] $model] < 0} {
+            fail "$path:$number: not a device line: $line"
+        }
+        lassign $words instance short
+        if {[dict exists $names [string tolower $instance]] || [dict exists $shorts $short]} {
+            fail "$path:$number: $instance or $short is listed twice"
+        }
+        dict set shorts $short {}
+        dict set names [string tolower $instance] \
+            [list $short [string tolower $model] [lrange $words 2 end] $instance]
+    }
+    if {[dict size $names] == 0} {
+        fail "$path: no devices in the device map"
+    }
+    return $names
+}
+
+# Every line that the map lists must be in the netlist exactly as recorded,
+# because the extraction renumbers its devices whenever the layout changes.
+proc check_device_lines {names map netlist} {
+    if {![file readable $netlist]} {
+        fail "$netlist: netlist not found"
+    }
+
+    # Words after the name of each element, continuations joined
+    set elements {}
+    foreach line [split [read_text $netlist] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
+            continue
+        }
+        if {[string index [lindex $words 0] 0] eq "+"} {
+            if {[llength $elements] > 0} {
+                lset elements end [concat [lindex $elements end] [string range [join $words] 1 end]]
+            }
+            continue
+        }
+        lappend elements $words
+    }
+    set found [dict create]
+    foreach words $elements {
+        set key [string tolower [lindex $words 0]]
+        if {![string match .* $key]} {
+            dict lappend found $key [lrange $words 1 end]
+        }
+    }
+
+    dict for {key entry} $names {
+        lassign $entry short model recorded instance
+        if {![dict exists $found $key]} {
+            fail "$netlist has no $instance, so $map was made from another extraction"
+        }
+        set lines [dict get $found $key]
+        if {[llength $lines] > 1} {
+            fail "$netlist holds $instance more than once, so $map can't name its devices"
+        }
+        set line [lindex $lines 0]
+        if {$line ne $recorded} {
+            fail "$netlist has $instance [join $line] where $map recorded $instance [join $recorded],\
+                so the map was made from another extraction"
+        }
+    }
+}
+
+# Share names on the schematic for ngspice's source names. A core device
+# (q.xlna.xcore.x38.qnpn13g2) takes its name from the map, and a device with
+# several sources adds the element's name (rsub) to all but the kit model's own
+# (qnpn13g2). The extraction's own elements in the core (Rfloat) become
+# parasitic_ and their name, the rest of the macro goes by instance path
+# (coils_lb_rdc), and the deck's elements keep their names.
+proc schematic_share_names {path sources names} {
+    set core_depth [llength $::CORE_PATH]
+    set sources_of [dict create]
+    foreach source $sources {
+        set parts [lrange [split $source .] 1 end]
+        if {[lrange $parts 0 $core_depth-1] eq $::CORE_PATH && [llength $parts] > $core_depth + 1} {
+            dict incr sources_of [lindex $parts $core_depth]
+        }
+    }
+
+    set labels {}
+    foreach source $sources {
+        set parts [split $source .]
+        if {[llength $parts] == 1} {
+            lappend labels [figure_safe $source]
+            continue
+        }
+        set parts [lrange $parts 1 end]
+        if {[lrange $parts 0 $core_depth-1] eq $::CORE_PATH} {
+            set inside [lrange $parts $core_depth end]
+            if {[llength $inside] == 1} {
+                lappend labels [figure_safe parasitic_[lindex $inside 0]]
+                continue
+            }
+            set instance [lindex $inside 0]
+            if {![dict exists $names $instance]} {
+                fail "$path: noise source $source belongs to $instance, which the device map does not list"
+            }
+            lassign [dict get $names $instance] short model
+            set element [join [lrange $inside 1 end] _]
+            if {[dict get $sources_of $instance] == 1
+                    || ([llength $inside] == 2 && [string range $element 1 end] eq $model)} {
+                lappend labels [figure_safe $short]
+            } else {
+                lappend labels [figure_safe ${short}_$element]
+            }
+            continue
+        }
+        if {[lindex $parts 0] eq $::MACRO_PATH} {
+            set parts [lrange $parts 1 end]
+        }
+        set instances [lmap part [lrange $parts 0 end-1] {regsub {^x} $part {}}]
+        lappend labels [figure_safe [join [concat $instances [lindex $parts end]] _]]
+    }
+    return $labels
+}
+
+# Noise figure and each device's share of the output noise power. With a
+# device map, the shares are named on the schematic.
+proc measure_noise {path {device_names {}}} {
     set raw [read_rawfile $path]
     expect_plot $raw "Noise Spectral Density"
     if {[dict get $raw complex]} {
@@ -245,11 +386,16 @@ proc measure_noise {path} {
     }
 
     # Shares
+    set sources [lmap {name density} $totals {string range $name [string length onoise_] end}]
+    if {[dict size $device_names] > 0} {
+        set labels [schematic_share_names $path $sources $device_names]
+    } else {
+        set labels [lmap source $sources {figure_safe $source}]
+    }
     set shares {}
     set sum 0.0
     set seen [dict create rest {}]
-    foreach {name density} $totals {
-        set device [figure_safe [string range $name [string length onoise_] end]]
+    foreach {name density} $totals device $labels {
         if {$device eq "" || [dict exists $seen $device]} {
             fail "$path: device '$name' has no figure name of its own"
         }
@@ -272,6 +418,35 @@ proc measure_noise {path} {
     }
     lappend figures [list share_rest $rest %.4g]
     return $figures
+}
+
+# Options of the noise command: a device map and the netlist it must fit,
+# both or neither
+proc parse_noise_options {words} {
+    set options [dict create]
+    while {[llength $words] > 0} {
+        set words [lassign $words option]
+        if {$option ni {-names -netlist}} {
+            fail "unknown option '$option'"
+        }
+        if {[dict exists $options $option]} {
+            fail "option $option given twice"
+        }
+        if {[llength $words] == 0} {
+            fail "option $option needs a file"
+        }
+        set words [lassign $words value]
+        dict set options $option $value
+    }
+    if {[dict size $options] == 1} {
+        fail "options -names and -netlist go together"
+    }
+    if {[dict size $options] == 0} {
+        return {}
+    }
+    set names [read_device_names [dict get $options -names]]
+    check_device_lines $names [dict get $options -names] [dict get $options -netlist]
+    return $names
 }
 
 # Transient
@@ -611,7 +786,8 @@ proc measure_drive {path words} {
 # Command line
 
 proc main {arguments} {
-    set usage "usage: measure.tcl sparam|noise FILE.raw\
+    set usage "usage: measure.tcl sparam FILE.raw\
+        | noise FILE.raw \[-names FILE.names -netlist CELLS.spice\]\
         | tran FILE.raw -f0 HZ -rs OHM -rl OHM -quiet T1 T2 -tone T3 T4 -silent T5 T6\
         | probe FILE.raw -f0 HZ -rs OHM -rl OHM -before T1 T2 -after T3 T4\
         | drive FILE.raw -f0 HZ -rs OHM -rl OHM -level T1 T2 -level T3 T4 -level T5 T6 ..."
@@ -620,11 +796,14 @@ proc main {arguments} {
         fail $usage
     }
     switch -- $command {
-        sparam - noise {
+        sparam {
             if {[llength $words] > 0} {
                 fail $usage
             }
-            set figures [measure_$command $path]
+            set figures [measure_sparam $path]
+        }
+        noise {
+            set figures [measure_noise $path [parse_noise_options $words]]
         }
         tran {
             set figures [measure_tran $path $words]

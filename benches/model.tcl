@@ -128,8 +128,8 @@ Bvbe_q1 vbe_q1 0 v = v(xlna.b1) - v(xlna.e1)
 Bvce_q1 vce_q1 0 v = v(xlna.xcore.x1) - v(xlna.e1)
 Bvbe_q2 vbe_q2 0 v = v(xlna.xcore.xstage1_cb) - v(xlna.xcore.x1)
 Bvce_q2 vce_q2 0 v = v(xlna.c1) - v(xlna.xcore.x1)
-Bvbe_q3 vbe_q3 0 v = v(xlna.xcore.b3) - v(xlna.e3)
-Bvce_q3 vce_q3 0 v = v(xlna.xcore.x3) - v(xlna.e3)
+Bvbe_q3 vbe_q3 0 v = v(xlna.xcore.b3) - v(xlna.xcore.xstage2_eq)
+Bvce_q3 vce_q3 0 v = v(xlna.xcore.x3) - v(xlna.xcore.xstage2_eq)
 Bvbe_q4 vbe_q4 0 v = v(xlna.xcore.xstage2_cb) - v(xlna.xcore.x3)
 Bvce_q4 vce_q4 0 v = v(xlna.c2) - v(xlna.xcore.x3)
 
@@ -158,6 +158,27 @@ proc window {s21_db count step} {
     return $levels
 }
 
+# Names of the macro's global parameters, the coil properties among them
+proc macro_parameters {} {
+    set names {}
+    set inside 0
+    foreach line [split [read_text [file join $::root spice lna.spice]] \n] {
+        if {[regexp -nocase {^\.subckt\s} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {!$inside && [regexp -nocase {^\.param\s+(.*)$} $line -> assignments]} {
+            foreach {- name} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=} $assignments] {
+                lappend names [string tolower $name]
+            }
+        }
+    }
+    if {![llength $names]} {
+        fail "spice/lna.spice declares no global parameter"
+    }
+    return $names
+}
+
 proc main {mode} {
     if {$mode ni {model sweep}} {
         fail "usage: model.tcl ?model|sweep?"
@@ -175,13 +196,15 @@ proc main {mode} {
     cd $folder
     file copy -force $kit .spiceinit
 
-    # References of the operating mode, nominal where none is set
+    # References of the operating mode and the coil properties, the macro's
+    # own defaults where none is set
     set references ""
-    foreach name {ib1_ua ib2_ua} {
+    foreach name [concat {ib1_ua ib2_ua} [macro_parameters]] {
         set variable SIGNOFF_[string toupper $name]
         if {[info exists ::env($variable)] && $::env($variable) ne ""} {
-            if {![is_number $::env($variable)] || $::env($variable) <= 0} {
-                fail "$variable is not a positive number: $::env($variable)"
+            if {![is_number $::env($variable)] || $::env($variable) < 0
+                    || ($name in {ib1_ua ib2_ua} && $::env($variable) == 0)} {
+                fail "$variable is not a number the macro takes: $::env($variable)"
             }
             append references " $name=$::env($variable)"
         }

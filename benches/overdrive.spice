@@ -30,8 +30,8 @@ Bvcb_q1 vcb_q1 0 v = v(xlna.xcore.x1) - v(xlna.b1)
 Bvbe_q2 vbe_q2 0 v = abs(v(xlna.xcore.xstage1_cb) - v(xlna.xcore.x1))
 Bvce_q2 vce_q2 0 v = v(xlna.c1) - v(xlna.xcore.x1)
 Bvcb_q2 vcb_q2 0 v = v(xlna.c1) - v(xlna.xcore.xstage1_cb)
-Bvbe_q3 vbe_q3 0 v = abs(v(xlna.xcore.b3) - v(xlna.e3))
-Bvce_q3 vce_q3 0 v = v(xlna.xcore.x3) - v(xlna.e3)
+Bvbe_q3 vbe_q3 0 v = abs(v(xlna.xcore.b3) - v(xlna.xcore.xstage2_eq))
+Bvce_q3 vce_q3 0 v = v(xlna.xcore.x3) - v(xlna.xcore.xstage2_eq)
 Bvcb_q3 vcb_q3 0 v = v(xlna.xcore.x3) - v(xlna.xcore.b3)
 Bvbe_q4 vbe_q4 0 v = abs(v(xlna.xcore.xstage2_cb) - v(xlna.xcore.x3))
 Bvce_q4 vce_q4 0 v = v(xlna.c2) - v(xlna.xcore.x3)

@@ -262,3 +262,64 @@ Le1 ground return
 
 Views
    ``make views`` took 61 s of wall time on 8 cores, most of it the model bench at ten corners in both modes. The manifest lists 46 files: the GDS, the LEF, the extracted netlist, the top-level netlist, the two model sources, 20 Touchstone files and 20 model parameter files.
+
+Coil requirements
+-----------------
+
+The coils are the integrator's to build, so the coil model now takes every property of a spiral that moves a row, and the bias no longer leans on the coils' resistance. The figures in this section come from ``signoff sim signoff/lna.toml BENCH`` with ``--at`` on the extracted core, or from scratch copies of the extracted netlist rerun in signoff's own run folders, and they say which.
+
+Coil model
+   Each coil in spice/lna.spice is its inductance in series with a DC resistance and with an RF loss, a resistor across a small inductor with its corner at 24.125 GHz. At 24.125 GHz the two together give the coil its Q, and below the band the RF part falls as the square of the frequency, faster than a spiral's, so mu at 1 to 10 GHz is never judged with a coil lossier than a real one. Each terminal has its own capacitance to GND, and each coil has its own Q, scale, DC resistance and capacitance, defaulting to one set for all five. The DC resistance is given as a share of the coil's loss at Q = 15, and the default is a quarter, the middle of the range that the datasheet allows. With the share at 1 the model is the old constant resistor, and sparam, noise and core_dc at typical gave the old figures to the last printed digit (15.023 dB, 2.0745 dB, 2.5003 and 1.5007 mA). A DC resistance above a coil's whole loss has no coil behind it, and the model stops the run with a NaN. The model bench reads every global parameter of spice/lna.spice from the environment, so the model rows run with the same coils as the benches.
+
+Stage currents on the coils' DC resistance
+   With the old mirrors and a coil of no DC resistance, stage 2 ran at 2.06 mA at typical and 2.56 mA at fast_cold, and its ratio reached 1.73 at fast_hbt_slow_rc_cold, because mirror 2's 103 ohm reference resistor had been trimmed to Le2's 11.6 ohm. Stage 1 moved by at most 7%, since Le1's drop is about 2 mV. We tried a ballast in series with Q3's emitter, with ten times its value in mirror 2's reference (the same length at a tenth of the width, so the ratio holds over the resistor corners), on scratch copies of the extracted core with Le2 at 1.15 nH. The ratio range is over the ten corners at no DC resistance and at half the loss, and the RF figures are at a quarter of it:
+
+   ==================  ==============  ===============  ============  ====================  ==================
+   Ballast             Stage-2 ratio   Lowest S21, tt   NF, tt        Lowest S21, worst     NF, worst
+   ==================  ==============  ===============  ============  ====================  ==================
+   20 ohm              0.919 to 1.068  14.89 dB         2.076 dB      11.48 dB              3.318 dB
+   30 ohm              0.925 to 1.049  14.78 dB         2.086 dB      11.39 dB              3.334 dB
+   43 ohm              0.929 to 1.035  14.64 dB         2.098 dB      11.27 dB              3.355 dB
+   64 ohm              0.934 to 1.022  14.40 dB         2.119 dB      11.08 dB              3.389 dB
+   43 ohm, 1.35 pF     as 43 ohm       14.93 dB         2.066 dB      11.54 dB              3.300 dB
+   ==================  ==============  ===============  ============  ====================  ==================
+
+   The worst corner is slow_hbt_fast_rc_hot. A MIM across the ballast wins back 0.3 dB, but it hangs 1.35 pF and its bottom plate on Q3's emitter, where every femtofarad detunes Le2. We chose 30 ohm with no bypass, which drops 45 mV at 1.5 mA and leaves the mirror five times the largest coil drop (8.7 mV), and we lowered Le2 to 1.05 nH to give stage 2 its gain back. Mirror 1 keeps its own reference resistor, now 2 ohm, ten times Le1's DC resistance in the middle of the range. Both references were trimmed once more so that the stages run at 2.52 and 1.51 mA at typical with the default coils, which keeps the power at 8.97 mW, under the 9 mW budget. rppd's minimum length of 0.5 um made the 2 ohm resistor 100 um wide.
+
+   In the sign-off run the ratios stay within 0.955 to 1.023 (stage 1) and 0.921 to 1.028 (stage 2) at both ends of the DC resistance, the stage currents within 2.43 to 2.63 and 1.42 to 1.61 mA, and Q3's VCE, now taken at its own emitter, is at least 0.573 V (slow_cold). Against the design before the ballast, the lowest in-band S21 moved from 15.02 to 14.96 dB at typical and from 11.61 to 11.56 dB at worst, the noise figure from 2.07 to 2.10 dB and from 3.30 to 3.35 dB, and the input P1dB from -22.49 to -22.66 dBm at worst (model). Q3's VCE at slow_cold fell by 35 mV. The old figure was taken to the E3 pin and included the coil's drop.
+
+   The note under Tuning knobs that mirror 2's Re must be trimmed after every change of Le2 no longer holds, since the reference now follows the ballast.
+
+Ballast drawn too large
+   The first drawing of the ballast put a 10 um wide strip of Metal1 over its lower contact and a 5 by 5.4 um stack to TopMetal2, and a long Metal2 bar above it. Extraction gave 4.7 fF on Q3's emitter and 7.0 fF on E3, against 6.4 fF on E3 alone before, and the lowest in-band S21 fell by 0.8 dB at typical against the scratch trial (14.23 against 15.02 dB). The ballast now sits right under Q3, the emitter bar is as short as before, and the stack to TopMetal2 is 4 by 2.4 um. Extraction gives 3.1 fF on the emitter and 5.0 fF on E3.
+
+Parameters inside an expression
+   signoff refuses an ``at`` whose parameter the deck never uses, and it did not see coil_recentre or a coil's scale where they stood inside a longer expression (``{le2_scale*1.10n / (1 + coil_recentre*...)}`` passes for le2_scale but not for coil_recentre). Each parameter that a row sets now opens an expression of its own, as in ``.param coil_pull={coil_recentre*...}``, and the values are the same.
+
+Coil sweep
+   ``make coil-sweep`` moves one property of one coil at a time (inductance 0.90 to 1.10 of nominal, Q 10 to 30, own capacitance 0 to 30 fF at each terminal with no re-centring, DC resistance 0 to 1 of the loss at Q = 15) at tt, slow_hbt_fast_rc_hot, slow_hbt_fast_res_hot, fast_hbt_slow_rc_hot and fast_cold, and writes build/records/coil_sweep/summary.txt with the sign of each coil that hurts each figure and the first value where each row is lost. It took 120 s on 8 cores. Longer coils hurt S21 for Le1 and Le2 everywhere. For Lc1 and Lc2 shorter coils hurt where S21 is least at the band's low edge (tt, fast_cold, slow_hbt_fast_rc_hot and the fast-HBT crossings), and longer ones where it is least at the high edge (slow_hot, slow_cold and slow_hbt_fast_res_hot). Alone, the first rows lost are the lowest S21 with Lc2 at 0.90 (9.39 dB at slow_hbt_fast_rc_hot) and with 20 fF at Le2 or Lc2 or 30 fF at Lc1 (8.02, 9.07 and 9.54 dB at slow_hbt_fast_res_hot), the noise figure with 30 fF at Le2 (4.60 dB), and stage 2's ratio with Le2's DC resistance at the whole loss (0.862 at fast_cold), which is outside the datasheet's range. ``make plots`` draws doc/plot_coils.png from the summary. These figures are from the design before the final trim of the mirrors, which moved no RF figure by more than 0.1 dB.
+
+Allowances, three attempts
+   The plan asked for Q 12, inductance within 5% and 10 fF at every terminal, re-centred, all at once. With the signs from the sweep, the lossy set with Lc1 and Lc2 short (and Lb, Le1 and Le2 long) and the set with all five long were run at every corner with ``signoff sim --at``, with the design before the final mirror trims:
+
+   1. The plan's allowances: the lowest in-band S21 was 8.65 dB (short collector coils, slow_hbt_fast_rc_hot) and 9.51 dB (long ones, slow_hbt_fast_res_hot). The noise figure stayed at most 3.73 dB, S11 at most -10.8 dB and mu at least 1.036.
+   2. A broader output tank, Rc2 at 5 and 3.6 um (1.36 and 0.99 kohm) on scratch copies of the extracted core: 8.17 and 7.72 dB, and 9.06 and 8.63 dB. The damping costs more in-band gain than the width wins back at the edge.
+   3. More interstage gain, Rc1 at 1.2, 1.5 and 2.0 um (0.38, 0.46 and 0.59 kohm): the lossy sets reached 10.00 and 10.82, 10.69 and 11.48, and 11.50 and 12.25 dB, and the worst noise figure fell to 3.14, 3.06 and 2.98 dB. But the gainy set (Q 25, 5% in the gain-raising signs) then lost the input P1dB at fast_hbt_slow_rc_cold: -25.86 dBm on the model and -26.09 dBm direct at 1.2 um, against -24.13 and -24.36 dBm with Rc1 as drawn. Gain ahead of Q3 costs the input P1dB one for one, and the two sets sit at opposite ends of the same gain spread. Rc2 at 12 um (3.2 kohm), which adds gain after Q3, won only 0.3 dB.
+
+   We kept the circuit and narrowed the allowances. The lowest in-band S21 of the two sets at the worst corner, with the design as it then stood:
+
+   =====  ==========  ==========  ==========
+   Q      Tolerance   10 fF       5 fF
+   =====  ==========  ==========  ==========
+   12     2%          9.58 dB     9.86 dB
+   12     3%          9.28 dB     9.56 dB
+   13     2%          9.94 dB
+   13     3%          9.64 dB     9.91 dB
+   14     2%          10.26 dB
+   14     3%          9.95 dB     10.21 dB
+   =====  ==========  ==========  ==========
+
+   Q 12 with exact inductances and 10 fF gives 10.13 dB, so even a perfect coil needs Q above 12 at the hot corners. The datasheet allows Q 14 to 30 at the temperature of use, inductance within 2% and 10 fF at each terminal with the rule, and the rows hold exactly that set. A spiral's Q falls by about 0.4%/K in aluminium, so Q 14 at 85 C is about 17.3 at 27 C. With the plan's upper end of 25 at -40 C (18.3 at 27 C) the room-temperature window would have been 1 wide, so the gainy rows run at Q 30 (22.0 at 27 C), which the design holds: at fast_hbt_slow_rc_cold, Q 30 gave -23.98 dBm of input P1dB on the model and 1.540 V of VCE on Q3 in the -18 dBm burst, against -23.76 dBm and 1.528 V at Q 25. In the sign-off run the lossy sets give at least 10.18 dB of S21 (slow_hbt_fast_rc_hot) and at most 3.54 dB of NF. The aim of 10 fF with no re-centring was not reached. The tanks take most of their capacitance from the devices, and 10 fF without the rule costs 3.4 dB at slow_hbt_fast_res_hot.
+
+Mismatch at the corner with least margin
+   The lowest in-band S21 is now least at slow_hbt_fast_rc_hot (11.56 dB against 11.71 dB at slow_hbt_fast_res_hot), so s21_mismatch_worst runs its 20 samples there. The lowest sample gives 10.52 dB, above the 10.5 dB that leaves room for the coils and the mismatch together.

@@ -170,7 +170,7 @@ One more reading covered the work planned for the drawn core and the model, with
    * - D2
      - A strap from E3 to GND drawn in the layout alone shorts two core ports, so extraction stops and the fault is a crash, not a catch.
      - blocker
-     - The slip is made in the stage-2 leaf and in the layout script alike (Q3's emitter on GND, E3 left on a stub), and the fault's build line remakes the netlists and the GDS.
+     - The slip is made in the stage-2 leaf and in the layout script alike, and the fault's build line remakes the netlists and the GDS. Since stage 2 has its ballast, the slip returns the ballast's lower end to GND and leaves E3 on a stub.
      - stage2_e3_strap in signoff/lna.toml: LVS matches with the patch, and the fault fails spec:ip1db at every corner.
    * - D3
      - Under the gain fault, a drive window placed around the clean P1dB lands where the amplifier is far compressed, every level is dropped and the bench fails.
@@ -220,5 +220,45 @@ The operating modes, the input rating and the integration views were reviewed ag
    * - E5
      - The new stability fault named no figure, and a fault tied to a mode would rerun only the nominal row.
      - minor
-     - stage2_cb4_e3 returns Cb4 to E3 in the leaf and the layout script, and its header gives the expected mu (0.384 to 0.936 over the corners) computed before it ran.
+     - stage2_cb4_e3 returns Cb4 to E3 in the leaf and the layout script, and its header gives the expected mu computed before it ran (0.233 to 0.844 over the corners since the ballast went in).
      - The [[fault]] stage2_cb4_e3 fails spec:stability at every corner (design notes, Stability fault).
+
+Review of the coil requirements
+-------------------------------
+
+The coils are the integrator's to build, so the coil model, the bias and the rows were reviewed against what a real spiral does, with trials on scratch copies of the extracted core (sparam, noise and core_dc with parameters added to a copy of spice/lna.spice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - G1
+     - The coil model's loss resistor carried DC, and each mirror's reference had an emitter resistor trimmed to its coil's drop (103 ohm in mirror 2 against Le2's 11.6 ohm). With a coil of no DC resistance stage 2 ran at 2.06 mA at typical and 2.56 mA at fast_cold, and its ratio reached 1.73.
+     - blocker
+     - The coil model takes its DC resistance apart from its RF loss, which only AC sees. Stage 2 has a 30 ohm ballast in series with Q3's emitter, and mirror 2's reference has ten times it, so the coil's DC drop is small against the ballast's. Mirror 1 keeps a 2 ohm reference resistor, ten times Le1's DC resistance in the middle of its range. Le2 went from 1.15 to 1.05 nH to win back the ballast's gain.
+     - The coil_dc_ rows at every corner, at no DC resistance and at half the loss at Q = 15 (ratios 0.92 to 1.03, Q3's VCE at least 0.57 V). mu in every sign-off run with the new model. Design notes, Coil requirements.
+   * - G2
+     - A re-centring rule fed with the extraction's wiring capacitance would retune Lc1 to 0.31 nH and cut Le2 by 29%.
+     - serious
+     - Each grounded coil keeps the impedance at its hot terminal, L' = L / (1 + w0^2 L C) with its own capacitance alone, and spice/lna.spice applies the rule when coil_recentre is 1. For Lb the datasheet states the impedance at B1.
+     - The lossy_ rows run with 10 fF at every terminal and the rule on.
+   * - G3
+     - Each allowance was judged alone, and every coil moved one way. The allowances of the plan together (Q 12, 5%, 10 fF re-centred) give 8.65 dB of S21 at slow_hbt_fast_rc_hot.
+     - serious
+     - ``make coil-sweep`` finds each coil's worst sign for each figure. The lossy_low_ and lossy_high_ rows hold every allowance at once in both sets of signs. Three attempts to hold the plan's allowances are recorded, and the datasheet narrows them to Q 14 and 2%.
+     - The lossy_ rows at every corner, build/records/coil_sweep/summary.txt and doc/plot_coils.png. Design notes, Coil requirements.
+   * - G4
+     - The loss was fixed over temperature, and Q had no stated temperature.
+     - serious
+     - The datasheet states Q at the temperature of use, at least 14 at 85 C and at most 30 at -40 C, with the room-temperature range that this gives for an aluminium top metal (about 0.4%/K). The rows hold Q 14 and Q 30 at every corner, cold and hot alike.
+     - The datasheet's coil table against the lossy_ and gainy_ rows.
+   * - G5
+     - Q 25 was judged on mu alone, while a better coil raises the gain ahead of Q3 and lowers the input P1dB and the overdrive margin.
+     - serious
+     - The gainy_ rows hold Q 30, above the plan's 25, with the gain-raising signs on mu, the input P1dB (model and direct), every overdrive row at the rating and the stage currents. The model bench reads the coil parameters from the environment.
+     - The gainy_ rows at every corner.

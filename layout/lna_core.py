@@ -24,16 +24,17 @@ SIZES = {
     "stage2.Cs2a": ("58u", "58u"),
     "stage2.Cs2b": ("58u", "58u"),
     "stage2.Rs2": ("23u", "0.5u"),
+    "stage2.Rs": ("10u", "0.9u"),
     "stage2.Rc2": ("1u", "8u"),
     "mirror1.Qr": 1,
     "mirror1.Qr2": 1,
     "mirror1.Rr": ("0.5u", "190u"),
-    "mirror1.Re": ("40u", "0.83u"),
+    "mirror1.Re": ("100u", "0.5u"),
     "mirror1.Rb1": ("0.5u", "19u"),
     "mirror1.Cr": ("30u", "30u"),
     "mirror2.Qr": 1,
     "mirror2.Rr": ("0.5u", "190u"),
-    "mirror2.Re": ("4u", "1.35u"),
+    "mirror2.Re": ("1u", "0.96u"),
     "mirror2.Rb3": ("0.5u", "19u"),
     "mirror2.Cr": ("30u", "30u"),
     "match_out.Cout": ("5.5u", "5.5u"),
@@ -366,8 +367,8 @@ rect("M1", 171.5, 28, 172.5, qr2["B"].bottom + 0.1)
 rect("M2", 170.3, re2_top.bottom, 171.3, qr2["E"].top - 0.1)
 rect("M1", re2_top.left, re2_top.bottom, 171.3, re2_top.top)
 stack("M1", "M2", 168.8, re2_top.bottom, 171.3, re2_top.top + 1.0)
-rect("M1", 166, SOUTH_BUS[0], 168, re2_bottom.top)
-stack("M1", "M3", 165.5, SOUTH_BUS[0], 168.5, SOUTH_BUS[1])
+rect("M1", re2_bottom.left, SOUTH_BUS[0], re2_bottom.left + 2, re2_bottom.top)
+stack("M1", "M3", re2_bottom.left, SOUTH_BUS[0], re2_bottom.left + 3, SOUTH_BUS[1])
 
 # stage 2: Q3 beside its reference, Q4 flipped like Q2
 q3 = npn("stage2.Q3", 183, DEVICE_ROW)
@@ -381,10 +382,15 @@ stack("M1", "M5", 178.8, 25.2, 181.8, 28.2)
 rect("M5", cc.left + 2, 15, 181.8, 17)
 rect("M5", 179.8, 15, 181.8, 28.2)
 
-# E3: emitter bar to the pin
-rect("M2", 189.5, 27.5, 192.5, q3["E"].top)
-stack("M2", "TM2", 188.5, 26.5, 193.5, 31.5)
-rect("TM2", 189, 0, 193, 31.5)
+# EQ: emitter bar down to the ballast Rs; E3: Rs to the pin
+# Every piece is as small as it carries, since each fF here detunes Le2.
+rs_bottom, rs_top = rppd("stage2.Rs", 186.0, 27.0)
+rect("M2", 189.5, rs_top.bottom, 192.5, q3["E"].top)
+rect("M1", 189.5, rs_top.bottom, 192.5, rs_top.top + 0.9)
+via_array(0, 189.5, rs_top.bottom, 192.5, rs_top.top + 0.9)
+rect("M1", 189, 24.2, 193, rs_bottom.top)
+stack("M1", "TM2", 189, 24.2, 193, rs_bottom.bottom)
+rect("TM2", 189, 0, 193, rs_bottom.bottom)
 pin("TM2", "E3", 189, 0, 193, 4)
 
 # X3: Q3 collector to the Q4 emitter

@@ -37,6 +37,37 @@ set BIAS_ROWS {
     {power tran power_mw max 18 mW {tt}}
 }
 
+# coil sweep: one property of one coil away from its default at a time
+set COIL_CORNERS {tt slow_hbt_fast_rc_hot slow_hbt_fast_res_hot fast_hbt_slow_rc_hot fast_cold}
+set COILS {lb le1 lc1 le2 lc2}
+set COIL_JOBS 8
+set COIL_PROPERTIES {
+    scale {{0.90 0.95 1.00 1.05 1.10} 1.00 {}}
+    q {{10 12 15 20 25 30} 15 {}}
+    cself {{0 5 10 20 30} 0 fF}
+    dc {{0 0.25 0.5 1.0} 0.25 {}}
+}
+set COIL_COLUMNS {
+    {sparam s21_min_db} {noise nf_db} {sparam s11_max_db} {sparam mu_min}
+    {core_dc i_stage1_ma} {core_dc i_stage2_ma} {core_dc ratio_stage1} {core_dc ratio_stage2}
+    {core_dc vce_q1} {core_dc vce_q3}
+}
+
+# Rows that the coil sweep judges: name, figure, bound, limit and unit. The
+# core_dc rows apply to the dc points alone, where that bench runs.
+set COIL_ROWS {
+    {s21 s21_min_db min 10 dB}
+    {nf nf_db max 4.0 dB}
+    {s11 s11_max_db max -7 dB}
+    {stability mu_min above 1 {}}
+    {stage1_current i_stage1_ma range {2.0 3.0} mA}
+    {stage2_current i_stage2_ma range {1.2 1.8} mA}
+    {stage1_ratio ratio_stage1 range {0.9 1.1} {}}
+    {stage2_ratio ratio_stage2 range {0.9 1.1} {}}
+    {headroom_q1 vce_q1 range {0.5 1.6} V}
+    {headroom_q3 vce_q3 range {0.5 1.6} V}
+}
+
 proc record_sweep {} {
     set lines [list "# model P1dB against direct interpolation of a 1 dB drive sweep (tools/records.tcl sweep)" \
         "# corner model_ip1db_dbm sweep_ip1db_dbm levels_ip1db_dbm difference_db"]
@@ -327,6 +358,404 @@ proc bias_plot_data {arguments} {
     list $folder $label
 }
 
+# Benches of a coil property: core_dc only where the DC resistance moves
+proc coil_benches {property} {
+    expr {$property eq "dc" ? {sparam noise core_dc} : {sparam noise}}
+}
+
+proc coil_bench {figure} {
+    foreach column $::COIL_COLUMNS {
+        lassign $column bench name
+        if {$name eq $figure} {
+            return $bench
+        }
+    }
+    fail "no bench of the coil sweep prints $figure"
+}
+
+# A value as the deck takes it, with the own capacitance in farads
+proc coil_parameter {value unit} {
+    expr {$unit eq "fF" ? "${value}e-15" : $value}
+}
+
+proc coil_value_text {value unit} {
+    string trim "$value $unit"
+}
+
+# The deck's defaults must be the sweep's, because each row is followed
+# outward from them. A DC resistance above the coil's whole loss at
+# 24.125 GHz leaves the coil model a nan, so every point is checked before
+# the runs as well.
+proc coil_check {} {
+    set text [read_text spice/lna.spice]
+    set deck [dict create]
+    foreach name {q dc cself recentre} {
+        if {![regexp -line "^\\.param .*\\mcoil_$name=(\\S+)" $text -> value] || ![is_number $value]} {
+            fail "spice/lna.spice sets no number as coil_$name"
+        }
+        dict set deck $name $value
+    }
+    if {[dict get $deck recentre] != 0} {
+        fail "spice/lna.spice sets coil_recentre to [dict get $deck recentre], and the coil sweep needs 0"
+    }
+    foreach coil $::COILS {
+        if {![regexp -line "^\\.param .*\\m${coil}_scale=(\\S+)" $text -> value] || $value != 1} {
+            fail "spice/lna.spice does not set ${coil}_scale to 1"
+        }
+        foreach name {q dc cself} {
+            if {![regexp -line "^\\.param .*\\m${coil}_$name=\\{coil_$name\\}" $text]} {
+                fail "spice/lna.spice does not set ${coil}_$name to {coil_$name}"
+            }
+        }
+    }
+    dict for {property setting} $::COIL_PROPERTIES {
+        lassign $setting values default unit
+        if {[dict exists $deck $property] && [dict get $deck $property] != [coil_parameter $default $unit]} {
+            fail "spice/lna.spice sets coil_$property to [dict get $deck $property], but the coil sweep starts from $default"
+        }
+    }
+    dict for {property setting} $::COIL_PROPERTIES {
+        foreach value [lindex $setting 0] {
+            set q [expr {$property eq "q" ? $value : [dict get $deck q]}]
+            set dc [expr {$property eq "dc" ? $value : [dict get $deck dc]}]
+            if {$dc * $q > 15} {
+                fail "at $property $value the DC resistance ($dc of the loss at Q = 15) is above the whole loss at Q = $q"
+            }
+        }
+    }
+    return $deck
+}
+
+# Default of a parameter that a row of signoff/lna.toml sets
+proc coil_default {name deck} {
+    lassign $::NOMINAL_PAIR ib1 ib2
+    if {$name in {ib1_ua ib2_ua}} {
+        return [expr {$name eq "ib1_ua" ? $ib1 : $ib2}]
+    }
+    if {[regexp {^coil_(q|dc|cself|recentre)$} $name -> property]} {
+        return [dict get $deck $property]
+    }
+    if {[regexp {^([a-z0-9]+)_(scale|q|dc|cself)$} $name -> coil property] && $coil in $::COILS} {
+        return [expr {$property eq "scale" ? 1 : [dict get $deck $property]}]
+    }
+    fail "a row of signoff/lna.toml sets $name in its at, and the coil sweep has no default for it"
+}
+
+proc coil_figure {points coil property value corner figure} {
+    set bench [coil_bench $figure]
+    set where "$bench at $corner, ${coil}_$property $value"
+    set result [figure [dict get $points $coil $property $value $corner $bench] $figure $where]
+    if {![is_finite $result]} {
+        fail "$where printed $figure=$result, not a number"
+    }
+    return $result
+}
+
+proc coil_header {} {
+    set header [format "# %-4s %-8s %-5s %-21s" coil property value corner]
+    foreach column $::COIL_COLUMNS {
+        append header [format " %-12s" [lindex $column 1]]
+    }
+    string trimright $header
+}
+
+# Margin of a row at one value, negative where the row is lost
+proc coil_margin {row value} {
+    lassign $row name figure bound limit
+    switch -- $bound {
+        min - above {expr {$value - $limit}}
+        max {expr {$limit - $value}}
+        range {
+            lassign $limit low high
+            expr {min($value - $low, $high - $value)}
+        }
+    }
+}
+
+proc coil_holds {row value} {
+    set margin [coil_margin $row $value]
+    expr {[lindex $row 2] eq "above" ? $margin > 0 : $margin >= 0}
+}
+
+proc coil_limit_text {row} {
+    lassign $row name figure bound limit unit
+    switch -- $bound {
+        min {set text ">= $limit"}
+        max {set text "<= $limit"}
+        above {set text "> $limit"}
+        range {set text [join $limit ..]}
+    }
+    string trim "$text $unit"
+}
+
+# Corners where a row is lost at one point, and the worst of them, or "" where
+# it holds at all five
+proc coil_loss {points row coil property value} {
+    lassign $row name figure bound limit unit
+    set lost {}
+    set worst {}
+    foreach corner $::COIL_CORNERS {
+        set result [coil_figure $points $coil $property $value $corner $figure]
+        if {![coil_holds $row $result]} {
+            set margin [coil_margin $row $result]
+            lappend lost $corner
+            if {$worst eq "" || $margin < [lindex $worst 0]} {
+                set worst [list $margin $corner $result]
+            }
+        }
+    }
+    if {![llength $lost]} {
+        return ""
+    }
+    lassign $worst - corner result
+    set text [string trim "$corner $result $unit"]
+    if {[llength $lost] > 1} {
+        set text "[llength $lost] corners, worst $text"
+    }
+    return $text
+}
+
+proc coil_first_loss {points row coil property} {
+    lassign [dict get $::COIL_PROPERTIES $property] values default unit
+    set loss [coil_loss $points $row $coil $property $default]
+    if {$loss ne ""} {
+        return "lost at the default [coil_value_text $default $unit] ($loss)"
+    }
+    set below {}
+    set above {}
+    foreach value $values {
+        if {$value < $default} {
+            set below [linsert $below 0 $value]
+        } elseif {$value > $default} {
+            lappend above $value
+        }
+    }
+    set texts {}
+    set held 1
+    foreach scan [list $below $above] way {down up} {
+        if {![llength $scan]} {
+            continue
+        }
+        set text "held $way to [coil_value_text [lindex $scan end] $unit]"
+        foreach value $scan {
+            set loss [coil_loss $points $row $coil $property $value]
+            if {$loss ne ""} {
+                set text "lost at [coil_value_text $value $unit] ($loss)"
+                set held 0
+                break
+            }
+        }
+        lappend texts $text
+    }
+    if {$held} {
+        return "held over the whole range"
+    }
+    join $texts ", "
+}
+
+proc coil_summary {points held} {
+    lassign $::NOMINAL_PAIR ib1 ib2
+    set defaults {}
+    dict for {property setting} $::COIL_PROPERTIES {
+        lassign $setting values default unit
+        lappend defaults "$property [coil_value_text $default $unit]"
+    }
+    set lines [list \
+        "# coil sweep on the extracted core (tools/records.tcl coils), IB1 $ib1 uA and IB2 $ib2 uA" \
+        "# one property of one coil moved at a time, the others at their defaults ([join $defaults {, }])" \
+        "# cself in fF at each terminal, dc as a share of the loss at Q = 15, no re-centring" \
+        "# core_dc runs at the dc points alone, and its columns hold - elsewhere" \
+        "# set by rows of signoff/lna.toml, so held at their defaults: [join [lmap {name value} $held {string cat $name = $value}]]" \
+        [coil_header]]
+    foreach coil $::COILS {
+        dict for {property setting} $::COIL_PROPERTIES {
+            foreach value [lindex $setting 0] {
+                foreach corner $::COIL_CORNERS {
+                    set line [format "%-6s %-8s %-5s %-21s" $coil $property $value $corner]
+                    foreach column $::COIL_COLUMNS {
+                        lassign $column bench figure
+                        set text -
+                        if {$bench in [coil_benches $property]} {
+                            set text [coil_figure $points $coil $property $value $corner $figure]
+                        }
+                        append line [format " %-12s" $text]
+                    }
+                    lappend lines [string trimright $line]
+                }
+            }
+        }
+    }
+
+    # sign table
+    lappend lines "" \
+        "# inductance change that hurts each figure, from scale 0.95 against 1.05:" \
+        "# - where 0.95 is worse, + where 1.05 is worse, = where both print the same"
+    set header [format "# %-10s %-4s" figure coil]
+    foreach corner $::COIL_CORNERS {
+        append header " $corner"
+    }
+    lappend lines $header
+    foreach row $::COIL_ROWS {
+        lassign $row name figure bound
+        if {[coil_bench $figure] ni [coil_benches scale]} {
+            continue
+        }
+        foreach coil $::COILS {
+            set line [format "%-12s %-4s" $figure $coil]
+            foreach corner $::COIL_CORNERS {
+                set down [coil_figure $points $coil scale 0.95 $corner $figure]
+                set up [coil_figure $points $coil scale 1.05 $corner $figure]
+                set hurt [expr {$bound eq "max" ? $up - $down : $down - $up}]
+                set sign [expr {$hurt > 0 ? "+" : $hurt < 0 ? "-" : "="}]
+                append line [format " %-*s" [string length $corner] $sign]
+            }
+            lappend lines [string trimright $line]
+        }
+    }
+
+    # first loss, outward from the defaults
+    lappend lines "" \
+        "# first value outward from the default where each row is lost at any of the five corners" \
+        [format "# %-14s %-12s %-4s %-8s %s" row limit coil property "below and above the default"]
+    foreach row $::COIL_ROWS {
+        set figure [lindex $row 1]
+        foreach coil $::COILS {
+            dict for {property setting} $::COIL_PROPERTIES {
+                if {[coil_bench $figure] ni [coil_benches $property]} {
+                    continue
+                }
+                lappend lines [format "%-16s %-12s %-4s %-8s %s" [lindex $row 0] [coil_limit_text $row] \
+                    $coil $property [coil_first_loss $points $row $coil $property]]
+            }
+        }
+    }
+    return $lines
+}
+
+proc record_coils {} {
+    set start [clock seconds]
+    set deck [coil_check]
+    set folder [file join $::RECORDS coil_sweep]
+    file delete -force $folder
+
+    # A row with its own at adds its points to every call, and its settings
+    # would stack on the swept one. Each parameter that a row sets is held
+    # at its default instead, so a call runs the swept values alone.
+    set held [dict create]
+    foreach name [row_parameters signoff/lna.toml] {
+        dict set held $name [coil_default $name $deck]
+    }
+
+    # one call for each bench, corner, coil and property
+    set calls {}
+    set runs {}
+    foreach coil $::COILS {
+        dict for {property setting} $::COIL_PROPERTIES {
+            lassign $setting values default unit
+            set at [dict merge $held [list ${coil}_$property [join [lmap value $values {coil_parameter $value $unit}] ,]]]
+            set options {}
+            dict for {name value} $at {
+                lappend options --at $name=$value
+            }
+            foreach bench [coil_benches $property] {
+                foreach corner $::COIL_CORNERS {
+                    set out [file join $folder runs ${bench}_${corner}_${coil}_$property]
+                    lappend calls [list signoff/lna.toml $bench --corner $corner --samples 0 -j 1 {*}$options --out $out]
+                    lappend runs [list $bench $corner $coil $property $out]
+                }
+            }
+        }
+    }
+    puts "[llength $calls] signoff sim calls, $::COIL_JOBS at a time"
+    set outputs [signoff_sims $calls $::COIL_JOBS]
+
+    # coil, property, value, corner and bench to figures
+    set points [dict create]
+    foreach run $runs output $outputs {
+        lassign $run bench corner coil property out
+        write_text [file join $out sim.log] $output\n
+        lassign [dict get $::COIL_PROPERTIES $property] values default unit
+        foreach value $values {
+            set point [dict merge $held [list ${coil}_$property [coil_parameter $value $unit]]]
+            dict set points $coil $property $value $corner $bench \
+                [lindex [point_run $output $out $bench $corner $point] 0]
+        }
+    }
+
+    set summary [coil_summary $points $held]
+    write_text [file join $folder summary.txt] [join $summary \n]\n
+    puts [join $summary \n]
+    puts "coil sweep: [llength $calls] calls in [expr {[clock seconds] - $start}] s"
+}
+
+# Lowest in-band S21 over the corners, for the plot, from the summary's table
+# of values. Returns the path of the plot's data.
+proc coil_plot_data {} {
+    set path [file join $::RECORDS coil_sweep summary.txt]
+    if {![file isfile $path]} {
+        fail "no $path, run make coil-sweep first"
+    }
+    set lines [split [read_text $path] \n]
+    set start [lsearch -exact $lines [coil_header]]
+    if {$start < 0} {
+        fail "$path has no table of values in today's columns, run make coil-sweep again"
+    }
+    set column [expr {4 + [lsearch -exact [lmap column $::COIL_COLUMNS {lindex $column 1}] s21_min_db]}]
+    set seen [dict create]
+    set worst [dict create]
+    foreach line [lrange $lines $start+1 end] {
+        if {$line eq ""} {
+            break
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4 + [llength $::COIL_COLUMNS]} {
+            fail "$path: the line '$line' has not one value for each column"
+        }
+        lassign $fields coil property value corner
+        set s21 [lindex $fields $column]
+        if {$coil ni $::COILS || ![dict exists $::COIL_PROPERTIES $property]
+                || $value ni [lindex [dict get $::COIL_PROPERTIES $property] 0] || $corner ni $::COIL_CORNERS} {
+            fail "$path holds $coil $property $value at $corner, which today's coil sweep does not run; run make coil-sweep again"
+        }
+        if {![is_finite $s21]} {
+            fail "$path: the line '$line' has no number as s21_min_db"
+        }
+        if {[dict exists $seen $coil $property $value $corner]} {
+            fail "$path holds $coil $property $value at $corner twice"
+        }
+        dict set seen $coil $property $value $corner 1
+        if {![dict exists $worst $coil $property $value] || $s21 < [dict get $worst $coil $property $value]} {
+            dict set worst $coil $property $value $s21
+        }
+    }
+
+    set blocks {}
+    dict for {property setting} $::COIL_PROPERTIES {
+        set block [list "# $property, lowest s21_min_db of [join $::COIL_CORNERS {, }] for [join $::COILS {, }]"]
+        foreach value [lindex $setting 0] {
+            set line [list $value]
+            foreach coil $::COILS {
+                foreach corner $::COIL_CORNERS {
+                    if {![dict exists $seen $coil $property $value $corner]} {
+                        fail "$path has no $coil $property $value at $corner, run make coil-sweep again"
+                    }
+                }
+                lappend line [dict get $worst $coil $property $value]
+            }
+            lappend block [join $line " "]
+        }
+        lappend blocks [join $block \n]
+    }
+    set data [file join build plots coils.txt]
+    write_text $data [join $blocks \n\n\n]\n
+    return $data
+}
+
+proc coil_plot {} {
+    set data [coil_plot_data]
+    gnuplot tools/plots/coils.gp "data='$data'; coils='[join [lmap coil $::COILS {string totitle $coil}]]'"
+}
+
 # Plot columns from the benches' rawfiles
 proc sparam_columns {path} {
     set raw [read_rawfile $path]
@@ -374,16 +803,27 @@ proc record_plots {arguments} {
         copy_outputs $records [file join $data $corner] {levels.txt sweep.txt}
     }
     foreach script [lsort [glob tools/plots/*.gp]] {
-        if {$script eq "tools/plots/bias.gp"} {
+        if {$script in {tools/plots/bias.gp tools/plots/coils.gp}} {
             continue
         }
         gnuplot $script "data='$data'; corners='$::PLOT_CORNERS'"
     }
 
-    # The bias plot goes last, so that a missing or stale sweep leaves the
-    # other plots made.
-    lassign [bias_plot_data $arguments] folder label
-    gnuplot tools/plots/bias.gp "data='$folder'; corners='$::BIAS_CORNERS'; lowgain='$label'"
+    # The plots of the sweeps go last, so that a missing or stale sweep leaves
+    # the other plots made. Both are tried before either failure is raised.
+    set failures {}
+    if {[catch {
+        lassign [bias_plot_data $arguments] folder label
+        gnuplot tools/plots/bias.gp "data='$folder'; corners='$::BIAS_CORNERS'; lowgain='$label'"
+    } message]} {
+        lappend failures $message
+    }
+    if {[catch coil_plot message]} {
+        lappend failures $message
+    }
+    if {[llength $failures]} {
+        fail [join $failures \n]
+    }
 }
 
 proc gnuplot {script variables} {
@@ -400,7 +840,9 @@ if {[catch {
         plots {record_plots [lrange $argv 1 end]}
         overdrive {record_overdrive}
         bias {record_bias [lrange $argv 1 end]}
-        default {fail "usage: records.tcl sweep|model|overdrive|plots|bias ?IB1_UA IB2_UA?"}
+        coils {record_coils}
+        coil-plot {coil_plot}
+        default {fail "usage: records.tcl sweep|model|overdrive|plots|bias|coils|coil-plot ?IB1_UA IB2_UA?"}
     }
 } message]} {
     puts stderr "records: $message"

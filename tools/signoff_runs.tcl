@@ -32,12 +32,80 @@ proc parse_figures {line where} {
 # finished and measured every row.
 proc signoff_sim {args} {
     set status [catch {exec signoff sim {*}$args 2>@1} output options]
+    sim_checked $args $status $output $options
+}
+
+proc sim_checked {arguments status output options} {
     if {$status && ([lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"
             || [regexp -line {^row \S+, not measured} $output]
             || ![regexp -line {^Not a sign-off} $output])} {
-        fail "signoff sim [join $args] failed:\n$output"
+        fail "signoff sim [join $arguments] failed:\n$output"
     }
     return $output
+}
+
+# Several signoff sim calls, at most limit of them at once, each a list of
+# arguments. Returns their outputs in the order of the calls. After a failed
+# call no other is started, and the first failure is raised once the running
+# calls have ended, so that none is left behind.
+proc signoff_sims {calls limit} {
+    global sims
+    array unset sims
+    array set sims {running 0 ended {}}
+    set next 0
+    set failure ""
+    while {1} {
+        while {$failure eq "" && $next < [llength $calls] && $sims(running) < $limit} {
+            sim_start $next [lindex $calls $next]
+            incr next
+        }
+        if {!$sims(running) && ![llength $sims(ended)]} {
+            break
+        }
+        if {![llength $sims(ended)]} {
+            vwait sims(ended)
+        }
+        foreach index $sims(ended) {
+            lassign $sims(status,$index) status options
+            if {$failure eq "" && [catch {sim_checked [lindex $calls $index] $status $sims(output,$index) $options} message]} {
+                set failure $message
+            }
+        }
+        set sims(ended) {}
+    }
+    if {$failure ne ""} {
+        fail $failure
+    }
+    set outputs {}
+    for {set index 0} {$index < [llength $calls]} {incr index} {
+        lappend outputs $sims(output,$index)
+    }
+    return $outputs
+}
+
+proc sim_start {index arguments} {
+    global sims
+    set channel [open |[list signoff sim {*}$arguments 2>@1] r]
+    fconfigure $channel -blocking 0
+    set sims(output,$index) ""
+    incr sims(running)
+    fileevent $channel readable [list sim_read $channel $index]
+}
+
+# The channel is made blocking again before it is closed, because only then
+# does close wait for the process and report its exit status.
+proc sim_read {channel index} {
+    global sims
+    append sims(output,$index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    set sims(status,$index) [list $status $options]
+    set sims(output,$index) [string trimright $sims(output,$index) \n]
+    incr sims(running) -1
+    lappend sims(ended) $index
 }
 
 # One bench at one corner. Returns the figures and the run folder.
@@ -73,20 +141,51 @@ proc copy_outputs {from to names} {
     }
 }
 
-# Pairs {row ib1_ua ib2_ua} of the lowgain_ rows of a configuration and its includes
-proc lowgain_rows {config} {
+# Rows {name at} of a configuration and its includes, with the text inside
+# the braces of each row's at, or "" for a row without one
+proc row_ats {config} {
     set rows {}
     set text [read_text $config]
     if {[regexp -line {^include = "([^"]+)"} $text -> included]} {
-        set rows [lowgain_rows $included]
+        set rows [row_ats $included]
     }
     foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
         set body [string range $text [lindex $block 1]+1 end]
         regexp {^(.*?)(\n\[|$)} $body -> body
-        if {![regexp -line {^name = "(lowgain_[^"]*)"} $body -> name]} {
+        if {![regexp -line {^name = "([^"]*)"} $body -> name]} {
             continue
         }
-        if {![regexp -line {^at = \{(.*)\}\s*$} $body -> at]} {
+        set at ""
+        if {[regexp -line {^at\s*=} $body] && ![regexp -line {^at = \{(.*)\}\s*$} $body -> at]} {
+            fail "$config: row $name has an at that is not one line in braces"
+        }
+        lappend rows [list $name $at]
+    }
+    return $rows
+}
+
+# Parameters that any row of a configuration sets in its at
+proc row_parameters {config} {
+    set names {}
+    foreach row [row_ats $config] {
+        foreach {- name} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=} [lindex $row 1]] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    return $names
+}
+
+# Pairs {row ib1_ua ib2_ua} of the lowgain_ rows of a configuration and its includes
+proc lowgain_rows {config} {
+    set rows {}
+    foreach row [row_ats $config] {
+        lassign $row name at
+        if {![string match lowgain_* $name]} {
+            continue
+        }
+        if {$at eq ""} {
             fail "$config: row $name has no at with the low-gain pair"
         }
         set pair {}
@@ -138,25 +237,34 @@ proc lowgain_pair {arguments} {
 # Nominal references, IB1 and IB2 in uA
 set NOMINAL_PAIR {250 150}
 
-# Figures and run folder of one bench at one corner and pair of references,
-# from a signoff sim run with --out. signoff writes a pair given by --at as
-# 250.0 and one from a row's at as 250, so the pair is compared as numbers.
-proc pair_run {output out bench corner ib1 ib2} {
+# Figures and run folder of one bench at one corner and point, from a signoff
+# sim run with --out. The point is a dict of the parameters given by --at.
+# signoff writes a value given by --at as 250.0 and one from a row's at as
+# 250, so values are compared as numbers.
+proc point_run {output out bench corner point} {
+    set where "$bench at $corner, [join [lmap {name value} $point {string cat $name = $value}]]"
     set found {}
-    foreach {- line_corner line_ib1 line_ib2 line} [regexp -all -line -inline \
-            "^$bench (\\S+) ib1_ua=(\\S+) ib2_ua=(\\S+): (.*)\$" $output] {
-        if {$line_corner eq $corner && $line_ib1 == $ib1 && $line_ib2 == $ib2} {
+    foreach {- line_corner parameters line} [regexp -all -line -inline \
+            "^$bench (\\S+)((?: \[A-Za-z0-9_\]+=\[^\\s:\]+)+): (.*)\$" $output] {
+        if {$line_corner eq $corner && [same_point [string map {= " "} $parameters] $point]} {
             lappend found $line
         }
     }
-    set where "$bench at $corner, IB1 $ib1 uA and IB2 $ib2 uA"
     if {[llength $found] != 1} {
         fail "signoff sim printed [llength $found] lines of figures of $where, not one:\n$output"
     }
+
+    # signoff names a folder by the corner and the parameters in sorted order
+    set names [lsort [dict keys $point]]
+    set pattern "^$corner"
+    foreach name $names {
+        append pattern "_${name}_(\[^_\]+)"
+    }
+    append pattern {$}
     set folders {}
-    foreach folder [glob -nocomplain -type d [file join $out spec $bench ${corner}_ib1_ua_*_ib2_ua_*]] {
-        if {[regexp "^${corner}_ib1_ua_(\[0-9.\]+)_ib2_ua_(\[0-9.\]+)\$" [file tail $folder] -> folder_ib1 folder_ib2]
-                && $folder_ib1 == $ib1 && $folder_ib2 == $ib2} {
+    foreach folder [glob -nocomplain -type d [file join $out spec $bench ${corner}_*]] {
+        set values [lrange [regexp -inline $pattern [file tail $folder]] 1 end]
+        if {[llength $values] && [same_point [join [lmap name $names value $values {list $name $value}]] $point]} {
             lappend folders $folder
         }
     }
@@ -164,4 +272,20 @@ proc pair_run {output out bench corner ib1 ib2} {
         fail "found [llength $folders] run folders of $where under $out, not one"
     }
     list [parse_figures [lindex $found 0] $where] [lindex $folders 0]
+}
+
+proc same_point {found point} {
+    if {[lsort [dict keys $found]] ne [lsort [dict keys $point]]} {
+        return 0
+    }
+    dict for {name value} $point {
+        if {[dict get $found $name] != $value} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc pair_run {output out bench corner ib1 ib2} {
+    point_run $output $out $bench $corner [dict create ib1_ua $ib1 ib2_ua $ib2]
 }

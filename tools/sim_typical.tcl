@@ -39,6 +39,10 @@ foreach bench $argv {
     set folder [file join $root build sim $bench]
     file mkdir $folder
     file copy -force $kit [file join $folder .spiceinit]
+
+    # The post commands read the run's core netlist as cells.spice, as in a
+    # signoff run folder.
+    file copy -force [file join $root build extracted lna_core.spice] [file join $folder cells.spice]
     cd $folder
 
     # ngspice exits 0 after many errors, so its log is read as well

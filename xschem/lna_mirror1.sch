@@ -9,9 +9,9 @@ emitters of Q1: ratio 10,
 two mismatch draws} 610 -20 0 0 0.25 0.25 {}
 T {10 x Rb1: equal
 base current drops} 280 -110 0 0 0.25 0.25 {}
-T {7 ohm, near 10 x the E1
-coil's DC resistance,
-trimmed for 2.5 mA} 650 100 0 0 0.25 0.25 {}
+T {2 ohm, 100 um wide: ten times
+Le1's DC resistance in the middle
+of its range, trimmed for 2.5 mA} 650 100 0 0 0.25 0.25 {}
 T {9.9k: high enough that
 its noise stays small} 700 -290 0 0 0.25 0.25 {}
 T {1.35 pF shunts the
@@ -45,8 +45,8 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 500 120 0 0 {name=Re
-w=40e-6
-l=0.83e-6
+w=100e-6
+l=0.5e-6
 model=rppd
 body=GND
 spiceprefix=X

@@ -8,9 +8,11 @@ T {Nx=1 against the 10
 emitters of Q3: ratio 10} 610 -20 0 0 0.25 0.25 {}
 T {10 x Rb3: equal
 base current drops} 280 -110 0 0 0.25 0.25 {}
-T {103 ohm, near 10 x the E3
-coil's DC resistance,
-trimmed for 1.5 mA} 650 100 0 0 0.25 0.25 {}
+T {ten times the stage-2 ballast
+(same length, a tenth of the
+width: 330 ohm), plus ten times
+a coil DC resistance in the
+middle of its range} 650 100 0 0 0.25 0.25 {}
 T {9.9k: high enough that
 its noise stays small} 700 -290 0 0 0.25 0.25 {}
 T {1.35 pF shunts the
@@ -44,8 +46,8 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 500 120 0 0 {name=Re
-w=4e-6
-l=1.35e-6
+w=1e-6
+l=0.96e-6
 model=rppd
 body=GND
 spiceprefix=X

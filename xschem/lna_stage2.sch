@@ -45,7 +45,8 @@ N 460 100 460 300 {}
 N 580 -70 580 70 {}
 N 580 -200 580 -130 {}
 N 580 -200 1300 -200 {}
-N 580 130 580 360 {}
+N 580 130 580 170 {}
+N 580 230 580 360 {}
 N 0 360 580 360 {}
 N 580 100 620 100 {}
 N 580 -100 620 -100 {}
@@ -119,6 +120,16 @@ C {devices/lab_pin.sym} 160 20 0 1 {name=l2 lab=GND}
 C {devices/lab_pin.sym} 1040 -300 0 1 {name=l3 lab=GND}
 C {devices/iopin.sym} 580 0 0 0 {name=p9 lab=X3 sim_pinnumber=9}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l5 lab=GND}
+C {sg13g2_pr/rppd.sym} 580 200 0 0 {name=Rs
+w=10e-6
+l=0.9e-6
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_wire.sym} 580 150 0 0 {name=l7 lab=EQ}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l6 lab=GND}
 C {sg13g2_pr/rppd.sym} 1400 -290 0 0 {name=Rc2
 w=1e-6
@@ -135,3 +146,9 @@ T {2.1k across Lc2: damps the
 output tank lightly, so the gain
 is taken after Q3, whose current
 clips first} 1440 -310 0 0 0.25 0.25 {}
+T {30 ohm ballast, 45 mV at 1.5 mA:
+five times the largest coil DC
+drop, so the mirror holds the
+current whatever Le2's DC
+resistance; ten of it sit in
+mirror 2's reference} 620 170 0 0 0.25 0.25 {}
