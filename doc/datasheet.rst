@@ -1,7 +1,7 @@
 24 GHz low-noise amplifier on IHP SG13G2
 =========================================
 
-The macro is the first gain stage of a 24 GHz receive channel for a contactless vital-sign radar. It amplifies 23.5 to 24.75 GHz from a 50 ohm antenna port into a 50 ohm load with about 15.5 dB of gain and 2.1 dB of noise figure at typical, from a 2.0 V supply at 8.9 mW. Two single-ended cascode stages of npn13G2 HBTs each have inductive emitter degeneration, and each is biased by its own current mirror from its own reference pin. The stage currents follow the reference pins, so a second pair of references gives a low-gain mode for strong signals. The input is rated for bursts of -18 dBm. The drawn core (``lna_core``) holds the HBTs, the mirrors, every MIM capacitor and the rppd resistors. The five coils sit outside it as lumped models with a Q of 15.
+The macro is the first gain stage of a 24 GHz receive channel for a contactless vital-sign radar. It amplifies 23.5 to 24.75 GHz from a 50 ohm antenna port into a 50 ohm load with about 15.3 dB of gain and 2.1 dB of noise figure at typical, from a 2.0 V supply at 9.0 mW. Two single-ended cascode stages of npn13G2 HBTs each have inductive emitter degeneration, and each is biased by its own current mirror from its own reference pin. The stage currents follow the reference pins, so a second pair of references gives a low-gain mode for strong signals. The input is rated for bursts of -18 dBm. The drawn core (``lna_core``) holds the HBTs, the mirrors, every MIM capacitor and the rppd resistors. The five coils sit outside it as lumped models with a Q of 15.
 
 Block diagram
 -------------
@@ -14,15 +14,18 @@ Block diagram
                      |          ~Le1    |      |
         IB1 --- mirror 1         |     GND     B3 --- Q3 --- Q4 --- C2 ~Lc2~ S2 -[Rs2]- VCC
                                 GND            |      |      |      |         |
-                                        Rb3 ---+     E3     Cb4   [Cout]     Cs2
-                                         |           ~Le2    |      |
-                             IB2 --- mirror 2         |     GND   RFOUT
+                                        Rb3 ---+     EQ     Cb4   [Cout]     Cs2
+                                         |           [Rs]    |      |
+                             IB2 --- mirror 2        E3     GND   RFOUT
+                                                     ~Le2
+                                                      |
                                                      GND
      ~L~ coil (in lna, outside the core)   [C] cap_cmim in series   Q2, Q4 common base
      Cp2 from C2 and Ro from RFOUT to GND   cascode bases from one VBE-tracking bias
      Rc1, Rc2 rppd across the collector coils, damped 64 pF bulk decoupling on VCC
+     Rs rppd ballast from Q3's emitter (EQ) to the E3 pin, in the core
 
-Q1 (two Nx = 10 devices at 2.5 mA) is sized for noise match, and Lb, Le1 and Cin match it to 50 ohm. Le2 sets the gain of stage 2 (1.5 mA). Rc1 across Lc1 keeps the interstage gain low, and Rc2 across Lc2 damps the output tank lightly, so the gain is taken after Q3, whose emitter current clips first under a large drive. Cout and Cp2 match the output.
+Q1 (two Nx = 10 devices at 2.5 mA) is sized for noise match, and Lb, Le1 and Cin match it to 50 ohm. Le2 sets the gain of stage 2 (1.5 mA). Q3's emitter reaches E3 through Rs, a 30 ohm rppd ballast, and mirror 2's reference resistor is ten times Rs, so stage 2 follows its mirror whatever the DC resistance of Le2. Rc1 across Lc1 keeps the interstage gain low, and Rc2 across Lc2 damps the output tank lightly, so the gain is taken after Q3, whose emitter current clips first under a large drive. Cout and Cp2 match the output.
 
 Ports
 -----
@@ -52,7 +55,7 @@ Ports
      - input
      - stage-2 reference current, 150 uA into the pin
 
-The core cell ``lna_core`` has the pins above and one TopMetal2 pin for each coil terminal, BX at the west edge and the others at the south edge (Integration, below).
+The core cell ``lna_core`` has the pins above and one TopMetal2 pin for each coil terminal, BX at the west edge and the others at the south edge (Coils and Integration, below).
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +74,7 @@ The core cell ``lna_core`` has the pins above and one TopMetal2 pin for each coi
      - 0.45 nH
    * - E3, GND
      - Le2, stage-2 emitter
-     - 1.15 nH
+     - 1.05 nH
    * - C2, S2
      - Lc2, output tank
      - 0.43 nH
@@ -122,7 +125,7 @@ Instantiating the macro
    .include spice/lna.spice
    Xlna rfin rfout vcc 0 ib1 ib2 lna
 
-Each coil is an inductor in series with a constant resistor of omega L / Q at 24.125 GHz, noisy at the circuit temperature. It therefore assumes a spiral whose loss is fixed across the band, with no self-resonance, no coupling between coils and no substrate loss, and it is lossier than a real spiral below the band and less lossy above it. A coil that is drawn later must keep its inductance within the tuning described in the design notes and its Q near 15 at 24.125 GHz, and its own capacitance then adds to the 4 fF leads.
+Each coil is an inductance in series with a DC resistance and an RF loss that only AC sees, with its own capacitance to GND at both terminals (``.subckt coil`` in spice/lna.spice). At 24.125 GHz the two resistances together give the coil its Q, and below the band the RF part falls with frequency, so the model is never lossier than a spiral there. It leaves out the substrate's loss, the coupling between coils and any change of Q with temperature, and a run states Q at its own temperature. The defaults are the coils of this datasheet: Q = 15, the nominal inductances, a DC resistance of a quarter of each coil's loss at Q = 15 and no capacitance of their own, with only the 4 fF leads. Each property can be set for all coils at once (``coil_q``, ``coil_dc``, ``coil_cself``) or for one coil (``le2_q``, ``lc1_scale`` and so on), as a ``.param`` after the include or with ``signoff sim --at``. The Coils section below gives what a drawn coil may be.
 
 Electrical characteristics
 --------------------------
@@ -140,18 +143,18 @@ Every figure below is from ``signoff run signoff/lna.toml`` as ``.ci/run`` runs 
      - From
    * - S21, 23.5 to 24.75 GHz (lowest)
      - at least 10 dB
-     - 15.02 dB
-     - 11.61 dB (slow_hbt_fast_rc_hot)
+     - 14.96 dB
+     - 11.56 dB (slow_hbt_fast_rc_hot)
      - extracted layout
    * - S21 at 24.125 GHz
      -
-     - 15.45 dB
-     - 12.12 dB (slow_hbt_fast_rc_hot)
+     - 15.26 dB
+     - 11.95 dB (slow_hbt_fast_rc_hot)
      - extracted layout
    * - S11 in band (highest)
      - at most -7 dB
-     - -15.33 dB
-     - -13.05 dB (fast_cold)
+     - -15.41 dB
+     - -13.07 dB (fast_cold)
      - extracted layout
    * - S22 in band (highest)
      - none
@@ -160,83 +163,83 @@ Every figure below is from ``signoff run signoff/lna.toml`` as ``.ci/run`` runs 
      - extracted layout
    * - mu, 1 to 75 GHz (lowest)
      - above 1
-     - 1.0427
-     - 1.0369 (fast_hbt_slow_rc_hot)
+     - 1.0442
+     - 1.0385 (fast_hbt_slow_rc_hot)
      - extracted layout
    * - Noise figure at 24.125 GHz
      - at most 4.0 dB
-     - 2.07 dB
-     - 3.30 dB (slow_hbt_fast_rc_hot)
+     - 2.10 dB
+     - 3.35 dB (slow_hbt_fast_rc_hot)
      - extracted layout
    * - Noise figure, stretch
      - at most 3.2 dB at typical
-     - 2.07 dB
+     - 2.10 dB
      -
      - extracted layout
    * - Input P1dB at 24.125 GHz
      - at least -25 dBm
-     - -20.84 dBm
-     - -22.49 dBm (fast_hbt_slow_rc_cold)
+     - -20.82 dBm
+     - -22.66 dBm (fast_hbt_slow_rc_cold)
      - model
    * - Input P1dB, direct from the drive levels
      - at least -25 dBm
-     - -20.92 dBm
-     - -22.68 dBm (fast_hbt_slow_rc_cold)
+     - -20.86 dBm
+     - -22.82 dBm (fast_hbt_slow_rc_cold)
      - extracted layout
    * - Model S21 against the transistors
      - within 0.5 dB
-     - 0.017 dB
-     - 0.049 dB (fast_cold)
+     - 0.007 dB
+     - 0.042 dB (fast_cold)
      - model and extracted layout
    * - Supply power, no signal, 2.0 V, 27 C
      - at most 18 mW
-     - 8.93 mW
+     - 8.97 mW
      -
      - extracted layout
    * - Transient gain, -40 dBm tone
      - at least 10 dB
-     - 15.55 dB
-     - 12.23 dB (slow_hbt_fast_rc_hot)
+     - 15.35 dB
+     - 12.05 dB (slow_hbt_fast_rc_hot)
      - extracted layout
    * - S21 in band over 20 mismatch samples
      - at least 10 dB
-     - 14.45 dB (lowest sample)
-     - 10.87 dB (slow_hbt_fast_res_hot)
+     - 13.75 dB (lowest sample)
+     - 10.52 dB (slow_hbt_fast_rc_hot)
      - extracted layout
    * - Noise figure over 20 mismatch samples
      - at most 4.0 dB
-     - 2.12 dB (highest sample)
+     - 2.22 dB (highest sample)
      -
      - extracted layout
    * - Stage currents
      - 2.0 to 3.0 mA, 1.2 to 1.8 mA
-     - 2.50 mA, 1.50 mA
-     - 2.44 to 2.55 mA, 1.45 to 1.56 mA
+     - 2.52 mA, 1.51 mA
+     - 2.45 to 2.58 mA, 1.47 to 1.54 mA
      - extracted layout
    * - Q1 and Q3 VCE
      - 0.5 to 1.6 V
-     - 0.82 V, 0.80 V
-     - 0.62 V, 0.61 V (slow_cold)
+     - 0.82 V, 0.77 V
+     - 0.63 V, 0.57 V (slow_cold)
      - extracted layout
    * - Q2 and Q4 peak VCE, -40 dBm tone
      - at most 2.2 V
-     - 1.15 V, 1.21 V
-     - 1.25 V, 1.32 V (slow_hbt_fast_rc_cold)
+     - 1.16 V, 1.22 V
+     - 1.26 V, 1.32 V (slow_hbt_fast_rc_cold)
      - extracted layout
    * - Residual swing after the tone
      - at most 0.5 mV
      - 0.049 mV
-     - 0.070 mV (slow_cold)
+     - 0.064 mV (slow_cold)
      - extracted layout
 
-S22 has no limit. It is the price of the light output damping that buys the input P1dB, and the image-reject mixer that follows should expect a return loss of 5 dB at the cold fast corner. mu is lowest at the top of its range (75 GHz), and a run by hand from 1 to 200 GHz kept it above 1.016 at fast_hbt_slow_rc_hot.
+S22 has no limit. It is the price of the light output damping that buys the input P1dB, and the image-reject mixer that follows should expect a return loss of 5 dB at the cold fast corner. mu is lowest at the top of its range (75 GHz). A run by hand of the sparam bench from 1 to 200 GHz at fast_hbt_slow_rc_hot (the deck of ``signoff sim`` with its sweep widened, extracted core) gave its lowest, 1.016, at 200 GHz.
 
 Operating modes
 ---------------
 
-The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone. The nominal mode holds every row of the specification. The low-gain mode lowers IB1 to 125 uA and raises IB2 to 215 uA, which puts stage 1 at 1.29 mA and stage 2 at 2.12 mA at typical (core_dc in ``signoff sim`` with the pair, extracted core). Less current in stage 1 takes gain away, and more in stage 2 lets Q3 swing further before its emitter current clips. Stage 2's output swing caps the output 1 dB point, which is the input P1dB plus S21 less 1 dB: about -6.4 dBm in the nominal mode and -3.4 dBm in this one at typical. The input P1dB therefore rises only about as far as the gain falls. The mode is meant for a near reflector or a strong transmitter leak, when the noise figure matters less than the headroom. It has its own rows in signoff/lna.toml, and S21 and NF are printed there against the specification's limits without gating anything.
+The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone. The nominal mode holds every row of the specification. The low-gain mode lowers IB1 to 125 uA and raises IB2 to 215 uA, which puts stage 1 at 1.29 mA and stage 2 at 2.13 mA at typical (core_dc at the pair in the sign-off run, extracted core). Less current in stage 1 takes gain away, and more in stage 2 lets Q3 swing further before its emitter current clips. Stage 2's output swing caps the output 1 dB point, which is the input P1dB plus S21 less 1 dB: about -6.6 dBm in the nominal mode and -3.2 dBm in this one at typical. The input P1dB therefore rises only about as far as the gain falls. The mode is meant for a near reflector or a strong transmitter leak, when the noise figure matters less than the headroom. It has its own rows in signoff/lna.toml, and S21 and NF are printed there against the specification's limits without gating anything.
 
-Every figure in the table is from the same ``signoff run signoff/lna.toml`` on a clean clone as the electrical characteristics above, on the extracted core, except S21 at 24.125 GHz in the low-gain mode, which comes from ``signoff sim signoff/lna.toml sparam --at ib1_ua=125 --at ib2_ua=215`` at the ten corners. The worst figure is over the ten corners, and the input P1dB is on the model unless it says direct.
+Every figure in the table is from the same ``signoff run signoff/lna.toml`` on a clean clone as the electrical characteristics above, on the extracted core. S21 at 24.125 GHz has no row in the low-gain mode and is read from the sparam bench's output at the pair in that run. The worst figure is over the ten corners, and the input P1dB is on the model unless it says direct.
 
 .. list-table::
    :header-rows: 1
@@ -249,14 +252,14 @@ Every figure in the table is from the same ``signoff run signoff/lna.toml`` on a
      - Low gain, worst (corner)
    * - Input P1dB (model)
      - at least -19 dBm
-     - -20.84, -22.49 dBm
-     - -14.80 dBm
-     - -17.55 dBm (fast_hbt_slow_rc_cold)
+     - -20.82, -22.66 dBm
+     - -14.44 dBm
+     - -17.15 dBm (fast_hbt_slow_rc_cold)
    * - Input P1dB, direct
      - at least -19 dBm
-     - -20.92, -22.68 dBm
-     - -14.94 dBm
-     - -17.68 dBm (fast_hbt_slow_rc_cold)
+     - -20.86, -22.82 dBm
+     - -14.56 dBm
+     - -17.27 dBm (fast_hbt_slow_rc_cold)
    * - Drive levels kept by the model bench
      - all nine
      - 9, 9
@@ -264,53 +267,53 @@ Every figure in the table is from the same ``signoff run signoff/lna.toml`` on a
      - 8 (fast_cold), unmet
    * - S11 in band (highest)
      - at most -7 dB
-     - -15.33, -13.05 dB
-     - -11.90 dB
-     - -10.89 dB (slow_hot)
+     - -15.41, -13.07 dB
+     - -11.91 dB
+     - -10.95 dB (slow_hot)
    * - mu, 1 to 75 GHz (lowest)
      - above 1
-     - 1.0427, 1.0369
-     - 1.0426
-     - 1.0369 (fast_hbt_slow_rc_hot)
+     - 1.0442, 1.0385
+     - 1.0441
+     - 1.0384 (fast_hbt_slow_rc_hot)
    * - Model S21 against the transistors
      - within 0.5 dB
-     - 0.017, 0.049 dB
-     - 0.013 dB
-     - 0.061 dB (fast_hot_low)
+     - 0.007, 0.042 dB
+     - 0.006 dB
+     - 0.058 dB (fast_hot_low)
    * - Supply power, 2.0 V, 27 C
      - at most 18 mW
-     - 8.93 mW
-     - 7.62 mW
+     - 8.97 mW
+     - 7.65 mW
      -
    * - Stage 1 against ten times IB1
      - 0.9 to 1.1
-     - 0.977, 0.956
-     - 0.982
-     - 0.960 (slow_hbt_fast_rc_hot)
+     - 0.984, 0.960
+     - 0.987
+     - 0.963 (slow_hbt_fast_rc_hot)
    * - Stage 2 against ten times IB2
      - 0.9 to 1.1
-     - 0.963, 0.935
-     - 0.959
-     - 0.931 (fast_cold)
+     - 0.967, 0.948
+     - 0.964
+     - 0.946 (slow_hbt_fast_rc_hot)
    * - S21 at 24.125 GHz
      - printed
-     - 15.45, 12.12 dB
-     - 12.40 dB
-     - 8.66 dB (slow_hbt_fast_rc_hot)
+     - 15.26, 11.95 dB
+     - 12.23 dB
+     - 8.52 dB (slow_hbt_fast_rc_hot)
    * - S21, 23.5 to 24.75 GHz (lowest)
      - printed
-     - 15.02, 11.61 dB
-     - 11.96 dB
-     - 8.15 dB (slow_hbt_fast_rc_hot)
+     - 14.96, 11.56 dB
+     - 11.91 dB
+     - 8.13 dB (slow_hbt_fast_rc_hot)
    * - Noise figure at 24.125 GHz
      - printed
-     - 2.07, 3.30 dB
-     - 2.96 dB
-     - 4.85 dB (slow_hbt_fast_rc_hot)
+     - 2.10, 3.35 dB
+     - 3.01 dB
+     - 4.92 dB (slow_hbt_fast_rc_hot)
 
-The reference currents in the ratios are measured at the pins, and include what flows through each reference's 200 kohm source resistance (131 uA and 221 uA at typical in the low-gain mode, from the same core_dc runs). In the low-gain mode the hot corners with slow HBTs fall below the specification's S21 and NF, so the mode is not a drop-in for the nominal one there.
+The reference currents in the ratios are measured at the pins, and include what flows through each reference's 200 kohm source resistance (131 uA and 220 uA at typical in the low-gain mode, from the same core_dc runs). In the low-gain mode the hot corners with slow HBTs fall below the specification's S21 and NF, and fast_hot_low below its S21, so the mode is not a drop-in for the nominal one there.
 
-One goal of the mode is not met. At fast_cold its top drive level, 4.4 dB past the 1 dB point, takes Q4's VCE to 2.078 V, so the model bench keeps eight of its nine levels. The 1 dB point itself is reached inside the model card's range and interpolated, not bounded. Of six pairs tried, those that keep all nine levels there reach at best -20.12 dBm, under the mode's -19 dBm, so the row stands in signoff/pending (design notes, Low-gain mode).
+One goal of the mode is not met. At fast_cold its top drive level, 3.7 dB past the 1 dB point, takes Q4's VCE to 2.073 V, so the model bench keeps eight of its nine levels. The 1 dB point itself is reached inside the model card's range and interpolated, not bounded. Of six pairs tried, those that keep all nine levels there reach at best -20.12 dBm, under the mode's -19 dBm, so the row stands in signoff/pending (design notes, Low-gain mode).
 
 Maximum input power
 -------------------
@@ -327,24 +330,24 @@ RFIN takes bursts of up to -18 dBm at 24.125 GHz at every corner without stress 
      - Worst (corner)
    * - Largest VBE magnitude, any HBT
      - at most 1.6 V
-     - 0.845 V
-     - 0.915 V (slow_cold)
+     - 0.844 V
+     - 0.914 V (slow_cold)
    * - Largest reverse VCB, any HBT
      - at most 5.1 V
-     - 0.947 V
-     - 1.081 V (fast_cold)
+     - 0.933 V
+     - 1.061 V (fast_cold)
    * - Largest VCE of Q1, Q3, the references and the cascode-bias diode
      - at most 1.6 V
-     - 1.237 V
-     - 1.503 V (fast_hbt_slow_rc_cold)
+     - 1.209 V
+     - 1.472 V (fast_hbt_slow_rc_cold)
    * - Q2 peak VCE
      - at most 2.2 V
-     - 1.525 V
-     - 1.760 V (fast_hbt_slow_rc_cold)
+     - 1.538 V
+     - 1.774 V (fast_hbt_slow_rc_cold)
    * - Q4 peak VCE
      - at most 2.2 V
-     - 1.623 V
-     - 1.839 V (fast_cold)
+     - 1.611 V
+     - 1.814 V (fast_cold)
    * - Probe gain 10 ns after, against before
      - within 0.5 dB
      - -0.05 dB
@@ -352,13 +355,13 @@ RFIN takes bursts of up to -18 dBm at 24.125 GHz at every corner without stress 
    * - Stage-1 current 10 ns after
      - within 5%
      - -1.0%
-     - -2.1% (fast_hbt_slow_rc_cold)
+     - -2.3% (fast_hbt_slow_rc_cold)
    * - Stage-2 current 10 ns after
      - within 5%
-     - -0.8%
-     - +2.1% (fast_hbt_slow_rc_cold)
+     - -0.5%
+     - +1.0% (fast_hbt_slow_rc_cold)
 
-Q3 sets the rating. Its emitter follows its base through Le2, so its VCE carries the whole interstage swing, and at -17 dBm it reaches 1.565 V at fast_hbt_slow_rc_cold (``signoff sim`` of the overdrive bench at that corner, extracted core). ``make overdrive-sweep`` steps the burst from -20 to 0 dBm at tt, fast_cold and slow_cold (design notes, Overdrive sweep). Q3 passes 1.6 V first, at -14 dBm at fast_cold and -12 dBm at tt. Next go Q4's 2.2 V at fast_cold and the stage-1 recovery at slow_cold, both at -12 dBm, and Q2's 2.2 V from -10 dBm. No HBT passes vbe_max or vbc_max up to 0 dBm, but a 0 dBm burst leaves stage 1 57% low and the gain 4.7 dB low 10 ns after it at tt. The aim was -10 dBm. Three recorded attempts (clamps across the collector coils, a smaller Le2 behind a divider at B3, and smaller base feeds for a faster recovery) each lost margin on a locked row or moved the stress to Q4 (design notes, Overdrive at -10 dBm).
+Q3 sets the rating. Its emitter follows its base through Rs and Le2, so its VCE carries the whole interstage swing, and at -17 dBm it reaches 1.533 V at fast_hbt_slow_rc_cold, and 1.603 V at -16 dBm (``signoff sim`` of the overdrive bench at that corner, extracted core). ``make overdrive-sweep`` steps the burst from -20 to 0 dBm in 2 dB steps at tt, fast_cold and slow_cold (design notes, Overdrive sweep). In its ``signoff sim`` run on this design, Q3 passes 1.6 V first, at -14 dBm at fast_cold and -10 dBm at tt. Next goes the stage-1 recovery at slow_cold at -12 dBm, and at -10 dBm Q2 and Q4 pass 2.2 V at fast_cold. No HBT passes vbe_max or vbc_max up to 0 dBm, but a 0 dBm burst leaves stage 1 57% low and the gain 4.7 dB low 10 ns after it at tt. The aim was -10 dBm. Three recorded attempts (clamps across the collector coils, a smaller Le2 behind a divider at B3, and smaller base feeds for a faster recovery) each lost margin on a locked row or moved the stress to Q4 (design notes, Overdrive at -10 dBm).
 
 Curves
 ------
@@ -409,7 +412,7 @@ Parameters are ``SAMPLE_RATE_HZ`` (the clock rate, which sets the noise bandwidt
 
 The model bench (``tclsh benches/model.tcl``, run by signoff at each corner) simulates the extracted core with its coils: sparam for S21, .noise for the noise figure, and one transient from the operating point that steps the drive through a reference level and nine levels 1.5 dB apart, placed from the S21 of the same run. Levels that drive any HBT's VBE past 0.96 V or VCE past 2.0 V (the model card's measured range) are left out of the fit. The bench then fits the cubics, runs the model in Icarus and finds its input P1dB from a drive sweep. The fit never reports a P1dB above the highest kept level, and where even the lowest kept level is more than 1 dB compressed, it prints that level as an upper bound (``ip1db_bound`` is 1, or -1 for a lower bound). At every corner of the sign-off run all nine levels were kept and no bound was needed.
 
-``make p1db-sweep`` checks the model's P1dB against direct interpolation of a 1 dB-step drive sweep held 6 ns at each level. The difference was 0.08 dB at tt and 0.13 dB at fast_cold, against 0.5 dB allowed (design notes, Model and P1dB).
+``make p1db-sweep`` checks the model's P1dB against direct interpolation of a 1 dB-step drive sweep held 6 ns at each level. The difference was 0.08 dB at tt and 0.06 dB at fast_cold, against 0.5 dB allowed (design notes, Model and P1dB).
 
 What changed from the published SiGe receivers
 ----------------------------------------------
@@ -420,7 +423,7 @@ Lower fmax, and what it buys at 24 GHz
    That design uses SG13G3, whose fastest HBTs reach fT of 470 GHz and fmax of 650 GHz (Section 3.2), and its comparison notes that an SG13G2 amplifier near 240 GHz works beyond fmax/2 and must be biased at the current of peak fmax rather than of least noise (Section 5.4). At 24 GHz npn13G2 has an order of magnitude in hand, so we bias Q1 for noise match (two Nx = 10 devices at 2.5 mA), spend the surplus gain on emitter degeneration in both stages, and use two stages where the thesis needs one cascode for all of its gain.
 
 Breakdown near 1.6 V, and the bias that follows
-   SG13G3's fast HBT has a BVCEO of 1.5 V (Section 3.2), and the npn13G2 model card flags VCE above 1.6 V. A cascode splits the supply between two devices, so from 1.8 to 2.2 V each CE device keeps 0.61 to 1.01 V and each CB device about 1.1 to 1.25 V at DC (an operating point run by hand at slow_hot, slow_cold and fast_cold), and no DC VCE reaches 1.6 V. The CB bases come from one VBE-tracking divider that follows VCC, and each CE device has its own ratioed mirror with rppd ballast in the bases and in the reference's emitter, which matches the coil's DC drop. This follows the thesis's split bias branches (Section 4.7) and the per-stage on-die mirrors of *How it works* (SiGe chips, from specification to verified layout), topology.
+   SG13G3's fast HBT has a BVCEO of 1.5 V (Section 3.2), and the npn13G2 model card flags VCE above 1.6 V. A cascode splits the supply between two devices, so from 1.8 to 2.2 V each CE device keeps 0.57 to 1.01 V and each CB device 1.02 to 1.27 V at DC (core_dc at the ten corners of the sign-off run), and no DC VCE reaches 1.6 V. The CB bases come from one VBE-tracking divider that follows VCC, and each CE device has its own ratioed mirror with rppd ballast in the bases and an emitter resistor in the reference ten times the stage's own (Le1's typical DC resistance in stage 1, the 30 ohm Rs in stage 2). This follows the thesis's split bias branches (Section 4.7) and the per-stage on-die mirrors of *How it works* (SiGe chips, from specification to verified layout), topology.
 
 Stubs turned into lumped coils
    At 240 GHz the thesis matches with transmission-line stubs that also carry the bias (Section 4.6). At 24 GHz a quarter-wave line on chip is about 1.5 mm long, so we use lumped coils instead, each with a stated Q of 15 and kept outside the drawn core, and the bias enters through the coils' AC-grounded ends (S1, S2) and the mirrors. The coil model's assumptions are given under Instantiating the macro. Because the coils are not drawn, the drawn core's extraction holds only capacitance, and all inductance is in the coil models.
@@ -430,7 +433,67 @@ Layout
 
 .. image:: lna_core_layout.png
 
-The core is 331 by 346 um (114,530 um2), drawn by ``layout/lna_core.py`` from the kit's PCells. It has zero DRC errors in the kit's KLayout deck and an LVS match of 47 devices and 14 ports. The RF path runs west to east along one row, the coil pins sit on TopMetal2 at the south edge, and the bypass and bulk MIMs fill the north half. The picture is made by ``make picture``.
+The core is 331 by 346 um (114,526 um2), drawn by ``layout/lna_core.py`` from the kit's PCells. It has zero DRC errors in the kit's KLayout deck and an LVS match of 48 devices and 14 ports (``signoff run signoff/lna_core.toml``). The RF path runs west to east along one row, the coil pins sit on TopMetal2 at the south edge, and the bypass and bulk MIMs fill the north half. The picture is made by ``make picture``.
+
+Coils
+-----
+
+The five coils are placed outside the core, against its south-west corner and its south edge, each joined to its pins through about 40 um of 6 um TopMetal2. The figures of this datasheet include that lead as 4 fF at each coil terminal, so a longer lead adds its own capacitance to the tanks and must be taken into the coil's design. Lb spans from BX on the west edge to B1 on the south edge and sits at the corner between them. Lc1 spans C1 and S1, and Lc2 spans C2 and S2, whose pins lie on either side of E3, so Le2 and Lc2 must be drawn apart from each other.
+
+Every row of this datasheet holds for any set of coils inside the table below, with the allowances used together and in the signs that hurt most. The rows in signoff/lna.toml that prove it are coil_dc_ (both ends of the DC resistance), lossy_low_ and lossy_high_ (the lowest Q, the inductances at the ends of their tolerance in the two sets of signs that lower S21, and 10 fF at every terminal with the rule below), and gainy_ (the highest Q with the signs that raise the gain). They run at all ten corners in ``signoff run signoff/lna.toml``, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 20 22 22
+
+   * - Coil
+     - Terminals
+     - Inductance
+     - DC resistance
+     - Own capacitance
+     - Design rule
+   * - Lb
+     - BX, B1
+     - 0.36 nH
+     - 0 to 1.8 ohm
+     - up to 10 fF at each end
+     - the impedance at B1, below
+   * - Le1
+     - E1, GND
+     - 90 pH
+     - 0 to 0.45 ohm
+     - up to 10 fF at E1
+     - re-centred
+   * - Lc1
+     - C1, S1
+     - 0.45 nH
+     - 0 to 2.3 ohm
+     - up to 10 fF at C1
+     - re-centred
+   * - Le2
+     - E3, GND
+     - 1.05 nH
+     - 0 to 5.3 ohm
+     - up to 10 fF at E3
+     - re-centred
+   * - Lc2
+     - C2, S2
+     - 0.43 nH
+     - 0 to 2.2 ohm
+     - up to 10 fF at C2
+     - re-centred
+
+For every coil the inductance must be within 2% of the table at 24.125 GHz, and its Q at 24.125 GHz must be at least 14 and at most 30 at every temperature from -40 to 85 C. The loss of an aluminium top metal rises by about 0.4%/K, so a coil made of it meets the Q range when its Q at 27 C is between 17.3 (14 at 85 C) and 22.0 (30 at -40 C). The DC resistance may be anything up to half of the coil's loss at Q = 15 (2 pi f L / 30), which a spiral's DC resistance is well under. The stage currents hold over that range because stage 2 carries a 30 ohm ballast and each mirror's reference ten times its stage's emitter resistance.
+
+A coil whose far end is at RF ground (Le1, Lc1, Le2 and Lc2, with S1 and S2 held by on-die bypass) must be wound to L' = L / (1 + w0^2 L C) at 24.125 GHz, where C is its own capacitance at the hot terminal, so that it presents the table's impedance there. 10 fF re-centres Le2 from 1.05 to 0.85 nH and Lc2 from 0.43 to 0.39 nH. The capacitance is the coil's own. The extracted core's wiring is already inside the figures and must not be added to C. Without the rule, 10 fF at every terminal takes the lowest in-band S21 at slow_hbt_fast_res_hot from 11.71 to 8.30 dB (``signoff sim`` of sparam at that corner with ``--at coil_cself=10e-15``, extracted core), so the rule is not optional.
+
+Lb has both ends live. Its design target is the impedance that Cin and Lb present at B1, looking back towards a 50 ohm source at RFIN. At 24.125 GHz with the table's Lb at Q = 15 and typical capacitors that is 53.2 + j37.8 ohm. The rows hold for the range that Lb's allowances give, 51 to 57 ohm and +31 to +39 ohm (an ac run by hand of Cin, the extracted capacitance of RFIN and BX, the coil model and the leads). A coil with its own capacitance should be wound so that the impedance at B1 stays inside that range.
+
+The emitter coils end on ground. Le1 is only 90 pH, of the order of a few tens of micrometres of wire, so its ground return is part of the coil. The coil's ground end must join the chip's ground plane right beside the coil, on the same plane that the core's GND pin is tied to, and the inductance of that path counts towards the 90 pH and its 2%. As an example, with Le1 at 110 pH (20 pH of unplanned ground return) S21 at 24.125 GHz drops from 15.26 to 14.67 dB and the noise figure rises from 2.10 to 2.17 dB, and at 130 pH they are 14.13 and 2.24 dB (``signoff sim signoff/lna.toml sparam noise --corner tt --at le1_scale=1.2222,1.4444`` on the extracted core). Le2 (1.05 nH) is less sensitive, but its ground return belongs to it in the same way.
+
+``make coil-sweep`` moves each property of each coil alone at five corners and records the first value at which each row is lost (build/records/coil_sweep/summary.txt). doc/plot_coils.png draws the lowest in-band S21 over those corners against each property.
+
+.. image:: plot_coils.png
 
 Integration
 -----------
@@ -454,7 +517,7 @@ Integration
      - core netlist with the extracted wiring capacitance
      - transistor simulation with the integrator's own coils
    * - spice/lna.spice
-     - the top level with the Q = 15 coil models and 4 fF leads
+     - the top level with the coil models at this datasheet's defaults and 4 fF leads
      - the reference for the coils and the figures of this datasheet
    * - touchstone/lna_MODE_CORNER.s2p
      - S-parameters and noise parameters, both modes, ten corners
@@ -563,17 +626,10 @@ The abstract is 331 by 346 um with its origin at the core's south-west corner, t
      - 231.5, 0 to 235.5, 4
      - Lc2
 
-Coils
-~~~~~
-
-The five coils are placed outside the core, against its south-west corner and its south edge, each joined to its pins through about 40 um of 6 um TopMetal2. The figures of this datasheet include that lead as 4 fF at each coil terminal, so a longer lead adds its own capacitance to the tanks and must be taken into the coil's design. Lb spans from BX on the west edge to B1 on the south edge and sits at the corner between them. Lc1 spans C1 and S1, and Lc2 spans C2 and S2, whose pins lie on either side of E3, so Le2 and Lc2 must be drawn apart from each other.
-
-The emitter coils end on ground. Le1 is only 90 pH, of the order of a few tens of micrometres of wire, so its ground return is part of the coil. The coil's ground end must join the chip's ground plane right beside the coil, on the same plane that the core's GND pin is tied to, and the inductance of that path counts towards the 90 pH. As an example, with Le1 at 110 pH (20 pH of unplanned ground return) S21 at 24.125 GHz drops from 15.45 to 14.85 dB and the noise figure rises from 2.07 to 2.14 dB, and at 130 pH they are 14.29 and 2.22 dB (sparam and noise benches run by hand at typical on the extracted core, with Le1 changed in a copy of ``spice/lna.spice``). Le2 (1.15 nH) is less sensitive, but its ground return belongs to it in the same way.
-
 Supply and references
 ~~~~~~~~~~~~~~~~~~~~~
 
-VCC is fed from a pad. The benches model the feed as 1 nH and 0.2 ohm of bond wire with 100 pF on the board, and the core carries its own 64 pF of damped bulk decoupling. With that feed, holding VCC ideal moves S21 by 0.007 dB at most (``make supply-check`` at typical on the extracted core), so the macro needs no further decoupling at its pin. The collector coils draw their current through S1 and S2 from on-die resistors on VCC, and the core's GND pin carries the whole supply current (4.46 mA at typical, ``signoff sim`` of core_dc on the extracted core).
+VCC is fed from a pad. The benches model the feed as 1 nH and 0.2 ohm of bond wire with 100 pF on the board, and the core carries its own 64 pF of damped bulk decoupling. With that feed, holding VCC ideal moves S21 by 0.007 dB at most (``make supply-check`` at typical on the extracted core), so the macro needs no further decoupling at its pin. The collector coils draw their current through S1 and S2 from on-die resistors on VCC, and the core's GND pin carries the whole supply current (4.48 mA at typical, ``signoff sim`` of core_dc on the extracted core).
 
 Each reference is a current into its pin, from a source tied to VCC such as a PMOS mirror output. The pin sits at one VBE above its emitter resistor, 0.83 V at typical and 0.90 V at slow_cold (core_dc run by hand at those corners, extracted core), so a source from a 1.8 V supply keeps about 0.9 V of compliance. The benches feed each pin through a Norton source of 200 kohm to the supply, and the stage currents follow the pin currents one to ten (Electrical characteristics).
 
@@ -586,7 +642,7 @@ ngspice scales its sp noise by kT at the circuit temperature instead of at 290 K
 
 A simulator that reads Touchstone noise data (scikit-rf, Qucs-S or a commercial RF tool) can use the files directly, for example ``skrf.Network("lna_nominal_tt.s2p").nf(50)``. They describe the macro with the coil models of this datasheet. A chip with other coils must simulate ``extracted/lna_core.spice`` with its own coil models instead.
 
-The figures at 24.125 GHz below are from ``build/touchstone/summary.txt`` of ``make touchstone`` in the clean-clone ``.ci/run``, on the extracted core with the coil models:
+The figures at 24.125 GHz below are from ``build/touchstone/summary.txt`` of ``make touchstone``, on the extracted core with the coil models:
 
 .. list-table::
    :header-rows: 1
@@ -598,35 +654,35 @@ The figures at 24.125 GHz below are from ``build/touchstone/summary.txt`` of ``m
      - Optimum reflection
      - Rn / 50
    * - nominal, tt
-     - 15.45 dB
-     - 2.07 dB
-     - 2.06 dB
-     - 0.089 at 66 deg
-     - 0.245
+     - 15.26 dB
+     - 2.10 dB
+     - 2.08 dB
+     - 0.088 at 67 deg
+     - 0.247
    * - nominal, fast_cold
-     - 16.05 dB
-     - 1.26 dB
-     - 1.20 dB
+     - 15.90 dB
+     - 1.27 dB
+     - 1.21 dB
      - 0.192 at 57 deg
-     - 0.161
+     - 0.162
    * - nominal, slow_hbt_fast_rc_hot
-     - 12.12 dB
-     - 3.30 dB
-     - 3.30 dB
-     - 0.021 at 156 deg
-     - 0.382
+     - 11.95 dB
+     - 3.35 dB
+     - 3.35 dB
+     - 0.022 at 162 deg
+     - 0.386
    * - low gain, tt
-     - 12.40 dB
-     - 2.96 dB
-     - 2.94 dB
-     - 0.089 at 134 deg
-     - 0.293
+     - 12.23 dB
+     - 3.01 dB
+     - 2.99 dB
+     - 0.090 at 136 deg
+     - 0.296
    * - low gain, slow_hbt_fast_rc_hot
-     - 8.66 dB
-     - 4.85 dB
-     - 4.79 dB
-     - 0.123 at -175 deg
-     - 0.496
+     - 8.52 dB
+     - 4.92 dB
+     - 4.86 dB
+     - 0.125 at -173 deg
+     - 0.504
 
 The optimum reflection stays within 0.2 of the centre of the Smith chart at every corner, so the input match is already close to the noise match and a 50 ohm source costs at most 0.07 dB against NFmin (0.069 dB in the low-gain mode at fast_hot_low).
 
@@ -643,24 +699,24 @@ The receiver's noise figure follows from Friis' formula, F = F1 + (F2 - 1) / G1,
      - Receiver NF with a 10 dB mixer
      - Mixer's share of the noise
    * - nominal, tt
-     - 15.45 dB, 2.07 dB
-     - 2.72 dB
+     - 15.26 dB, 2.10 dB
+     - 2.77 dB
      - 30%
    * - nominal, fast_cold
-     - 16.05 dB, 1.26 dB
-     - 1.93 dB
+     - 15.90 dB, 1.27 dB
+     - 1.97 dB
      - 40%
    * - nominal, slow_hbt_fast_rc_hot
-     - 12.12 dB, 3.30 dB
-     - 4.30 dB
+     - 11.95 dB, 3.35 dB
+     - 4.37 dB
      - 33%
    * - low gain, tt
-     - 12.40 dB, 2.96 dB
-     - 3.97 dB
+     - 12.23 dB, 3.01 dB
+     - 4.05 dB
      - 35%
    * - low gain, slow_hbt_fast_rc_hot
-     - 8.66 dB, 4.85 dB
-     - 6.31 dB
-     - 37%
+     - 8.52 dB, 4.92 dB
+     - 6.41 dB
+     - 38%
 
 About a third of the receiver's excess noise comes from the mixer, so a mixer with a noise figure much above 10 dB would want a second gain stage or a higher-gain amplifier. In the low-gain mode the mixer's share grows as the gain falls, which is the price of the higher input P1dB.

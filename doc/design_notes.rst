@@ -58,94 +58,17 @@ Maximum input power
    The overdrive bench starts from the operating point with a -40 dBm probe tone, adds a 20 ns burst at 24.125 GHz from 5 to 25 ns, and reads the probe gain and the stage currents again from 35 to 36 ns, 10 ns after the burst. The rating is -18 dBm, because Q3's VCE binds first. At -18 dBm over the ten corners of ``signoff sim signoff/lna.toml overdrive`` the largest VCE of a device with a resistive base feed is 1.503 V (Q3 at fast_hbt_slow_rc_cold), Q2 and Q4 reach 1.760 and 1.839 V, the largest VBE magnitude is 0.915 V and the largest reverse VCB 1.081 V. The probe gain is at most 0.08 dB low 10 ns after the burst, and the stage currents are within 2.1%. At -17 dBm Q3 reaches 1.565 V at fast_hbt_slow_rc_cold and at -16 dBm 1.635 V. Six more points by hand at -18 dBm (hbt bcs at -40 C and 2.2 V with res and cap wcs and bcs mixed or typical, at 0 C, at 2.0 V, and hbt typical) gave 1.36 to 1.49 V for Q3, so the configured corner is the worst one seen.
 
 Overdrive sweep
-   ``make overdrive-sweep`` runs the overdrive bench from -20 to 0 dBm in 2 dB steps at tt, fast_cold and slow_cold and keeps the table in build/records/overdrive. The first level at which each limit is passed:
+   ``make overdrive-sweep`` runs the overdrive bench from -20 to 0 dBm in 2 dB steps at tt, fast_cold and slow_cold and keeps the table in build/records/overdrive. The first level at which each limit is passed, on the design with the stage-2 ballast:
 
    ========== ======== ======== ========= ========= ========= ========== =============== ===============
    Corner     VBE      VCB      VCE, fed  VCE Q2    VCE Q4    Gain back  Stage 1 back    Stage 2 back
    ========== ======== ======== ========= ========= ========= ========== =============== ===============
-   tt         none     none     -12 dBm   -8 dBm    -6 dBm    -8 dBm     -10 dBm         -8 dBm
-   fast_cold  none     none     -14 dBm   -10 dBm   -12 dBm   0 dBm      -2 dBm          0 dBm
-   slow_cold  none     none     -10 dBm   -8 dBm    -2 dBm    -8 dBm     -12 dBm         -10 dBm
+   tt         none     none     -10 dBm   -8 dBm    -6 dBm    -6 dBm     -10 dBm         -4 dBm
+   fast_cold  none     none     -14 dBm   -10 dBm   -10 dBm   0 dBm      -10 dBm         0 dBm
+   slow_cold  none     none     -10 dBm   -8 dBm    0 dBm     -8 dBm     -12 dBm         -6 dBm
    ========== ======== ======== ========= ========= ========= ========== =============== ===============
 
-   No device passes vbe_max or vbc_max up to 0 dBm (at most 1.17 V and 3.02 V, both at fast_cold). At tt a 0 dBm burst leaves stage 1 57% low and the probe gain 4.7 dB low 10 ns after it.
-
-Failures and fixes
-------------------
-
-The notes from S2 left without a DC feed to the transient gain come from the first cut's schematic, and those from the output tank to the early compression from the broadband retune on the schematic, with the estimated wire loads. The layout notes are DRC and LVS rounds of ``signoff run signoff/lna_core.toml``, and the notes from the Cb2 fault on are from the extracted core.
-
-S2 left without a DC feed
-   The first netlist bypassed S2 but fed it from nowhere, so stage 2's collector sat at 15 mV and S21 came out at -4 dB. S2 is now fed from VCC through a 9 ohm rppd (Rs2), which also keeps S2 a net of its own beside VCC.
-
-Stage currents low by the coils' resistance
-   Stage 2 ran at 1.30 mA instead of 1.5 mA. The coil model's series resistance (2 pi f0 L / Q) carries DC too, and 1.5 mA through Le2 drops about 9 mV that the mirror's reference didn't see. A 0.6 nH Le2 cost 26% of the current, and the heavier degeneration that sets the gain would cost more. Each reference now has an rppd in its emitter of 10 times its stage's coil resistance (9 ohm in mirror 1, 95 ohm in mirror 2), so both sides of the mirror drop the same voltage. The stages then ran at 2.52 and 1.54 mA. After the later trims (7 ohm and 103 ohm, with Le2 at 1.15 nH) they run at 2.50 and 1.50 mA at typical, and at 2.44 to 2.55 and 1.45 to 1.56 mA over the corners.
-
-Q1 too close to saturation at 1.8 V
-   The first cascode bias gave Q1 0.43 V of VCE at slow_hot and 0.46 V at slow_cold, under the 0.5 V that keeps it out of quasi-saturation. The bias follows VCC through the ratio of the divider, so we raised the lower rppd relative to the upper one. Q1 and Q3 now keep 0.61 to 0.66 V at 1.8 V, and 1.02 V at most at 2.2 V.
-
-Slow start-up
-   After the supply ramp, stage 1 overshot to 2.70 mA and took about 150 ns to settle to 2.52 mA. The cascode bias node, with 7.5 kohm of divider against 3.3 pF of Cb2, Cb4 and its own capacitor, had a time constant of about 25 ns. We halved both divider resistors (from about 35 to 70 uA of bias current, inside the 0.1 mA budget), and the stage currents now settle within 1% by 100 ns. The quiet window of tran starts at 110 ns.
-
-Output mismatched
-   With Cout and Lc2 alone the collector saw the coil's own loss (Q times omega L, about 1.8 kohm) and S22 was -2.4 dB. A 150 fF MIM (Cp2) from C2 to GND with Lc2 at 0.2 nH lowers the tank impedance, and S22 is now -8.1 dB at typical. It was -2.5 to -5 dB at the other corners, because the MIM's spread moved the output tank. Rc2 and a 17 fF Cp2 (Broadband tanks, above) now keep S22 at -8.1 dB or better at every corner.
-
-mu at the edge of 1 at low frequency
-   Below the band the DC-blocked output looked almost lossless, S22 was close to 0 dB and mu was 1.0003 at 1 GHz. A 2 kohm rppd from RFOUT to GND makes the output lossy there, costs about 0.1 dB of gain and gives RFOUT a DC level. mu was then at least 1.0235 from 1 to 75 GHz at every corner, lowest at 75 GHz. With the broadband tanks it was at least 1.0475, lowest at 1 GHz. With the lighter output damping of the P1dB resize it is at least 1.0369, now lowest at 75 GHz, and an sp run by hand from 1 to 200 GHz keeps it above 1.016 at fast_hbt_slow_rc_hot and 1.021 at tt, falling slowly.
-
-Bypass reactance in the tanks
-   With 5 pF bypasses, making S1 and S2 ideal moved S21 by 0.78 dB at 24.125 GHz (1.7 dB in band), and making VCC ideal moved it by 0.085 dB. We doubled both bypasses to 10 pF, the top of the plan's range, doubled the bulk bank to 64 pF to keep it at three times the bypasses, and tuned again. The shifts are now 0.49 dB and 0.02 dB.
-
-Transient gain differs from S21 by up to 0.15 dB
-   At typical, S21 at 24.125 GHz is 15.32 dB, while tran gives 15.47 dB (``make sim`` and ``signoff run`` agree). The same deck with a 0.25 ps step and reltol of 1e-4 gives 15.41 dB and a third of the residual swing, so the spread is the transient's integration error on a 24 GHz tone. It is small against the 10 dB row and the 0.5 mV ring-down limit, and the model will be compared with S21 from sparam, not with tran.
-
-Output tank without a resistor
-   Shrinking Cp2 and raising Lc2 alone raised the tank impedance with Lc2. S22 went to -1 to -3 dB and the response jumped to the interstage resonance near 29 GHz. Rc2 across Lc2, with Cout sized again, fixed it.
-
-Response tilted high
-   The first broadband tuning peaked at 25.1 to 25.4 GHz, because the interstage now sets the peak and its capacitance is the devices'. A larger Lc1 centred it.
-
-Stage-2 current fell when Le2 rose
-   Mirror 2's emitter rppd had stayed fixed while the coil's DC resistance grew, so stage 2 lost current. Re has to follow Le2 and then be trimmed. A larger Re raises the stage current, so both references' Re were trimmed down, which put the stages at 2.500 and 1.501 mA.
-
-Slow start-up with 20 kohm base feeds
-   Doubling Rb1 and Rb3 to 20 kohm (and Rr to 198 kohm) cut the stage-1 current's mismatch sigma from 6.8% to 2.4% together with the split reference. B1 carries about 1.3 pF (Q1's input and Cin to the source), so at fast_hbt_slow_rc_cold stage 1 was still 24% low at 70 ns. We went back to 10 kohm and kept the split reference (two Nx = 1 devices, two mismatch draws), which gives a stage-1 sigma of 4.1% at typical.
-
-Cascode divider at 50 uA
-   With the divider leaned to 50 uA, stage 1 was still 0.97% off its final current at 110 ns at slow_cold. At 61 uA with Cvcb cut from 0.6 to 0.15 pF it is within 0.31%, and 0.53% at fast_hbt_slow_rc_cold.
-
-Early compression of the first broadband version
-   With Rc1 at 0.86 kohm, Lc1 0.54 nH and Le2 1.9 nH, a -25 dBm tone lowered the transient gain by 0.96 dB at fast_cold and 1.07 dB at fast_hbt_slow_rc_cold, against 0.26 and 0.24 dB on the first cut. Less cascode bias, more Le2 and Cc back at 0.17 pF didn't help, so stage 1 compressed, driven by the resonant interstage swing. A lower interstage impedance (Rc1 0.43 kohm, Lc1 0.50 nH, Le2 1.15 nH) brought the drop to 0.68 and 0.81 dB, at a cost of 0.4 dB of worst-corner S21 and 0.08 dB of noise figure. Rc1 at 0.32 kohm with Le2 at 0.94 nH reached 0.55 dB, but the worst corner fell to about 11.4 dB.
-
-Open at mirror 2's emitter
-   The first full layout had one M2.b error and 27 nets against the schematic's 26. The Metal2 wire to the reference's emitter stopped 0.075 um short of the bar, because the single-emitter PCell's bar starts 0.925 um west of the emitter and the wire was placed from a wrong offset. The wire now lands on the bar. LVS had also listed ER and VD as unmatched, since the open confused these look-alike nets.
-
-TopMetal1 notches at the bypass row
-   The TopMetal1 bars that join the bypass MIMs' top plates sat 1.5 um above them and left gaps under 1.64 um (TM1.b). They now sit 2 um from the MIM edge.
-
-No probe net without LVS
-   core_dc printed nothing in that run, because LVS had failed and the extracted netlist then lacks the schematic's net names (X1). It came back with the LVS match.
-
-Retuned sizes breaking the wiring
-   We scaled every size by 0.7, 0.85, 1.15 and 1.3, and the MIMs and resistors apart, with a schematic scaled the same way. Wires drawn at fixed coordinates missed the contacts of shrunken resistors, and Rb1's and Rb3's contacts moved off the IB bars when grown. Every resistor is now wired from its contact positions. Cc at 13.9 um made a TopMetal1 notch with the C1 lead (Cc moved 3 um south), the Metal5 link from Rdamp to ground vanished beside a 75 um Cs1b (its width is now clamped), and the DAMP tie missed a shrunken Cbulk2 (it moved to Rdamp's fixed end). Every variant then passed DRC and LVS.
-
-Devices moved by an edit
-   One search-and-replace moved the resistors and substrate taps into the device row. DRC failed in 25 rule classes and LVS found ports shorted through the substrate. The edit was reverted.
-
-Layout behind the retuned schematic
-   When the layout took Rc1, Rc2 and mirror 1's second reference, the two references sat 0.30 um apart (pSD.b wants 0.31 um), and the second reference's emitter wire on Metal2 crossed the Metal1-to-Metal3 stack of the shared base, which put its base and emitter on one net. The reference moved to x = 17.5 um, and each device's emitter wire now runs right of its centre and its base wire left of it.
-
-Cb2 fault not caught by the stability row
-   The planted fault that leaves Cb2 out of stage 1 (in the leaf and in the layout script) was expected to take mu under 1 at fast_cold, as it did on the first cut (-1.06 at 2.1 GHz). On the extracted core mu stays 1.058 at fast_cold and at least 1.0475 at every corner, lowest at 1 GHz as without the fault, while S21 at 24.125 GHz falls to between 1.3 and 5.6 dB. Rc1 and Rc2 now load both collector tanks, and their loss outweighs the negative resistance of a cascode whose base sees the 2.7 kohm bias feed. The design is not made weaker to catch it, so the fault stays in signoff/lna.toml and is listed in signoff/pending as a miss. After the P1dB resize it is still missed: mu stays at least 1.037 at every corner, and S21 falls to 2.4 to 7.3 dB.
-
-Quadratic AM-AM off by 0.45 dB
-   The first fit took the gain change as a quadratic in the drive power. On the typical corner's levels it left 0.135 dB rms and put the model's input P1dB at -23.32 dBm, where the direct interpolation of the same levels gave -22.87 dBm. The levels compress faster than a quadratic allows in the middle of the window and slower at its top. A cubic fits them to 0.086 dB rms and gives -22.85 dBm, so the model, the fit and their tests moved to cubics, with the slope beyond the fit kept between -1 and 0 dB/dB.
-
-Input P1dB with 0.38 dB of margin
-   The first model runs on the extracted core gave a direct input P1dB of -24.62 dBm at fast_hbt_slow_rc_cold, 0.38 dB from the limit, while the lowest in-band S21 had 1.61 dB. A by-hand transient at that corner showed Q3's emitter current swinging 1.79 mA about 1.64 mA at -25 dBm, so stage 2 runs out of current first, and its input swing sets the point. The input P1dB then rises only with less interstage gain, while gain taken after Q3 is free. We tried, on the extracted netlist with edited sizes at tt, fast_hbt_slow_rc_cold and slow_hbt_fast_res_hot: Rc2 at 5.2 um alone (S21 up 0.8 dB, P1dB unchanged), Rc1 at 1.0 um alone (P1dB up 1.15 dB, S21 down 1.2 dB), Le2 at 1.4 nH (P1dB up 0.4 to 0.5 dB, S21 down 1.1 to 1.3 dB), both Rc1 at 1.0 um and Rc2 at 5.2 um (P1dB -23.49 dBm, worst S21 11.21 dB), and then the output match with Cout at 5.5 or 6 um and Lc2 retuned. We kept Rc1 at 0.8 um (0.28 kohm), Rc2 at 8 um (2.1 kohm), Cout at 5.5 um (46 fF) and Lc2 at 0.43 nH. On the extracted core the worst input P1dB is now -22.68 dBm (direct) and -22.49 dBm (model), the lowest in-band S21 11.61 dB, and the power is unchanged. The price is 0.17 dB of noise figure at the worst corner (3.30 dB) and S22, which went from -8.1 to -5.1 dB at worst and has no limit.
-
-Gain fault expected from the schematic trial
-   The gain fault's first expectation came from the schematic trial of the design review, where strapping E3 raised S21 by 22 dB, and put the input P1dB near -43.7 dBm. On the extracted core, sparam with the patch gives 29.8 dB at tt, 14.4 dB over clean, and a by-hand drive sweep shows stage 2 expanding before it compresses, because without degeneration its mean current rises with the drive. The input P1dB fell to about -28.6 dBm at tt. The header was written again with those figures before the model bench ran the fault. In the sign-off run the fault fails spec:ip1db at every corner, from -26.82 dBm (slow_hbt_fast_res_hot, interpolated) to -39.06 dBm (fast_hbt_slow_rc_cold). At tt and fast_hbt_slow_rc_cold the levels at the top of the window drive Q4's VCE past 2.0 V before 1 dB of compression, so the bench prints the highest kept level as a lower bound there, and that bound is already under the limit.
+   No device passes vbe_max or vbc_max up to 0 dBm (at most 1.17 V and 3.03 V, both at fast_cold). At tt a 0 dBm burst leaves stage 1 57% low and the probe gain 4.7 dB low 10 ns after it. Against the design before the ballast, Q3 at tt, Q4 at fast_cold and slow_cold, the probe gain at tt and the stage-2 current at tt and slow_cold now hold one to three steps further. Stage 1 at fast_cold now misses its 5% from -10 dBm instead of -2 dBm. The cause was not isolated, and mirror 1's reference resistor went from 7 to 2 ohm in the same change. All of these levels are above the -18 dBm rating.
 
 Fault build broken by the kit's temporary files
    In one clean-clone CI run the Cb2 fault's build stopped with a missing /tmp/rfpmos_code_pre.py. signoff builds the fault copies at the same time, and the kit's PCell library writes and deletes fixed file names in the temporary folder while KLayout loads it, so two layout builds at once can delete each other's file. The layout and picture targets now give KLayout a temporary folder of their own under build/gds. The gain fault could have failed the same way, which would have counted as no catch.
@@ -228,22 +151,28 @@ Bias sweep
 
 ``make bias-sweep`` scales both references together from 0.5 to 1.5 times nominal in steps of 0.1 (IB1 = 250 uA and IB2 = 150 uA times the scale) and runs sparam, noise, model and tran at each point with ``signoff sim --at`` on the extracted core, at tt, slow_hbt_fast_rc_hot and fast_cold. It also runs the low-gain pair, which it takes from the ``at`` of the rows named ``lowgain_`` in signoff/lna.toml. Until those rows exist it stops with a message, and a pair can be given for a trial (``make bias-sweep LOWGAIN="200 250"``). Each corner gets a table in build/records/bias_sweep, and summary.txt there says where each row of the specification is first lost. ``make plots`` draws doc/plot_bias.png from the tables, with the low-gain pair at the scale of its IB1 and labelled as a trial pair when it was given by hand.
 
-The run below is ``make bias-sweep`` with the low-gain rows in place, on the extracted core. Above nominal every row holds up to 1.5 at every corner, where the power at tt is 13.16 mW. Below nominal the first scale at which a row is lost is:
+The run below is ``make bias-sweep`` on the extracted core of the design with the stage-2 ballast. Above nominal every row holds up to 1.5 at every corner, where the power at tt is 13.23 mW. Below nominal the first scale at which a row is lost is:
 
 =====================  ================  ======================  ======================  ======================
 Row                    Limit             tt                      slow_hbt_fast_rc_hot    fast_cold
 =====================  ================  ======================  ======================  ======================
-lowest in-band S21     at least 10 dB    holds to 0.5 (10.70)    0.7 (9.20 dB)           holds to 0.5 (11.78)
-noise figure           at most 4.0 dB    holds to 0.5 (3.09)     0.7 (4.04 dB)           holds to 0.5 (1.76)
+lowest in-band S21     at least 10 dB    holds to 0.5 (10.62)    0.7 (9.15 dB)           holds to 0.5 (11.74)
+noise figure           at most 4.0 dB    holds to 0.5 (3.15)     0.7 (4.11 dB)           holds to 0.5 (1.78)
 highest in-band S11    at most -7 dB     holds to 0.5            holds to 0.5            holds to 0.5
 mu, 1 to 75 GHz        above 1           holds to 0.5            holds to 0.5            holds to 0.5
 input P1dB (model)     at least -25 dBm  open at 0.5             open at 0.6             open at 0.5
 power                  at most 18 mW     holds to 0.5
 =====================  ================  ======================  ======================  ======================
 
-The input P1dB is open, not lost, at the lowest points. The model bench places its drive window for an output 1 dB point of -5.5 dBm, and at half the currents the output compresses sooner, so even the lowest level is more than 1 dB down and the bench prints only an upper bound (-21.65 dBm at tt, -19.03 dBm at 0.6 at slow_hbt_fast_rc_hot and -23.29 dBm at fast_cold). From 0.6 or 0.7 up, where the figure is interpolated, it is at least -23.76 dBm (fast_cold at 0.6). It rises with the currents above nominal, to -18.97 dBm at tt at 1.5, since Q3, whose emitter current clips first, then has more current to swing. At slow_hbt_fast_rc_hot the noise figure reaches the limit first, at 4.04 dB at 0.7, with the lowest S21 at 9.20 dB at the same point, so that corner bounds how far the references can be lowered.
+The input P1dB is open, not lost, at the lowest points. The model bench places its drive window for an output 1 dB point of -5.5 dBm, and at half the currents the output compresses sooner, so even the lowest level is more than 1 dB down and the bench prints only an upper bound (-21.44 dBm at tt, -18.85 dBm at 0.6 at slow_hbt_fast_rc_hot and -23.13 dBm at fast_cold). From 0.6 or 0.7 up, where the figure is interpolated, it is at least -23.90 dBm (fast_cold at 0.6). It rises with the currents above nominal, to -18.84 dBm at tt at 1.5, since Q3, whose emitter current clips first, then has more current to swing. At slow_hbt_fast_rc_hot the noise figure and the lowest S21 are lost together at 0.7 (4.11 and 9.15 dB), so that corner bounds how far the references can be lowered.
 
-In the same run the low-gain pair (125 and 215 uA) gives 12.40 dB of S21 at 24.125 GHz, 2.96 dB of NF and an input P1dB of -14.80 dBm at tt at 7.62 mW, 13.53 dB, 1.71 dB and -16.31 dBm at fast_cold, and 8.66 dB, 4.85 dB and -12.64 dBm at slow_hbt_fast_rc_hot. The plot draws these at the scale of IB1 (0.5).
+In the same run the low-gain pair (125 and 215 uA) gives 12.23 dB of S21 at 24.125 GHz, 3.01 dB of NF and an input P1dB of -14.44 dBm at tt at 7.65 mW, 13.38 dB, 1.73 dB and -15.61 dBm at fast_cold, and 8.52 dB, 4.92 dB and -12.17 dBm at slow_hbt_fast_rc_hot. The plot draws these at the scale of IB1 (0.5). Before the ballast the same sweep lost the same rows at the same scales.
+
+Ring-down below the unit check
+   The first bias sweep on the design with the ballast stopped at half the nominal currents. signoff took the ring-down of 0.013 mV at slow_hbt_fast_rc_hot, under a hundredth of the 0.5 mV limit, for a figure printed without its unit prefix and left the row unmeasured. The tran bench prints the figure in mV, so the bench now lists ring_max_mv as printed as it is (``as_printed`` in signoff/lna.toml), and the sweep runs through.
+
+Overdrive records broken by the coil rows
+   ``make overdrive-sweep`` read every line of the run's values.csv as a corner and a drive level, and the gainy rows, which carry their own ``at``, add lines with the coil parameters as well. The records now keep only the lines at a drive level alone.
 
 Records stopped by the open low-gain row
    After the low-gain rows went in, ``make plots`` stopped in its model records. ``signoff sim signoff/lna.toml model`` also runs every row's ``at`` point, and it exits 1 when lowgain_levels_kept misses at fast_cold, which the records took for a failed run. tools/records.tcl now runs signoff sim through one proc that accepts a missed row but still fails on a run that did not finish or left a row unmeasured, and the overdrive and bias sweeps use the same proc.
@@ -286,7 +215,7 @@ Stage currents on the coils' DC resistance
 
    The worst corner is slow_hbt_fast_rc_hot. A MIM across the ballast wins back 0.3 dB, but it hangs 1.35 pF and its bottom plate on Q3's emitter, where every femtofarad detunes Le2. We chose 30 ohm with no bypass, which drops 45 mV at 1.5 mA and leaves the mirror five times the largest coil drop (8.7 mV), and we lowered Le2 to 1.05 nH to give stage 2 its gain back. Mirror 1 keeps its own reference resistor, now 2 ohm, ten times Le1's DC resistance in the middle of the range. Both references were trimmed once more so that the stages run at 2.52 and 1.51 mA at typical with the default coils, which keeps the power at 8.97 mW, under the 9 mW budget. rppd's minimum length of 0.5 um made the 2 ohm resistor 100 um wide.
 
-   In the sign-off run the ratios stay within 0.955 to 1.023 (stage 1) and 0.921 to 1.028 (stage 2) at both ends of the DC resistance, the stage currents within 2.43 to 2.63 and 1.42 to 1.61 mA, and Q3's VCE, now taken at its own emitter, is at least 0.573 V (slow_cold). Against the design before the ballast, the lowest in-band S21 moved from 15.02 to 14.96 dB at typical and from 11.61 to 11.56 dB at worst, the noise figure from 2.07 to 2.10 dB and from 3.30 to 3.35 dB, and the input P1dB from -22.49 to -22.66 dBm at worst (model). Q3's VCE at slow_cold fell by 35 mV. The old figure was taken to the E3 pin and included the coil's drop.
+   In the sign-off run the ratios stay within 0.955 to 1.023 (stage 1) and 0.921 to 1.027 (stage 2) at both ends of the DC resistance, the stage currents within 2.43 to 2.63 and 1.42 to 1.61 mA, and Q3's VCE, now taken at its own emitter, is at least 0.573 V (slow_cold). Against the design before the ballast, the lowest in-band S21 moved from 15.02 to 14.96 dB at typical and from 11.61 to 11.56 dB at worst, the noise figure from 2.07 to 2.10 dB and from 3.30 to 3.35 dB, and the input P1dB from -22.49 to -22.66 dBm at worst (model). Q3's VCE at slow_cold fell by 35 mV. The old figure was taken to the E3 pin and included the coil's drop.
 
    The note under Tuning knobs that mirror 2's Re must be trimmed after every change of Le2 no longer holds, since the reference now follows the ballast.
 
@@ -297,7 +226,7 @@ Parameters inside an expression
    signoff refuses an ``at`` whose parameter the deck never uses, and it did not see coil_recentre or a coil's scale where they stood inside a longer expression (``{le2_scale*1.10n / (1 + coil_recentre*...)}`` passes for le2_scale but not for coil_recentre). Each parameter that a row sets now opens an expression of its own, as in ``.param coil_pull={coil_recentre*...}``, and the values are the same.
 
 Coil sweep
-   ``make coil-sweep`` moves one property of one coil at a time (inductance 0.90 to 1.10 of nominal, Q 10 to 30, own capacitance 0 to 30 fF at each terminal with no re-centring, DC resistance 0 to 1 of the loss at Q = 15) at tt, slow_hbt_fast_rc_hot, slow_hbt_fast_res_hot, fast_hbt_slow_rc_hot and fast_cold, and writes build/records/coil_sweep/summary.txt with the sign of each coil that hurts each figure and the first value where each row is lost. It took 120 s on 8 cores. Longer coils hurt S21 for Le1 and Le2 everywhere. For Lc1 and Lc2 shorter coils hurt where S21 is least at the band's low edge (tt, fast_cold, slow_hbt_fast_rc_hot and the fast-HBT crossings), and longer ones where it is least at the high edge (slow_hot, slow_cold and slow_hbt_fast_res_hot). Alone, the first rows lost are the lowest S21 with Lc2 at 0.90 (9.39 dB at slow_hbt_fast_rc_hot) and with 20 fF at Le2 or Lc2 or 30 fF at Lc1 (8.02, 9.07 and 9.54 dB at slow_hbt_fast_res_hot), the noise figure with 30 fF at Le2 (4.60 dB), and stage 2's ratio with Le2's DC resistance at the whole loss (0.862 at fast_cold), which is outside the datasheet's range. ``make plots`` draws doc/plot_coils.png from the summary. These figures are from the design before the final trim of the mirrors, which moved no RF figure by more than 0.1 dB.
+   ``make coil-sweep`` moves one property of one coil at a time (inductance 0.90 to 1.10 of nominal, Q 10 to 30, own capacitance 0 to 30 fF at each terminal with no re-centring, DC resistance 0 to 1 of the loss at Q = 15) at tt, slow_hbt_fast_rc_hot, slow_hbt_fast_res_hot, fast_hbt_slow_rc_hot and fast_cold, and writes build/records/coil_sweep/summary.txt with the sign of each coil that hurts each figure and the first value where each row is lost. It took 98 s on 8 cores. Longer coils hurt S21 for Le1 and Le2 everywhere. For Lc1 and Lc2 shorter coils hurt where S21 is least at the band's low edge (tt, fast_cold, slow_hbt_fast_rc_hot and fast_hbt_slow_rc_hot), and longer ones where it is least at the high edge (slow_hbt_fast_res_hot). Alone, the first rows lost are the lowest S21 with Lc2 at 0.90 (9.32 dB at slow_hbt_fast_rc_hot) and with 20 fF at Le2 or Lc2 or 30 fF at Lc1 (7.95, 9.00 and 9.48 dB at slow_hbt_fast_res_hot), the noise figure with 30 fF at Le2 (4.63 dB at slow_hbt_fast_rc_hot), and stage 2's ratio with Le2's DC resistance at the whole loss (0.839 at fast_cold), which is outside the datasheet's range. ``make plots`` draws doc/plot_coils.png from the summary.
 
 Allowances, three attempts
    The plan asked for Q 12, inductance within 5% and 10 fF at every terminal, re-centred, all at once. With the signs from the sweep, the lossy set with Lc1 and Lc2 short (and Lb, Le1 and Le2 long) and the set with all five long were run at every corner with ``signoff sim --at``, with the design before the final mirror trims:
@@ -322,4 +251,4 @@ Allowances, three attempts
    Q 12 with exact inductances and 10 fF gives 10.13 dB, so even a perfect coil needs Q above 12 at the hot corners. The datasheet allows Q 14 to 30 at the temperature of use, inductance within 2% and 10 fF at each terminal with the rule, and the rows hold exactly that set. A spiral's Q falls by about 0.4%/K in aluminium, so Q 14 at 85 C is about 17.3 at 27 C. With the plan's upper end of 25 at -40 C (18.3 at 27 C) the room-temperature window would have been 1 wide, so the gainy rows run at Q 30 (22.0 at 27 C), which the design holds: at fast_hbt_slow_rc_cold, Q 30 gave -23.98 dBm of input P1dB on the model and 1.540 V of VCE on Q3 in the -18 dBm burst, against -23.76 dBm and 1.528 V at Q 25. In the sign-off run the lossy sets give at least 10.18 dB of S21 (slow_hbt_fast_rc_hot) and at most 3.54 dB of NF. The aim of 10 fF with no re-centring was not reached. The tanks take most of their capacitance from the devices, and 10 fF without the rule costs 3.4 dB at slow_hbt_fast_res_hot.
 
 Mismatch at the corner with least margin
-   The lowest in-band S21 is now least at slow_hbt_fast_rc_hot (11.56 dB against 11.71 dB at slow_hbt_fast_res_hot), so s21_mismatch_worst runs its 20 samples there. The lowest sample gives 10.52 dB, above the 10.5 dB that leaves room for the coils and the mismatch together.
+   The lowest in-band S21 is now least at slow_hbt_fast_rc_hot (11.56 dB against 11.71 dB at slow_hbt_fast_res_hot), so s21_mismatch_worst runs its 20 samples there. The lowest sample gives 10.52 dB, above the 10.5 dB that leaves room for the coils and the mismatch together. At typical the lowest of the 20 samples fell from 14.45 to 13.75 dB with the ballast. Over 60 samples at typical (``signoff sim signoff/lna.toml sparam --corner tt --samples 60``) the spread of the lowest in-band S21 is 0.41 dB (sigma) against 0.35 dB for the design before the ballast, so most of that fall is the draw of 20 samples. Stage 2's current spreads less than before (sigma 0.077 against 0.082 mA over 20 samples of core_dc), and stage 1's much less (0.085 against 0.15 mA).

@@ -215,7 +215,7 @@ The operating modes, the input rating and the integration views were reviewed ag
    * - E4
      - Raising the references cannot show a higher input P1dB, because Q4's swing caps the output 1 dB point and the model bench drops the top levels.
      - serious
-     - A low-gain mode at IB1 125 uA and IB2 215 uA, chosen from six recorded pairs, with rows at every corner. None of the six pairs keeps all nine drive levels at fast_cold and also reaches -19 dBm, so the level row is unmet there (eight levels, the dropped one 4.4 dB past the 1 dB point).
+     - A low-gain mode at IB1 125 uA and IB2 215 uA, chosen from six recorded pairs, with rows at every corner. None of the six pairs keeps all nine drive levels at fast_cold and also reaches -19 dBm, so the level row is unmet there (eight levels, the dropped one 3.7 dB past the 1 dB point since the ballast).
      - The lowgain_ rows at every corner, and lowgain_levels_kept in signoff/pending (design notes, Low-gain mode).
    * - E5
      - The new stability fault named no figure, and a fault tied to a mode would rerun only the nominal row.

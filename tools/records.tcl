@@ -125,13 +125,18 @@ proc record_overdrive {} {
     write_text [file join $folder run.log] $output\n
 
     # row, corner and level to figure
+    # Rows with an at of their own (the gainy coils) add their points to the
+    # run, and their lines are left out here.
     set values [dict create]
     set text [read_text [file join $run spec values.csv]]
     foreach line [lrange [split [string trim $text] \n] 1 end] {
         set fields [split $line ,]
         lassign $fields row where value
-        if {![regexp {^(\S+) pin_dbm=(\S+)$} $where -> corner level] || ![is_finite $value]} {
+        if {![regexp {^(\S+)((?: [A-Za-z0-9_]+=\S+)+)$} $where -> corner point] || ![is_finite $value]} {
             fail "unreadable line in values.csv: $line"
+        }
+        if {![regexp {^ pin_dbm=(\S+)$} $point -> level]} {
+            continue
         }
         dict set values $row $corner [expr {round($level)}] $value
     }

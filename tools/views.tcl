@@ -137,7 +137,7 @@ proc make_views {} {
         build/gds/lna_core.gds gds/lna_core.gds "drawn core, GDSII" "make layout (layout/lna_core.py in KLayout)"
         build/lef/lna_core.lef lef/lna_core.lef "LEF abstract of the core, CLASS BLOCK" "make layout (layout/lna_core.py in KLayout)"
         build/extracted/lna_core.spice extracted/lna_core.spice "core netlist with extracted wiring capacitance" "signoff extract signoff/lna_core.toml lna_core"
-        spice/lna.spice spice/lna.spice "macro netlist: core, Q = 15 coil models and coil leads" "committed source"
+        spice/lna.spice spice/lna.spice "macro netlist: core, coil models at the datasheet's defaults and coil leads" "committed source"
         model/lna_model_pkg.sv model/lna_model_pkg.sv "real-number model package and parameter reader" "committed source"
         model/lna_model.sv model/lna_model.sv "real-number model" "committed source"
     } {

@@ -9,13 +9,16 @@ RFIN -[Cin]- BX ~Lb~ B1 --- Q1 --- Q2 --- C1 ~Lc1~ S1 -[Rs1]- VCC
                   |          ~Le1    |      |
      IB1 --- mirror 1         |     GND     B3 --- Q3 --- Q4 --- C2 ~Lc2~ S2 -[Rs2]- VCC
                              GND            |      |      |      |         |
-                                     Rb3 ---+     E3     Cb4   [Cout]     Cs2
-                                      |           ~Le2    |      |
-                          IB2 --- mirror 2         |     GND   RFOUT
+                                     Rb3 ---+     EQ     Cb4   [Cout]     Cs2
+                                      |           [Rs]    |      |
+                          IB2 --- mirror 2        E3     GND   RFOUT
+                                                  ~Le2
+                                                   |
                                                   GND
   ~L~ coil (in lna, outside the core)   [C] cap_cmim in series   Q2, Q4 common base
   Cp2 from C2 and Ro from RFOUT to GND   cascode bases from one VBE-tracking bias
   Rc1, Rc2 rppd across the collector coils, damped 64 pF bulk decoupling on VCC
+  Rs rppd ballast from Q3's emitter (EQ) to the E3 pin, in the core
 ```
 
 ## Ports
@@ -37,50 +40,94 @@ The core cell `lna_core` has a further pin for each coil terminal (BX, B1, E1, C
 
 The full datasheet, with the curves, the model and what changed from the published SiGe receivers, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The figures come from the extracted core (capacitance extraction of the drawn `lna_core`, inside `lna` with its coils and coil leads), as `signoff run signoff/lna.toml` printed them in `.ci/run` on a clean clone. Input P1dB and the model's S21 come from the real-number model fitted at each corner, and the direct P1dB from the transistor drive levels of the same run. There are ten corners: the locked tt, slow_hot, slow_cold and fast_cold, and six crossings of fast or slow HBTs with fast or slow resistors and capacitors at 1.8 or 2.2 V and -40 or 85 C (signoff/lna.toml).
+The figures come from the extracted core (capacitance extraction of the drawn `lna_core`, inside `lna` with its coils and coil leads), as `signoff run signoff/lna.toml` printed them in `.ci/run` on a clean clone. Input P1dB and the model's S21 come from the real-number model fitted at each corner, and the direct P1dB from the transistor drive levels of the same run. There are ten corners: the locked tt, slow_hot, slow_cold and fast_cold, and six crossings of fast or slow HBTs with fast or slow resistors and capacitors at 1.8 or 2.2 V and -40 or 85 C (signoff/lna.toml). Every coil is at the model's defaults (Q of 15, a quarter of its loss as DC resistance, no own capacitance) except in the coil allowance rows.
+
+### Specification, nominal mode
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
-| S21 at 24.125 GHz (sparam) | | 15.45 dB | 12.12 dB (slow_hbt_fast_rc_hot) |
-| S21 at 23.5 and 24.75 GHz | | 15.02 dB, 15.42 dB | |
-| Lowest S21, 23.5 to 24.75 GHz | at least 10 dB | 15.02 dB | 11.61 dB (slow_hbt_fast_rc_hot) |
-| Highest S11 in band | at most -7 dB | -15.33 dB | -13.05 dB (fast_cold) |
+| S21 at 24.125 GHz (sparam) | | 15.26 dB | 11.95 dB (slow_hbt_fast_rc_hot) |
+| S21 at 23.5 and 24.75 GHz | | 14.96 dB, 15.12 dB | |
+| Lowest S21, 23.5 to 24.75 GHz | at least 10 dB | 14.96 dB | 11.56 dB (slow_hbt_fast_rc_hot) |
+| Highest S11 in band | at most -7 dB | -15.41 dB | -13.07 dB (fast_cold) |
 | Highest S22 in band (no limit) | | -9.21 dB | -5.07 dB (fast_cold) |
-| Lowest mu, 1 to 75 GHz | above 1 | 1.0427 | 1.0369 (fast_hbt_slow_rc_hot) |
-| Noise figure at 24.125 GHz | at most 4.0 dB | 2.07 dB | 3.30 dB (slow_hbt_fast_rc_hot) |
-| Noise figure, stretch | at most 3.2 dB at typical | 2.07 dB | |
-| Input P1dB (model) | at least -25 dBm | -20.84 dBm | -22.49 dBm (fast_hbt_slow_rc_cold) |
-| Input P1dB, direct from the drive levels | at least -25 dBm | -20.92 dBm | -22.68 dBm (fast_hbt_slow_rc_cold) |
-| Model S21 against the transistors | within 0.5 dB | 0.017 dB | 0.049 dB (fast_cold) |
-| Model P1dB against a 1 dB drive sweep (`make p1db-sweep`) | within 0.5 dB | 0.08 dB | 0.13 dB (fast_cold) |
-| Transient gain, -40 dBm tone | at least 10 dB | 15.55 dB | 12.23 dB (slow_hbt_fast_rc_hot) |
-| Supply power, no signal | at most 18 mW | 8.93 mW | |
-| Lowest S21 over 20 mismatch samples | at least 10 dB | 14.45 dB | 10.87 dB (slow_hbt_fast_res_hot) |
-| Noise figure over 20 mismatch samples | at most 4.0 dB | 2.12 dB | |
-| Stage currents (core_dc) | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.50 mA, 1.50 mA | 2.44 mA, 1.45 mA (slow_hbt_fast_rc_hot) |
-| Q1 and Q3 VCE (core_dc) | 0.5 to 1.6 V | 0.82 V, 0.80 V | 0.62 V, 0.61 V (slow_cold) |
-| Q2 and Q4 peak VCE, -40 dBm tone | at most 2.2 V | 1.15 V, 1.21 V | 1.25 V, 1.32 V (slow_hbt_fast_rc_cold) |
-| Residual swing after the tone | at most 0.5 mV | 0.049 mV | 0.070 mV (slow_cold) |
+| Lowest mu, 1 to 75 GHz | above 1 | 1.0442 | 1.0385 (fast_hbt_slow_rc_hot) |
+| Noise figure at 24.125 GHz | at most 4.0 dB | 2.10 dB | 3.35 dB (slow_hbt_fast_rc_hot) |
+| Noise figure, stretch | at most 3.2 dB at typical | 2.10 dB | |
+| Input P1dB (model) | at least -25 dBm | -20.82 dBm | -22.66 dBm (fast_hbt_slow_rc_cold) |
+| Input P1dB, direct from the drive levels | at least -25 dBm | -20.86 dBm | -22.82 dBm (fast_hbt_slow_rc_cold) |
+| Model S21 against the transistors | within 0.5 dB | 0.007 dB | 0.042 dB (fast_cold) |
+| Model P1dB against a 1 dB drive sweep (`make p1db-sweep`, tt and fast_cold) | within 0.5 dB | 0.08 dB | 0.08 dB (tt), 0.06 dB at fast_cold |
+| Transient gain, -40 dBm tone | at least 10 dB | 15.35 dB | 12.05 dB (slow_hbt_fast_rc_hot) |
+| Supply power, no signal | at most 18 mW | 8.97 mW | |
+| Lowest S21 over 20 mismatch samples | at least 10 dB | 13.75 dB | 10.52 dB (slow_hbt_fast_rc_hot) |
+| Noise figure over 20 mismatch samples | at most 4.0 dB | 2.22 dB | |
+| Stage currents (core_dc) | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.52 mA, 1.51 mA | 2.45 to 2.58 mA, 1.47 to 1.54 mA |
+| Q1 and Q3 VCE (core_dc) | 0.5 to 1.6 V | 0.82 V, 0.77 V | 0.63 V, 0.57 V (slow_cold) |
+| Q2 and Q4 peak VCE, -40 dBm tone | at most 2.2 V | 1.16 V, 1.22 V | 1.26 V, 1.32 V (slow_hbt_fast_rc_cold) |
+| Residual swing after the tone | at most 0.5 mV | 0.049 mV | 0.064 mV (slow_cold) |
 | S21 shift with VCC ideal (`make supply-check`) | at most 0.1 dB | 0.007 dB | |
-| Mirror ratios, stage against ten times its pin current (core_dc) | 0.9 to 1.1 | 0.977, 0.963 | 0.956, 0.935 (slow_hbt_fast_rc_hot) |
-| Low-gain mode: input P1dB (model) | at least -19 dBm | -14.80 dBm | -17.55 dBm (fast_hbt_slow_rc_cold) |
-| Low-gain mode: input P1dB, direct | at least -19 dBm | -14.94 dBm | -17.68 dBm (fast_hbt_slow_rc_cold) |
-| Low-gain mode: drive levels kept by the model bench | all nine | 9 | 8 (fast_cold), unmet and pending |
-| Low-gain mode: highest S11 in band | at most -7 dB | -11.90 dB | -10.89 dB (slow_hot) |
-| Low-gain mode: lowest mu | above 1 | 1.0426 | 1.0369 (fast_hbt_slow_rc_hot) |
-| Low-gain mode: model S21 against the transistors | within 0.5 dB | 0.013 dB | 0.061 dB (fast_hot_low) |
-| Low-gain mode: supply power | at most 18 mW | 7.62 mW | |
-| Low-gain mode: mirror ratios | 0.9 to 1.1 | 0.982, 0.959 | 0.960 (slow_hbt_fast_rc_hot), 0.931 (fast_cold) |
-| Low-gain mode: lowest S21 in band and NF (printed) | | 11.96 dB, 2.96 dB | 8.15 dB, 4.85 dB (slow_hbt_fast_rc_hot) |
-| -18 dBm burst: largest VCE of Q1, Q3, references and bias diode | at most 1.6 V | 1.24 V | 1.50 V (fast_hbt_slow_rc_cold) |
-| -18 dBm burst: Q2 and Q4 peak VCE | at most 2.2 V | 1.52 V, 1.62 V | 1.76 V (fast_hbt_slow_rc_cold), 1.84 V (fast_cold) |
-| -18 dBm burst: largest VBE magnitude and reverse VCB | at most 1.6 V, 5.1 V | 0.84 V, 0.95 V | 0.92 V (slow_cold), 1.08 V (fast_cold) |
-| -18 dBm burst: probe gain 10 ns after | within 0.5 dB | -0.05 dB | -0.08 dB (fast_hbt_slow_rc_hot) |
-| -18 dBm burst: stage currents 10 ns after | within 5% | -1.0%, -0.8% | -2.1%, +2.1% (fast_hbt_slow_rc_cold) |
+| Mirror ratios, stage against ten times its pin current (core_dc) | 0.9 to 1.1 | 0.984, 0.967 | 0.960, 0.948 (slow_hbt_fast_rc_hot) |
 
-The drawn core is 331 by 346 um (114,530 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck, an LVS match of 47 devices and 14 ports, and a LEF abstract that passes signoff's lef check. In the clean-clone `.ci/run`, scikit-rf read back the Touchstone files (from the extracted core with its coil models) of tt, slow_hbt_fast_rc_hot and fast_cold in both modes (`make readback`), and its S21 and its noise figure at a 50 ohm source matched the sparam and noise benches within 0.001 dB. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, the stability fault (Cb4 returned to E3 instead of GND, which takes mu to between 0.025 and 0.820) by the stability row at every corner, and the stale Cc fault by LVS. Two items stay open in `signoff/pending`, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. In the low-gain mode the model bench keeps eight of its nine drive levels at fast_cold, where no pair that keeps all nine reaches -19 dBm.
+### Operating modes
 
-The input rating aimed at -10 dBm. Q3, whose VCE carries the whole interstage swing, reaches 1.565 V at -17 dBm and 1.635 V at -16 dBm at fast_hbt_slow_rc_cold (`signoff sim` of the overdrive bench on the extracted core), and three recorded attempts to raise that point lost margin on locked rows, so the rating is -18 dBm (doc/design_notes.rst, Overdrive at -10 dBm).
+The low-gain mode takes 125 uA into IB1 and 215 uA into IB2. Its rows have limits of their own, and its S21 and noise figure are printed against the specification's limits without gating anything.
+
+| Figure | Limit in the low-gain mode | Nominal, typical and worst | Low gain, typical | Low gain, worst (corner) |
+|---|---|---|---|---|
+| Stage currents (core_dc) | | 2.52, 1.51 mA | 1.29, 2.13 mA | |
+| Input P1dB (model) | at least -19 dBm | -20.82, -22.66 dBm | -14.44 dBm | -17.15 dBm (fast_hbt_slow_rc_cold) |
+| Input P1dB, direct | at least -19 dBm | -20.86, -22.82 dBm | -14.56 dBm | -17.27 dBm (fast_hbt_slow_rc_cold) |
+| Drive levels kept by the model bench | all nine | 9, 9 | 9 | 8 (fast_cold), unmet and pending |
+| Highest S11 in band | at most -7 dB | -15.41, -13.07 dB | -11.91 dB | -10.95 dB (slow_hot) |
+| Lowest mu, 1 to 75 GHz | above 1 | 1.0442, 1.0385 | 1.0441 | 1.0384 (fast_hbt_slow_rc_hot) |
+| Model S21 against the transistors | within 0.5 dB | 0.007, 0.042 dB | 0.006 dB | 0.058 dB (fast_hot_low) |
+| Supply power, no signal | at most 18 mW | 8.97 mW | 7.65 mW | |
+| Mirror ratios | 0.9 to 1.1 | 0.984, 0.967 and 0.960, 0.948 | 0.987, 0.964 | 0.963, 0.946 (slow_hbt_fast_rc_hot) |
+| S21 at 24.125 GHz (sparam) | | 15.26, 11.95 dB | 12.23 dB | 8.52 dB (slow_hbt_fast_rc_hot) |
+| Lowest S21 in band | printed against 10 dB | 14.96, 11.56 dB | 11.91 dB | 8.13 dB (slow_hbt_fast_rc_hot) |
+| Noise figure at 24.125 GHz | printed against 4.0 dB | 2.10, 3.35 dB | 3.01 dB | 4.92 dB (slow_hbt_fast_rc_hot) |
+
+### Input rating
+
+RFIN is rated for bursts of -18 dBm. The overdrive bench adds a 20 ns burst at that power to a -40 dBm probe tone and reads the probe gain and the stage currents again 10 ns after the burst. Each row also runs with the gainy coils (see the coil allowances), which put more gain ahead of Q3 and raise every swing.
+
+| During a -18 dBm burst | Limit | Typical | Worst (corner) | Gainy coils, typical | Gainy coils, worst (corner) |
+|---|---|---|---|---|---|
+| Largest VBE magnitude, any HBT | at most 1.6 V | 0.844 V | 0.914 V (slow_cold) | 0.851 V | 0.922 V (slow_cold) |
+| Largest reverse VCB, any HBT | at most 5.1 V | 0.933 V | 1.061 V (fast_cold) | 1.081 V | 1.268 V (fast_cold) |
+| Largest VCE of Q1, Q3, the references and the bias diode | at most 1.6 V | 1.209 V | 1.472 V (fast_hbt_slow_rc_cold) | 1.256 V | 1.540 V (fast_hbt_slow_rc_cold) |
+| Q2 peak VCE | at most 2.2 V | 1.538 V | 1.774 V (fast_hbt_slow_rc_cold) | 1.588 V | 1.844 V (fast_hbt_slow_rc_cold) |
+| Q4 peak VCE | at most 2.2 V | 1.611 V | 1.814 V (fast_cold) | 1.722 V | 1.998 V (fast_cold) |
+| Probe gain 10 ns after, against before | within 0.5 dB | -0.05 dB | -0.08 dB (fast_hbt_slow_rc_hot) | -0.05 dB | -0.09 dB (fast_hbt_slow_rc_hot) |
+| Stage-1 current 10 ns after | within 5% | -1.0% | -2.3% (fast_hbt_slow_rc_cold) | -1.1% | -2.5% (fast_hbt_slow_rc_cold) |
+| Stage-2 current 10 ns after | within 5% | -0.5% | +1.0% (fast_hbt_slow_rc_cold) | -0.5% | +1.0% (fast_hbt_slow_rc_cold) |
+
+The input rating aimed at -10 dBm. Q3, whose VCE carries the whole interstage swing, reaches 1.533 V at -17 dBm and 1.603 V at -16 dBm at fast_hbt_slow_rc_cold (`signoff sim` of the overdrive bench on the extracted core), and three recorded attempts to raise that point lost margin on locked rows, so the rating is -18 dBm (doc/design_notes.rst, Overdrive at -10 dBm).
+
+### Coil allowances
+
+The coils are drawn by the integrator, so these rows hold the design at the edges of what the datasheet allows. The DC rows run every coil with no DC resistance and with half of its loss at Q = 15. The lossy rows take a Q of 14, 10 fF at every terminal with the grounded coils re-centred, and each inductance 2% off in the sign that lowers S21. Le1 and Le2 are 2% long in both lossy sets. Lc1 and Lc2 are short with Lb long in one set and the other way round in the other, because short collector coils lose the band's low edge and long ones its high edge. The gainy rows take the highest Q (30), no own capacitance and each inductance 2% off in the sign that raises the gain.
+
+| Figure | Limit | Typical | Worst (corner) |
+|---|---|---|---|
+| Stage currents, no DC resistance and half the loss (core_dc) | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.54, 1.57 mA and 2.49, 1.45 mA | 2.63 mA, 1.61 mA (fast_hbt_slow_rc_cold, no DC resistance) |
+| Mirror ratios, no DC resistance and half the loss | 0.9 to 1.1 | 0.993, 1.007 and 0.975, 0.930 | 0.955, 0.921 (slow_hbt_fast_rc_hot, half the loss) |
+| Q1 and Q3 VCE, no DC resistance and half the loss | 0.5 to 1.6 V | 0.82 V, 0.77 V at both | 0.626 V (slow_cold, none), 0.573 V (slow_cold, half) |
+| Lossy coils, Lc1 and Lc2 short: lowest S21 in band | at least 10 dB | 13.52 dB | 10.18 dB (slow_hbt_fast_rc_hot) |
+| Lossy coils, Lc1 and Lc2 short: noise figure | at most 4.0 dB | 2.25 dB | 3.54 dB (slow_hbt_fast_rc_hot) |
+| Lossy coils, Lc1 and Lc2 short: highest S11 in band | at most -7 dB | -14.16 dB | -12.00 dB (fast_cold) |
+| Lossy coils, Lc1 and Lc2 short: lowest mu | above 1 | 1.0410 | 1.0358 (fast_hbt_slow_rc_hot) |
+| Lossy coils, Lc1 and Lc2 long: lowest S21 in band | at least 10 dB | 14.03 dB | 10.59 dB (slow_hbt_fast_res_hot) |
+| Lossy coils, Lc1 and Lc2 long: noise figure | at most 4.0 dB | 2.23 dB | 3.50 dB (slow_hbt_fast_rc_hot) |
+| Lossy coils, Lc1 and Lc2 long: highest S11 in band | at most -7 dB | -13.68 dB | -11.42 dB (fast_cold) |
+| Lossy coils, Lc1 and Lc2 long: lowest mu | above 1 | 1.0407 | 1.0355 (fast_hbt_slow_rc_hot) |
+| Gainy coils: lowest mu | above 1 | 1.0422 | 1.0364 (fast_hbt_slow_rc_hot) |
+| Gainy coils: input P1dB (model) | at least -25 dBm | -21.84 dBm | -23.98 dBm (fast_hbt_slow_rc_cold) |
+| Gainy coils: input P1dB, direct | at least -25 dBm | -22.00 dBm | -24.19 dBm (fast_hbt_slow_rc_cold) |
+| Gainy coils: stage currents | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.52, 1.51 mA | 2.58 mA (fast_hbt_slow_rc_cold), 1.54 mA (fast_hbt_slow_rc_hot) |
+
+The drawn core is 331 by 346 um (114,526 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck, an LVS match of 48 devices and 14 ports, and a LEF abstract that passes signoff's lef check. In the clean-clone `.ci/run`, scikit-rf read back the Touchstone files (from the extracted core with its coil models) of tt, slow_hbt_fast_rc_hot and fast_cold in both modes (`make readback`), and its S21 and its noise figure at a 50 ohm source matched the sparam and noise benches within 0.001 dB. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, the stability fault (Cb4 returned to E3 instead of GND, which takes mu to between 0.0015 and 0.562) by the stability row at every corner, and the stale Cc fault by LVS. Two items stay open in `signoff/pending`, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. In the low-gain mode the model bench keeps eight of its nine drive levels at fast_cold, where no pair that keeps all nine reaches -19 dBm.
 
 ![Drawn core](doc/lna_core_layout.png)
 
@@ -103,11 +150,12 @@ The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout, Icar
 | `make model-records` | the model fitted at every corner, with its AM-AM and AM-PM curves, in build/records/model |
 | `make overdrive-sweep` | the overdrive bench from -20 to 0 dBm at tt, fast_cold and slow_cold, with the level at which each limit is first passed, in build/records/overdrive |
 | `make bias-sweep` | both references scaled together from 0.5 to 1.5 times nominal, and the low-gain pair, at tt, slow_hbt_fast_rc_hot and fast_cold, in build/records/bias_sweep |
+| `make coil-sweep` | each coil's inductance, Q, own capacitance and DC resistance moved alone at five corners, with the first value at which each row is lost, in build/records/coil_sweep (drawn by `make plots`) |
 | `make venv` | a Python environment in build/venv with scikit-rf, for the read-back |
 | `make touchstone` | the Touchstone files with noise parameters of both modes at every corner, in build/touchstone |
 | `make readback` | scikit-rf reads the tt, slow_hbt_fast_rc_hot and fast_cold files back, against the sparam and noise benches |
 | `make views` | every view for integration (GDS, LEF, extracted netlist, Touchstone files, model parameters) in build/views, with a manifest |
-| `make plots` | the datasheet's curves in doc/ (installs Debian's gnuplot-nox if it is missing), the bias plot after `make bias-sweep` |
+| `make plots` | the datasheet's curves in doc/ (installs Debian's gnuplot-nox if it is missing), the bias plot after `make bias-sweep` and the coil plot doc/plot_coils.png after `make coil-sweep` |
 
 For integration, set `PDK_ROOT` and run `make venv` once, then `make views`. The datasheet's Integration section gives the pin positions, where the coils go, and how to use each view.
 
@@ -123,7 +171,7 @@ Each bench is a plain ngspice deck in `benches/` that also runs by hand at typic
 | `layout/` | `lna_core.py`, which draws the core and writes its LEF abstract, and `picture.py` |
 | `benches/` | sparam, noise, tran, core_dc, overdrive and touchstone decks, the model bench, the netlist and supply includes, the supply check, `measure.tcl`, the rawfile reader `rawfile.tcl` and the Touchstone writer `touchstone.tcl` |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench, the harness that the model bench runs, and `fit.tcl` (the compression fit and the P1dB search) |
-| `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`), the views (`views.tcl` and the Touchstone bench's configuration `touchstone.toml`), `signoff_runs.tcl` for the scripts' signoff sim runs, and `helpers.tcl`, the number and file helpers of the Tcl scripts |
+| `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`), the views (`views.tcl` and the Touchstone bench's configuration `touchstone.toml`), `signoff_runs.tcl` for the scripts' signoff sim runs, `device_names.tcl`, which gives the extracted devices their schematic names in build/extracted/lna_core.names (made by `make extracted`) for the noise shares, and `helpers.tcl`, the number and file helpers of the Tcl scripts |
 | `signoff/` | `lna.toml` (the whole amplifier on the extracted core), `lna_core.toml` (the drawn core), the locked `lna.limits.toml` and `pending` |
 | `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles, of `fit.tcl` on synthetic drive levels and sweeps, of the model (its testbench on every parameter case, garbled files that must stop it) and of the Touchstone writer on pads and a lossy network, their shared `harness.tcl`, the scikit-rf read-back `touchstone_readback.py`, and the planted faults |
 | `doc/` | the datasheet with its plots, design notes, the design review and the layout picture |
