@@ -13,6 +13,8 @@ Vmeter_ib2 ib2 pin_ib2 0
 Rsrc rfin 0 50
 Rload rfout 0 50
 
+.include device_voltages.inc
+
 .control
 set num_threads=1
 op
@@ -32,11 +34,39 @@ let supply_ma = -1e3 * i(vsup)
 * reference currents into the pins, and each stage against ten times its own
 let i_ref1_ua = 1e6 * i(vmeter_ib1)
 let i_ref2_ua = 1e6 * i(vmeter_ib2)
-let ratio_stage1 = i_stage1_ma / (10e-3 * i_ref1_ua)
-let ratio_stage2 = i_stage2_ma / (10e-3 * i_ref2_ua)
-
 print i_stage1_ma i_stage2_ma vce_q1 vce_q2 vce_q3 vce_q4 supply_ma
-print i_ref1_ua i_ref2_ua ratio_stage1 ratio_stage2
+print i_ref1_ua i_ref2_ua
+
+* every HBT against the model card's limits, for the standby point
+let vbe_max = 0
+foreach device q1 q2 q3 q4 ref1 ref2 diode qc1a qc1b qc3a qc3b
+  if v(vbe_$device) > vbe_max
+    let vbe_max = v(vbe_$device)
+  end
+end
+let vcb_max = 0
+foreach device q1 q2 q3 q4 ref1 ref2
+  if v(vcb_$device) > vcb_max
+    let vcb_max = v(vcb_$device)
+  end
+end
+let vce_fed_max = 0
+foreach device q1 q3 ref1 ref2 diode qc1a qc1b qc3a qc3b
+  if v(vce_$device) > vce_fed_max
+    let vce_fed_max = v(vce_$device)
+  end
+end
+print vbe_max vcb_max vce_fed_max
+
+* mirror ratios, only where a pin carries a reference (not in standby)
+if i_ref1_ua > 1
+  let ratio_stage1 = i_stage1_ma / (10e-3 * i_ref1_ua)
+  print ratio_stage1
+end
+if i_ref2_ua > 1
+  let ratio_stage2 = i_stage2_ma / (10e-3 * i_ref2_ua)
+  print ratio_stage2
+end
 .endc
 
 .end

@@ -38,6 +38,17 @@ set CORE_PATH {xlna xcore}
 set MIN_PERIODS 10
 set MIN_SAMPLES_PER_PERIOD 20
 
+# Mode changes
+# A stage current has settled when it stays within 2% of its operating point.
+# It must then stay inside for the last quarter of its state at least, so
+# that a trace which only just reaches the band at the end is not taken as
+# settled.
+set SETTLE_BAND 0.02
+set SETTLED_SHARE 0.25
+set DRIVE_TOLERANCE 1e-6
+set STAGE_VECTORS {stage1 i(l.xlna.xcoils.xle1.l1) stage2 i(l.xlna.xcoils.xle2.l1)}
+set DRIVE_VECTORS {v(drive_ib1) v(drive_ib2) v(drive_on)}
+
 # Frequency grid
 
 # Indices of the points from low to high, which the data must cover
@@ -783,14 +794,380 @@ proc measure_drive {path words} {
     puts [join $lines \n]
 }
 
+# Mode changes
+
+# Options of the modes command. Each -state names a mode and the time at which
+# its edge starts, in order, and the first state starts with the data.
+proc parse_modes_options {words} {
+    set options [dict create -state {}]
+    while {[llength $words] > 0} {
+        set words [lassign $words option]
+        if {$option ni {-settled -edge -end -supply -state}} {
+            fail "unknown option '$option'"
+        }
+        if {$option ne "-state" && [dict exists $options $option]} {
+            fail "option $option given twice"
+        }
+        switch -- $option {
+            -settled {
+                if {[llength $words] == 0} {
+                    fail "option -settled needs a file"
+                }
+                set words [lassign $words value]
+                dict set options -settled $value
+            }
+            -edge - -end {
+                set words [lassign $words value]
+                if {![is_number $value]} {
+                    fail "option $option needs a number"
+                }
+                dict set options $option $value
+            }
+            -supply {
+                set words [lassign $words begin end]
+                if {![is_number $begin] || ![is_number $end]} {
+                    fail "option -supply needs two numbers"
+                }
+                if {$begin >= $end} {
+                    fail "option -supply: window start must come before its end"
+                }
+                dict set options -supply [list $begin $end]
+            }
+            -state {
+                set words [lassign $words name start]
+                if {![regexp {^[a-z][a-z0-9]*$} $name] || ![is_number $start]} {
+                    fail "option -state needs a mode name and a number"
+                }
+                dict lappend options -state [list $name $start]
+            }
+        }
+    }
+    foreach option {-settled -edge -end -supply} {
+        if {![dict exists $options $option]} {
+            fail "option $option is missing"
+        }
+    }
+    set states [dict get $options -state]
+    if {[llength $states] < 2} {
+        fail "at least two -state options are needed"
+    }
+    set edge [dict get $options -edge]
+    if {$edge <= 0} {
+        fail "option -edge must be positive"
+    }
+    set starts [lmap state $states {lindex $state 1}]
+    foreach start $starts end [lrange [concat $starts [dict get $options -end]] 1 end] {
+        if {$end - $start <= $edge} {
+            fail "the state at $start s ends at $end s, within its own edge"
+        }
+    }
+    return $options
+}
+
+# Settled stage currents in mA, by mode, from the lines
+# "settled_stage1_MODE_ma = VALUE" that the deck printed
+proc read_settled {path} {
+    if {![file readable $path]} {
+        fail "$path: deck log not found"
+    }
+    set settled [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {![regexp {^\s*settled_(stage[12])_([a-z0-9]+)_ma\s*=\s*(\S+)\s*$} $line -> stage mode value]} {
+            continue
+        }
+        if {[dict exists $settled $mode $stage]} {
+            fail "$path: settled_${stage}_${mode}_ma is printed twice"
+        }
+        if {![is_number $value] || $value <= 0} {
+            fail "$path: settled_${stage}_${mode}_ma is '$value', not a positive current"
+        }
+        dict set settled $mode $stage $value
+    }
+    return $settled
+}
+
+# Transient rawfile on the solver's own time points, which must increase
+proc read_solver_transient {path} {
+    set raw [read_rawfile $path]
+    expect_plot $raw "Transient Analysis"
+    if {[dict get $raw complex]} {
+        fail "$path: transient data must be real"
+    }
+    set time [scale $raw time]
+    if {[llength $time] < 2} {
+        fail "$path: fewer than 2 time points"
+    }
+    set previous -Inf
+    foreach t $time {
+        if {$t <= $previous} {
+            fail "$path: time does not increase at $t s"
+        }
+        set previous $t
+    }
+    list $raw $time
+}
+
+# Value of a trace at time t, linear between the points around it
+proc value_at {time samples t} {
+    set index [expr {max(0, [lsearch -sorted -real -bisect $time $t])}]
+    if {$index >= [llength $time] - 1} {
+        return [lindex $samples end]
+    }
+    set t0 [lindex $time $index]
+    set t1 [lindex $time $index+1]
+    set x0 [lindex $samples $index]
+    set x1 [lindex $samples $index+1]
+    expr {$x0 + ($x1 - $x0) * ($t - $t0) / ($t1 - $t0)}
+}
+
+# Times and values of a trace from begin to end, both ends interpolated
+proc trace_window {time samples begin end} {
+    set times [list $begin]
+    set values [list [value_at $time $samples $begin]]
+    set index [expr {[lsearch -sorted -real -bisect $time $begin] + 1}]
+    while {$index < [llength $time] && [lindex $time $index] < $end} {
+        if {[lindex $time $index] > $begin} {
+            lappend times [lindex $time $index]
+            lappend values [lindex $samples $index]
+        }
+        incr index
+    }
+    lappend times $end
+    lappend values [value_at $time $samples $end]
+    list $times $values
+}
+
+# Time of the last exit from the band around settled, interpolated between the
+# points on either side: the window's start when the trace never leaves the
+# band, and empty when it is still outside at the end
+proc last_exit {times values settled} {
+    set limit [expr {$::SETTLE_BAND * abs($settled)}]
+    set last -1
+    set index 0
+    foreach value $values {
+        if {abs($value - $settled) > $limit} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last < 0} {
+        return [lindex $times 0]
+    }
+    if {$last == [llength $values] - 1} {
+        return {}
+    }
+    set outside [expr {[lindex $values $last] - $settled}]
+    set inside [expr {[lindex $values $last+1] - $settled}]
+    set level [expr {$outside > 0 ? $limit : -$limit}]
+    set t0 [lindex $times $last]
+    set t1 [lindex $times $last+1]
+    expr {$t0 + ($t1 - $t0) * ($level - $outside) / ($inside - $outside)}
+}
+
+# States as {name start end steady}, where steady is the end of the state's
+# edge. The schedule must span the data exactly.
+proc state_spans {raw time options} {
+    set path [dict get $raw path]
+    set states [dict get $options -state]
+    set run_end [dict get $options -end]
+    set slack [expr {1e-9 * ([lindex $time end] - [lindex $time 0])}]
+    if {abs([lindex $states 0 1] - [lindex $time 0]) > $slack} {
+        fail "$path: the first state starts at [lindex $states 0 1] s, the data at [lindex $time 0] s"
+    }
+    if {abs($run_end - [lindex $time end]) > $slack} {
+        fail "$path: the last state ends at $run_end s, the data at [lindex $time end] s"
+    }
+    set spans {}
+    set index 0
+    foreach state $states {
+        lassign $state name start
+        incr index
+        set end [expr {$index < [llength $states] ? [lindex $states $index 1] : $run_end}]
+        set steady [expr {$index > 1 ? $start + [dict get $options -edge] : $start}]
+        lappend spans [list $name $start $end $steady]
+    }
+    return $spans
+}
+
+# Each state's drive must hold still from the end of its edge to the end of
+# the state and differ from the state before, so that the schedule of the
+# options is the deck's own. The driver is off in standby only.
+proc check_drive {raw time spans} {
+    set path [dict get $raw path]
+    set drives [lmap name $::DRIVE_VECTORS {vector $raw $name}]
+    set previous {}
+    foreach span $spans {
+        lassign $span name start end steady
+        set levels {}
+        foreach drive $drives label $::DRIVE_VECTORS {
+            lassign [trace_window $time $drive $steady $end] - values
+            set low [tcl::mathfunc::min {*}$values]
+            if {[tcl::mathfunc::max {*}$values] - $low > $::DRIVE_TOLERANCE} {
+                fail "$path: $label moves from $steady to $end s, inside the $name state at $start s"
+            }
+            lappend levels $low
+        }
+        set on [expr {$name eq "standby" ? 0.0 : 1.0}]
+        if {abs([lindex $levels end] - $on) > $::DRIVE_TOLERANCE} {
+            fail "$path: v(drive_on) is [lindex $levels end] in the $name state at $start s"
+        }
+        if {$previous ne ""} {
+            set same 1
+            foreach level $levels earlier $previous {
+                if {abs($level - $earlier) > $::DRIVE_TOLERANCE} {
+                    set same 0
+                }
+            }
+            if {$same} {
+                fail "$path: the drive does not change at $start s"
+            }
+        }
+        set previous $levels
+    }
+}
+
+# Settling time of each stage after every step into an on-mode. The first
+# state must hold its operating point from the start.
+proc settling_figures {raw time spans settled log} {
+    set path [dict get $raw path]
+    set band [format %g [expr {100 * $::SETTLE_BAND}]]
+    set figures {}
+    set before {}
+    foreach span $spans {
+        lassign $span name start end
+        if {$name eq "standby"} {
+            set before $name
+            continue
+        }
+        foreach {stage vector} $::STAGE_VECTORS {
+            if {![dict exists $settled $name $stage]} {
+                fail "$log: no settled_${stage}_${name}_ma"
+            }
+            set target [expr {1e-3 * [dict get $settled $name $stage]}]
+            lassign [trace_window $time [vector $raw $vector] $start $end] times values
+            set exit [last_exit $times $values $target]
+            if {$exit eq ""} {
+                fail "$path: $stage is outside $band% of [format %.4g [expr {1e3 * $target}]] mA\
+                    at the end of the $name state at $start s"
+            }
+            set settle [expr {$exit - $start}]
+            if {$before eq ""} {
+                if {$settle > 0} {
+                    fail "$path: $stage leaves its $band% band in the first state, so the run did not\
+                        start at the $name operating point"
+                }
+                continue
+            }
+            if {$settle > (1.0 - $::SETTLED_SHARE) * ($end - $start)} {
+                fail "$path: $stage settles [format %.1f [expr {1e9 * ($end - $exit)}]] ns before the end\
+                    of the $name state at $start s, too late to count as settled"
+            }
+            lappend figures [list settle_${before}_to_${name}_${stage}_ns [expr {1e9 * $settle}] %.6g]
+        }
+        set before $name
+    }
+    set names [lmap figure $figures {lindex $figure 0}]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        fail "a step between the same two modes comes twice, so its figures would share a name"
+    }
+    return $figures
+}
+
+# Supply current averaged over a window in a standby state. The source
+# current is negative while it delivers power.
+proc standby_supply {raw time spans begin end} {
+    set inside 0
+    foreach span $spans {
+        lassign $span name start stop steady
+        if {$name eq "standby" && $begin >= $steady && $end <= $stop} {
+            set inside 1
+        }
+    }
+    if {!$inside} {
+        fail "[dict get $raw path]: supply window $begin to $end s lies in no standby state past its edge"
+    }
+    lassign [trace_window $time [vector $raw i(vsup)] $begin $end] times values
+    set charge 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            x0 [lrange $values 0 end-1] x1 [lrange $values 1 end] {
+        set charge [expr {$charge - 0.5 * ($t1 - $t0) * ($x0 + $x1)}]
+    }
+    list standby_supply_ua [expr {1e6 * $charge / ($end - $begin)}] %.6g
+}
+
+# Highest device voltages over the whole run, from the vbe_*, vce_* and vcb_*
+# probes. Q2 and Q4 have their bases held by Cb2 and Cb4 and limits of their
+# own, and every other VCE counts against the fed limit.
+proc device_peaks {raw} {
+    set peaks [dict create]
+    foreach name [dict get $raw names] column [dict get $raw columns] {
+        if {![regexp -nocase {^v\((vbe|vce|vcb)_([a-z0-9]+)\)$} $name -> kind device]} {
+            continue
+        }
+        set kind [string tolower $kind]
+        set device [string tolower $device]
+        if {$kind eq "vce" && $device in {q2 q4}} {
+            set key vce_peak_$device
+        } elseif {$kind eq "vce"} {
+            set key vce_peak_fed_max
+        } else {
+            set key ${kind}_peak_max
+        }
+        set peak [tcl::mathfunc::max {*}$column]
+        if {![dict exists $peaks $key] || $peak > [dict get $peaks $key]} {
+            dict set peaks $key $peak
+        }
+    }
+    set figures {}
+    foreach key {vbe_peak_max vcb_peak_max vce_peak_fed_max vce_peak_q2 vce_peak_q4} {
+        if {![dict exists $peaks $key]} {
+            fail "[dict get $raw path]: no probes for $key"
+        }
+        lappend figures [list $key [dict get $peaks $key] %.6g]
+    }
+    return $figures
+}
+
+proc measure_modes {path words} {
+    set options [parse_modes_options $words]
+    set log [dict get $options -settled]
+    set settled [read_settled $log]
+    lassign [read_solver_transient $path] raw time
+    set spans [state_spans $raw $time $options]
+    check_drive $raw $time $spans
+    set figures [settling_figures $raw $time $spans $settled $log]
+    lappend figures [standby_supply $raw $time $spans {*}[dict get $options -supply]]
+    concat $figures [device_peaks $raw]
+}
+
 # Command line
+
+# How ngspice reached the operating point of a deck, from its log. When
+# gmin and source stepping both fail, ngspice falls back to a transient and
+# takes its end for the operating point, which need not be a DC solution at
+# all, and it says so only in a note.
+proc measure_operating_point {path} {
+    if {![file readable $path]} {
+        fail "$path: deck log not found"
+    }
+    set log [read_text $path]
+    if {![regexp -line {^Doing analysis at TEMP} $log]} {
+        fail "$path: the deck ran no analysis"
+    }
+    if {[regexp -line {^Note: Transient op started} $log]} {
+        fail "$path: the operating point fell back to a transient"
+    }
+    list [list op_converged 1 %d]
+}
 
 proc main {arguments} {
     set usage "usage: measure.tcl sparam FILE.raw\
         | noise FILE.raw \[-names FILE.names -netlist CELLS.spice\]\
         | tran FILE.raw -f0 HZ -rs OHM -rl OHM -quiet T1 T2 -tone T3 T4 -silent T5 T6\
         | probe FILE.raw -f0 HZ -rs OHM -rl OHM -before T1 T2 -after T3 T4\
-        | drive FILE.raw -f0 HZ -rs OHM -rl OHM -level T1 T2 -level T3 T4 -level T5 T6 ..."
+        | drive FILE.raw -f0 HZ -rs OHM -rl OHM -level T1 T2 -level T3 T4 -level T5 T6 ...\
+        | modes FILE.raw -settled DECK.log -edge T -state MODE T0 -state MODE T1 ... -end T -supply T1 T2\
+        | op DECK.log"
     set words [lassign $arguments command path]
     if {$path eq ""} {
         fail $usage
@@ -814,6 +1191,15 @@ proc main {arguments} {
         drive {
             measure_drive $path $words
             return
+        }
+        modes {
+            set figures [measure_modes $path $words]
+        }
+        op {
+            if {[llength $words] > 0} {
+                fail $usage
+            }
+            set figures [measure_operating_point $path]
         }
         default {
             fail $usage

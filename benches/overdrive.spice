@@ -2,6 +2,7 @@
 
 .include lna_netlist.inc
 .include supply.inc
+.include device_voltages.inc
 
 * The transient starts from the operating point.
 .param powerup=0
@@ -20,29 +21,6 @@ Xlna rfin rfout vcc 0 ib1 ib2 lna
 Bsrc src 0 v = ({probe_amp} * min(1, time/{edge}) + {burst_amp} * min(1, max(0, (time - {burst_on})/{edge})) * min(1, max(0, ({burst_off} - time)/{edge}))) * sin(2*3.14159265358979*{f0}*time)
 Rsrc src rfin 50
 Rload rfout 0 50
-
-* device voltages
-* VBE is taken as a magnitude, so the reverse swing of a cut-off emitter
-* counts against the same limit, and VCB is positive in reverse.
-Bvbe_q1 vbe_q1 0 v = abs(v(xlna.b1) - v(xlna.e1))
-Bvce_q1 vce_q1 0 v = v(xlna.xcore.x1) - v(xlna.e1)
-Bvcb_q1 vcb_q1 0 v = v(xlna.xcore.x1) - v(xlna.b1)
-Bvbe_q2 vbe_q2 0 v = abs(v(xlna.xcore.xstage1_cb) - v(xlna.xcore.x1))
-Bvce_q2 vce_q2 0 v = v(xlna.c1) - v(xlna.xcore.x1)
-Bvcb_q2 vcb_q2 0 v = v(xlna.c1) - v(xlna.xcore.xstage1_cb)
-Bvbe_q3 vbe_q3 0 v = abs(v(xlna.xcore.b3) - v(xlna.xcore.xstage2_eq))
-Bvce_q3 vce_q3 0 v = v(xlna.xcore.x3) - v(xlna.xcore.xstage2_eq)
-Bvcb_q3 vcb_q3 0 v = v(xlna.xcore.x3) - v(xlna.xcore.b3)
-Bvbe_q4 vbe_q4 0 v = abs(v(xlna.xcore.xstage2_cb) - v(xlna.xcore.x3))
-Bvce_q4 vce_q4 0 v = v(xlna.c2) - v(xlna.xcore.x3)
-Bvcb_q4 vcb_q4 0 v = v(xlna.c2) - v(xlna.xcore.xstage2_cb)
-Bvbe_ref1 vbe_ref1 0 v = abs(v(xlna.xcore.xmirror1_rb) - v(xlna.xcore.xmirror1_er))
-Bvce_ref1 vce_ref1 0 v = v(ib1) - v(xlna.xcore.xmirror1_er)
-Bvcb_ref1 vcb_ref1 0 v = v(ib1) - v(xlna.xcore.xmirror1_rb)
-Bvbe_ref2 vbe_ref2 0 v = abs(v(xlna.xcore.xmirror2_rb) - v(xlna.xcore.xmirror2_er))
-Bvce_ref2 vce_ref2 0 v = v(ib2) - v(xlna.xcore.xmirror2_er)
-Bvcb_ref2 vcb_ref2 0 v = v(ib2) - v(xlna.xcore.xmirror2_rb)
-Bvbe_diode vbe_diode 0 v = abs(v(xlna.xcore.vcb) - v(xlna.xcore.vd))
 
 .control
 set num_threads=1
@@ -66,25 +44,30 @@ foreach device q1 q2 q3 q4 ref1 ref2
   meas tran vce_peak_$device max v(vce_$device) from=5n to=26n
   meas tran vcb_peak_$device max v(vcb_$device) from=5n to=26n
 end
-* The diode's collector is its base, so its VCE is its VBE and its VCB is 0.
-meas tran vbe_peak_diode max v(vbe_diode) from=5n to=26n
-let vce_peak_diode = vbe_peak_diode
+* The diode and the clamps have their collectors on their bases, so they have no VCB.
+foreach device diode qc1a qc1b qc3a qc3b
+  meas tran vbe_peak_$device max v(vbe_$device) from=5n to=26n
+  meas tran vce_peak_$device max v(vce_$device) from=5n to=26n
+end
 
 * worst of each limit
 * Q2 and Q4 have their bases held by Cb2 and Cb4, so they have a limit of
-* their own, and every other device has its base fed through a resistor.
+* their own. Every other device has its base fed through a resistor or tied
+* to its collector.
 let vbe_peak_max = vbe_peak_diode
 let vcb_peak_max = vcb_peak_q1
 let vce_peak_fed_max = vce_peak_diode
-foreach device q1 q2 q3 q4 ref1 ref2
+foreach device q1 q2 q3 q4 ref1 ref2 qc1a qc1b qc3a qc3b
   if vbe_peak_$device > vbe_peak_max
     let vbe_peak_max = vbe_peak_$device
   end
+end
+foreach device q1 q2 q3 q4 ref1 ref2
   if vcb_peak_$device > vcb_peak_max
     let vcb_peak_max = vcb_peak_$device
   end
 end
-foreach device q1 q3 ref1 ref2
+foreach device q1 q3 ref1 ref2 qc1a qc1b qc3a qc3b
   if vce_peak_$device > vce_peak_fed_max
     let vce_peak_fed_max = vce_peak_$device
   end

@@ -29,9 +29,11 @@ tran 1p 136n 108n 1p
 * quiet window 110 to 120 ns
 meas tran stage1_amps avg i(l.xlna.xcoils.xle1.l1) from=110n to=120n
 meas tran stage2_amps avg i(l.xlna.xcoils.xle2.l1) from=110n to=120n
+meas tran supply_amps avg i(vsup) from=110n to=120n
 let i_stage1_ma = 1e3 * stage1_amps
 let i_stage2_ma = 1e3 * stage2_amps
-print i_stage1_ma i_stage2_ma
+let supply_ua = -1e6 * supply_amps
+print i_stage1_ma i_stage2_ma supply_ua
 
 * collector swing while the tone is on
 let vce_q2 = v(xlna.c1) - v(xlna.xcore.x1)

@@ -252,3 +252,54 @@ Allowances, three attempts
 
 Mismatch at the corner with least margin
    The lowest in-band S21 is now least at slow_hbt_fast_rc_hot (11.56 dB against 11.71 dB at slow_hbt_fast_res_hot), so s21_mismatch_worst runs its 20 samples there. The lowest sample gives 10.52 dB, above the 10.5 dB that leaves room for the coils and the mismatch together. At typical the lowest of the 20 samples fell from 14.45 to 13.75 dB with the ballast. Over 60 samples at typical (``signoff sim signoff/lna.toml sparam --corner tt --samples 60``) the spread of the lowest in-band S21 is 0.41 dB (sigma) against 0.35 dB for the design before the ballast, so most of that fall is the draw of 20 samples. Stage 2's current spreads less than before (sigma 0.077 against 0.082 mA over 20 samples of core_dc), and stage 1's much less (0.085 against 0.15 mA).
+
+Sensitivity mode
+----------------
+
+The sensitivity mode raises IB1 to buy noise figure with current. ``make bias-sweep`` now also sweeps IB1 alone from 250 to 600 uA with IB2 at 150 uA, at tt, slow_hbt_fast_rc_hot and fast_cold (build/records/bias_sweep/ib1_*.txt, drawn in doc/plot_ib1.png), and every row of the specification holds up to 600 uA at those corners. The noise figure at slow_hbt_fast_rc_hot falls from 3.41 dB at 250 uA to 2.86 dB at 400 uA and 2.62 dB at 600 uA, and at typical from 2.13 to 1.69 dB. The candidates were then run at all ten corners (``signoff sim signoff/lna.toml sparam noise model core_dc tran --samples 0 --at ib1_ua=X --at ib2_ua=Y`` on the extracted core):
+
+===============  ==========  ==========  ================  =================  ================  ===========
+IB1, IB2 (uA)    NF, tt      NF, worst   Lowest S21        Input P1dB         Q1, Q3 VCE        Power, tt
+===============  ==========  ==========  ================  =================  ================  ===========
+450, 150         1.78 dB     2.77 dB     13.68 dB          -23.73 dBm         0.583, 0.561 V    13.26 mW
+500, 150         1.74 dB     2.71 dB     13.98 dB          -23.88 dBm         0.565, 0.558 V    14.33 mW
+550, 150         1.71 dB     2.66 dB     14.23 dB          -24.00 dBm         0.548, 0.555 V    15.40 mW
+600, 150         1.69 dB     2.62 dB     14.44 dB          -24.10 dBm         0.531, 0.549 V    16.47 mW
+600, 165                     2.62 dB     14.58 dB          -23.35 dBm         0.528, 0.537 V    16.78 mW
+600, 175                     2.61 dB     14.66 dB          -22.92 dBm         0.527, 0.529 V    16.99 mW
+===============  ==========  ==========  ================  =================  ================  ===========
+
+The worst noise figure is at slow_hbt_fast_rc_hot, the lowest S21 there too, the input P1dB (model) at fast_hbt_slow_rc_cold, and the least VCE at slow_hot or slow_cold. Every candidate holds every row, and 600 uA with IB2 at 150 uA is the only one that reaches the aim of 1.7 dB at typical, so it is the mode's pair. Its cost is Q1's headroom (0.531 V at slow_hot) and 7.5 mW. More IB2 raises the input P1dB, because Q3 has more current to swing, but it takes Q3's headroom and does not move the rating: at -18 dBm Q3 still reaches 1.606 V with IB2 at 150 uA and 1.603 V at 165 uA (fast_hbt_slow_rc_cold, overdrive bench). The mode is therefore rated for -19 dBm, where Q3 reaches 1.538 V, and its overdrive rows run at that power.
+
+In the sign-off run the mirror ratios at the pair stay within 0.957 to 1.000 (stage 1) and 0.948 to 0.978 (stage 2), the noise figure at most 2.62 dB and the input P1dB at least -24.10 dBm on the model and -24.29 dBm direct.
+
+Standby and mode changes
+------------------------
+
+Standby is entered by pulling both reference pins to GND through at most 10 kohm with the pin sources off (benches/supply.inc, ``standby=1``). The figures here come from ``signoff sim signoff/lna.toml BENCH --at standby=1`` on the extracted core, or from scratch copies of the extracted netlist in signoff's run folders, and they say which.
+
+Q1 and Q3 at vce_max in standby
+   With both references off, Q1 and Q3 carry only leakage, and Q2 and Q4 pull X1 and X3 up towards VCB, which the cascode-bias divider keeps on. On a scratch copy of the extracted core with the pins pulled down through 10 kohm, core_dc gave Q1 and Q3 1.38 V of VCE at typical and 1.62 V at fast_hbt_slow_rc_hot, past the card's 1.6 V. We tried two clamps on each midpoint, on scratch copies at all ten corners:
+
+   ====================================================  ====================  ===============  ====================
+   Clamp on X1 and on X3                                 Largest standby VCE   NF, tt           NF, worst corner
+   ====================================================  ====================  ===============  ====================
+   none                                                  1.622 V               2.085 dB         3.330 dB
+   two diode-connected Nx = 1 HBTs in series to GND      1.249 V               2.120 dB         3.384 dB
+   an Nx = 1 follower from VCC with a diode below it      1.459 V               2.123 dB         3.390 dB
+   ====================================================  ====================  ===============  ====================
+
+   The diode pair holds each midpoint at about two thirds of VCB. In use the midpoint sits at 0.8 to 1.0 V across its two junctions, where it carries nanoamps. Its cost is the capacitance it adds at X1 and X3, which raises Q2's and Q4's share of the noise, not its own noise. The follower clamps no lower and costs as much. We drew the diode pair (Qc1a and Qc1b north of Q1a, Qc3a and Qc3b north of Q3, each lower emitter on Metal3 to the south ground bus). Extraction puts 1.7 fF more on each of X1 and X3, and in ``signoff sim`` of sparam and noise on the extracted core the lowest in-band S21 at worst fell from 11.56 to 11.47 dB, the worst NF rose from 3.35 to 3.41 dB, and the lossy_low_ set's lowest S21 from 10.18 to 10.09 dB. At the DC standby point every HBT now stays at most 1.25 V of VCE, 0.85 V of VBE and 1.25 V of reverse VCB at every corner (core_dc with ``--at standby=1``).
+
+   A divider fed in proportion to a reference was not tried, because VCB would then follow the mode and take Q1's headroom in the sensitivity mode.
+
+Standby current
+   The cascode-bias divider stays on in standby, so the macro draws 56.8 uA at typical (the tran bench's average from 110 to 120 ns with ``--at standby=1``), and 40.6 to 70.2 uA over the corners 1 us after the step into standby in the mode-change bench. The aim of 10 uA is not met. Turning the divider off with the references would take VCB to GND, leave Q2 and Q4 with their bases pulled down through Rb2 and Rb4 and their collectors at VCC, and need a switch driven from the references, and it was not tried.
+
+Operating point at zero current
+   The standby point converges by gmin stepping at the hot corners and directly elsewhere. core_dc's post step (``measure.tcl op``) reads the deck's log and fails the run when ngspice fell back to a transient operating point, which it notes only as "Transient op started". It passes at every corner in both modes.
+
+Mode-change bench
+   benches/modes.spice starts from the nominal operating point and steps the references through standby, nominal, low gain, sensitivity and nominal, 2 us each, with 10 ns edges of the pin drivers (a Norton source in an on-mode, 10 kohm to GND in standby). The settled stage currents come from an operating point at each pair computed in the same deck before the transient. With ngspice's default trapezoidal integration the run stopped with "timestep too small" at Q1 during the wake-up at slow_hbt_fast_res_hot, so the deck uses gear integration with trtol = 1. Against runs with a 0.5 ns step, the settling times then agree within 1.3 ns at tt and 2.1 ns at slow_cold, and the device peaks within 6 mV. The run takes 3.4 s of wall time at slow_cold (``signoff sim`` of the bench alone, 0.94 s of it ngspice).
+
+   The slowest settling is the wake-up from standby, 63.8 and 66.5 ns for the two stages at fast_hbt_slow_rc_cold, inside the 100 ns aim. The largest VCE of a fed device during the changes is 1.430 V (Q1, 14.5 ns into the wake-up at fast_cold).

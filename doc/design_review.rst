@@ -223,6 +223,46 @@ The operating modes, the input rating and the integration views were reviewed ag
      - stage2_cb4_e3 returns Cb4 to E3 in the leaf and the layout script, and its header gives the expected mu computed before it ran (0.233 to 0.844 over the corners since the ballast went in).
      - The [[fault]] stage2_cb4_e3 fails spec:stability at every corner (design notes, Stability fault).
 
+Review of the sensitivity mode, standby and mode changes
+--------------------------------------------------------
+
+The plan for the sensitivity mode, standby and the mode changes was read beside the built design, and its first finding was confirmed on a scratch copy of the extracted core (core_dc with both pins pulled to GND through 10 kohm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - In standby Q1 and Q3 carry only leakage, and X1 and X3 float up towards VCB: 1.38 V of VCE at typical and 1.62 V at fast_hbt_slow_rc_hot at the DC standby point, past vce_max. A short standby dwell hides it.
+     - serious
+     - Two diode-connected Nx = 1 HBTs in series from X1 to GND and from X3 to GND hold each midpoint near 1.2 V in standby and carry nanoamps in use. Standby is entered by pulling the pins to GND, never by leaving them open.
+     - The standby_ rows of core_dc at the DC standby point at every corner (VCE at most 1.25 V).
+   * - F2
+     - A settled value taken from the end of the same step, a band around a current near zero, or the first entry into the band would let every settling row pass.
+     - serious
+     - The settled stage currents come from an operating point at each pair in the mode-change deck. measure.tcl's modes step reports the last exit from a 2% band and fails on a trace that is still outside it. Standby is judged by its supply current 1 us after the step.
+     - The modes_ rows at every corner, and the settling tests in tests/measure_test.tcl (a known exponential, an overshoot that returns, a trace that never settles).
+   * - F3
+     - Five states of 1 us at the tone benches' 1 ps step would take tens of minutes at each corner.
+     - serious
+     - The mode-change bench carries no tone and leaves its step to the simulator, with gear integration.
+     - The bench takes 3.4 s at slow_cold (design notes, Mode-change bench).
+   * - F4
+     - A cascode-bias divider fed from a reference would move VCB with the mode and take Q1's headroom in the sensitivity mode.
+     - serious
+     - The divider stays on from VCC, and the standby answer is the clamps, not a switched divider. Headroom rows cover every pair.
+     - headroom_, lowgain_headroom_ and sensitivity_headroom_ rows at every corner.
+   * - F5
+     - An operating point at zero current can fall back to a transient without an error, and the old supply include could not express standby.
+     - serious
+     - benches/supply.inc takes ``standby`` and ``rpull``. core_dc's post step fails the run when ngspice fell back to a transient operating point, and core_dc prints the mirror ratios only above 1 uA of pin current. The standby current is a transient average.
+     - standby_op at every corner, the op tests in tests/measure_test.tcl, standby_supply and modes_standby_supply.
+
 Review of the coil requirements
 -------------------------------
 

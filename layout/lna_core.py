@@ -16,6 +16,8 @@ SIZES = {
     "stage1.Cs1b": ("58u", "58u"),
     "stage1.Rs1": ("10u", "0.5u"),
     "stage1.Rc1": ("1u", "0.8u"),
+    "stage1.Qc1a": 1,
+    "stage1.Qc1b": 1,
     "stage2.Cc": ("15.6u", "15.6u"),
     "stage2.Q3": 10,
     "stage2.Q4": 10,
@@ -25,6 +27,8 @@ SIZES = {
     "stage2.Cs2b": ("58u", "58u"),
     "stage2.Rs2": ("23u", "0.5u"),
     "stage2.Rs": ("10u", "0.9u"),
+    "stage2.Qc3a": 1,
+    "stage2.Qc3b": 1,
     "stage2.Rc2": ("1u", "8u"),
     "mirror1.Qr": 1,
     "mirror1.Qr2": 1,
@@ -188,6 +192,34 @@ def rppd(name, x, y):
             pya.DBox(x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43))
 
 
+def standby_clamp(upper, lower, collector):
+    """Two diode-connected HBTs in series from a cascode midpoint to the south ground bus.
+
+    The upper diode's base and collector join the midpoint through the CE device's
+    collector Metal1 below, and the lower one's emitter drops to the bus on Metal3.
+    """
+    for device in (upper, lower):
+        left = device["B"].left - 2.0
+        rect("M1", left, device["B"].bottom, device["B"].right, device["B"].top)
+        rect("M1", left, device["C"].bottom, device["C"].right, device["C"].top)
+        rect("M1", left, device["B"].bottom, left + 0.8, device["C"].top)
+    left = upper["B"].left - 2.0
+    rect("M1", left, collector.top - 0.4, left + 0.8, upper["B"].bottom)
+    # The PCell brings each emitter up to Metal2 itself.
+    x, y = on_grid(upper["E"].center().x), on_grid(upper["E"].center().y)
+    link = lower["B"].left - 2.0
+    rect("M2", x - 0.5, y - 0.3, link + 0.8, y + 0.3)
+    via_array(0, link, y - 0.3, link + 0.8, y + 0.3)
+    x, y = on_grid(lower["E"].center().x), on_grid(lower["E"].center().y)
+    rect("M2", x - 0.7, y - 0.6, x + 0.7, y + 0.6)
+    via_array(1, x - 0.7, y - 0.6, x + 0.7, y + 0.6)
+    rect("M3", x - 0.7, SOUTH_BUS[0], x + 0.7, y + 0.6)
+
+
+def on_grid(value):
+    return round(value * 200) / 200
+
+
 def ptap(x, y):
     cell = layout.create_cell("ptap1", "SG13_dev", {"w": "2u", "l": "2u"})
     place(cell, x, y)
@@ -299,6 +331,11 @@ for device in (q2a, q2b):
     for offset in (2.0, 9.0, 16.0):
         rect("M2", device["E"].left + offset, device["E"].top - 0.1, device["E"].left + offset + 1, 38.7)
 
+# standby clamp on X1, north of Q1a
+qc1a = npn("stage1.Qc1a", 34, 44.5)
+qc1b = npn("stage1.Qc1b", 42, 44.5)
+standby_clamp(qc1a, qc1b, q1a["C"])
+
 # CB1: Q2 bases and Rb2
 for device in (q2a, q2b):
     for offset in (0.5, 5.5, 12.5, 17.5):
@@ -399,6 +436,11 @@ via_array(0, q3["C"].left + 0.3, 37.6, q3["C"].right - 0.3, 38.7)
 rect("M2", q3["C"].left, 37.6, q4["E"].right, 38.7)
 for offset in (2.0, 9.0, 16.0):
     rect("M2", q4["E"].left + offset, q4["E"].top - 0.1, q4["E"].left + offset + 1, 38.7)
+
+# standby clamp on X3, north of Q3
+qc3a = npn("stage2.Qc3a", 190, 44.5)
+qc3b = npn("stage2.Qc3b", 198, 44.5)
+standby_clamp(qc3a, qc3b, q3["C"])
 
 # CB2: Q4 base to Cb4 and Rb4
 for offset in (0.5, 5.5, 12.5, 17.5):

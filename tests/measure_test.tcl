@@ -490,6 +490,59 @@ check "drive: power and gain follow -rs and -rl" {
     expect_drive_rows $rows {0 1 2} 50.0 25.0
 }
 
+# Mode changes
+# The hand-made traces run nominal from 0, then standby from 1 us, nominal from
+# 2 us and low gain from 3 us, with 10 ns edges. After the wake-up the stages
+# rise as 1 - exp(-t/tau) with tau 50 and 80 ns, so each settles to 2% at
+# tau ln 50. In low gain they fall from 2.5 to 1.25 mA with 20 ns and rise from
+# 1.5 to 2.15 mA with 30 ns. The supply falls linearly through standby and
+# averages 45.45 uA from 1.5 to 1.6 us.
+
+proc modes_options {args} {
+    set schedule {-state nominal 0 -state standby 1e-6 -state nominal 2e-6 -state lowgain 3e-6 -end 4e-6}
+    if {[llength $args] > 0} {
+        set schedule $args
+    }
+    list -settled [case modes_settled.log] -edge 10e-9 {*}$schedule -supply 1.5e-6 1.6e-6
+}
+
+set modes_figures {
+    settle_standby_to_nominal_stage1_ns settle_standby_to_nominal_stage2_ns
+    settle_nominal_to_lowgain_stage1_ns settle_nominal_to_lowgain_stage2_ns
+    standby_supply_ua vbe_peak_max vcb_peak_max vce_peak_fed_max vce_peak_q2 vce_peak_q4
+}
+
+check "modes: exponentials settle at their known times" {
+    set result [figures modes [case modes_exponential.txt] {*}[modes_options]]
+    if {[dict keys $result] ne [list {*}$modes_figures]} {
+        error "figures printed as [dict keys $result]"
+    }
+    expect_near $result settle_standby_to_nominal_stage1_ns [expr {50.0 * log(50.0)}] 0.5
+    expect_near $result settle_standby_to_nominal_stage2_ns [expr {80.0 * log(50.0)}] 0.5
+    expect_near $result settle_nominal_to_lowgain_stage1_ns [expr {20.0 * log(50.0)}] 0.5
+    expect_near $result settle_nominal_to_lowgain_stage2_ns [expr {30.0 * log(0.65 / (0.02 * 2.15))}] 0.5
+    expect_near $result standby_supply_ua [expr {100.0 * 0.45 / 0.99}] 1e-3
+}
+
+# Q2's VCE is the highest of all, so it must stay out of the fed figure. The
+# VCB peak lies in standby, so the peaks cover the whole run.
+check "modes: device peaks over the whole run" {
+    set result [figures modes [case modes_exponential.txt] {*}[modes_options]]
+    expect_near $result vbe_peak_max 0.87 1e-6
+    expect_near $result vcb_peak_max 1.1 1e-6
+    expect_near $result vce_peak_fed_max 1.3 1e-6
+    expect_near $result vce_peak_q2 1.9 1e-6
+    expect_near $result vce_peak_q4 1.7 1e-6
+}
+
+# Stage 1 enters its band at 49 ns, leaves it above at 75 ns and is back in
+# for good at 125 ns.
+check "modes: an overshoot counts to its last exit" {
+    set result [figures modes [case modes_overshoot.txt] {*}[modes_options]]
+    expect_near $result settle_standby_to_nominal_stage1_ns 125.0 0.01
+    expect_near $result settle_standby_to_nominal_stage2_ns [expr {80.0 * log(50.0)}] 0.5
+}
+
 # Failures
 
 check "fail: missing rawfile" {
@@ -601,6 +654,79 @@ check "fail: drive on the solver grid before linearize" {
 check "fail: missing drive rawfile" {
     expect_failure_with "rawfile not found" \
         drive [output no_such_file.raw] {*}[drive_options {0 1 2} -rs 50 -rl 50]
+}
+
+check "fail: modes trace still outside its band at the end of its state" {
+    expect_failure_with "stage2 is outside 2% of 2.15 mA at the end of the lowgain state" \
+        modes [case modes_never_settles.txt] {*}[modes_options]
+}
+
+check "fail: modes trace that reaches its band in the last quarter of its state" {
+    expect_failure_with "too late to count as settled" modes [case modes_settles_late.txt] {*}[modes_options]
+}
+
+check "fail: modes run that does not start at its operating point" {
+    expect_failure_with "did not start at the nominal operating point" \
+        modes [case modes_off_operating_point.txt] {*}[modes_options]
+}
+
+check "fail: modes rawfile with a garbled number" {
+    expect_failure_with "bad value '2.5m'" modes [case modes_garbled_number.txt] {*}[modes_options]
+}
+
+check "fail: missing modes rawfile" {
+    expect_failure_with "rawfile not found" modes [output no_such_file.raw] {*}[modes_options]
+}
+
+check "fail: missing deck log" {
+    expect_failure_with "deck log not found" modes [case modes_exponential.txt] \
+        {*}[lreplace [modes_options] 1 1 [output no_such.log]]
+}
+
+check "fail: deck log without the low-gain operating point" {
+    expect_failure_with "no settled_stage1_lowgain_ma" modes [case modes_exponential.txt] \
+        {*}[lreplace [modes_options] 1 1 [case modes_settled_no_lowgain.log]]
+}
+
+check "fail: modes schedule that is not the deck's" {
+    expect_failure_with "v(drive_ib1) moves" modes [case modes_exponential.txt] \
+        {*}[modes_options -state nominal 0 -state standby 1e-6 -state nominal 2e-6 -state lowgain 3.1e-6 -end 4e-6]
+}
+
+check "fail: modes schedule that ends before the data" {
+    expect_failure_with "the last state ends at 3.9e-6 s" modes [case modes_exponential.txt] \
+        {*}[modes_options -state nominal 0 -state standby 1e-6 -state nominal 2e-6 -state lowgain 3e-6 -end 3.9e-6]
+}
+
+check "fail: supply window outside standby" {
+    expect_failure_with "lies in no standby state" modes [case modes_exponential.txt] \
+        {*}[lreplace [modes_options] end-1 end 2.5e-6 2.6e-6]
+}
+
+check "op: direct operating point" {
+    set result [figures op [case op_direct.log]]
+    if {[dict get $result op_converged] != 1} {
+        error "op_converged is [dict get $result op_converged]"
+    }
+}
+
+check "op: operating point after gmin stepping" {
+    set result [figures op [case op_gmin.log]]
+    if {[dict get $result op_converged] != 1} {
+        error "op_converged is [dict get $result op_converged]"
+    }
+}
+
+check "fail: operating point from the transient fallback" {
+    expect_failure_with "fell back to a transient" op [case op_transient.log]
+}
+
+check "fail: deck log with no analysis" {
+    expect_failure_with "ran no analysis" op [case op_no_analysis.log]
+}
+
+check "fail: missing deck log for op" {
+    expect_failure_with "deck log not found" op [output no_such_op.log]
 }
 
 summary "rawfiles and logs"

@@ -177,16 +177,17 @@ proc row_parameters {config} {
     return $names
 }
 
-# Pairs {row ib1_ua ib2_ua} of the lowgain_ rows of a configuration and its includes
-proc lowgain_rows {config} {
+# Pairs {row ib1_ua ib2_ua} of the rows of one operating mode (named MODE_)
+# of a configuration and its includes
+proc mode_rows {config mode} {
     set rows {}
     foreach row [row_ats $config] {
         lassign $row name at
-        if {![string match lowgain_* $name]} {
+        if {![string match ${mode}_* $name]} {
             continue
         }
         if {$at eq ""} {
-            fail "$config: row $name has no at with the low-gain pair"
+            fail "$config: row $name has no at with the $mode pair"
         }
         set pair {}
         foreach parameter {ib1_ua ib2_ua} {
@@ -205,6 +206,22 @@ proc lowgain_rows {config} {
     return $rows
 }
 
+# The pair {ib1_ua ib2_ua} on which every MODE_ row of signoff/lna.toml agrees
+proc mode_pair {mode} {
+    set rows [mode_rows signoff/lna.toml $mode]
+    if {![llength $rows]} {
+        fail "signoff/lna.toml has no ${mode}_ rows, so the $mode mode has no pair"
+    }
+    lassign [lindex $rows 0] first ib1 ib2
+    foreach row $rows {
+        lassign $row name other1 other2
+        if {$other1 != $ib1 || $other2 != $ib2} {
+            fail "${mode}_ rows disagree on the pair: $first at $ib1 and $ib2 uA, $name at $other1 and $other2 uA"
+        }
+    }
+    list $ib1 $ib2
+}
+
 # Low-gain pair from the arguments (IB1_UA IB2_UA) or else from the lowgain_
 # rows of signoff/lna.toml. Returns {ib1_ua ib2_ua source}.
 proc lowgain_pair {arguments} {
@@ -219,19 +236,11 @@ proc lowgain_pair {arguments} {
     if {[llength $arguments] != 0} {
         fail "the low-gain pair must be two currents in uA (LOWGAIN=\"IB1_UA IB2_UA\"), not '$arguments'"
     }
-    set rows [lowgain_rows signoff/lna.toml]
-    if {![llength $rows]} {
+    if {![llength [mode_rows signoff/lna.toml lowgain]]} {
         fail "signoff/lna.toml has no lowgain_ rows, so the low-gain mode has no pair;\
             give one for a trial as LOWGAIN=\"IB1_UA IB2_UA\""
     }
-    lassign [lindex $rows 0] first ib1 ib2
-    foreach row $rows {
-        lassign $row name other1 other2
-        if {$other1 != $ib1 || $other2 != $ib2} {
-            fail "lowgain_ rows disagree on the pair: $first at $ib1 and $ib2 uA, $name at $other1 and $other2 uA"
-        }
-    }
-    list $ib1 $ib2 "from the lowgain_ rows of signoff/lna.toml"
+    list {*}[mode_pair lowgain] "from the lowgain_ rows of signoff/lna.toml"
 }
 
 # Nominal references, IB1 and IB2 in uA

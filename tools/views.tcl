@@ -23,7 +23,8 @@ proc jobs {} {
 # Modes as {name ib1_ua ib2_ua}
 proc modes {} {
     lassign [lowgain_pair {}] lowgain_ib1 lowgain_ib2
-    list [list nominal {*}$::NOMINAL_PAIR] [list lowgain $lowgain_ib1 $lowgain_ib2]
+    list [list nominal {*}$::NOMINAL_PAIR] [list lowgain $lowgain_ib1 $lowgain_ib2] \
+        [list sensitivity {*}[mode_pair sensitivity]]
 }
 
 proc touchstone_name {mode corner} {

@@ -151,3 +151,25 @@ T {0.28k across Lc1: low interstage
 gain, so Q3's current clips at a
 higher input and the band moves
 little with the MIM spread} 1440 -310 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 1500 100 0 0 {name=Qc1a
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 1520 70 0 1 {name=lc11 lab=X1}
+C {devices/lab_pin.sym} 1480 100 0 0 {name=lc12 lab=X1}
+C {devices/lab_pin.sym} 1520 130 0 1 {name=lc13 lab=XC}
+C {devices/lab_pin.sym} 1520 100 0 1 {name=lc14 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1500 220 0 0 {name=Qc1b
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 1520 190 0 1 {name=lc15 lab=XC}
+C {devices/lab_pin.sym} 1480 220 0 0 {name=lc16 lab=XC}
+C {devices/lab_pin.sym} 1520 250 0 1 {name=lc17 lab=GND}
+C {devices/lab_pin.sym} 1520 220 0 1 {name=lc18 lab=GND}
+T {standby clamp: two diodes
+hold X1 near 1.2 V when the
+references are off, so Q1 stays
+under vce_max; off in use} 1560 90 0 0 0.25 0.25 {}

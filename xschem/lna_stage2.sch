@@ -152,3 +152,25 @@ drop, so the mirror holds the
 current whatever Le2's DC
 resistance; ten of it sit in
 mirror 2's reference} 620 170 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 1500 100 0 0 {name=Qc3a
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 1520 70 0 1 {name=lc31 lab=X3}
+C {devices/lab_pin.sym} 1480 100 0 0 {name=lc32 lab=X3}
+C {devices/lab_pin.sym} 1520 130 0 1 {name=lc33 lab=XC}
+C {devices/lab_pin.sym} 1520 100 0 1 {name=lc34 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 1500 220 0 0 {name=Qc3b
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {devices/lab_pin.sym} 1520 190 0 1 {name=lc35 lab=XC}
+C {devices/lab_pin.sym} 1480 220 0 0 {name=lc36 lab=XC}
+C {devices/lab_pin.sym} 1520 250 0 1 {name=lc37 lab=GND}
+C {devices/lab_pin.sym} 1520 220 0 1 {name=lc38 lab=GND}
+T {standby clamp: two diodes
+hold X3 near 1.2 V when the
+references are off, so Q3 stays
+under vce_max; off in use} 1560 90 0 0 0.25 0.25 {}
