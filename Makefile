@@ -131,17 +131,19 @@ model-records: extracted
 overdrive-sweep: extracted
 	tclsh tools/records.tcl overdrive
 
-# both references from 0.5 to 1.5 times nominal at three corners, and the
-# low-gain pair of the lowgain_ rows (or LOWGAIN="IB1_UA IB2_UA" for a trial)
+# both references from 0.5 to 1.5 times nominal at three corners, the
+# low-gain pair of the lowgain_ rows (or LOWGAIN="IB1_UA IB2_UA" for a trial),
+# then IB1 alone from 250 to 600 uA with IB2 at nominal
 bias-sweep: extracted
 	tclsh tools/records.tcl bias $(LOWGAIN)
+	tclsh tools/records.tcl bias-ib1
 
 # each coil's scale, Q, own capacitance and DC share alone at five corners
 coil-sweep: extracted
 	tclsh tools/records.tcl coils
 
-# datasheet curves (committed), from Debian's gnuplot-nox, and the bias and
-# coil plots from the records of their sweeps
+# datasheet curves (committed), from Debian's gnuplot-nox, and the bias, IB1
+# and coil plots from the records of their sweeps
 plots: model-records
 	@command -v gnuplot > /dev/null || { apt-get update && \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }

@@ -22,7 +22,7 @@ Rload rfout 0 50
 * reference pairs in uA
 .param nominal_ib1_ua=250 nominal_ib2_ua=150
 .param lowgain_ib1_ua=125 lowgain_ib2_ua=215
-.param sens_ib1_ua=600 sens_ib2_ua=150
+.param sens_ib1_ua=600 sens_ib2_ua=170
 
 * schedule
 * Every state after the first is held for 2 us. That is thirty times the

@@ -256,22 +256,24 @@ Mismatch at the corner with least margin
 Sensitivity mode
 ----------------
 
-The sensitivity mode raises IB1 to buy noise figure with current. ``make bias-sweep`` now also sweeps IB1 alone from 250 to 600 uA with IB2 at 150 uA, at tt, slow_hbt_fast_rc_hot and fast_cold (build/records/bias_sweep/ib1_*.txt, drawn in doc/plot_ib1.png), and every row of the specification holds up to 600 uA at those corners. The noise figure at slow_hbt_fast_rc_hot falls from 3.41 dB at 250 uA to 2.86 dB at 400 uA and 2.62 dB at 600 uA, and at typical from 2.13 to 1.69 dB. The candidates were then run at all ten corners (``signoff sim signoff/lna.toml sparam noise model core_dc tran --samples 0 --at ib1_ua=X --at ib2_ua=Y`` on the extracted core):
+The sensitivity mode raises IB1 to buy noise figure with current. ``make bias-sweep`` now also sweeps IB1 alone from 250 to 600 uA with IB2 at 150 uA, at tt, slow_hbt_fast_rc_hot and fast_cold (build/records/bias_sweep/ib1_*.txt, drawn in doc/plot_ib1.png), and every row of the specification holds up to 600 uA at those corners. The noise figure at slow_hbt_fast_rc_hot falls from 3.41 dB at 250 uA to 2.86 dB at 400 uA and 2.62 dB at 600 uA, and at typical from 2.13 to 1.69 dB. The candidates were then run at all ten corners (``signoff sim signoff/lna.toml sparam noise model core_dc tran --samples 0 --at ib1_ua=X --at ib2_ua=Y`` on the extracted core). The last column is the input P1dB on the model with the gainiest coils (Q 30, 2% in the gain-raising signs), which the same calls ran:
 
-===============  ==========  ==========  ================  =================  ================  ===========
-IB1, IB2 (uA)    NF, tt      NF, worst   Lowest S21        Input P1dB         Q1, Q3 VCE        Power, tt
-===============  ==========  ==========  ================  =================  ================  ===========
-450, 150         1.78 dB     2.77 dB     13.68 dB          -23.73 dBm         0.583, 0.561 V    13.26 mW
-500, 150         1.74 dB     2.71 dB     13.98 dB          -23.88 dBm         0.565, 0.558 V    14.33 mW
-550, 150         1.71 dB     2.66 dB     14.23 dB          -24.00 dBm         0.548, 0.555 V    15.40 mW
-600, 150         1.69 dB     2.62 dB     14.44 dB          -24.10 dBm         0.531, 0.549 V    16.47 mW
-600, 165                     2.62 dB     14.58 dB          -23.35 dBm         0.528, 0.537 V    16.78 mW
-600, 175                     2.61 dB     14.66 dB          -22.92 dBm         0.527, 0.529 V    16.99 mW
-===============  ==========  ==========  ================  =================  ================  ===========
+===============  ==========  ==========  ===========  ==============  ================  ===========  ==============
+IB1, IB2 (uA)    NF, tt      NF, worst   Lowest S21   Input P1dB      Q1, Q3 VCE        Power, tt    Gainy P1dB
+===============  ==========  ==========  ===========  ==============  ================  ===========  ==============
+450, 150         1.78 dB     2.77 dB     13.68 dB     -23.73 dBm      0.583, 0.561 V    13.26 mW     -25.13 dBm
+500, 150         1.74 dB     2.71 dB     13.98 dB     -23.88 dBm      0.565, 0.558 V    14.33 mW     -25.28 dBm
+550, 150         1.71 dB     2.66 dB     14.23 dB     -24.00 dBm      0.548, 0.555 V    15.40 mW     -25.41 dBm
+600, 150         1.69 dB     2.62 dB     14.44 dB     -24.10 dBm      0.531, 0.549 V    16.47 mW     -25.53 dBm
+600, 140         1.69 dB     2.63 dB     14.34 dB     -24.69 dBm      0.532, 0.557 V    16.26 mW     -26.04 dBm
+600, 165         1.69 dB     2.62 dB     14.58 dB     -23.35 dBm      0.528, 0.537 V    16.78 mW     -24.86 dBm
+600, 170         1.69 dB     2.61 dB     14.62 dB     -23.14 dBm      0.528, 0.533 V    16.89 mW     -24.65 dBm
+600, 175         1.69 dB     2.61 dB     14.66 dB     -22.92 dBm      0.527, 0.529 V    16.99 mW     -24.43 dBm
+===============  ==========  ==========  ===========  ==============  ================  ===========  ==============
 
-The worst noise figure is at slow_hbt_fast_rc_hot, the lowest S21 there too, the input P1dB (model) at fast_hbt_slow_rc_cold, and the least VCE at slow_hot or slow_cold. Every candidate holds every row, and 600 uA with IB2 at 150 uA is the only one that reaches the aim of 1.7 dB at typical, so it is the mode's pair. Its cost is Q1's headroom (0.531 V at slow_hot) and 7.5 mW. More IB2 raises the input P1dB, because Q3 has more current to swing, but it takes Q3's headroom and does not move the rating: at -18 dBm Q3 still reaches 1.606 V with IB2 at 150 uA and 1.603 V at 165 uA (fast_hbt_slow_rc_cold, overdrive bench). The mode is therefore rated for -19 dBm, where Q3 reaches 1.538 V, and its overdrive rows run at that power.
+The worst noise figure is at slow_hbt_fast_rc_hot, the lowest S21 there too, the input P1dB at fast_hbt_slow_rc_cold, and the least VCE at slow_hot or slow_cold. Only IB1 at 600 uA reaches the aim of 1.7 dB at typical. With IB2 at 150 uA every row of the specification holds, but the gainiest coils take the input P1dB to -25.53 dBm, and each 10 uA of IB2 moves it by about 0.5 dB, because Q3 then has more current to swing. 170 uA is the smallest step that holds -25 dBm with those coils as well (165 uA misses the direct interpolation by 0.007 dB), at a cost of 16 mV of Q3's VCE and 0.4 mW. The pair is therefore 600 and 170 uA, and the sensitivity_gainy_ rows hold it at the coil allowances.
 
-In the sign-off run the mirror ratios at the pair stay within 0.957 to 1.000 (stage 1) and 0.948 to 0.978 (stage 2), the noise figure at most 2.62 dB and the input P1dB at least -24.10 dBm on the model and -24.29 dBm direct.
+A -18 dBm burst takes Q3 to 1.606, 1.603 and 1.602 V with IB2 at 150, 165 and 175 uA (fast_hbt_slow_rc_cold, overdrive bench), so more IB2 does not move the rating. At 600 and 170 uA Q3 reaches 1.535 V at -19 dBm with the datasheet's coils but 1.612 V with the gainiest ones, and at -20 dBm 1.475 and 1.544 V. The mode is therefore rated for -20 dBm, and its overdrive rows run there with both sets of coils. The sweep took 26 minutes for the eight IB1 points on shared cores. In the sign-off run at 600 and 170 uA the noise figure is 1.69 dB at typical and at most 2.61 dB, the lowest in-band S21 at least 14.62 dB, the input P1dB at least -23.14 dBm on the model (-24.65 dBm with the gainiest coils), Q1's and Q3's VCE at least 0.528 and 0.533 V (slow_hot), the mirror ratios within 0.947 to 1.000, and Q3 at most 1.544 V in a -20 dBm burst with the gainiest coils.
 
 Standby and mode changes
 ------------------------
@@ -302,4 +304,4 @@ Operating point at zero current
 Mode-change bench
    benches/modes.spice starts from the nominal operating point and steps the references through standby, nominal, low gain, sensitivity and nominal, 2 us each, with 10 ns edges of the pin drivers (a Norton source in an on-mode, 10 kohm to GND in standby). The settled stage currents come from an operating point at each pair computed in the same deck before the transient. With ngspice's default trapezoidal integration the run stopped with "timestep too small" at Q1 during the wake-up at slow_hbt_fast_res_hot, so the deck uses gear integration with trtol = 1. Against runs with a 0.5 ns step, the settling times then agree within 1.3 ns at tt and 2.1 ns at slow_cold, and the device peaks within 6 mV. The run takes 3.4 s of wall time at slow_cold (``signoff sim`` of the bench alone, 0.94 s of it ngspice).
 
-   The slowest settling is the wake-up from standby, 63.8 and 66.5 ns for the two stages at fast_hbt_slow_rc_cold, inside the 100 ns aim. The largest VCE of a fed device during the changes is 1.430 V (Q1, 14.5 ns into the wake-up at fast_cold).
+   The slowest settling is the wake-up from standby, 63.8 and 66.5 ns for the two stages at fast_hbt_slow_rc_cold, inside the 100 ns aim, and every other change settles within 34 ns. The largest VCE of a fed device during the changes is 1.430 V (Q1, 14.5 ns into the wake-up at fast_cold).

@@ -37,6 +37,9 @@ set BIAS_ROWS {
     {power tran power_mw max 18 mW {tt}}
 }
 
+# IB1 sweep: stage 1 raised alone, IB2 at nominal, same corners and benches
+set IB1_VALUES {250 300 350 400 450 500 550 600}
+
 # coil sweep: one property of one coil away from its default at a time
 set COIL_CORNERS {tt slow_hbt_fast_rc_hot slow_hbt_fast_res_hot fast_hbt_slow_rc_hot fast_cold}
 set COILS {lb le1 lc1 le2 lc2}
@@ -224,43 +227,55 @@ proc bias_verdict {row figures} {
     list [expr {$holds ? "holds" : "lost"}] $text
 }
 
-# First scale away from nominal, in one direction, where a row stops holding
-proc bias_first_loss {row points scales} {
-    foreach scale $scales {
-        lassign [bias_verdict $row [dict get $points $scale]] verdict text
+# First point away from nominal, in one direction, where a row stops holding
+proc bias_first_loss {row points keys unit} {
+    foreach key $keys {
+        lassign [bias_verdict $row [dict get $points $key]] verdict text
         if {$verdict ne "holds"} {
-            return "$verdict at $scale ($text)"
+            return "$verdict at [string trim "$key $unit"] ($text)"
         }
     }
-    return "holds to [lindex $scales end]"
+    return "holds to [string trim "[lindex $keys end] $unit"]"
 }
 
-# Points of a corner's table: scale to bench to figures
-proc bias_table {path} {
+proc bias_header {} {
+    set header "# scale ib1_ua ib2_ua"
+    foreach column $::BIAS_COLUMNS {
+        append header " [lindex $column 1]"
+    }
+    return $header
+}
+
+# Points of a corner's table: the key column (0 the scale, 1 IB1) to bench
+# to figures
+proc bias_table {path key} {
     set points [dict create]
     foreach line [split [read_text $path] \n] {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        set values [lassign $line scale]
-        if {[llength $values] != [llength $::BIAS_COLUMNS] + 2} {
+        if {[llength $line] != [llength $::BIAS_COLUMNS] + 3} {
             fail "$path: the line '$line' has not one value for each column"
         }
-        foreach column $::BIAS_COLUMNS value [lrange $values 2 end] {
+        foreach column $::BIAS_COLUMNS value [lrange $line 3 end] {
             lassign $column bench figure
-            dict set points $scale $bench $figure $value
+            dict set points [lindex $line $key] $bench $figure $value
         }
     }
     return $points
 }
 
-# Where each row is first lost below and above nominal, from the tables
-proc bias_summary {folder} {
-    lassign $::BIAS_NOMINAL nominal_ib1 nominal_ib2
-    set summary [list \
-        "# bias sweep on the extracted core (signoff sim), IB1 = $nominal_ib1 uA x scale, IB2 = $nominal_ib2 uA x scale" \
-        "# first scale below and above nominal where each row of the specification is lost" \
-        [format "# %-10s %-10s %-21s %-34s %s" row limit corner below above]]
+# Where each row is first lost on either side of the nominal point, from the
+# tables PREFIXCORNER.txt, into PREFIXsummary.txt. The title is a list of the
+# summary's opening lines, and directions names the sides that the sweep runs
+# (below, above).
+proc bias_summary {folder prefix key nominal key_unit title directions} {
+    set header [format "# %-10s %-10s %-21s" row limit corner]
+    foreach direction $directions {
+        append header [format " %-34s" $direction]
+    }
+    set summary [lmap line $title {string cat "# " $line}]
+    lappend summary [string trimright $header]
     foreach row $::BIAS_ROWS {
         lassign $row name bench figure bound limit unit corners
         if {![llength $corners]} {
@@ -268,34 +283,36 @@ proc bias_summary {folder} {
         }
         set text [string trim "[expr {$bound eq "min" ? ">=" : "<="}] $limit $unit"]
         foreach corner $corners {
-            set points [bias_table [file join $folder $corner.txt]]
-            set below {}
-            set above {}
-            set nominal {}
-            foreach scale [lsort -real [dict keys $points]] {
-                if {$scale < 1.0} {
-                    set below [linsert $below 0 $scale]
-                } elseif {$scale > 1.0} {
-                    lappend above $scale
+            set path [file join $folder $prefix$corner.txt]
+            set points [bias_table $path $key]
+            set scans [dict create below {} above {}]
+            set found {}
+            foreach point [lsort -real [dict keys $points]] {
+                if {$point < $nominal} {
+                    dict set scans below [linsert [dict get $scans below] 0 $point]
+                } elseif {$point > $nominal} {
+                    dict lappend scans above $point
                 } else {
-                    set nominal $scale
+                    set found $point
                 }
             }
-            if {$nominal eq ""} {
-                fail "[file join $folder $corner.txt] has no nominal point"
+            if {$found eq ""} {
+                fail "$path has no nominal point"
             }
-            lassign [bias_verdict $row [dict get $points $nominal]] verdict value
-            if {$verdict ne "holds"} {
-                set down "$verdict at $nominal ($value)"
-                set up $down
-            } else {
-                set down [bias_first_loss $row $points $below]
-                set up [bias_first_loss $row $points $above]
+            lassign [bias_verdict $row [dict get $points $found]] verdict value
+            set line [format "%-12s %-10s %-21s" $name $text $corner]
+            foreach direction $directions {
+                if {$verdict ne "holds"} {
+                    set loss "$verdict at [string trim "$found $key_unit"] ($value)"
+                } else {
+                    set loss [bias_first_loss $row $points [dict get $scans $direction] $key_unit]
+                }
+                append line [format " %-34s" $loss]
             }
-            lappend summary [format "%-12s %-10s %-21s %-34s %s" $name $text $corner $down $up]
+            lappend summary [string trimright $line]
         }
     }
-    write_text [file join $folder summary.txt] [join $summary \n]\n
+    write_text [file join $folder ${prefix}summary.txt] [join $summary \n]\n
     puts [join $summary \n]
 }
 
@@ -303,11 +320,12 @@ proc record_bias {arguments} {
     lassign [lowgain_pair $arguments] lowgain_ib1 lowgain_ib2 source
     lassign $::BIAS_NOMINAL nominal_ib1 nominal_ib2
     set folder [file join $::RECORDS bias_sweep]
-    file delete -force $folder
-    set header "# scale ib1_ua ib2_ua"
-    foreach column $::BIAS_COLUMNS {
-        append header " [lindex $column 1]"
+    set own {summary.txt runs/scale_* runs/lowgain}
+    foreach corner $::BIAS_CORNERS {
+        lappend own $corner.txt ${corner}_lowgain.txt
     }
+    bias_clear $folder $own
+    set header [bias_header]
 
     # scaled pairs
     set lines [dict create]
@@ -336,7 +354,46 @@ proc record_bias {arguments} {
             $header [bias_line $scale $lowgain_ib1 $lowgain_ib2 [dict get $results $corner] "$corner, low gain"]] \n]\n
     }
 
-    bias_summary $folder
+    bias_summary $folder "" 0 1.0 "" [list \
+        "bias sweep on the extracted core (signoff sim), IB1 = $nominal_ib1 uA x scale, IB2 = $nominal_ib2 uA x scale" \
+        "first scale below and above nominal where each row of the specification is lost"] {below above}
+}
+
+# Both sweeps share the folder, so each clears only its own files
+proc bias_clear {folder patterns} {
+    foreach pattern $patterns {
+        foreach path [glob -nocomplain [file join $folder $pattern]] {
+            file delete -force $path
+        }
+    }
+}
+
+# IB1 raised alone from nominal, with IB2 held at nominal
+proc record_bias_ib1 {} {
+    set start [clock seconds]
+    lassign $::BIAS_NOMINAL nominal_ib1 ib2
+    set folder [file join $::RECORDS bias_sweep]
+    bias_clear $folder {ib1_*.txt runs/ib1_*}
+
+    set lines [dict create]
+    foreach ib1 $::IB1_VALUES {
+        puts "IB1 $ib1 uA, IB2 $ib2 uA"
+        set results [bias_point $ib1 $ib2 [file join $folder runs ib1_$ib1]]
+        set scale [expr {double($ib1) / $nominal_ib1}]
+        foreach corner $::BIAS_CORNERS {
+            dict lappend lines $corner [bias_line $scale $ib1 $ib2 [dict get $results $corner] "$corner, IB1 $ib1 uA"]
+        }
+    }
+    foreach corner $::BIAS_CORNERS {
+        write_text [file join $folder ib1_$corner.txt] [join [list \
+            "# $corner, IB1 raised alone with IB2 at $ib2 uA, scale of IB1 first (tools/records.tcl bias-ib1)" \
+            [bias_header] {*}[dict get $lines $corner]] \n]\n
+    }
+
+    bias_summary $folder ib1_ 1 $nominal_ib1 uA [list \
+        "IB1 sweep on the extracted core (signoff sim), IB1 from [lindex $::IB1_VALUES 0] to [lindex $::IB1_VALUES end] uA, IB2 = $ib2 uA" \
+        "first IB1 above nominal where each row of the specification is lost"] {above}
+    puts "IB1 sweep: [llength $::IB1_VALUES] points in [expr {[clock seconds] - $start}] s"
 }
 
 # Bias tables for the plot, checked against the low-gain pair of today
@@ -361,6 +418,22 @@ proc bias_plot_data {arguments} {
         append label ", trial pair"
     }
     list $folder $label
+}
+
+# IB1 tables for the plot, checked against the IB1 values of today
+proc ib1_plot_data {} {
+    set folder [file join $::RECORDS bias_sweep]
+    foreach corner $::BIAS_CORNERS {
+        set path [file join $folder ib1_$corner.txt]
+        if {![file isfile $path]} {
+            fail "no $path, run make bias-sweep first"
+        }
+        set recorded [lsort -real [dict keys [bias_table $path 1]]]
+        if {$recorded != [lsort -real $::IB1_VALUES]} {
+            fail "$path holds IB1 at [join $recorded {, }] uA, not at [join $::IB1_VALUES {, }] uA; run make bias-sweep again"
+        }
+    }
+    return $folder
 }
 
 # Benches of a coil property: core_dc only where the DC resistance moves
@@ -436,6 +509,9 @@ proc coil_default {name deck} {
     lassign $::NOMINAL_PAIR ib1 ib2
     if {$name in {ib1_ua ib2_ua}} {
         return [expr {$name eq "ib1_ua" ? $ib1 : $ib2}]
+    }
+    if {$name eq "standby"} {
+        return 0
     }
     if {[regexp {^coil_(q|dc|cself|recentre)$} $name -> property]} {
         return [dict get $deck $property]
@@ -646,9 +722,13 @@ proc record_coils {} {
     # A row with its own at adds its points to every call, and its settings
     # would stack on the swept one. Each parameter that a row sets is held
     # at its default instead, so a call runs the swept values alone.
+    # The burst power is left out, because only the overdrive rows set it and
+    # the sweep's benches have no burst.
     set held [dict create]
     foreach name [row_parameters signoff/lna.toml] {
-        dict set held $name [coil_default $name $deck]
+        if {$name ne "pin_dbm"} {
+            dict set held $name [coil_default $name $deck]
+        }
     }
 
     # one call for each bench, corner, coil and property
@@ -808,18 +888,24 @@ proc record_plots {arguments} {
         copy_outputs $records [file join $data $corner] {levels.txt sweep.txt}
     }
     foreach script [lsort [glob tools/plots/*.gp]] {
-        if {$script in {tools/plots/bias.gp tools/plots/coils.gp}} {
+        if {$script in {tools/plots/bias.gp tools/plots/ib1.gp tools/plots/coils.gp}} {
             continue
         }
         gnuplot $script "data='$data'; corners='$::PLOT_CORNERS'"
     }
 
     # The plots of the sweeps go last, so that a missing or stale sweep leaves
-    # the other plots made. Both are tried before either failure is raised.
+    # the other plots made. Each is tried before any failure is raised.
     set failures {}
     if {[catch {
         lassign [bias_plot_data $arguments] folder label
         gnuplot tools/plots/bias.gp "data='$folder'; corners='$::BIAS_CORNERS'; lowgain='$label'"
+    } message]} {
+        lappend failures $message
+    }
+    if {[catch {
+        lassign $::BIAS_NOMINAL ib1 ib2
+        gnuplot tools/plots/ib1.gp "data='[ib1_plot_data]'; corners='$::BIAS_CORNERS'; nominal=$ib1; ib2=$ib2"
     } message]} {
         lappend failures $message
     }
@@ -845,9 +931,10 @@ if {[catch {
         plots {record_plots [lrange $argv 1 end]}
         overdrive {record_overdrive}
         bias {record_bias [lrange $argv 1 end]}
+        bias-ib1 {record_bias_ib1}
         coils {record_coils}
         coil-plot {coil_plot}
-        default {fail "usage: records.tcl sweep|model|overdrive|plots|bias|coils|coil-plot ?IB1_UA IB2_UA?"}
+        default {fail "usage: records.tcl sweep|model|overdrive|plots|bias|bias-ib1|coils|coil-plot ?IB1_UA IB2_UA?"}
     }
 } message]} {
     puts stderr "records: $message"
