@@ -1,7 +1,7 @@
 24 GHz low-noise amplifier on IHP SG13G2
 =========================================
 
-The macro is the first gain stage of a 24 GHz receive channel for a contactless vital-sign radar. It amplifies 23.5 to 24.75 GHz from a 50 ohm antenna port into a 50 ohm load with about 15.3 dB of gain and 2.1 dB of noise figure at typical, from a 2.0 V supply at 9.0 mW. Two single-ended cascode stages of npn13G2 HBTs each have inductive emitter degeneration, and each is biased by its own current mirror from its own reference pin. The stage currents follow the reference pins, so a second pair of references gives a low-gain mode for strong signals. The input is rated for bursts of -18 dBm. The drawn core (``lna_core``) holds the HBTs, the mirrors, every MIM capacitor and the rppd resistors. The five coils sit outside it as lumped models with a Q of 15.
+The macro is the first gain stage of a 24 GHz receive channel for a contactless vital-sign radar. It amplifies 23.5 to 24.75 GHz from a 50 ohm antenna port into a 50 ohm load with about 15.2 dB of gain and 2.1 dB of noise figure at typical, from a 2.0 V supply at 9.0 mW. Two single-ended cascode stages of npn13G2 HBTs each have inductive emitter degeneration, and each is biased by its own current mirror from its own reference pin. The stage currents follow the reference pins, so other pairs of reference currents give a low-gain mode for strong signals and a sensitivity mode with a lower noise figure, and pulling both pins to ground puts the macro in standby. The input is rated for bursts of -18 dBm, and -20 dBm in the sensitivity mode. The drawn core (``lna_core``) holds the HBTs, the mirrors, every MIM capacitor and the rppd resistors. The five coils sit outside it as lumped models with a Q of 15.
 
 Block diagram
 -------------
@@ -24,8 +24,9 @@ Block diagram
      Cp2 from C2 and Ro from RFOUT to GND   cascode bases from one VBE-tracking bias
      Rc1, Rc2 rppd across the collector coils, damped 64 pF bulk decoupling on VCC
      Rs rppd ballast from Q3's emitter (EQ) to the E3 pin, in the core
+     X1 (Q1 to Q2) and X3 (Q3 to Q4) each clamped by two diode-connected HBTs to GND
 
-Q1 (two Nx = 10 devices at 2.5 mA) is sized for noise match, and Lb, Le1 and Cin match it to 50 ohm. Le2 sets the gain of stage 2 (1.5 mA). Q3's emitter reaches E3 through Rs, a 30 ohm rppd ballast, and mirror 2's reference resistor is ten times Rs, so stage 2 follows its mirror whatever the DC resistance of Le2. Rc1 across Lc1 keeps the interstage gain low, and Rc2 across Lc2 damps the output tank lightly, so the gain is taken after Q3, whose emitter current clips first under a large drive. Cout and Cp2 match the output.
+Q1 (two Nx = 10 devices at 2.5 mA) is sized for noise match, and Lb, Le1 and Cin match it to 50 ohm. Le2 sets the gain of stage 2 (1.5 mA). Q3's emitter reaches E3 through Rs, a 30 ohm rppd ballast, and mirror 2's reference resistor is ten times Rs, so stage 2 follows its mirror whatever the DC resistance of Le2. Rc1 across Lc1 keeps the interstage gain low, and Rc2 across Lc2 damps the output tank lightly, so the gain is taken after Q3, whose emitter current clips first under a large drive. Cout and Cp2 match the output. Two diode-connected Nx = 1 HBTs in series from each cascode midpoint to GND (Qc1a and Qc1b on X1, Qc3a and Qc3b on X3) hold Q1 and Q3 under the model card's 1.6 V limit of VCE when the references are off. In use they carry only nanoamps, and their 1.7 fF at each midpoint is inside every figure below.
 
 Ports
 -----
@@ -50,10 +51,10 @@ Ports
      - the only ground, also the substrate
    * - IB1
      - input
-     - stage-1 reference current, 250 uA into the pin
+     - stage-1 reference current, 250 uA into the pin in the nominal mode
    * - IB2
      - input
-     - stage-2 reference current, 150 uA into the pin
+     - stage-2 reference current, 150 uA into the pin in the nominal mode
 
 The core cell ``lna_core`` has the pins above and one TopMetal2 pin for each coil terminal, BX at the west edge and the others at the south edge (Coils and Integration, below).
 
@@ -109,12 +110,24 @@ Operating conditions
      -
      - 125 uA, 215 uA
      -
-   * - Input power at RFIN, 24.125 GHz
+   * - IB1 and IB2, sensitivity mode
+     -
+     - 600 uA, 170 uA
+     -
+   * - IB1 and IB2 to GND, standby
+     -
+     - 10 kohm
+     - 10 kohm
+   * - Input power at RFIN, 24.125 GHz, nominal mode
      -
      -
      - -18 dBm
+   * - Input power at RFIN, 24.125 GHz, sensitivity mode
+     -
+     -
+     - -20 dBm
 
-The benches feed each reference as a Norton source (the current in parallel with 200 kohm from the board supply), and the stage currents follow the references one to ten. The supply reaches VCC through 1 nH and 0.2 ohm of bond wire with 100 pF on the board.
+The benches feed each reference as a Norton source (the current in parallel with 200 kohm from the board supply), and the stage currents follow the references one to ten. In standby they disconnect the Norton source and pull the pin to GND through 10 kohm instead. The supply reaches VCC through 1 nH and 0.2 ohm of bond wire with 100 pF on the board.
 
 Instantiating the macro
 -----------------------
@@ -130,7 +143,7 @@ Each coil is an inductance in series with a DC resistance and an RF loss that on
 Electrical characteristics
 --------------------------
 
-Every figure below is from ``signoff run signoff/lna.toml`` as ``.ci/run`` runs it on a clean clone (build/signoff/lna/spec/values.csv), on the capacitance extraction of the drawn core with the coil models. Only documents changed after that run. Input P1dB and the model's S21 are on the real-number model fitted at each corner, and the direct P1dB is interpolated between the transistor drive levels of the same run. The worst figure is over the ten corners of signoff/lna.toml: the four locked ones (tt, slow_hot, slow_cold, fast_cold) and six crossings of fast or slow HBTs with fast or slow resistors and capacitors.
+Every figure below is from ``signoff run signoff/lna.toml`` as ``.ci/run`` runs it on a clean clone (build/signoff/lna/spec/values.csv), on the capacitance extraction of the drawn core with the coil models, in the nominal mode. Only documents changed after that run. Input P1dB and the model's S21 are on the real-number model fitted at each corner, and the direct P1dB is interpolated between the transistor drive levels of the same run. The worst figure is over the ten corners of signoff/lna.toml: the four locked ones (tt, slow_hot, slow_cold, fast_cold) and six crossings of fast or slow HBTs with fast or slow resistors and capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -143,53 +156,53 @@ Every figure below is from ``signoff run signoff/lna.toml`` as ``.ci/run`` runs 
      - From
    * - S21, 23.5 to 24.75 GHz (lowest)
      - at least 10 dB
-     - 14.96 dB
-     - 11.56 dB (slow_hbt_fast_rc_hot)
+     - 14.87 dB
+     - 11.47 dB (slow_hbt_fast_rc_hot)
      - extracted layout
    * - S21 at 24.125 GHz
      -
-     - 15.26 dB
-     - 11.95 dB (slow_hbt_fast_rc_hot)
+     - 15.16 dB
+     - 11.85 dB (slow_hbt_fast_rc_hot)
      - extracted layout
    * - S11 in band (highest)
      - at most -7 dB
-     - -15.41 dB
-     - -13.07 dB (fast_cold)
+     - -15.53 dB
+     - -13.11 dB (fast_cold)
      - extracted layout
    * - S22 in band (highest)
      - none
-     - -9.21 dB
-     - -5.07 dB (fast_cold)
+     - -9.24 dB
+     - -5.09 dB (fast_cold)
      - extracted layout
    * - mu, 1 to 75 GHz (lowest)
      - above 1
-     - 1.0442
-     - 1.0385 (fast_hbt_slow_rc_hot)
+     - 1.0439
+     - 1.0382 (fast_hbt_slow_rc_hot)
      - extracted layout
    * - Noise figure at 24.125 GHz
      - at most 4.0 dB
-     - 2.10 dB
-     - 3.35 dB (slow_hbt_fast_rc_hot)
+     - 2.13 dB
+     - 3.41 dB (slow_hbt_fast_rc_hot)
      - extracted layout
    * - Noise figure, stretch
      - at most 3.2 dB at typical
-     - 2.10 dB
+     - 2.13 dB
      -
      - extracted layout
    * - Input P1dB at 24.125 GHz
      - at least -25 dBm
-     - -20.82 dBm
-     - -22.66 dBm (fast_hbt_slow_rc_cold)
+     - -20.78 dBm
+     - -22.60 dBm (fast_hbt_slow_rc_cold)
      - model
    * - Input P1dB, direct from the drive levels
      - at least -25 dBm
-     - -20.86 dBm
-     - -22.82 dBm (fast_hbt_slow_rc_cold)
+     - -20.81 dBm
+     - -22.75 dBm (fast_hbt_slow_rc_cold)
      - extracted layout
    * - Model S21 against the transistors
      - within 0.5 dB
-     - 0.007 dB
-     - 0.042 dB (fast_cold)
+     - 0.006 dB
+     - 0.041 dB (fast_cold)
      - model and extracted layout
    * - Supply power, no signal, 2.0 V, 27 C
      - at most 18 mW
@@ -198,23 +211,28 @@ Every figure below is from ``signoff run signoff/lna.toml`` as ``.ci/run`` runs 
      - extracted layout
    * - Transient gain, -40 dBm tone
      - at least 10 dB
-     - 15.35 dB
-     - 12.05 dB (slow_hbt_fast_rc_hot)
+     - 15.26 dB
+     - 11.95 dB (slow_hbt_fast_rc_hot)
      - extracted layout
    * - S21 in band over 20 mismatch samples
      - at least 10 dB
-     - 13.75 dB (lowest sample)
-     - 10.52 dB (slow_hbt_fast_rc_hot)
+     - 13.91 dB (lowest sample)
+     - 10.68 dB (slow_hbt_fast_rc_hot)
      - extracted layout
    * - Noise figure over 20 mismatch samples
      - at most 4.0 dB
-     - 2.22 dB (highest sample)
+     - 2.21 dB (highest sample)
      -
      - extracted layout
    * - Stage currents
      - 2.0 to 3.0 mA, 1.2 to 1.8 mA
      - 2.52 mA, 1.51 mA
      - 2.45 to 2.58 mA, 1.47 to 1.54 mA
+     - extracted layout
+   * - Stage 1 against ten times IB1, stage 2 against ten times IB2
+     - 0.9 to 1.1
+     - 0.984, 0.967
+     - 0.960, 0.948 (slow_hbt_fast_rc_hot)
      - extracted layout
    * - Q1 and Q3 VCE
      - 0.5 to 1.6 V
@@ -232,136 +250,465 @@ Every figure below is from ``signoff run signoff/lna.toml`` as ``.ci/run`` runs 
      - 0.064 mV (slow_cold)
      - extracted layout
 
-S22 has no limit. It is the price of the light output damping that buys the input P1dB, and the image-reject mixer that follows should expect a return loss of 5 dB at the cold fast corner. mu is lowest at the top of its range (75 GHz). A run by hand of the sparam bench from 1 to 200 GHz at fast_hbt_slow_rc_hot (the deck of ``signoff sim`` with its sweep widened, extracted core) gave its lowest, 1.016, at 200 GHz.
+S22 has no limit. It is the price of the light output damping that buys the input P1dB, and the image-reject mixer that follows should expect a return loss of 5 dB at the cold fast corner. mu is lowest at the top of its range (75 GHz). A run by hand of the sparam bench from 1 to 200 GHz at fast_hbt_slow_rc_hot (the deck of ``signoff sim`` with its sweep widened, extracted core, before the standby clamps) gave its lowest, 1.016, at 200 GHz.
 
 Operating modes
 ---------------
 
-The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone. The nominal mode holds every row of the specification. The low-gain mode lowers IB1 to 125 uA and raises IB2 to 215 uA, which puts stage 1 at 1.29 mA and stage 2 at 2.13 mA at typical (core_dc at the pair in the sign-off run, extracted core). Less current in stage 1 takes gain away, and more in stage 2 lets Q3 swing further before its emitter current clips. Stage 2's output swing caps the output 1 dB point, which is the input P1dB plus S21 less 1 dB: about -6.6 dBm in the nominal mode and -3.2 dBm in this one at typical. The input P1dB therefore rises only about as far as the gain falls. The mode is meant for a near reflector or a strong transmitter leak, when the noise figure matters less than the headroom. It has its own rows in signoff/lna.toml, and S21 and NF are printed there against the specification's limits without gating anything.
-
-Every figure in the table is from the same ``signoff run signoff/lna.toml`` on a clean clone as the electrical characteristics above, on the extracted core. S21 at 24.125 GHz has no row in the low-gain mode and is read from the sparam bench's output at the pair in that run. The worst figure is over the ten corners, and the input P1dB is on the model unless it says direct.
+The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 16 16 12 30
+   :widths: 16 14 14 56
 
-   * - Parameter
-     - Limit in the low-gain mode
-     - Nominal, typical and worst
-     - Low gain, typical
-     - Low gain, worst (corner)
-   * - Input P1dB (model)
-     - at least -19 dBm
-     - -20.82, -22.66 dBm
-     - -14.44 dBm
-     - -17.15 dBm (fast_hbt_slow_rc_cold)
-   * - Input P1dB, direct
-     - at least -19 dBm
-     - -20.86, -22.82 dBm
-     - -14.56 dBm
-     - -17.27 dBm (fast_hbt_slow_rc_cold)
-   * - Drive levels kept by the model bench
-     - all nine
-     - 9, 9
-     - 9
-     - 8 (fast_cold), unmet
-   * - S11 in band (highest)
-     - at most -7 dB
-     - -15.41, -13.07 dB
-     - -11.91 dB
-     - -10.95 dB (slow_hot)
-   * - mu, 1 to 75 GHz (lowest)
-     - above 1
-     - 1.0442, 1.0385
-     - 1.0441
-     - 1.0384 (fast_hbt_slow_rc_hot)
-   * - Model S21 against the transistors
-     - within 0.5 dB
-     - 0.007, 0.042 dB
-     - 0.006 dB
-     - 0.058 dB (fast_hot_low)
-   * - Supply power, 2.0 V, 27 C
+   * - Mode
+     - IB1
+     - IB2
+     - Use
+   * - nominal
+     - 250 uA
+     - 150 uA
+     - every row of the specification
+   * - low gain
+     - 125 uA
+     - 215 uA
+     - a near reflector or a strong transmitter leak, when headroom matters more than noise
+   * - sensitivity
+     - 600 uA
+     - 170 uA
+     - weak targets, above all at the hot corners
+   * - standby
+     - 0
+     - 0
+     - powered down, with both pins pulled to GND through at most 10 kohm
+
+The low-gain mode puts stage 1 at 1.29 mA and stage 2 at 2.13 mA at typical. Less current in stage 1 takes gain away, and more in stage 2 lets Q3 swing further before its emitter current clips. Stage 2's output swing caps the output 1 dB point, which is the input P1dB plus S21 less 1 dB: about -6.6 dBm in the nominal mode and -3.2 dBm in this one at typical. The input P1dB therefore rises only about as far as the gain falls, and the noise figure is not held to the specification. S21 and NF are printed against the specification's limits without gating anything.
+
+The sensitivity mode puts stage 1 at 5.92 mA and stage 2 at 1.70 mA. The extra current in stage 1 takes the noise figure from 2.13 to 1.69 dB at typical and from 3.41 to 2.61 dB at the worst corner. More gain ahead of Q3 lowers the input P1dB, so IB2 goes up to 170 uA as well, which keeps the input P1dB above -25 dBm with the gainiest coils that the Coils section allows (design notes, Sensitivity mode). The cost is 7.9 mW at typical, Q1's headroom (0.528 V at slow_hot against the 0.5 V limit) and 2 dB of input rating (Maximum input power).
+
+Every figure in the table below is from the same ``signoff run signoff/lna.toml`` on a clean clone as the electrical characteristics above, on the extracted core, and each mode has its own rows there. S21 at 24.125 GHz has no row in the low-gain and sensitivity modes and is read from the sparam bench's output at the pair in that run. The worst figure is over the ten corners, and the input P1dB is on the model unless it says direct.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 16 14 30
+
+   * - Mode
+     - Parameter
+     - Limit
+     - Typical
+     - Worst (corner)
+   * - nominal
+     - Stage currents
+     - 2.0 to 3.0 mA, 1.2 to 1.8 mA
+     - 2.52, 1.51 mA
+     - 2.45 to 2.58, 1.47 to 1.54 mA
+   * -
+     - S21, 23.5 to 24.75 GHz (lowest)
+     - at least 10 dB
+     - 14.87 dB
+     - 11.47 dB (slow_hbt_fast_rc_hot)
+   * -
+     - Noise figure at 24.125 GHz
+     - at most 4.0 dB
+     - 2.13 dB
+     - 3.41 dB (slow_hbt_fast_rc_hot)
+   * -
+     - Input P1dB
+     - at least -25 dBm
+     - -20.78 dBm
+     - -22.60 dBm (fast_hbt_slow_rc_cold)
+   * -
+     - Supply power, 2.0 V, 27 C
      - at most 18 mW
      - 8.97 mW
+     -
+   * - low gain
+     - Stage currents
+     - none
+     - 1.29, 2.13 mA
+     - 1.25 to 1.32, 2.08 to 2.16 mA
+   * -
+     - Input P1dB
+     - at least -19 dBm
+     - -14.29 dBm
+     - -17.04 dBm (fast_hbt_slow_rc_cold)
+   * -
+     - Input P1dB, direct
+     - at least -19 dBm
+     - -14.41 dBm
+     - -17.16 dBm (fast_hbt_slow_rc_cold)
+   * -
+     - Drive levels kept by the model bench
+     - all nine
+     - 9
+     - 8 (fast_cold), unmet
+   * -
+     - S11 in band (highest)
+     - at most -7 dB
+     - -12.03 dB
+     - -11.08 dB (slow_hot)
+   * -
+     - mu, 1 to 75 GHz (lowest)
+     - above 1
+     - 1.0436
+     - 1.0380 (fast_hbt_slow_rc_hot)
+   * -
+     - Model S21 against the transistors
+     - within 0.5 dB
+     - 0.005 dB
+     - 0.059 dB (fast_hot_low)
+   * -
+     - Stage 1 against ten times IB1, stage 2 against ten times IB2
+     - 0.9 to 1.1
+     - 0.987, 0.964
+     - 0.963, 0.946 (slow_hbt_fast_rc_hot)
+   * -
+     - Q1 and Q3 VCE
+     - 0.5 to 1.6 V
+     - 0.85, 0.74 V
+     - 0.65, 0.54 V (slow_cold)
+   * -
+     - Supply power, 2.0 V, 27 C
+     - at most 18 mW
      - 7.65 mW
      -
-   * - Stage 1 against ten times IB1
+   * -
+     - S21 at 24.125 GHz
+     -
+     - 12.12 dB
+     - 8.39 dB (slow_hbt_fast_rc_hot)
+   * -
+     - S21, 23.5 to 24.75 GHz (lowest)
+     - printed against 10 dB
+     - 11.81 dB
+     - 8.02 dB (slow_hbt_fast_rc_hot)
+   * -
+     - Noise figure at 24.125 GHz
+     - printed against 4.0 dB
+     - 3.07 dB
+     - 5.03 dB (slow_hbt_fast_rc_hot)
+   * - sensitivity
+     - Stage currents
+     - none
+     - 5.92, 1.70 mA
+     - 5.78 to 6.06, 1.65 to 1.73 mA
+   * -
+     - Noise figure at 24.125 GHz
+     - at most 2.8 dB
+     - 1.69 dB
+     - 2.61 dB (slow_hbt_fast_rc_hot)
+   * -
+     - Noise figure, aim
+     - at most 1.7 dB at typical
+     - 1.69 dB
+     -
+   * -
+     - S21, 23.5 to 24.75 GHz (lowest)
+     - at least 10 dB
+     - 17.53 dB
+     - 14.62 dB (slow_hbt_fast_rc_hot)
+   * -
+     - S21 at 24.125 GHz
+     -
+     - 17.81 dB
+     - 15.00 dB (slow_hbt_fast_rc_hot)
+   * -
+     - S11 in band (highest)
+     - at most -7 dB
+     - -15.58 dB
+     - -10.08 dB (fast_cold)
+   * -
+     - mu, 1 to 75 GHz (lowest)
+     - above 1
+     - 1.0437
+     - 1.0380 (fast_hbt_slow_rc_hot)
+   * -
+     - Input P1dB
+     - at least -25 dBm
+     - -21.57 dBm
+     - -23.14 dBm (fast_hbt_slow_rc_cold)
+   * -
+     - Input P1dB, direct
+     - at least -25 dBm
+     - -21.80 dBm
+     - -23.37 dBm (fast_hbt_slow_rc_cold)
+   * -
+     - Input P1dB, gainiest coils
+     - at least -25 dBm
+     - -22.81 dBm
+     - -24.65 dBm (fast_hbt_slow_rc_cold)
+   * -
+     - Input P1dB, direct, gainiest coils
+     - at least -25 dBm
+     - -22.98 dBm
+     - -24.79 dBm (fast_hbt_slow_rc_cold)
+   * -
+     - Model S21 against the transistors
+     - within 0.5 dB
+     - 0.000 dB
+     - 0.049 dB (fast_cold)
+   * -
+     - Stage 1 against ten times IB1, stage 2 against ten times IB2
      - 0.9 to 1.1
-     - 0.984, 0.960
-     - 0.987
-     - 0.963 (slow_hbt_fast_rc_hot)
-   * - Stage 2 against ten times IB2
-     - 0.9 to 1.1
-     - 0.967, 0.948
-     - 0.964
-     - 0.946 (slow_hbt_fast_rc_hot)
-   * - S21 at 24.125 GHz
+     - 0.978, 0.966
+     - 0.957, 0.947 (slow_hbt_fast_rc_hot)
+   * -
+     - Q1 and Q3 VCE
+     - 0.5 to 1.6 V
+     - 0.76, 0.74 V
+     - 0.528, 0.533 V (slow_hot)
+   * -
+     - Supply power, 2.0 V, 27 C
+     - at most 18 mW
+     - 16.89 mW
+     -
+   * - standby
+     - Supply current, 2.0 V, 27 C
+     - at most 80 uA
+     - 56.8 uA
+     -
+   * -
+     - Largest VBE magnitude, any HBT, at the DC point
+     - at most 1.6 V
+     - 0.774 V
+     - 0.852 V (slow_hbt_fast_rc_cold)
+   * -
+     - Largest reverse VCB, any HBT
+     - at most 5.1 V
+     - 1.152 V
+     - 1.249 V (slow_hbt_fast_rc_cold)
+   * -
+     - Largest VCE of Q1, Q3, the references, the cascode-bias diode and the clamps
+     - at most 1.6 V
+     - 1.152 V
+     - 1.249 V (slow_hbt_fast_rc_cold)
+   * -
+     - Q2 and Q4 VCE
+     - at most 2.2 V
+     - 0.85, 0.86 V
+     - 0.95, 0.97 V (fast_hbt_slow_rc_hot)
+   * -
+     - DC point by Newton iteration, gmin or source stepping
+     - at every corner
+     - met
+     - met at every corner
+   * -
+     - S21 at 24.125 GHz
      - printed
-     - 15.26, 11.95 dB
-     - 12.23 dB
-     - 8.52 dB (slow_hbt_fast_rc_hot)
-   * - S21, 23.5 to 24.75 GHz (lowest)
-     - printed
-     - 14.96, 11.56 dB
-     - 11.91 dB
-     - 8.13 dB (slow_hbt_fast_rc_hot)
-   * - Noise figure at 24.125 GHz
-     - printed
-     - 2.10, 3.35 dB
-     - 3.01 dB
-     - 4.92 dB (slow_hbt_fast_rc_hot)
+     - -72.8 dB
+     - -71.6 dB (slow_hot)
+   * -
+     - S11 in band (highest)
+     - printed against -7 dB
+     - -1.71 dB
+     - -1.28 dB (fast_cold)
 
-The reference currents in the ratios are measured at the pins, and include what flows through each reference's 200 kohm source resistance (131 uA and 220 uA at typical in the low-gain mode, from the same core_dc runs). In the low-gain mode the hot corners with slow HBTs fall below the specification's S21 and NF, and fast_hot_low below its S21, so the mode is not a drop-in for the nominal one there.
+The reference currents in the ratios are measured at the pins, and include what flows through each reference's 200 kohm source resistance (256 and 156 uA at typical in the nominal mode, 131 and 220 uA in the low-gain mode and 605 and 176 uA in the sensitivity mode, from the same core_dc runs). In the low-gain mode the hot corners with slow HBTs fall below the specification's S21 and NF, and fast_hot_low below its S21, so the mode is not a drop-in for the nominal one there. The sensitivity mode meets the specification's limits on S21, S11, stability, input P1dB and power at every corner, and has a tighter noise limit of its own.
 
-One goal of the mode is not met. At fast_cold its top drive level, 3.7 dB past the 1 dB point, takes Q4's VCE to 2.073 V, so the model bench keeps eight of its nine levels. The 1 dB point itself is reached inside the model card's range and interpolated, not bounded. Of six pairs tried, those that keep all nine levels there reach at best -20.12 dBm, under the mode's -19 dBm, so the row stands in signoff/pending (design notes, Low-gain mode).
+One goal of the low-gain mode is not met. At fast_cold its top drive level, 3.7 dB past the 1 dB point, takes Q4's VCE to 2.073 V, so the model bench keeps eight of its nine levels. The 1 dB point itself is reached inside the model card's range and interpolated, not bounded. Of six pairs tried, those that keep all nine levels there reach at best -20.12 dBm, under the mode's -19 dBm, so the row stands in signoff/pending (design notes, Low-gain mode).
+
+Standby
+~~~~~~~
+
+To enter standby, turn both reference sources off and pull IB1 and IB2 to GND through at most 10 kohm each, for example with an NMOS switch at each pin. Never leave the pins open. A current source that is switched off still has its output resistance to the supply, and with the benches' 200 kohm that feeds a few microamps into each pin, which the mirror multiplies by ten. The standby rows run with 10 kohm to GND and the Norton sources disconnected (``standby=1`` in benches/supply.inc).
+
+With no reference current, Q1 and Q3 carry only leakage and the clamps hold X1 and X3, so every HBT stays inside the model card's limits at the DC standby point (the table above). The cascode-bias divider stays on from VCC, so the macro still draws 56.8 uA at typical, against an aim of 10 uA (design notes, Standby current). RFIN is not matched in standby, and S21 is about -72 dB.
+
+Changing modes
+~~~~~~~~~~~~~~
+
+A mode change is a step of the reference currents, and the stages follow through the mirrors. benches/modes.spice starts from the nominal operating point and steps the pins through standby, nominal, low gain, sensitivity and nominal again, 2 us in each state with 10 ns edges. Each settling time runs from the step to the last exit of the stage current from a band of 2% around its operating point at the new pair, computed in the same deck. The rows allow 1000 ns, and the aim is 100 ns. Standby is judged by its supply current 1 us after the step. Figures are from the modes bench in the same sign-off run, and the slowest settling of every change is at fast_hbt_slow_rc_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 14 26
+
+   * - Mode change (modes bench)
+     - Limit
+     - Typical
+     - Worst (corner)
+   * - Wake-up, standby to nominal, stage 1 and stage 2
+     - at most 1000 ns
+     - 44.6, 46.8 ns
+     - 63.8, 66.5 ns (fast_hbt_slow_rc_cold)
+   * - Nominal to low gain, stage 1 and stage 2
+     - at most 1000 ns
+     - 22.4, 17.7 ns
+     - 28.2, 20.2 ns (fast_hbt_slow_rc_cold)
+   * - Low gain to sensitivity, stage 1 and stage 2
+     - at most 1000 ns
+     - 16.6, 23.1 ns
+     - 23.6, 33.2 ns (fast_hbt_slow_rc_cold)
+   * - Sensitivity to nominal, stage 1 and stage 2
+     - at most 1000 ns
+     - 19.9, 23.3 ns
+     - 26.2, 30.0 ns (fast_hbt_slow_rc_cold)
+   * - Supply current 1 us after the step into standby
+     - at most 80 uA
+     - 56.5 uA
+     - 70.2 uA (fast_cold)
+   * - Largest VBE magnitude, any HBT, during the changes
+     - at most 1.6 V
+     - 0.827 V
+     - 0.895 V (slow_cold)
+   * - Largest reverse VCB, any HBT
+     - at most 5.1 V
+     - 1.152 V
+     - 1.245 V (fast_hbt_slow_rc_hot)
+   * - Largest VCE of Q1, Q3, the references, the cascode-bias diode and the clamps
+     - at most 1.6 V
+     - 1.299 V
+     - 1.430 V (fast_cold)
+   * - Q2 and Q4 peak VCE
+     - at most 2.2 V
+     - 1.143, 1.192 V
+     - 1.241, 1.287 V (slow_hbt_fast_rc_cold)
+
+A 2% band is worth about 0.1 dB of gain. In the bias sweep at typical, S21 at 24.125 GHz rises by 0.54 dB as both references go from 0.9 to 1.0 of nominal, about 0.11 dB for each 2% of both stage currents, and IB1 alone from 250 to 300 uA adds 0.67 dB, about 0.07 dB for 2% of stage 1 (build/records/bias_sweep/tt.txt and ib1_tt.txt). Once both stages are inside their bands, the gain is therefore within about 0.1 dB of its settled value, and a receiver can count the macro as ready 100 ns after it steps the references.
+
+Reference pins
+~~~~~~~~~~~~~~
+
+Each pin sits one VBE above its mirror's emitter resistor. The pin voltages below are from core_dc at each pair, at tt and slow_cold, run by hand from the decks of ``signoff sim signoff/lna.toml core_dc`` with a print of v(ib1) and v(ib2) added (extracted core). The source that feeds a pin needs compliance up to the highest of them, 0.98 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - IB1
+     - IB1 pin, tt and slow_cold
+     - IB2
+     - IB2 pin, tt and slow_cold
+   * - nominal
+     - 250 uA
+     - 0.83, 0.90 V
+     - 150 uA
+     - 0.87, 0.94 V
+   * - low gain
+     - 125 uA
+     - 0.79, 0.87 V
+     - 215 uA
+     - 0.91, 0.98 V
+   * - sensitivity
+     - 600 uA
+     - 0.90, 0.97 V
+     - 170 uA
+     - 0.88, 0.95 V
+
+The rows hold the design at these three pairs only. The modes span 125 to 600 uA on IB1 and 150 to 215 uA on IB2, and ``make bias-sweep`` records what happens between and beyond them at tt, slow_hbt_fast_rc_hot and fast_cold: both references scaled together from 0.5 to 1.5 times the nominal pair (IB1 125 to 375 uA, IB2 75 to 225 uA), and IB1 alone from 250 to 600 uA with IB2 at 150 uA. Scaled down together, the references cost slow_hbt_fast_rc_hot the lowest in-band S21 and the noise figure at 0.7 of nominal and below (9.15 dB and 4.11 dB at 0.7), while tt and fast_cold hold every row down to 0.5. Scaled up, every row holds to 1.5 times. IB1 alone holds every row up to 600 uA (build/records/bias_sweep/ib1_summary.txt). The records of both references scaled together predate the standby clamps, which lowered S21 by about 0.1 dB. Beyond 600 uA on IB1 the next limit is Q1's headroom, which is already 0.528 V at slow_hot in the sensitivity mode.
+
+.. image:: plot_ib1.png
+
+Noise figure, S21, the model's input P1dB and the supply power against IB1 from 250 to 600 uA with IB2 at 150 uA, from ``make bias-sweep`` on the extracted core at tt, slow_hbt_fast_rc_hot and fast_cold. The noise figure falls from 3.41 to 2.62 dB at slow_hbt_fast_rc_hot and from 2.13 to 1.69 dB at typical, most of it by 400 uA, while S21 rises by 1.9 to 3.0 dB and the input P1dB falls by 1.4 to 2.0 dB. The power rises from 8.97 to 16.47 mW at typical, and fast_cold reaches 18.5 mW at 600 uA, above the 18 mW that applies at typical only. The sensitivity mode sits at the right edge with IB2 raised to 170 uA, which gives back about 1 dB of input P1dB.
 
 Maximum input power
 -------------------
 
-RFIN takes bursts of up to -18 dBm at 24.125 GHz at every corner without stress past the npn13G2 model card's limits, and the amplifier is back to within 0.1 dB of its small-signal gain 10 ns after the burst ends. The overdrive bench runs a -40 dBm probe tone from the operating point, adds a 20 ns burst at the rated power from 5 to 25 ns, and reads the probe gain and the stage currents again from 35 to 36 ns. Figures are from the same sign-off run on the extracted core, nominal mode.
+RFIN takes bursts of up to -18 dBm at 24.125 GHz in the nominal mode, and up to -20 dBm in the sensitivity mode, at every corner without stress past the npn13G2 model card's limits, and the amplifier is back to within 0.1 dB of its small-signal gain 10 ns after the burst ends. The overdrive bench runs a -40 dBm probe tone from the operating point, adds a 20 ns burst at the rated power from 5 to 25 ns, and reads the probe gain and the stage currents again from 35 to 36 ns. Each set of rows also runs with the gainiest coils that the Coils section allows (Q of 30, each inductance 2% off in the sign that raises the gain), which put more gain ahead of Q3 and raise every swing. Figures are from the same sign-off run on the extracted core. The low-gain mode has no overdrive rows and no rating of its own.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 16 14 30
+   :widths: 34 14 12 20 20
 
-   * - During a -18 dBm burst
+   * - During a -18 dBm burst, nominal mode
      - Limit
      - Typical
      - Worst (corner)
+     - Gainiest coils, worst (corner)
    * - Largest VBE magnitude, any HBT
      - at most 1.6 V
      - 0.844 V
      - 0.914 V (slow_cold)
+     - 0.922 V (slow_cold)
    * - Largest reverse VCB, any HBT
      - at most 5.1 V
-     - 0.933 V
-     - 1.061 V (fast_cold)
-   * - Largest VCE of Q1, Q3, the references and the cascode-bias diode
+     - 0.929 V
+     - 1.056 V (fast_cold)
+     - 1.261 V (fast_cold)
+   * - Largest VCE of Q1, Q3, the references, the cascode-bias diode and the clamps
      - at most 1.6 V
-     - 1.209 V
-     - 1.472 V (fast_hbt_slow_rc_cold)
+     - 1.210 V
+     - 1.474 V (fast_hbt_slow_rc_cold)
+     - 1.544 V (fast_hbt_slow_rc_cold)
    * - Q2 peak VCE
      - at most 2.2 V
-     - 1.538 V
-     - 1.774 V (fast_hbt_slow_rc_cold)
+     - 1.540 V
+     - 1.778 V (fast_hbt_slow_rc_cold)
+     - 1.848 V (fast_hbt_slow_rc_cold)
    * - Q4 peak VCE
      - at most 2.2 V
-     - 1.611 V
+     - 1.612 V
      - 1.814 V (fast_cold)
+     - 1.994 V (fast_cold)
    * - Probe gain 10 ns after, against before
      - within 0.5 dB
      - -0.05 dB
      - -0.08 dB (fast_hbt_slow_rc_hot)
+     - -0.09 dB (fast_hbt_slow_rc_hot)
    * - Stage-1 current 10 ns after
      - within 5%
      - -1.0%
      - -2.3% (fast_hbt_slow_rc_cold)
+     - -2.5% (fast_hbt_slow_rc_cold)
    * - Stage-2 current 10 ns after
      - within 5%
      - -0.5%
      - +1.0% (fast_hbt_slow_rc_cold)
+     - +1.0% (fast_hbt_slow_rc_cold)
 
-Q3 sets the rating. Its emitter follows its base through Rs and Le2, so its VCE carries the whole interstage swing, and at -17 dBm it reaches 1.533 V at fast_hbt_slow_rc_cold, and 1.603 V at -16 dBm (``signoff sim`` of the overdrive bench at that corner, extracted core). ``make overdrive-sweep`` steps the burst from -20 to 0 dBm in 2 dB steps at tt, fast_cold and slow_cold (design notes, Overdrive sweep). In its ``signoff sim`` run on this design, Q3 passes 1.6 V first, at -14 dBm at fast_cold and -10 dBm at tt. Next goes the stage-1 recovery at slow_cold at -12 dBm, and at -10 dBm Q2 and Q4 pass 2.2 V at fast_cold. No HBT passes vbe_max or vbc_max up to 0 dBm, but a 0 dBm burst leaves stage 1 57% low and the gain 4.7 dB low 10 ns after it at tt. The aim was -10 dBm. Three recorded attempts (clamps across the collector coils, a smaller Le2 behind a divider at B3, and smaller base feeds for a faster recovery) each lost margin on a locked row or moved the stress to Q4 (design notes, Overdrive at -10 dBm).
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 20 20
+
+   * - During a -20 dBm burst, sensitivity mode
+     - Limit
+     - Typical
+     - Worst (corner)
+     - Gainiest coils, worst (corner)
+   * - Largest VBE magnitude, any HBT
+     - at most 1.6 V
+     - 0.850 V
+     - 0.919 V (slow_cold)
+     - 0.927 V (slow_cold)
+   * - Largest reverse VCB, any HBT
+     - at most 5.1 V
+     - 1.033 V
+     - 1.118 V (fast_cold)
+     - 1.334 V (fast_cold)
+   * - Largest VCE of Q1, Q3, the references, the cascode-bias diode and the clamps
+     - at most 1.6 V
+     - 1.213 V
+     - 1.475 V (fast_hbt_slow_rc_cold)
+     - 1.544 V (fast_hbt_slow_rc_cold)
+   * - Q2 peak VCE
+     - at most 2.2 V
+     - 1.590 V
+     - 1.761 V (fast_hbt_slow_rc_cold)
+     - 1.835 V (fast_hbt_slow_rc_cold)
+   * - Q4 peak VCE
+     - at most 2.2 V
+     - 1.704 V
+     - 1.874 V (fast_cold)
+     - 2.063 V (fast_cold)
+   * - Probe gain 10 ns after, against before
+     - within 0.5 dB
+     - -0.002 dB
+     - -0.008 dB (fast_hbt_slow_rc_hot)
+     - -0.009 dB (fast_hbt_slow_rc_hot)
+   * - Stage-1 current 10 ns after
+     - within 5%
+     - -0.05%
+     - -0.39% (fast_hbt_slow_rc_cold)
+     - -0.48% (fast_hbt_slow_rc_cold)
+   * - Stage-2 current 10 ns after
+     - within 5%
+     - -0.12%
+     - -0.26% (fast_hbt_slow_rc_hot)
+     - -0.34% (fast_hbt_slow_rc_hot)
+
+Q3 sets the rating. Its emitter follows its base through Rs and Le2, so its VCE carries the whole interstage swing, and at -17 dBm it reaches 1.537 V at fast_hbt_slow_rc_cold, and 1.607 V at -16 dBm (``signoff sim`` of the overdrive bench at that corner, extracted core). ``make overdrive-sweep`` steps the burst from -20 to 0 dBm in 2 dB steps at tt, fast_cold and slow_cold (design notes, Overdrive sweep). In its ``signoff sim`` run on the design before the standby clamps, Q3 passes 1.6 V first, at -14 dBm at fast_cold and -10 dBm at tt. Next goes the stage-1 recovery at slow_cold at -12 dBm, and at -10 dBm Q2 and Q4 pass 2.2 V at fast_cold. No HBT passes vbe_max or vbc_max up to 0 dBm, but a 0 dBm burst leaves stage 1 57% low and the gain 4.7 dB low 10 ns after it at tt. The aim was -10 dBm. Three recorded attempts (clamps across the collector coils, a smaller Le2 behind a divider at B3, and smaller base feeds for a faster recovery) each lost margin on a locked row or moved the stress to Q4 (design notes, Overdrive at -10 dBm).
+
+The sensitivity mode puts more gain ahead of Q3. At its pair Q3 reaches 1.535 V at -19 dBm with the coils of this datasheet but 1.612 V with the gainiest ones (fast_hbt_slow_rc_cold, design notes, Sensitivity mode), so that mode is rated 2 dB below the nominal one.
 
 Curves
 ------
@@ -382,7 +729,7 @@ Gain against available input power: the model fitted at each corner (lines, draw
 
 .. image:: plot_bias.png
 
-S21, noise figure, the model's input P1dB and the supply power with both references scaled together from 0.5 to 1.5 times the nominal pair, from ``make bias-sweep`` on the extracted core at tt, slow_hbt_fast_rc_hot and fast_cold. The nominal mode sits at 1.0, and the low-gain mode is drawn as its own points at its stage-1 scale (0.5). Below nominal, slow_hbt_fast_rc_hot loses the lowest in-band S21 and the noise figure first, at 0.7 of nominal, while tt and fast_cold hold every row down to 0.5. At the lowest scales the model bench's drive window starts above the 1 dB point and gives only an upper bound on the input P1dB. Above nominal every row holds up to 1.5 times, at 13.2 mW at tt.
+S21, noise figure, the model's input P1dB and the supply power with both references scaled together from 0.5 to 1.5 times the nominal pair, from ``make bias-sweep`` on the extracted core at tt, slow_hbt_fast_rc_hot and fast_cold, run on the design before the standby clamps, which moved S21 by at most 0.1 dB. The nominal mode sits at 1.0, and the low-gain mode is drawn as its own points at its stage-1 scale (0.5). Reference pins, under Operating modes, gives the scale at which each row is lost. At the lowest scales the model bench's drive window starts above the 1 dB point and gives only an upper bound on the input P1dB. At 1.5 times nominal the macro draws 13.2 mW at tt.
 
 Real-number model
 -----------------
@@ -410,9 +757,9 @@ Real-number model
 
 Parameters are ``SAMPLE_RATE_HZ`` (the clock rate, which sets the noise bandwidth, 1 GHz by default) and ``SEED`` (1). The input-referred noise is complex Gaussian with (F - 1) k T0 fs of power per sample. For a drive x = p / p_max, where p_max is the highest kept level, the gain in dB and the phase change follow cubics in x (am_1 to am_3, pm_1 to pm_3), so gain expansion before compression is allowed. Above x = 1 the gain continues at its slope at x = 1, kept between -1 and 0 dB/dB, and the phase is held. If the output power stops rising inside the fit, the output is held there.
 
-The model bench (``tclsh benches/model.tcl``, run by signoff at each corner) simulates the extracted core with its coils: sparam for S21, .noise for the noise figure, and one transient from the operating point that steps the drive through a reference level and nine levels 1.5 dB apart, placed from the S21 of the same run. Levels that drive any HBT's VBE past 0.96 V or VCE past 2.0 V (the model card's measured range) are left out of the fit. The bench then fits the cubics, runs the model in Icarus and finds its input P1dB from a drive sweep. The fit never reports a P1dB above the highest kept level, and where even the lowest kept level is more than 1 dB compressed, it prints that level as an upper bound (``ip1db_bound`` is 1, or -1 for a lower bound). At every corner of the sign-off run all nine levels were kept and no bound was needed.
+The model bench (``tclsh benches/model.tcl``, run by signoff at each corner) simulates the extracted core with its coils: sparam for S21, .noise for the noise figure, and one transient from the operating point that steps the drive through a reference level and nine levels 1.5 dB apart, placed from the S21 of the same run. Levels that drive any HBT's VBE past 0.96 V or VCE past 2.0 V (the model card's measured range) are left out of the fit. The bench then fits the cubics, runs the model in Icarus and finds its input P1dB from a drive sweep. The fit never reports a P1dB above the highest kept level, and where even the lowest kept level is more than 1 dB compressed, it prints that level as an upper bound (``ip1db_bound`` is 1, or -1 for a lower bound). In the sign-off run no bound was needed at any corner or mode. All nine levels were kept everywhere except at fast_cold in the low-gain mode (Operating modes) and at fast_cold and slow_hbt_fast_rc_cold in the sensitivity mode with the gainiest coils, where eight were kept.
 
-``make p1db-sweep`` checks the model's P1dB against direct interpolation of a 1 dB-step drive sweep held 6 ns at each level. The difference was 0.08 dB at tt and 0.06 dB at fast_cold, against 0.5 dB allowed (design notes, Model and P1dB).
+``make p1db-sweep`` checks the model's P1dB against direct interpolation of a 1 dB-step drive sweep held 6 ns at each level. The difference was 0.08 dB at tt and 0.06 dB at fast_cold on the design before the standby clamps, against 0.5 dB allowed (design notes, Model and P1dB).
 
 What changed from the published SiGe receivers
 ----------------------------------------------
@@ -423,7 +770,7 @@ Lower fmax, and what it buys at 24 GHz
    That design uses SG13G3, whose fastest HBTs reach fT of 470 GHz and fmax of 650 GHz (Section 3.2), and its comparison notes that an SG13G2 amplifier near 240 GHz works beyond fmax/2 and must be biased at the current of peak fmax rather than of least noise (Section 5.4). At 24 GHz npn13G2 has an order of magnitude in hand, so we bias Q1 for noise match (two Nx = 10 devices at 2.5 mA), spend the surplus gain on emitter degeneration in both stages, and use two stages where the thesis needs one cascode for all of its gain.
 
 Breakdown near 1.6 V, and the bias that follows
-   SG13G3's fast HBT has a BVCEO of 1.5 V (Section 3.2), and the npn13G2 model card flags VCE above 1.6 V. A cascode splits the supply between two devices, so from 1.8 to 2.2 V each CE device keeps 0.57 to 1.01 V and each CB device 1.02 to 1.27 V at DC (core_dc at the ten corners of the sign-off run), and no DC VCE reaches 1.6 V. The CB bases come from one VBE-tracking divider that follows VCC, and each CE device has its own ratioed mirror with rppd ballast in the bases and an emitter resistor in the reference ten times the stage's own (Le1's typical DC resistance in stage 1, the 30 ohm Rs in stage 2). This follows the thesis's split bias branches (Section 4.7) and the per-stage on-die mirrors of *How it works* (SiGe chips, from specification to verified layout), topology.
+   SG13G3's fast HBT has a BVCEO of 1.5 V (Section 3.2), and the npn13G2 model card flags VCE above 1.6 V. A cascode splits the supply between two devices, so from 1.8 to 2.2 V each CE device keeps 0.57 to 1.01 V and each CB device 1.02 to 1.27 V at DC in the nominal mode (core_dc at the ten corners of the sign-off run), and no DC VCE reaches 1.6 V. The CB bases come from one VBE-tracking divider that follows VCC, and each CE device has its own ratioed mirror with rppd ballast in the bases and an emitter resistor in the reference ten times the stage's own (Le1's typical DC resistance in stage 1, the 30 ohm Rs in stage 2). This follows the thesis's split bias branches (Section 4.7) and the per-stage on-die mirrors of *How it works* (SiGe chips, from specification to verified layout), topology.
 
 Stubs turned into lumped coils
    At 240 GHz the thesis matches with transmission-line stubs that also carry the bias (Section 4.6). At 24 GHz a quarter-wave line on chip is about 1.5 mm long, so we use lumped coils instead, each with a stated Q of 15 and kept outside the drawn core, and the bias enters through the coils' AC-grounded ends (S1, S2) and the mirrors. The coil model's assumptions are given under Instantiating the macro. Because the coils are not drawn, the drawn core's extraction holds only capacitance, and all inductance is in the coil models.
@@ -433,14 +780,14 @@ Layout
 
 .. image:: lna_core_layout.png
 
-The core is 331 by 346 um (114,526 um2), drawn by ``layout/lna_core.py`` from the kit's PCells. It has zero DRC errors in the kit's KLayout deck and an LVS match of 48 devices and 14 ports (``signoff run signoff/lna_core.toml``). The RF path runs west to east along one row, the coil pins sit on TopMetal2 at the south edge, and the bypass and bulk MIMs fill the north half. The picture is made by ``make picture``.
+The core is 331 by 346 um (114,526 um2), drawn by ``layout/lna_core.py`` from the kit's PCells. It has zero DRC errors in the kit's KLayout deck and an LVS match of 52 devices and 14 ports (``signoff run signoff/lna_core.toml``). The RF path runs west to east along one row, the coil pins sit on TopMetal2 at the south edge, and the bypass and bulk MIMs fill the north half. The picture is made by ``make picture``.
 
 Coils
 -----
 
 The five coils are placed outside the core, against its south-west corner and its south edge, each joined to its pins through about 40 um of 6 um TopMetal2. The figures of this datasheet include that lead as 4 fF at each coil terminal, so a longer lead adds its own capacitance to the tanks and must be taken into the coil's design. Lb spans from BX on the west edge to B1 on the south edge and sits at the corner between them. Lc1 spans C1 and S1, and Lc2 spans C2 and S2, whose pins lie on either side of E3, so Le2 and Lc2 must be drawn apart from each other.
 
-Every row of this datasheet holds for any set of coils inside the table below, with the allowances used together and in the signs that hurt most. The rows in signoff/lna.toml that prove it are coil_dc_ (both ends of the DC resistance), lossy_low_ and lossy_high_ (the lowest Q, the inductances at the ends of their tolerance in the two sets of signs that lower S21, and 10 fF at every terminal with the rule below), and gainy_ (the highest Q with the signs that raise the gain). They run at all ten corners in ``signoff run signoff/lna.toml``, on the extracted core.
+Every row of the nominal mode holds for any set of coils inside the table below, with the allowances used together and in the signs that hurt most. The rows in signoff/lna.toml that prove it are ``coil_dc_`` (both ends of the DC resistance), ``lossy_low_`` and ``lossy_high_`` (the lowest Q, the inductances at the ends of their tolerance in the two sets of signs that lower S21, and 10 fF at every terminal with the rule below), and ``gainy_`` (the highest Q with the signs that raise the gain). The ``sensitivity_gainy_`` rows hold the sensitivity mode's input P1dB and overdrive rows with the gainiest coils as well. They run at all ten corners in ``signoff run signoff/lna.toml``, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -485,11 +832,11 @@ Every row of this datasheet holds for any set of coils inside the table below, w
 
 For every coil the inductance must be within 2% of the table at 24.125 GHz, and its Q at 24.125 GHz must be at least 14 and at most 30 at every temperature from -40 to 85 C. The loss of an aluminium top metal rises by about 0.4%/K, so a coil made of it meets the Q range when its Q at 27 C is between 17.3 (14 at 85 C) and 22.0 (30 at -40 C). The DC resistance may be anything up to half of the coil's loss at Q = 15 (2 pi f L / 30), which a spiral's DC resistance is well under. The stage currents hold over that range because stage 2 carries a 30 ohm ballast and each mirror's reference ten times its stage's emitter resistance.
 
-A coil whose far end is at RF ground (Le1, Lc1, Le2 and Lc2, with S1 and S2 held by on-die bypass) must be wound to L' = L / (1 + w0^2 L C) at 24.125 GHz, where C is its own capacitance at the hot terminal, so that it presents the table's impedance there. 10 fF re-centres Le2 from 1.05 to 0.85 nH and Lc2 from 0.43 to 0.39 nH. The capacitance is the coil's own. The extracted core's wiring is already inside the figures and must not be added to C. Without the rule, 10 fF at every terminal takes the lowest in-band S21 at slow_hbt_fast_res_hot from 11.71 to 8.30 dB (``signoff sim`` of sparam at that corner with ``--at coil_cself=10e-15``, extracted core), so the rule is not optional.
+A coil whose far end is at RF ground (Le1, Lc1, Le2 and Lc2, with S1 and S2 held by on-die bypass) must be wound to L' = L / (1 + w0^2 L C) at 24.125 GHz, where C is its own capacitance at the hot terminal, so that it presents the table's impedance there. 10 fF re-centres Le2 from 1.05 to 0.85 nH and Lc2 from 0.43 to 0.39 nH. The capacitance is the coil's own. The extracted core's wiring is already inside the figures and must not be added to C. Without the rule, 10 fF at every terminal takes the lowest in-band S21 at slow_hbt_fast_res_hot from 11.58 to 8.14 dB (``signoff sim`` of sparam at that corner with ``--at coil_cself=10e-15``, extracted core), so the rule is not optional.
 
 Lb has both ends live. Its design target is the impedance that Cin and Lb present at B1, looking back towards a 50 ohm source at RFIN. At 24.125 GHz with the table's Lb at Q = 15 and typical capacitors that is 53.2 + j37.8 ohm. The rows hold for the range that Lb's allowances give, 51 to 57 ohm and +31 to +39 ohm (an ac run by hand of Cin, the extracted capacitance of RFIN and BX, the coil model and the leads). A coil with its own capacitance should be wound so that the impedance at B1 stays inside that range.
 
-The emitter coils end on ground. Le1 is only 90 pH, of the order of a few tens of micrometres of wire, so its ground return is part of the coil. The coil's ground end must join the chip's ground plane right beside the coil, on the same plane that the core's GND pin is tied to, and the inductance of that path counts towards the 90 pH and its 2%. As an example, with Le1 at 110 pH (20 pH of unplanned ground return) S21 at 24.125 GHz drops from 15.26 to 14.67 dB and the noise figure rises from 2.10 to 2.17 dB, and at 130 pH they are 14.13 and 2.24 dB (``signoff sim signoff/lna.toml sparam noise --corner tt --at le1_scale=1.2222,1.4444`` on the extracted core). Le2 (1.05 nH) is less sensitive, but its ground return belongs to it in the same way.
+The emitter coils end on ground. Le1 is only 90 pH, of the order of a few tens of micrometres of wire, so its ground return is part of the coil. The coil's ground end must join the chip's ground plane right beside the coil, on the same plane that the core's GND pin is tied to, and the inductance of that path counts towards the 90 pH and its 2%. As an example, with Le1 at 110 pH (20 pH of unplanned ground return) S21 at 24.125 GHz drops from 15.16 to 14.58 dB and the noise figure rises from 2.13 to 2.20 dB, and at 130 pH they are 14.04 and 2.28 dB (``signoff sim signoff/lna.toml sparam noise --corner tt --at le1_scale=1.2222,1.4444`` on the extracted core). Le2 (1.05 nH) is less sensitive, but its ground return belongs to it in the same way.
 
 ``make coil-sweep`` moves each property of each coil alone at five corners and records the first value at which each row is lost (build/records/coil_sweep/summary.txt). doc/plot_coils.png draws the lowest in-band S21 over those corners against each property.
 
@@ -520,10 +867,10 @@ Integration
      - the top level with the coil models at this datasheet's defaults and 4 fF leads
      - the reference for the coils and the figures of this datasheet
    * - touchstone/lna_MODE_CORNER.s2p
-     - S-parameters and noise parameters, both modes, ten corners
+     - S-parameters and noise parameters, three modes, ten corners
      - system and link simulation
    * - model/lna_model_MODE_CORNER.txt
-     - parameters of the real-number model, both modes, ten corners
+     - parameters of the real-number model, three modes, ten corners
      - ``model/lna_model.sv`` (copied beside them) through ``+lna_params=FILE``
 
 Placing the core
@@ -629,16 +976,16 @@ The abstract is 331 by 346 um with its origin at the core's south-west corner, t
 Supply and references
 ~~~~~~~~~~~~~~~~~~~~~
 
-VCC is fed from a pad. The benches model the feed as 1 nH and 0.2 ohm of bond wire with 100 pF on the board, and the core carries its own 64 pF of damped bulk decoupling. With that feed, holding VCC ideal moves S21 by 0.007 dB at most (``make supply-check`` at typical on the extracted core), so the macro needs no further decoupling at its pin. The collector coils draw their current through S1 and S2 from on-die resistors on VCC, and the core's GND pin carries the whole supply current (4.48 mA at typical, ``signoff sim`` of core_dc on the extracted core).
+VCC is fed from a pad. The benches model the feed as 1 nH and 0.2 ohm of bond wire with 100 pF on the board, and the core carries its own 64 pF of damped bulk decoupling. With that feed, holding VCC ideal moves S21 by 0.007 dB at most (``make supply-check`` at typical on the extracted core), so the macro needs no further decoupling at its pin. The collector coils draw their current through S1 and S2 from on-die resistors on VCC, and the core's GND pin carries the whole supply current (4.48 mA at typical in the nominal mode, core_dc in the sign-off run).
 
-Each reference is a current into its pin, from a source tied to VCC such as a PMOS mirror output. The pin sits at one VBE above its emitter resistor, 0.83 V at typical and 0.90 V at slow_cold (core_dc run by hand at those corners, extracted core), so a source from a 1.8 V supply keeps about 0.9 V of compliance. The benches feed each pin through a Norton source of 200 kohm to the supply, and the stage currents follow the pin currents one to ten (Electrical characteristics).
+Each reference is a current into its pin, from a source tied to VCC such as a PMOS mirror output. The pin sits at one VBE above its emitter resistor, at most 0.98 V over the three modes at tt and slow_cold (Reference pins, under Operating modes), so a source from a 1.8 V supply keeps about 0.8 V of compliance. The benches feed each pin through a Norton source of 200 kohm to the supply, and the stage currents follow the pin currents one to ten (Electrical characteristics). In standby the driver of each pin pulls it to GND through at most 10 kohm instead (Standby, under Operating modes).
 
 Touchstone files
 ~~~~~~~~~~~~~~~~
 
-``make touchstone`` writes ``build/touchstone/lna_MODE_CORNER.s2p`` for the nominal and low-gain modes at each of the ten corners, from the extracted core with its coil models, leads and supply feed (``signoff sim tools/touchstone.toml touchstone`` at each corner, and ``benches/touchstone.tcl``). Port 1 is RFIN and port 2 is RFOUT, both referred to 50 ohm. Each file is Touchstone 1.1 with the option line ``# GHz S MA R 50``. It holds S-parameters from 1 to 75 GHz in 0.125 GHz steps, from an sp analysis with the sparam bench's grid and ports, and a noise block from 18 to 30 GHz with NFmin in dB, the optimum source reflection in magnitude and angle, and Rn normalised to 50 ohm. Comment lines at the top name the corner, its temperature and supply, and the reference currents.
+``make touchstone`` writes ``build/touchstone/lna_MODE_CORNER.s2p`` for the nominal, low-gain and sensitivity modes at each of the ten corners, from the extracted core with its coil models, leads and supply feed (``signoff sim tools/touchstone.toml touchstone`` at each corner, and ``benches/touchstone.tcl``). Port 1 is RFIN and port 2 is RFOUT, both referred to 50 ohm. Each file is Touchstone 1.1 with the option line ``# GHz S MA R 50``. It holds S-parameters from 1 to 75 GHz in 0.125 GHz steps, from an sp analysis with the sparam bench's grid and ports, and a noise block from 18 to 30 GHz with NFmin in dB, the optimum source reflection in magnitude and angle, and Rn normalised to 50 ohm. Comment lines at the top name the corner, its temperature and supply, and the reference currents.
 
-ngspice scales its sp noise by kT at the circuit temperature instead of at 290 K, so the writer multiplies Rn and Fmin - 1 by T / 290 K and leaves the optimum reflection as it is. The files therefore follow the standard definition with T0 = 290 K at every temperature, as the noise bench does. In CI, scikit-rf reads back the typical, slow_hbt_fast_rc_hot and fast_cold files of both modes (``make readback``), and its S21 and noise figure at a 50 ohm source agree with the sparam and noise benches of the same corner within 0.05 and 0.1 dB.
+ngspice scales its sp noise by kT at the circuit temperature instead of at 290 K, so the writer multiplies Rn and Fmin - 1 by T / 290 K and leaves the optimum reflection as it is. The files therefore follow the standard definition with T0 = 290 K at every temperature, as the noise bench does. In CI, scikit-rf reads back the typical, slow_hbt_fast_rc_hot and fast_cold files of each mode (``make readback``), and its S21 and noise figure at a 50 ohm source must agree with the sparam and noise benches of the same corner within 0.05 and 0.1 dB. On this design ``make readback`` found them within 0.001 dB in all three modes.
 
 A simulator that reads Touchstone noise data (scikit-rf, Qucs-S or a commercial RF tool) can use the files directly, for example ``skrf.Network("lna_nominal_tt.s2p").nf(50)``. They describe the macro with the coil models of this datasheet. A chip with other coils must simulate ``extracted/lna_core.spice`` with its own coil models instead.
 
@@ -654,37 +1001,55 @@ The figures at 24.125 GHz below are from ``build/touchstone/summary.txt`` of ``m
      - Optimum reflection
      - Rn / 50
    * - nominal, tt
-     - 15.26 dB
-     - 2.10 dB
-     - 2.08 dB
+     - 15.16 dB
+     - 2.13 dB
+     - 2.11 dB
      - 0.088 at 67 deg
-     - 0.247
+     - 0.250
    * - nominal, fast_cold
-     - 15.90 dB
-     - 1.27 dB
-     - 1.21 dB
+     - 15.81 dB
+     - 1.29 dB
+     - 1.23 dB
      - 0.192 at 57 deg
-     - 0.162
+     - 0.163
    * - nominal, slow_hbt_fast_rc_hot
-     - 11.95 dB
-     - 3.35 dB
-     - 3.35 dB
-     - 0.022 at 162 deg
-     - 0.386
+     - 11.85 dB
+     - 3.41 dB
+     - 3.41 dB
+     - 0.022 at 163 deg
+     - 0.393
    * - low gain, tt
-     - 12.23 dB
-     - 3.01 dB
-     - 2.99 dB
-     - 0.090 at 136 deg
-     - 0.296
+     - 12.12 dB
+     - 3.07 dB
+     - 3.04 dB
+     - 0.090 at 137 deg
+     - 0.301
    * - low gain, slow_hbt_fast_rc_hot
-     - 8.52 dB
-     - 4.92 dB
-     - 4.86 dB
-     - 0.125 at -173 deg
-     - 0.504
+     - 8.39 dB
+     - 5.03 dB
+     - 4.97 dB
+     - 0.126 at -174 deg
+     - 0.517
+   * - sensitivity, tt
+     - 17.81 dB
+     - 1.69 dB
+     - 1.64 dB
+     - 0.141 at 35 deg
+     - 0.232
+   * - sensitivity, fast_cold
+     - 17.82 dB
+     - 1.06 dB
+     - 0.98 dB
+     - 0.231 at 42 deg
+     - 0.153
+   * - sensitivity, slow_hbt_fast_rc_hot
+     - 15.00 dB
+     - 2.61 dB
+     - 2.60 dB
+     - 0.068 at 8 deg
+     - 0.352
 
-The optimum reflection stays within 0.2 of the centre of the Smith chart at every corner, so the input match is already close to the noise match and a 50 ohm source costs at most 0.07 dB against NFmin (0.069 dB in the low-gain mode at fast_hot_low).
+The optimum reflection stays within 0.25 of the centre of the Smith chart at every corner of every mode, so the input match is already close to the noise match and a 50 ohm source costs at most 0.08 dB against NFmin (0.081 dB in the sensitivity mode at fast_cold).
 
 Cascade with a mixer
 ~~~~~~~~~~~~~~~~~~~~
@@ -699,24 +1064,32 @@ The receiver's noise figure follows from Friis' formula, F = F1 + (F2 - 1) / G1,
      - Receiver NF with a 10 dB mixer
      - Mixer's share of the noise
    * - nominal, tt
-     - 15.26 dB, 2.10 dB
-     - 2.77 dB
+     - 15.16 dB, 2.13 dB
+     - 2.81 dB
      - 30%
    * - nominal, fast_cold
-     - 15.90 dB, 1.27 dB
-     - 1.97 dB
-     - 40%
+     - 15.81 dB, 1.29 dB
+     - 1.99 dB
+     - 41%
    * - nominal, slow_hbt_fast_rc_hot
-     - 11.95 dB, 3.35 dB
-     - 4.37 dB
+     - 11.85 dB, 3.41 dB
+     - 4.44 dB
      - 33%
    * - low gain, tt
-     - 12.23 dB, 3.01 dB
-     - 4.05 dB
+     - 12.12 dB, 3.07 dB
+     - 4.12 dB
      - 35%
    * - low gain, slow_hbt_fast_rc_hot
-     - 8.52 dB, 4.92 dB
-     - 6.41 dB
-     - 38%
+     - 8.39 dB, 5.03 dB
+     - 6.52 dB
+     - 37%
+   * - sensitivity, tt
+     - 17.81 dB, 1.69 dB
+     - 2.10 dB
+     - 24%
+   * - sensitivity, slow_hbt_fast_rc_hot
+     - 15.00 dB, 2.61 dB
+     - 3.24 dB
+     - 26%
 
-About a third of the receiver's excess noise comes from the mixer, so a mixer with a noise figure much above 10 dB would want a second gain stage or a higher-gain amplifier. In the low-gain mode the mixer's share grows as the gain falls, which is the price of the higher input P1dB.
+About a third of the receiver's excess noise comes from the mixer in the nominal mode, so a mixer with a noise figure much above 10 dB would want a second gain stage or a higher-gain amplifier. In the low-gain mode the mixer's share grows as the gain falls, which is the price of the higher input P1dB. The sensitivity mode gains twice, because its own noise is lower and its extra gain cuts the mixer's share to a quarter, so at the hot slow corner the receiver is 1.2 dB better than in the nominal mode.

@@ -19,6 +19,7 @@ RFIN -[Cin]- BX ~Lb~ B1 --- Q1 --- Q2 --- C1 ~Lc1~ S1 -[Rs1]- VCC
   Cp2 from C2 and Ro from RFOUT to GND   cascode bases from one VBE-tracking bias
   Rc1, Rc2 rppd across the collector coils, damped 64 pF bulk decoupling on VCC
   Rs rppd ballast from Q3's emitter (EQ) to the E3 pin, in the core
+  X1 (Q1 to Q2) and X3 (Q3 to Q4) each clamped by two diode-connected HBTs to GND
 ```
 
 ## Ports
@@ -29,10 +30,19 @@ RFIN -[Cin]- BX ~Lb~ B1 --- Q1 --- Q2 --- C1 ~Lc1~ S1 -[Rs1]- VCC
 | RFOUT | output | 50 ohm RF output, DC-blocked on die, 2 kohm to GND |
 | VCC | supply | 2.0 V typical, 1.8 to 2.2 V |
 | GND | ground | the only ground |
-| IB1 | input | stage-1 reference, 250 uA into the pin |
-| IB2 | input | stage-2 reference, 150 uA into the pin |
+| IB1 | input | stage-1 reference, 250 uA into the pin in the nominal mode |
+| IB2 | input | stage-2 reference, 150 uA into the pin in the nominal mode |
 
-The references also set the mode: 250 and 150 uA for the nominal mode, 125 and 215 uA for the low-gain mode. RFIN is rated for bursts of -18 dBm at 24.125 GHz.
+The references also set the mode:
+
+| Mode | IB1 | IB2 |
+|---|---|---|
+| nominal | 250 uA | 150 uA |
+| low gain | 125 uA | 215 uA |
+| sensitivity | 600 uA | 170 uA |
+| standby | sources off, pin to GND through at most 10 kohm | sources off, pin to GND through at most 10 kohm |
+
+In standby the pins must be pulled down, never left open, because a source that is merely switched off still feeds a few microamps into each pin through its output resistance, and the mirrors multiply that by ten. Two diode-connected HBTs on each cascode midpoint hold Q1 and Q3 under 1.6 V of VCE while the references are off. RFIN is rated for bursts of -18 dBm at 24.125 GHz, and -20 dBm in the sensitivity mode.
 
 The core cell `lna_core` has a further pin for each coil terminal (BX, B1, E1, C1, S1, E3, C2, S2).
 
@@ -46,22 +56,22 @@ The figures come from the extracted core (capacitance extraction of the drawn `l
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
-| S21 at 24.125 GHz (sparam) | | 15.26 dB | 11.95 dB (slow_hbt_fast_rc_hot) |
-| S21 at 23.5 and 24.75 GHz | | 14.96 dB, 15.12 dB | |
-| Lowest S21, 23.5 to 24.75 GHz | at least 10 dB | 14.96 dB | 11.56 dB (slow_hbt_fast_rc_hot) |
-| Highest S11 in band | at most -7 dB | -15.41 dB | -13.07 dB (fast_cold) |
-| Highest S22 in band (no limit) | | -9.21 dB | -5.07 dB (fast_cold) |
-| Lowest mu, 1 to 75 GHz | above 1 | 1.0442 | 1.0385 (fast_hbt_slow_rc_hot) |
-| Noise figure at 24.125 GHz | at most 4.0 dB | 2.10 dB | 3.35 dB (slow_hbt_fast_rc_hot) |
-| Noise figure, stretch | at most 3.2 dB at typical | 2.10 dB | |
-| Input P1dB (model) | at least -25 dBm | -20.82 dBm | -22.66 dBm (fast_hbt_slow_rc_cold) |
-| Input P1dB, direct from the drive levels | at least -25 dBm | -20.86 dBm | -22.82 dBm (fast_hbt_slow_rc_cold) |
-| Model S21 against the transistors | within 0.5 dB | 0.007 dB | 0.042 dB (fast_cold) |
-| Model P1dB against a 1 dB drive sweep (`make p1db-sweep`, tt and fast_cold) | within 0.5 dB | 0.08 dB | 0.08 dB (tt), 0.06 dB at fast_cold |
-| Transient gain, -40 dBm tone | at least 10 dB | 15.35 dB | 12.05 dB (slow_hbt_fast_rc_hot) |
+| S21 at 24.125 GHz (sparam) | | 15.16 dB | 11.85 dB (slow_hbt_fast_rc_hot) |
+| S21 at 23.5 and 24.75 GHz | | 14.87 dB, 15.02 dB | |
+| Lowest S21, 23.5 to 24.75 GHz | at least 10 dB | 14.87 dB | 11.47 dB (slow_hbt_fast_rc_hot) |
+| Highest S11 in band | at most -7 dB | -15.53 dB | -13.11 dB (fast_cold) |
+| Highest S22 in band (no limit) | | -9.24 dB | -5.09 dB (fast_cold) |
+| Lowest mu, 1 to 75 GHz | above 1 | 1.0439 | 1.0382 (fast_hbt_slow_rc_hot) |
+| Noise figure at 24.125 GHz | at most 4.0 dB | 2.13 dB | 3.41 dB (slow_hbt_fast_rc_hot) |
+| Noise figure, stretch | at most 3.2 dB at typical | 2.13 dB | |
+| Input P1dB (model) | at least -25 dBm | -20.78 dBm | -22.60 dBm (fast_hbt_slow_rc_cold) |
+| Input P1dB, direct from the drive levels | at least -25 dBm | -20.81 dBm | -22.75 dBm (fast_hbt_slow_rc_cold) |
+| Model S21 against the transistors | within 0.5 dB | 0.006 dB | 0.041 dB (fast_cold) |
+| Model P1dB against a 1 dB drive sweep (`make p1db-sweep`, tt and fast_cold, before the standby clamps) | within 0.5 dB | 0.08 dB | 0.08 dB (tt), 0.06 dB at fast_cold |
+| Transient gain, -40 dBm tone | at least 10 dB | 15.26 dB | 11.95 dB (slow_hbt_fast_rc_hot) |
 | Supply power, no signal | at most 18 mW | 8.97 mW | |
-| Lowest S21 over 20 mismatch samples | at least 10 dB | 13.75 dB | 10.52 dB (slow_hbt_fast_rc_hot) |
-| Noise figure over 20 mismatch samples | at most 4.0 dB | 2.22 dB | |
+| Lowest S21 over 20 mismatch samples | at least 10 dB | 13.91 dB | 10.68 dB (slow_hbt_fast_rc_hot) |
+| Noise figure over 20 mismatch samples | at most 4.0 dB | 2.21 dB | |
 | Stage currents (core_dc) | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.52 mA, 1.51 mA | 2.45 to 2.58 mA, 1.47 to 1.54 mA |
 | Q1 and Q3 VCE (core_dc) | 0.5 to 1.6 V | 0.82 V, 0.77 V | 0.63 V, 0.57 V (slow_cold) |
 | Q2 and Q4 peak VCE, -40 dBm tone | at most 2.2 V | 1.16 V, 1.22 V | 1.26 V, 1.32 V (slow_hbt_fast_rc_cold) |
@@ -71,39 +81,83 @@ The figures come from the extracted core (capacitance extraction of the drawn `l
 
 ### Operating modes
 
-The low-gain mode takes 125 uA into IB1 and 215 uA into IB2. Its rows have limits of their own, and its S21 and noise figure are printed against the specification's limits without gating anything.
+The low-gain mode takes 125 uA into IB1 and 215 uA into IB2, and the sensitivity mode 600 and 170 uA. Each has rows of its own, and the low-gain mode's S21 and noise figure are printed against the specification's limits without gating anything. Standby pulls both pins to GND through 10 kohm with the sources off. The nominal mode's figures are in the table above.
 
-| Figure | Limit in the low-gain mode | Nominal, typical and worst | Low gain, typical | Low gain, worst (corner) |
+| Mode | Figure | Limit | Typical | Worst (corner) |
 |---|---|---|---|---|
-| Stage currents (core_dc) | | 2.52, 1.51 mA | 1.29, 2.13 mA | |
-| Input P1dB (model) | at least -19 dBm | -20.82, -22.66 dBm | -14.44 dBm | -17.15 dBm (fast_hbt_slow_rc_cold) |
-| Input P1dB, direct | at least -19 dBm | -20.86, -22.82 dBm | -14.56 dBm | -17.27 dBm (fast_hbt_slow_rc_cold) |
-| Drive levels kept by the model bench | all nine | 9, 9 | 9 | 8 (fast_cold), unmet and pending |
-| Highest S11 in band | at most -7 dB | -15.41, -13.07 dB | -11.91 dB | -10.95 dB (slow_hot) |
-| Lowest mu, 1 to 75 GHz | above 1 | 1.0442, 1.0385 | 1.0441 | 1.0384 (fast_hbt_slow_rc_hot) |
-| Model S21 against the transistors | within 0.5 dB | 0.007, 0.042 dB | 0.006 dB | 0.058 dB (fast_hot_low) |
-| Supply power, no signal | at most 18 mW | 8.97 mW | 7.65 mW | |
-| Mirror ratios | 0.9 to 1.1 | 0.984, 0.967 and 0.960, 0.948 | 0.987, 0.964 | 0.963, 0.946 (slow_hbt_fast_rc_hot) |
-| S21 at 24.125 GHz (sparam) | | 15.26, 11.95 dB | 12.23 dB | 8.52 dB (slow_hbt_fast_rc_hot) |
-| Lowest S21 in band | printed against 10 dB | 14.96, 11.56 dB | 11.91 dB | 8.13 dB (slow_hbt_fast_rc_hot) |
-| Noise figure at 24.125 GHz | printed against 4.0 dB | 2.10, 3.35 dB | 3.01 dB | 4.92 dB (slow_hbt_fast_rc_hot) |
+| low gain | Stage currents (core_dc) | | 1.29, 2.13 mA | 1.25 to 1.32, 2.08 to 2.16 mA |
+| | Input P1dB (model) | at least -19 dBm | -14.29 dBm | -17.04 dBm (fast_hbt_slow_rc_cold) |
+| | Input P1dB, direct | at least -19 dBm | -14.41 dBm | -17.16 dBm (fast_hbt_slow_rc_cold) |
+| | Drive levels kept by the model bench | all nine | 9 | 8 (fast_cold), unmet and pending |
+| | Highest S11 in band | at most -7 dB | -12.03 dB | -11.08 dB (slow_hot) |
+| | Lowest mu, 1 to 75 GHz | above 1 | 1.0436 | 1.0380 (fast_hbt_slow_rc_hot) |
+| | Model S21 against the transistors | within 0.5 dB | 0.005 dB | 0.059 dB (fast_hot_low) |
+| | Mirror ratios | 0.9 to 1.1 | 0.987, 0.964 | 0.963, 0.946 (slow_hbt_fast_rc_hot) |
+| | Q1 and Q3 VCE (core_dc) | 0.5 to 1.6 V | 0.85, 0.74 V | 0.65, 0.54 V (slow_cold) |
+| | Supply power, no signal | at most 18 mW | 7.65 mW | |
+| | S21 at 24.125 GHz (sparam) | | 12.12 dB | 8.39 dB (slow_hbt_fast_rc_hot) |
+| | Lowest S21 in band | printed against 10 dB | 11.81 dB | 8.02 dB (slow_hbt_fast_rc_hot) |
+| | Noise figure at 24.125 GHz | printed against 4.0 dB | 3.07 dB | 5.03 dB (slow_hbt_fast_rc_hot) |
+| sensitivity | Stage currents (core_dc) | | 5.92, 1.70 mA | 5.78 to 6.06, 1.65 to 1.73 mA |
+| | Noise figure at 24.125 GHz | at most 2.8 dB, aim 1.7 dB at typical | 1.69 dB | 2.61 dB (slow_hbt_fast_rc_hot) |
+| | Lowest S21 in band | at least 10 dB | 17.53 dB | 14.62 dB (slow_hbt_fast_rc_hot) |
+| | S21 at 24.125 GHz (sparam) | | 17.81 dB | 15.00 dB (slow_hbt_fast_rc_hot) |
+| | Highest S11 in band | at most -7 dB | -15.58 dB | -10.08 dB (fast_cold) |
+| | Lowest mu, 1 to 75 GHz | above 1 | 1.0437 | 1.0380 (fast_hbt_slow_rc_hot) |
+| | Input P1dB (model) | at least -25 dBm | -21.57 dBm | -23.14 dBm (fast_hbt_slow_rc_cold) |
+| | Input P1dB, direct | at least -25 dBm | -21.80 dBm | -23.37 dBm (fast_hbt_slow_rc_cold) |
+| | Model S21 against the transistors | within 0.5 dB | 0.000 dB | 0.049 dB (fast_cold) |
+| | Mirror ratios | 0.9 to 1.1 | 0.978, 0.966 | 0.957, 0.947 (slow_hbt_fast_rc_hot) |
+| | Q1 and Q3 VCE (core_dc) | 0.5 to 1.6 V | 0.76, 0.74 V | 0.528, 0.533 V (slow_hot) |
+| | Supply power, no signal | at most 18 mW | 16.89 mW | |
+| standby | Supply current (tran) | at most 80 uA | 56.8 uA | |
+| | Largest VBE and reverse VCB, any HBT, DC standby point | at most 1.6 V, 5.1 V | 0.774, 1.152 V | 0.852, 1.249 V (slow_hbt_fast_rc_cold) |
+| | Largest VCE of Q1, Q3, the references, the bias diode and the clamps | at most 1.6 V | 1.152 V | 1.249 V (slow_hbt_fast_rc_cold) |
+| | Q2 and Q4 VCE | at most 2.2 V | 0.85, 0.86 V | 0.95, 0.97 V (fast_hbt_slow_rc_hot) |
+| | Operating point without a transient fallback | every corner | met | met |
+| | S21 at 24.125 GHz | printed | -72.8 dB | -71.6 dB (slow_hot) |
+| | Highest S11 in band | printed against -7 dB | -1.71 dB | -1.28 dB (fast_cold) |
+
+The mode-change bench (`benches/modes.spice`) steps the pins through standby, nominal, low gain, sensitivity and nominal, 2 us each with 10 ns edges. Each stage current must settle within 2% of its operating point at the new pair, counted to its last exit from that band, inside 1000 ns, and the aim is 100 ns. A 2% band is worth about 0.1 dB of gain (`make bias-sweep`).
+
+| Mode change (modes bench) | Limit | Typical | Worst (corner) |
+|---|---|---|---|
+| Standby to nominal, stage 1 and stage 2 | at most 1000 ns | 44.6, 46.8 ns | 63.8, 66.5 ns (fast_hbt_slow_rc_cold) |
+| Nominal to low gain | at most 1000 ns | 22.4, 17.7 ns | 28.2, 20.2 ns (fast_hbt_slow_rc_cold) |
+| Low gain to sensitivity | at most 1000 ns | 16.6, 23.1 ns | 23.6, 33.2 ns (fast_hbt_slow_rc_cold) |
+| Sensitivity to nominal | at most 1000 ns | 19.9, 23.3 ns | 26.2, 30.0 ns (fast_hbt_slow_rc_cold) |
+| Supply current 1 us into standby | at most 80 uA | 56.5 uA | 70.2 uA (fast_cold) |
+| Largest VCE of Q1, Q3, the references, the bias diode and the clamps | at most 1.6 V | 1.299 V | 1.430 V (fast_cold) |
+| Q2 and Q4 peak VCE | at most 2.2 V | 1.143, 1.192 V | 1.241, 1.287 V (slow_hbt_fast_rc_cold) |
+| Largest VBE and reverse VCB, any HBT | at most 1.6 V, 5.1 V | 0.827, 1.152 V | 0.895 V (slow_cold), 1.245 V (fast_hbt_slow_rc_hot) |
 
 ### Input rating
 
-RFIN is rated for bursts of -18 dBm. The overdrive bench adds a 20 ns burst at that power to a -40 dBm probe tone and reads the probe gain and the stage currents again 10 ns after the burst. Each row also runs with the gainy coils (see the coil allowances), which put more gain ahead of Q3 and raise every swing.
+RFIN is rated for bursts of -18 dBm in the nominal mode and -20 dBm in the sensitivity mode. The overdrive bench adds a 20 ns burst at the rating to a -40 dBm probe tone and reads the probe gain and the stage currents again 10 ns after the burst. Each row also runs with the gainy coils (see the coil allowances), which put more gain ahead of Q3 and raise every swing. The low-gain mode has no overdrive rows.
 
-| During a -18 dBm burst | Limit | Typical | Worst (corner) | Gainy coils, typical | Gainy coils, worst (corner) |
+| During a -18 dBm burst, nominal mode | Limit | Typical | Worst (corner) | Gainy coils, typical | Gainy coils, worst (corner) |
 |---|---|---|---|---|---|
 | Largest VBE magnitude, any HBT | at most 1.6 V | 0.844 V | 0.914 V (slow_cold) | 0.851 V | 0.922 V (slow_cold) |
-| Largest reverse VCB, any HBT | at most 5.1 V | 0.933 V | 1.061 V (fast_cold) | 1.081 V | 1.268 V (fast_cold) |
-| Largest VCE of Q1, Q3, the references and the bias diode | at most 1.6 V | 1.209 V | 1.472 V (fast_hbt_slow_rc_cold) | 1.256 V | 1.540 V (fast_hbt_slow_rc_cold) |
-| Q2 peak VCE | at most 2.2 V | 1.538 V | 1.774 V (fast_hbt_slow_rc_cold) | 1.588 V | 1.844 V (fast_hbt_slow_rc_cold) |
-| Q4 peak VCE | at most 2.2 V | 1.611 V | 1.814 V (fast_cold) | 1.722 V | 1.998 V (fast_cold) |
+| Largest reverse VCB, any HBT | at most 5.1 V | 0.929 V | 1.056 V (fast_cold) | 1.076 V | 1.261 V (fast_cold) |
+| Largest VCE of Q1, Q3, the references, the bias diode and the clamps | at most 1.6 V | 1.210 V | 1.474 V (fast_hbt_slow_rc_cold) | 1.257 V | 1.544 V (fast_hbt_slow_rc_cold) |
+| Q2 peak VCE | at most 2.2 V | 1.540 V | 1.778 V (fast_hbt_slow_rc_cold) | 1.590 V | 1.848 V (fast_hbt_slow_rc_cold) |
+| Q4 peak VCE | at most 2.2 V | 1.612 V | 1.814 V (fast_cold) | 1.724 V | 1.994 V (fast_cold) |
 | Probe gain 10 ns after, against before | within 0.5 dB | -0.05 dB | -0.08 dB (fast_hbt_slow_rc_hot) | -0.05 dB | -0.09 dB (fast_hbt_slow_rc_hot) |
 | Stage-1 current 10 ns after | within 5% | -1.0% | -2.3% (fast_hbt_slow_rc_cold) | -1.1% | -2.5% (fast_hbt_slow_rc_cold) |
 | Stage-2 current 10 ns after | within 5% | -0.5% | +1.0% (fast_hbt_slow_rc_cold) | -0.5% | +1.0% (fast_hbt_slow_rc_cold) |
 
-The input rating aimed at -10 dBm. Q3, whose VCE carries the whole interstage swing, reaches 1.533 V at -17 dBm and 1.603 V at -16 dBm at fast_hbt_slow_rc_cold (`signoff sim` of the overdrive bench on the extracted core), and three recorded attempts to raise that point lost margin on locked rows, so the rating is -18 dBm (doc/design_notes.rst, Overdrive at -10 dBm).
+| During a -20 dBm burst, sensitivity mode | Limit | Typical | Worst (corner) | Gainy coils, typical | Gainy coils, worst (corner) |
+|---|---|---|---|---|---|
+| Largest VBE magnitude, any HBT | at most 1.6 V | 0.850 V | 0.919 V (slow_cold) | 0.857 V | 0.927 V (slow_cold) |
+| Largest reverse VCB, any HBT | at most 5.1 V | 1.033 V | 1.118 V (fast_cold) | 1.202 V | 1.334 V (fast_cold) |
+| Largest VCE of Q1, Q3, the references, the bias diode and the clamps | at most 1.6 V | 1.213 V | 1.475 V (fast_hbt_slow_rc_cold) | 1.262 V | 1.544 V (fast_hbt_slow_rc_cold) |
+| Q2 peak VCE | at most 2.2 V | 1.590 V | 1.761 V (fast_hbt_slow_rc_cold) | 1.645 V | 1.835 V (fast_hbt_slow_rc_cold) |
+| Q4 peak VCE | at most 2.2 V | 1.704 V | 1.874 V (fast_cold) | 1.828 V | 2.063 V (fast_cold) |
+| Probe gain 10 ns after, against before | within 0.5 dB | -0.002 dB | -0.008 dB (fast_hbt_slow_rc_hot) | -0.003 dB | -0.009 dB (fast_hbt_slow_rc_hot) |
+| Stage-1 current 10 ns after | within 5% | -0.05% | -0.39% (fast_hbt_slow_rc_cold) | -0.07% | -0.48% (fast_hbt_slow_rc_cold) |
+| Stage-2 current 10 ns after | within 5% | -0.12% | -0.26% (fast_hbt_slow_rc_hot) | -0.18% | -0.34% (fast_hbt_slow_rc_hot) |
+
+The input rating aimed at -10 dBm. Q3, whose VCE carries the whole interstage swing, reaches 1.537 V at -17 dBm and 1.607 V at -16 dBm at fast_hbt_slow_rc_cold (`signoff sim` of the overdrive bench on the extracted core), and three recorded attempts to raise that point lost margin on locked rows, so the rating is -18 dBm (doc/design_notes.rst, Overdrive at -10 dBm). In the sensitivity mode Q3 passes 1.6 V at -19 dBm with the gainy coils, so that mode is rated 2 dB lower (doc/design_notes.rst, Sensitivity mode).
 
 ### Coil allowances
 
@@ -114,20 +168,22 @@ The coils are drawn by the integrator, so these rows hold the design at the edge
 | Stage currents, no DC resistance and half the loss (core_dc) | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.54, 1.57 mA and 2.49, 1.45 mA | 2.63 mA, 1.61 mA (fast_hbt_slow_rc_cold, no DC resistance) |
 | Mirror ratios, no DC resistance and half the loss | 0.9 to 1.1 | 0.993, 1.007 and 0.975, 0.930 | 0.955, 0.921 (slow_hbt_fast_rc_hot, half the loss) |
 | Q1 and Q3 VCE, no DC resistance and half the loss | 0.5 to 1.6 V | 0.82 V, 0.77 V at both | 0.626 V (slow_cold, none), 0.573 V (slow_cold, half) |
-| Lossy coils, Lc1 and Lc2 short: lowest S21 in band | at least 10 dB | 13.52 dB | 10.18 dB (slow_hbt_fast_rc_hot) |
-| Lossy coils, Lc1 and Lc2 short: noise figure | at most 4.0 dB | 2.25 dB | 3.54 dB (slow_hbt_fast_rc_hot) |
-| Lossy coils, Lc1 and Lc2 short: highest S11 in band | at most -7 dB | -14.16 dB | -12.00 dB (fast_cold) |
-| Lossy coils, Lc1 and Lc2 short: lowest mu | above 1 | 1.0410 | 1.0358 (fast_hbt_slow_rc_hot) |
-| Lossy coils, Lc1 and Lc2 long: lowest S21 in band | at least 10 dB | 14.03 dB | 10.59 dB (slow_hbt_fast_res_hot) |
-| Lossy coils, Lc1 and Lc2 long: noise figure | at most 4.0 dB | 2.23 dB | 3.50 dB (slow_hbt_fast_rc_hot) |
-| Lossy coils, Lc1 and Lc2 long: highest S11 in band | at most -7 dB | -13.68 dB | -11.42 dB (fast_cold) |
-| Lossy coils, Lc1 and Lc2 long: lowest mu | above 1 | 1.0407 | 1.0355 (fast_hbt_slow_rc_hot) |
-| Gainy coils: lowest mu | above 1 | 1.0422 | 1.0364 (fast_hbt_slow_rc_hot) |
-| Gainy coils: input P1dB (model) | at least -25 dBm | -21.84 dBm | -23.98 dBm (fast_hbt_slow_rc_cold) |
-| Gainy coils: input P1dB, direct | at least -25 dBm | -22.00 dBm | -24.19 dBm (fast_hbt_slow_rc_cold) |
+| Lossy coils, Lc1 and Lc2 short: lowest S21 in band | at least 10 dB | 13.43 dB | 10.09 dB (slow_hbt_fast_rc_hot) |
+| Lossy coils, Lc1 and Lc2 short: noise figure | at most 4.0 dB | 2.28 dB | 3.60 dB (slow_hbt_fast_rc_hot) |
+| Lossy coils, Lc1 and Lc2 short: highest S11 in band | at most -7 dB | -14.25 dB | -12.02 dB (fast_cold) |
+| Lossy coils, Lc1 and Lc2 short: lowest mu | above 1 | 1.0408 | 1.0356 (fast_hbt_slow_rc_hot) |
+| Lossy coils, Lc1 and Lc2 long: lowest S21 in band | at least 10 dB | 13.92 dB | 10.46 dB (slow_hbt_fast_res_hot) |
+| Lossy coils, Lc1 and Lc2 long: noise figure | at most 4.0 dB | 2.26 dB | 3.57 dB (slow_hbt_fast_rc_hot) |
+| Lossy coils, Lc1 and Lc2 long: highest S11 in band | at most -7 dB | -13.76 dB | -11.45 dB (fast_cold) |
+| Lossy coils, Lc1 and Lc2 long: lowest mu | above 1 | 1.0405 | 1.0353 (fast_hbt_slow_rc_hot) |
+| Gainy coils: lowest mu | above 1 | 1.0419 | 1.0361 (fast_hbt_slow_rc_hot) |
+| Gainy coils: input P1dB (model) | at least -25 dBm | -21.80 dBm | -23.92 dBm (fast_hbt_slow_rc_cold) |
+| Gainy coils: input P1dB, direct | at least -25 dBm | -21.94 dBm | -24.13 dBm (fast_hbt_slow_rc_cold) |
 | Gainy coils: stage currents | 2.0 to 3.0 mA, 1.2 to 1.8 mA | 2.52, 1.51 mA | 2.58 mA (fast_hbt_slow_rc_cold), 1.54 mA (fast_hbt_slow_rc_hot) |
+| Gainy coils, sensitivity mode: input P1dB (model) | at least -25 dBm | -22.81 dBm | -24.65 dBm (fast_hbt_slow_rc_cold) |
+| Gainy coils, sensitivity mode: input P1dB, direct | at least -25 dBm | -22.98 dBm | -24.79 dBm (fast_hbt_slow_rc_cold) |
 
-The drawn core is 331 by 346 um (114,526 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck, an LVS match of 48 devices and 14 ports, and a LEF abstract that passes signoff's lef check. In the clean-clone `.ci/run`, scikit-rf read back the Touchstone files (from the extracted core with its coil models) of tt, slow_hbt_fast_rc_hot and fast_cold in both modes (`make readback`), and its S21 and its noise figure at a 50 ohm source matched the sparam and noise benches within 0.001 dB. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, the stability fault (Cb4 returned to E3 instead of GND, which takes mu to between 0.0015 and 0.562) by the stability row at every corner, and the stale Cc fault by LVS. Two items stay open in `signoff/pending`, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. In the low-gain mode the model bench keeps eight of its nine drive levels at fast_cold, where no pair that keeps all nine reaches -19 dBm.
+The drawn core is 331 by 346 um (114,526 um2 in `signoff run signoff/lna_core.toml`), with zero DRC errors in the kit's KLayout deck, an LVS match of 52 devices and 14 ports, and a LEF abstract that passes signoff's lef check. `make readback` reads back with scikit-rf the Touchstone files (from the extracted core with its coil models) of tt, slow_hbt_fast_rc_hot and fast_cold in each of the three modes, and on this design their S21 and noise figure at a 50 ohm source matched the sparam and noise benches within 0.001 dB. The planted gain fault (stage 2's emitter strapped to GND) is caught by the input P1dB row, the stability fault (Cb4 returned to E3 instead of GND, which takes mu to between -0.0013 and 0.458) by the stability row at every corner, and the stale Cc fault by LVS. Two items stay open in `signoff/pending`, so `signoff run signoff/lna.toml` ends `SIGNOFF OPEN`. The planted fault that leaves Cb2 out of stage 1 is not caught by the stability row on this design and is listed as a miss. In the low-gain mode the model bench keeps eight of its nine drive levels at fast_cold, where no pair that keeps all nine reaches -19 dBm.
 
 ![Drawn core](doc/lna_core_layout.png)
 
@@ -149,17 +205,17 @@ The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout, Icar
 | `make p1db-sweep` | the model's input P1dB against a 1 dB drive sweep of the transistors at tt and fast_cold, failing over 0.5 dB |
 | `make model-records` | the model fitted at every corner, with its AM-AM and AM-PM curves, in build/records/model |
 | `make overdrive-sweep` | the overdrive bench from -20 to 0 dBm at tt, fast_cold and slow_cold, with the level at which each limit is first passed, in build/records/overdrive |
-| `make bias-sweep` | both references scaled together from 0.5 to 1.5 times nominal, and the low-gain pair, at tt, slow_hbt_fast_rc_hot and fast_cold, in build/records/bias_sweep |
+| `make bias-sweep` | both references scaled together from 0.5 to 1.5 times nominal, the low-gain pair, and IB1 alone from 250 to 600 uA with IB2 at 150 uA (ib1_*.txt and ib1_summary.txt), at tt, slow_hbt_fast_rc_hot and fast_cold, in build/records/bias_sweep |
 | `make coil-sweep` | each coil's inductance, Q, own capacitance and DC resistance moved alone at five corners, with the first value at which each row is lost, in build/records/coil_sweep (drawn by `make plots`) |
 | `make venv` | a Python environment in build/venv with scikit-rf, for the read-back |
-| `make touchstone` | the Touchstone files with noise parameters of both modes at every corner, in build/touchstone |
-| `make readback` | scikit-rf reads the tt, slow_hbt_fast_rc_hot and fast_cold files back, against the sparam and noise benches |
+| `make touchstone` | the Touchstone files with noise parameters of the nominal, low-gain and sensitivity modes at every corner, in build/touchstone |
+| `make readback` | scikit-rf reads the tt, slow_hbt_fast_rc_hot and fast_cold files of each mode back, against the sparam and noise benches |
 | `make views` | every view for integration (GDS, LEF, extracted netlist, Touchstone files, model parameters) in build/views, with a manifest |
-| `make plots` | the datasheet's curves in doc/ (installs Debian's gnuplot-nox if it is missing), the bias plot after `make bias-sweep` and the coil plot doc/plot_coils.png after `make coil-sweep` |
+| `make plots` | the datasheet's curves in doc/ (installs Debian's gnuplot-nox if it is missing), the bias plots doc/plot_bias.png and doc/plot_ib1.png after `make bias-sweep` and the coil plot doc/plot_coils.png after `make coil-sweep` |
 
 For integration, set `PDK_ROOT` and run `make venv` once, then `make views`. The datasheet's Integration section gives the pin positions, where the coils go, and how to use each view.
 
-Each bench is a plain ngspice deck in `benches/` that also runs by hand at typical on the extracted core (`cd build/sim/X && ngspice -b ../../../benches/X.spice` with the kit's `.spiceinit` beside it, after `make extracted`). `benches/measure.tcl` turns the rawfiles that the decks write into figures, through the one rawfile reader in `benches/rawfile.tcl` (S-parameters and mu, noise figure and each device's share, transient gain, power and ring-down, the probe gain before and after an overdrive burst, and the table of drive levels). The model bench `benches/model.tcl` is a command bench: signoff runs it at each corner, and it simulates the extracted core, fits the model with `model/fit.tcl` and measures the model in Icarus.
+Each bench is a plain ngspice deck in `benches/` that also runs by hand at typical on the extracted core (`cd build/sim/X && ngspice -b ../../../benches/X.spice` with the kit's `.spiceinit` beside it and `PDK=ihp-sg13g2` set as the Makefile sets it, after `make extracted`). `benches/measure.tcl` turns the rawfiles that the decks write into figures, through the one rawfile reader in `benches/rawfile.tcl` (S-parameters and mu, noise figure and each device's share, transient gain, power and ring-down, the probe gain before and after an overdrive burst, the settling times and device peaks of the mode changes, a check that the operating point did not fall back to a transient, and the table of drive levels). The model bench `benches/model.tcl` is a command bench: signoff runs it at each corner, and it simulates the extracted core, fits the model with `model/fit.tcl` and measures the model in Icarus.
 
 ## Files
 
@@ -169,7 +225,7 @@ Each bench is a plain ngspice deck in `benches/` that also runs by hand at typic
 | `spice/lna_core.spice` | the core: leaves, cascode bias and bulk decoupling |
 | `spice/lna.spice` | the macro: core, coil model, coils and their leads |
 | `layout/` | `lna_core.py`, which draws the core and writes its LEF abstract, and `picture.py` |
-| `benches/` | sparam, noise, tran, core_dc, overdrive and touchstone decks, the model bench, the netlist and supply includes, the supply check, `measure.tcl`, the rawfile reader `rawfile.tcl` and the Touchstone writer `touchstone.tcl` |
+| `benches/` | sparam, noise, tran, core_dc, overdrive and touchstone decks, `modes.spice` (the mode changes through standby, nominal, low gain and sensitivity), the model bench, the netlist, board, supply and device-voltage includes, the supply check, `measure.tcl`, the rawfile reader `rawfile.tcl` and the Touchstone writer `touchstone.tcl` |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench, the harness that the model bench runs, and `fit.tcl` (the compression fit and the P1dB search) |
 | `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`), the views (`views.tcl` and the Touchstone bench's configuration `touchstone.toml`), `signoff_runs.tcl` for the scripts' signoff sim runs, `device_names.tcl`, which gives the extracted devices their schematic names in build/extracted/lna_core.names (made by `make extracted`) for the noise shares, and `helpers.tcl`, the number and file helpers of the Tcl scripts |
 | `signoff/` | `lna.toml` (the whole amplifier on the extracted core), `lna_core.toml` (the drawn core), the locked `lna.limits.toml` and `pending` |
