@@ -37,7 +37,7 @@ Tuning on the extracted core
    With the schematic's values (Lc1 0.50 nH, Lc2 0.46 nH, Rc2 0.49 kohm) the extracted core peaked near 22.5 GHz, with S21 of 14.34 dB at typical, a tilt of 1.3 dB across the band (14.90 dB at 23.5 GHz, 13.58 dB at 24.75 GHz) and 10.04 dB at slow_hbt_fast_rc_hot. The routing adds 18.3 fF at C1, 25.6 fF at X1 and 15.7 fF at C2. Lc1 went to 0.45 nH and Lc2 to 0.39 nH to recentre both tanks, and Rc2 went from 1.63 to 2.6 um long (0.73 kohm), which wins back the gain after Q3 without more swing at C1. Le2 stayed at 1.15 nH. At typical S21 is now 15.22 dB at 23.5 GHz and 15.11 dB at 24.75 GHz, and the lowest in-band S21 over the ten corners is 11.61 dB at slow_hbt_fast_res_hot. Two other tunings were rejected because the gain drop at -25 dBm at fast_cold grew: Le2 at 0.95 nH (0.88 dB, against 0.79 dB before the retune) and Rc1 at 1.8 um (0.87 dB). Le2 at 1.05 nH with Rc2 at 2.3 um gave 0.75 dB, and we kept the version that leaves Le2 alone (0.64 dB). The model bench then showed that this version had only 0.38 dB of input P1dB margin, and Rc1, Rc2, Cout and Lc2 changed again (below).
 
 Sign-off run times
-   ``bash .ci/run`` on a clean clone with an empty HOME took 301 s of wall time and 1337 s of CPU time on 8 cores, with the coil rows in. Of that, ``signoff run signoff/lna.toml`` spent 138 s on the rows (ten corners, the overdrive bench and the low-gain rows at each, the coil rows at both ends of the DC resistance and in the lossy and gainy sets, the model bench in the nominal, low-gain and gainy runs, and 20 mismatch samples each of sparam and noise at tt and of sparam at slow_hbt_fast_rc_hot) and 83 s on its three faults. ``signoff run signoff/lna_core.toml`` spent 9 s on DRC, 2 s each on LVS and extraction, and 5 s on the stale-Cc fault. Before the coil rows the same run took 227 s of wall time and 873 s of CPU time, and signoff spent 101 s on the rows, and 61 s on its faults. The rows therefore took 37 s more and the faults 22 s more, and the other 15 s of the rise were not broken down. The run aims at 30 minutes.
+   ``bash .ci/run`` on a clean clone with an empty HOME took 418 s of wall time and 2048 s of CPU time on 8 cores, with the coil rows, the sensitivity mode, standby and the mode-change bench in. Of that, ``signoff run signoff/lna.toml`` spent 241 s on the rows (ten corners of every bench, the low-gain, sensitivity, standby and coil-allowance points of each row that carries its own ``at``, the model bench in five runs a corner, the mode-change bench, and 20 mismatch samples each of sparam and noise at tt and of sparam at slow_hbt_fast_rc_hot) and 96 s on its three faults. ``signoff run signoff/lna_core.toml`` spent 10 s on DRC, 2 s each on LVS and extraction, and 5 s on the stale-Cc fault. The read-back now covers three modes (nine files). With the coil rows alone the run took 301 s, and before them 227 s. The run aims at 30 minutes.
 
 Corner probes
    Besides the configured corners we ran sparam and noise at six more points inside the ranges: hbt wcs with res wcs and cap bcs, with res bcs and cap wcs, and with both bcs at 2.2 V, all at 85 C and the first two at 1.8 V; hbt bcs with res wcs and cap bcs at 1.8 V and 85 C; hbt bcs with res bcs and cap wcs at 2.2 V and -40 C; and hbt wcs with res and cap bcs at 1.8 V and -40 C. Fast resistors with slow capacitors and HBTs at 1.8 V and 85 C gave the least S21, 11.61 dB against 11.88 dB at the configured slow_hbt_fast_rc_hot, because fast resistors lower the loaded Q of both tanks. That point is now the corner slow_hbt_fast_res_hot and carries the mismatch row. The other points gave 12.13 to 16.51 dB, with noise figures of 1.19 to 3.06 dB. After the P1dB resize we probed the input P1dB (direct interpolation of the drive levels, by hand) at eight more points: hbt bcs with res and cap wcs at -40 C and 1.8, 2.0 and 2.2 V and at 0 C and 2.2 V, hbt bcs at -40 C and 2.2 V with res wcs and cap bcs, with res bcs and cap wcs and with both typical, hbt wcs with res bcs and cap wcs at 2.2 V and 85 C, and hbt wcs with res and cap bcs at 1.8 V and 27 C. The lowest was -22.96 dBm, at hbt bcs with res and cap wcs, 1.8 V and -40 C, against -22.75 dBm at the configured fast_hbt_slow_rc_cold. Fast HBTs in the cold give the most gain, and the input P1dB falls with the gain.
