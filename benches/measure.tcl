@@ -689,6 +689,17 @@ proc measure_probe {path words} {
 
 # Drive levels
 
+# A window option's two times, start before end
+proc time_window {option begin end} {
+    if {![is_number $begin] || ![is_number $end]} {
+        fail "option $option needs two numbers"
+    }
+    if {$begin >= $end} {
+        fail "option $option: window start must come before its end"
+    }
+    list $begin $end
+}
+
 proc parse_drive_options {words} {
     set options [dict create -level {}]
     while {[llength $words] > 0} {
@@ -706,13 +717,7 @@ proc parse_drive_options {words} {
             }
             -level {
                 set words [lassign $words begin end]
-                if {![is_number $begin] || ![is_number $end]} {
-                    fail "option -level needs two numbers"
-                }
-                if {$begin >= $end} {
-                    fail "option -level: window start must come before its end"
-                }
-                dict lappend options -level [list $begin $end]
+                dict lappend options -level [time_window $option $begin $end]
             }
             default {
                 fail "unknown option '$option'"
@@ -825,13 +830,7 @@ proc parse_modes_options {words} {
             }
             -supply {
                 set words [lassign $words begin end]
-                if {![is_number $begin] || ![is_number $end]} {
-                    fail "option -supply needs two numbers"
-                }
-                if {$begin >= $end} {
-                    fail "option -supply: window start must come before its end"
-                }
-                dict set options -supply [list $begin $end]
+                dict set options -supply [time_window $option $begin $end]
             }
             -state {
                 set words [lassign $words name start]
