@@ -554,21 +554,10 @@ proc tone_phasor {time samples first stop frequency} {
 
 # Transient rawfile on a uniform time grid
 proc read_transient {path} {
-    set raw [read_rawfile $path]
-    expect_plot $raw "Transient Analysis"
-    if {[dict get $raw complex]} {
-        fail "$path: transient data must be real"
-    }
-    set time [scale $raw time]
+    lassign [read_solver_transient $path] raw time
     set count [llength $time]
-    if {$count < 2} {
-        fail "$path: fewer than 2 time points"
-    }
     set start [lindex $time 0]
     set step [expr {([lindex $time end] - $start) / ($count - 1)}]
-    if {$step <= 0} {
-        fail "$path: time does not advance"
-    }
     set index 0
     foreach t $time {
         if {abs($t - ($start + $index * $step)) > $::UNIFORM_TOLERANCE * $step} {

@@ -295,6 +295,9 @@ Q1 and Q3 at vce_max in standby
 
    A divider fed in proportion to a reference was not tried, because VCB would then follow the mode and take Q1's headroom in the sensitivity mode.
 
+Clamps off the drawing grid
+   The first drawing of the clamps failed DRC twice. The wires taken from the PCells' emitter centres sat 2.5 nm off the 5 nm grid (the npn13G2 emitter box is not centred on the device origin), and the vias drawn onto the emitters came within 0.22 um of the Via1 that the PCell already places there. The script now rounds those centres to the grid and joins each emitter on the PCell's own Metal2, with Via2 only for the ground drop.
+
 Standby current
    The cascode-bias divider stays on in standby, so the macro draws 56.8 uA at typical (the tran bench's average from 110 to 120 ns with ``--at standby=1``), and 40.6 to 70.2 uA over the corners 1 us after the step into standby in the mode-change bench. The aim of 10 uA is not met. Turning the divider off with the references would take VCB to GND, leave Q2 and Q4 with their bases pulled down through Rb2 and Rb4 and their collectors at VCC, and need a switch driven from the references, and it was not tried.
 
