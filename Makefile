@@ -1,4 +1,4 @@
-# 24 GHz LNA on IHP SG13G2
+# 24 GHz receive channel on IHP SG13G2: the LNA and the image-reject down-converter
 
 SHELL := bash
 .SHELLFLAGS := -e -o pipefail -c
@@ -7,7 +7,9 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 CELLS := lna_match_in lna_stage1 lna_stage2 lna_mirror1 lna_mirror2 lna_match_out
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+IRM_CELLS := irm_rf_in irm_mixer irm_lo_in irm_lo_poly irm_lo_buf irm_if_poly irm_if_buf irm_bias
+LNA_NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(LNA_NETLISTS) $(IRM_CELLS:%=build/xschem/%.spice)
 BENCHES := sparam noise tran core_dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
@@ -15,7 +17,7 @@ KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all netlists lvs-netlist layout extracted picture sim check test signoff supply-check \
-    p1db-sweep model-records overdrive-sweep bias-sweep coil-sweep plots touchstone venv readback views clean
+    p1db-sweep model-records overdrive-sweep bias-sweep coil-sweep mismatch-sweep plots touchstone venv readback views clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -35,7 +37,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # core schematic for LVS and extraction: the leaves under lna_core
 lvs-netlist: build/lvs/lna_core.spice
 
-build/lvs/lna_core.spice: $(NETLISTS) spice/lna_core.spice
+build/lvs/lna_core.spice: $(LNA_NETLISTS) spice/lna_core.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
@@ -75,6 +77,8 @@ test:
 	tclsh tests/fit_test.tcl
 	tclsh tests/model_test.tcl
 	tclsh tests/touchstone_test.tcl
+	tclsh tests/irm_measure_test.tcl
+	tclsh tests/irm_noise_test.tcl
 
 signoff: netlists lvs-netlist layout extracted
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
@@ -141,6 +145,11 @@ bias-sweep: extracted
 # each coil's scale, Q, own capacitance and DC share alone at five corners
 coil-sweep: extracted
 	tclsh tools/records.tcl coils
+
+# 200 fixed-seed mismatch samples of sparam and noise at slow_hbt_fast_rc_hot,
+# every device varying and then one device group at a time
+mismatch-sweep: extracted
+	tclsh tools/mismatch_sweep.tcl
 
 # datasheet curves (committed), from Debian's gnuplot-nox, and the bias, IB1
 # and coil plots from the records of their sweeps

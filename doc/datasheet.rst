@@ -1093,3 +1093,148 @@ The receiver's noise figure follows from Friis' formula, F = F1 + (F2 - 1) / G1,
      - 26%
 
 About a third of the receiver's excess noise comes from the mixer in the nominal mode, so a mixer with a noise figure much above 10 dB would want a second gain stage or a higher-gain amplifier. In the low-gain mode the mixer's share grows as the gain falls, which is the price of the higher input P1dB. The sensitivity mode gains twice, because its own noise is lower and its extra gain cuts the mixer's share to a quarter, so at the hot slow corner the receiver is 1.2 dB better than in the nominal mode.
+
+Image-reject down-converter (first cut)
+---------------------------------------
+
+The second macro of the receive channel, ``irm``, sits behind the LNA and converts 23.5 to 24.75 GHz to a low IF of 70 to 130 MHz with the LO below the signal. It is a Hartley image-reject down-converter: the RF drives two double-balanced Gilbert mixers, an RC-CR polyphase puts their LO drives in quadrature, and a three-stage RC polyphase at the IF adds their outputs so that the image, two IFs below the wanted signal and inside the LNA's band, cancels. It uses npn13G2, rppd and cap_cmim like the LNA, and two coils outside the core with the LNA's coil model. This section gives the first cut on the schematic. Its limits are the project's own targets, and the rows that it misses are listed in signoff/pending.
+
+::
+
+                            +---------- I mixer ----------+
+   RFIN -[C]- BX ~Lb~ RFX --+--| T1 (~Le at ERF) --- quad --|-- IFI --+
+                            |  +----------------------------+         +-- IF polyphase -- followers -- IFP, IFN
+                            |  +---------- Q mixer ----------+         |     (3 stages)               (1 kohm diff.)
+                            +--| T1 (~Le at ERF) --- quad --|-- IFQ --+
+                               +----------------------------+
+   LOIN -[C]- 50 ohm -- LO pair -[C]- RC-CR polyphase (2 stages) -- LO buffers I, Q -- quads' bases
+   IBM -- reference and beta helper -- VT to every tail, VTM to the transconductors
+
+A low-side LO at 24.025 GHz puts a 24.125 GHz signal at 100 MHz and its image at 23.925 GHz. Each mixer's transconductor is a pair with no tail: T1 takes the RF on its base and T2's base is at AC ground, both biased from their mirror, so the stack fits under 1.8 V at -40 C. The LO buffers' collectors drive the quads' bases directly, 0.18 V under VCC.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - RFIN
+     - input
+     - 50 ohm RF input, DC-blocked on die, driven by the LNA's RFOUT or a 50 ohm source
+   * - LOIN
+     - input
+     - 50 ohm single-ended LO input, DC-blocked on die, 0 dBm nominal, -6 to +6 dBm
+   * - IFP, IFN
+     - output
+     - differential IF into 1 kohm differential, at 0.95 V at typical (0.65 to 1.18 V over the corners)
+   * - VCC
+     - supply
+     - 2.0 V typical, 1.8 to 2.2 V, shared with the LNA
+   * - GND
+     - ground
+     - the only ground
+   * - IBM
+     - input
+     - bias reference, 100 uA into the pin; the pin sits at 1.59 V at typical and 1.76 V at 1.8 V and -40 C, so its source needs that compliance
+
+The core ``irm_core`` has three more pins, BX, RFX and ERF, for the two coils: Lb (0.55 nH) from BX to RFX and Le (0.1 nH) from ERF to GND.
+
+Budgets as built
+~~~~~~~~~~~~~~~~
+
+The figures come from ``signoff run signoff/irm.toml`` on the schematic with estimated wire loads (run folder build/signoff/irm), at tt unless they name a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - First cut
+   * - Power of irm, tt
+     - at most 30 mW
+     - 29.16 mW (LO chain 6.8 mA, mixers 6 mA, IF followers 1.2 mA)
+   * - Power of lna and irm, tt
+     - at most 40 mW
+     - 38.36 mW
+   * - LO quadrature at the quads' bases, 23.4 to 24.65 GHz
+     - 1.0 degree, 0.1 dB
+     - 0.60 degree, 0.0015 dB at worst
+   * - IF polyphase image residue, 70 to 130 MHz
+     - -41.5 dB (0.7 degree, 0.1 dB)
+     - -47.6 dB at worst
+   * - Stack at slow_cold, 1.8 V
+     - at most 1.8 V, every VCE at least 0.4 V
+     - 1.797 V, smallest VCE 0.486 V
+   * - SSB noise figure, tt (an estimate)
+     - at most 11.5 dB
+     - 16.5 dB
+   * - Input P1dB
+     - at least -3.7 dBm
+     - about -16.5 dBm at tt (mixers by hand); not yet a row
+
+Figures of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The conversion gain is the differential IF across 1 kohm over half the EMF of the 50 ohm RF source, and IRR is the wanted tone's conversion gain over the image tone's at the same IF. The noise figures are estimates from .noise with the LO held at DC (design notes, Noise estimate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - tt
+     - Worst (corner)
+   * - Conversion gain, 24.125 GHz, IF 100 MHz (tran)
+     - at least 6 dB
+     - 8.91 dB
+     - 1.32 dB (slow_hbt_fast_rc_hot), unmet
+   * - Conversion gain at 23.5 and 24.75 GHz (tran_edge)
+     - at least 6 dB
+     - 9.44, 8.57 dB
+     - 0.84 dB (slow_hbt_fast_rc_hot, 24.75 GHz), unmet
+   * - IRR at IF 100 MHz (tran)
+     - at least 30 dB, aim 35 dB
+     - 34.21 dB
+     - 32.17 dB (slow_cold)
+   * - IRR at IF 70 and 130 MHz (tran)
+     - at least 30 dB
+     - 34.64, 36.07 dB
+     - 30.53 dB (slow_cold, 70 MHz)
+   * - IRR with the LO at -6 and +6 dBm (tran_edge)
+     - at least 30 dB
+     - 37.42, 24.47 dB
+     - 19.18 dB (slow_cold, +6 dBm), unmet
+   * - IRR over 20 mismatch samples (tran_edge)
+     - at least 25 dB
+     - 15.01 dB
+     - 12.28 dB (slow_cold), unmet
+   * - RF and LO S11 (sparam)
+     - at most -10 dB
+     - -24.2, -20.5 dB
+     - -13.8 dB (fast_cold), -18.9 dB (slow_hbt_fast_rc_hot)
+   * - LO at RFIN, LO +6 dBm (tran_edge)
+     - at most -40 dBm
+     -
+     - -38.5 dBm (slow_cold), unmet
+   * - Quiet IF after a supply ramp (tran_edge)
+     - at most 0.5 mV
+     -
+     - 0.126 mV (fast_hbt_slow_rc_cold)
+   * - SSB noise figure estimate (noise)
+     - at most 11.5 dB
+     - 16.50 dB, unmet
+     -
+   * - Channel: conversion gain, IRR (rx)
+     - at least 16 dB, 30 dB
+     - 23.97 dB, 40.11 dB
+     - 13.54 dB (slow_hbt_fast_rc_hot), unmet; 35.16 dB (fast_cold)
+   * - Channel: compression at -25 dBm (rx)
+     - at most 1 dB
+     - 5.02 dB
+     - 5.87 dB (slow_cold), unmet
+   * - Channel noise figure estimate over the LNA's (rx_noise)
+     - at most 1.0 dB
+     - 2.68 dB (4.81 against 2.13 dB), unmet
+     -
+
+The first cut works at typical and at the fast and cold corners. Its LO buffers do not limit, so its gain falls where the HBTs are slow and hot, its IRR follows the buffers' mismatch, and its noise is set by the IF polyphase behind a low mixer gain. The design notes (First cut of the down-converter) give each miss with its cause and the attempts made. The model, the drawn core and the planted faults are not built yet.

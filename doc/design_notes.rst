@@ -308,3 +308,100 @@ Mode-change bench
    benches/modes.spice starts from the nominal operating point and steps the references through standby, nominal, low gain, sensitivity and nominal, 2 us each, with 10 ns edges of the pin drivers (a Norton source in an on-mode, 10 kohm to GND in standby). The settled stage currents come from an operating point at each pair computed in the same deck before the transient. With ngspice's default trapezoidal integration the run stopped with "timestep too small" at Q1 during the wake-up at slow_hbt_fast_res_hot, so the deck uses gear integration with trtol = 1. Against runs with a 0.5 ns step, the settling times then agree within 1.3 ns at tt and 2.1 ns at slow_cold, and the device peaks within 6 mV. The run takes 3.4 s of wall time at slow_cold (``signoff sim`` of the bench alone, 0.94 s of it ngspice).
 
    The slowest settling is the wake-up from standby, 63.8 and 66.5 ns for the two stages at fast_hbt_slow_rc_cold, inside the 100 ns aim, and every other change settles within 34 ns. The largest VCE of a fed device during the changes is 1.430 V (Q1, 14.5 ns into the wake-up at fast_cold).
+
+Mismatch sweep at slow_hbt_fast_rc_hot
+--------------------------------------
+
+The mismatch row s21_mismatch_worst holds 20 samples at slow_hbt_fast_rc_hot, where the lowest in-band S21 has the least margin. ``make mismatch-sweep`` (tools/mismatch_sweep.tcl, outside CI) runs 200 fixed-seed samples of sparam and noise there on the extracted core, first with every device varying and then with one group of devices varying at a time. A group is held at nominal by giving every other device ``mm_ok=0`` in a copy of the extracted netlist, which the kit's mismatch models read, and tools/mismatch_sweep.toml simulates that copy in place of the extraction. With every device varying the copy gives the same samples as ``signoff sim`` on the extraction itself, to the last digit (four samples compared). The record is build/records/mismatch_sweep/summary.txt; the run took 731 s with two runs at a time.
+
+================  ======  ==========  ==========  ==========  =========  ==========
+Group varying     HBTs or S21 mean    S21 sigma   Lowest S21  Variance   NF sigma
+                  devices                                     share
+================  ======  ==========  ==========  ==========  =========  ==========
+all               52      11.432 dB   0.378 dB    10.382 dB   1.000      0.073 dB
+stage 1 HBTs      6       11.527 dB   0.145 dB    11.111 dB   0.147      0.055 dB
+stage 2 HBTs      4       11.466 dB   0.318 dB    10.576 dB   0.710      0.018 dB
+Q3 alone          1       11.513 dB   0.268 dB    10.795 dB   0.502      0.017 dB
+Q4 alone          1       11.488 dB   0.220 dB    10.825 dB   0.338      0.005 dB
+X3 clamps         2       11.538 dB   0.001 dB    11.536 dB   0.000      0.002 dB
+mirror 1 HBTs     2       11.547 dB   0.109 dB    11.268 dB   0.084      0.037 dB
+mirror 2 HBT      1       11.542 dB   0.047 dB    11.444 dB   0.015      0.005 dB
+cascode bias      1       11.538 dB   0.000 dB    11.538 dB   0.000      0.000 dB
+resistors         17      11.534 dB   0.088 dB    11.325 dB   0.054      0.014 dB
+capacitors        21      11.538 dB   0.013 dB    11.507 dB   0.001      0.000 dB
+================  ======  ==========  ==========  ==========  =========  ==========
+
+None of the 200 samples falls under 10 dB, and the lowest is 10.382 dB with a sigma of 0.378 dB, against about 10.0 dB and 0.44 dB that a review of the LNA quoted from another draw of 200, which was not rerun here. The shares add to more than one because a group's spread also moves the others' operating points. Stage 2's two HBTs carry 71% of the variance, Q3 half and Q4 a third. Each is one Nx = 10 instance, and the kit draws one area factor per instance (sigma 10%, whatever its Nx), so a single large device gets the full draw. Stage 1's pair (two instances each) carries 15%, and the passives little. Splitting Q3 and Q4 into two Nx = 5 instances each would halve their draws' variance. That is a change to the drawn core and to every row, so it was not made here: a scratch run cannot show that it costs no row on the extraction, and it waits for the next layout revision with a full sign-off run.
+
+First cut of the down-converter
+-------------------------------
+
+The down-converter is built to its plan as a first cut on the schematic: the eight xschem leaves, ``irm_core`` wiring them with estimated wire loads, ``irm`` adding the two coils (Lb 0.55 nH into RFX and Le 0.1 nH shared by both driven transconductors) with the LNA's coil model, and ``rx`` joining the LNA's extracted core to it. Every figure in this section comes from ``signoff run signoff/irm.toml`` on the schematic (run folder build/signoff/irm), unless it names a run by hand. The core is not drawn yet.
+
+================  ===============================================================  ===========
+Block             What sets its sizes                                              Current
+================  ===============================================================  ===========
+irm_rf_in         0.6 pF DC block, 1 kohm bias feed at BX; Lb and Le outside       
+irm_mixer (x2)    T1 driven and T2 AC-grounded, Nx = 6 at 1.5 mA each, 44 ohm      3.0 mA each
+                  ballasts bypassed at RF, quad 4 x Nx = 2, 167 ohm loads, 0.5 pF
+irm_lo_in         0.4 of the LO on Q1's base (30 + 20 ohm termination), Nx = 2     2.0 mA
+                  pair with 220 ohm loads, outputs AC-coupled onto VLB (0.87 VCC)
+irm_lo_poly       two RC-CR stages, 200 ohm with 38.8 and 29.1 fF                  
+irm_lo_buf (x2)   Nx = 1 pair, 150 ohm loads, quads' bases 0.18 V under VCC        2.4 mA each
+irm_if_poly       three stages, 1.5, 2 and 3 kohm, zeros at 60.2, 94.2, 147.6 MHz
+irm_if_buf        two Nx = 6 followers, 0.6 mA sinks                               1.2 mA
+irm_bias          Nx = 1 reference at 100 uA, 1 kohm ballast, Nx = 10 beta helper  
+================  ===============================================================  ===========
+
+The supply draws 29.16 mW at tt with the LO and the three tones on (tran), under the 30 mW budget, and the channel 38.36 mW (rx). Every tail is an npn13G2 mirror output from VT with 0.1 V of ballast, and the transconductors are mirror outputs biased through their base feeds with no tail under them, as H1 asks.
+
+Stack and headroom
+   core_dc prints the I mixer's stack term by term. At slow_cold (1.8 V, -40 C) it is 0.076 V of degeneration, 0.628 V of VCE on T1, 0.809 V on the quad and 0.284 V of load drop, 1.797 V in all at the core's VCC. The smallest VCE of any HBT at DC is 0.486 V (the LO input pair's tail at slow_cold), the largest 1.370 V, and the quads' base-collector junctions are at most 0.115 V forward. The IBM pin sits 0.038 V under VCC at slow_cold (1.759 V), because the beta helper puts two VBE under it. A current source on that pin needs that compliance, and the datasheet says so.
+
+LO offset at the quads (a failure and its fix)
+   In the first assembly the LO input pair, driven on one base, shifted its collectors' mean apart by 28.7 mV at 0 dBm and 78 mV at +6 dBm at slow_cold (transients by hand, build/work/int/diag). The polyphase passed that DC to the buffers, which are DC-coupled and gain about seven, so the quads' bases sat 80 and 206 mV off centre. At +6 dBm the quads stopped switching: conversion gain fell by 11 dB and IRR to 10 dB. The pair's outputs are now AC-coupled (0.93 pF) onto VLB, 0.87 VCC from a divider with 3.8 pF. The offset at the quads' bases fell to 1.6 and 4.0 mV, and the mixers' IF amplitude at 0 dBm rose by 2.5 dB.
+
+Attempts at the conversion gain
+   The conversion gain is 8.91 dB at tt and 14.27 dB at fast_hbt_slow_rc_cold, but 3.99 dB at slow_hot and 1.32 dB at slow_hbt_fast_rc_hot, against 6 dB. It follows the LO: at tt it is 3.8 dB at -6 dBm and 9.5 dB at +6 dBm. The LO buffers reach only about 0.11 V of differential amplitude at the quads' bases at tt, so they do not limit and the quads switch partly. Three attempts were made, each with ``signoff sim`` of tran_edge at tt, slow_hot and slow_hbt_fast_rc_hot:
+
+   1. Q1's share of the LO raised from 0.4 to 0.7. The gain rose by 1 to 4 dB, but IRR at the band edges fell by 4 to 5 dB (to 20.1 dB at slow_hot), so it was taken back.
+   2. Nx = 1 quads with 220 ohm buffer loads, to halve the load on the buffers. In the full run the gain fell by 0.7 dB at tt and to 0.09 dB at slow_hbt_fast_rc_hot, and IRR by 2 dB, so it was taken back.
+   3. The power trims below, which lowered the LO input pair's current from 3 to 2 mA with its loads raised from 150 to 220 ohm to keep the swing.
+
+   The gain rows stay unmet and pending. A limiting LO chain needs more gain at 24 GHz than one pair gives into the quads' capacitance, for example a second buffer stage, and that does not fit the power budget as the blocks stand.
+
+Image rejection
+   IRR at IF 100 MHz is 34.2 dB at tt and at least 32.2 dB (slow_cold) over the corners, at 70 MHz at least 30.5 dB and at 130 MHz at least 32.7 dB. The quadrature bench holds the LO chain to 0.60 degree and 0.0015 dB and the IF polyphase to -47.6 dB, so the larger part of the error arises in large signal. At +6 dBm IRR falls to 19.2 dB at slow_cold. The single-ended input pair puts 48 GHz common mode on all four polyphase outputs, and the buffers turn it into an I/Q error. Over 20 mismatch samples IRR falls to 15.0 dB at tt and 12.3 dB at slow_cold. Because the quads switch only partly, each mixer's gain follows its own buffer's swing, so the two buffers' mismatch becomes a gain error between I and Q. Both misses share the cause of the low gain and stay pending; a group sweep like the LNA's was not run for the down-converter.
+
+Large signal and power-up
+   With the LO at +6 dBm and a 0 dBm RF tone, ngspice's safe-operating-area check finds VCE over 1.6 V at five corners, in the IF followers, the LO input pair and the bias helper (``large_vce``, pending). That run needed gear integration at a 1 ps step; the trapezoidal rule and gear at 2 ps stopped on "timestep too small" at the quads. The rows count warnings from the window's start at 30 ns. During the supply ramp, before the window, the bias helper reaches 2.02 V of VCE at slow_cold while it carries no current; no row judges it.
+
+Power trims
+   The first assembly drew 31.6 mW at tt. The LO input pair went from 3 to 2 mA (loads 150 to 220 ohm) and the IF followers from 0.8 to 0.6 mA a side, for 29.2 mW. The followers still swing 0.25 V a side into 1 kohm at the trough of their sink current.
+
+Input P1dB and noise
+   A run by hand on the mixers at tt lost 0.41 dB at -20 dBm and 0.84 dB at -17 dBm, an input P1dB of about -16.5 dBm against the -3.7 dBm that the channel needs (H2). The load drop is held at 0.3 V by the IF level and the quads' base-collector limit, so at a fixed conversion gain the P1dB is bound by the load swing, and more current alone does not raise it. The channel's compression at -25 dBm is 2.8 to 5.9 dB (rx). The noise estimate is 16.5 dB against 11.5 dB. Its IF part is 87% of the total, led by the IF polyphase's last-stage resistors behind the mixers' low gain, so the trade between this row and P1dB has not been reached yet: more gain ahead of the polyphase (the limiting LO above) comes first.
+
+Noise estimate
+   ngspice has no periodic noise analysis, so the SSB noise figure is an estimate from .noise with the LO held at DC (benches/irm_noise.spice and rx_noise.spice, post benches/irm_noise.tcl). A 40 ns transient (LO 0 dBm, one -40 dBm tone at 24.125 GHz, window 30 to 70 ns) gives the conversion gain A = abs(V_IF) / abs(EMF) and the LO waveform at the I quad's bases. In the switched state a 0.5 mA DC source between each buffer's inputs holds it switched. In the crossing state nothing is injected and every quad sits balanced.
+
+   * RF part: .noise at the signal and image frequencies, output at the I mixer's differential output, the 50 ohm source noisy and the 1 kohm IF load noiseless. Only the sources that reach the IF through the transconductors are counted: the source, the RF input and coils, the transconductors with their ballasts and feeds, and the bias. F_rf = 1 + (N_signal + N_image) / (2 S_signal), with the source's contribution S_signal scaled to 290 K. Each path's own noise folds in from both bands and the two paths add in power, while the signal adds in amplitude and the source's image-band noise is rejected with the image.
+   * IF part: .noise at 100 MHz at the IF output in both states, summing every other device. The states are weighted by the share of time c that the LO waveform at the bases spends within 2 kT/q of its centre: N_if = (1 - c) N_switched + c N_crossing.
+   * F_ssb = F_rf + N_if / (4 k T0 Rs A^2).
+
+   Left out: the quad between the two states, folding from 3 f_LO and above (up to 0.9 dB on the transconductors' share for a hard switch), any mismatch between the two paths, and the IF-band transconductor noise that an off-centre LO would pass straight to the output. tests/irm_noise_test.tcl checks the post on a circuit whose figure is known by hand: a matched 3 dB pad at 290 K as the RF part (F_rf = 2) and a resistor behind a known gain as the IF part, at 290 K and at 85 C, within 0.05 dB. At tt the estimate is 16.50 dB (nf_rf_db 7.51, IF share 0.874, c = 0.33), and for the channel 4.81 dB against the LNA's 2.13 dB, 2.68 dB above it.
+
+CPU
+   The table is from ``signoff run signoff/irm.toml`` (build/signoff/irm), with each run's seconds at slow_cold read from its run folder (deck written to post written), eight runs at a time on 8 cores. The whole run took 864 s of wall time and 6540 s of CPU, within the 15 minutes that the down-converter has in CI.
+
+   ===================================  ===============================================  ==========  ========  =================  =========
+   Bench                                Runs a corner                                     Corners     Samples   Seconds a run      CPU
+   ===================================  ===============================================  ==========  ========  =================  =========
+   tran (pair)                          1                                                 8                     103                824 s
+   tran_edge                            band edges 2, LO ends 2, large 1, quiet 1         8, LO ends 3          54, 54, 71, 21     1924 s
+   tran_edge, mismatch (pair)           1 a sample                                        tt, slow_cold  20     60                 2400 s
+   quadrature, sparam, core_dc          1 each                                            8                     under 1 each       about 20 s
+   noise, rx_noise                      1 each                                            tt                    33, 67             100 s
+   rx (pair and large tone)             1                                                 8                     142                1136 s
+   faults                               none yet                                                                                   0
+   ===================================  ===============================================  ==========  ========  =================  =========

@@ -302,3 +302,43 @@ The coils are the integrator's to build, so the coil model, the bias and the row
      - serious
      - The gainy_ rows hold Q 30, above the plan's 25, with the gain-raising signs on mu, the input P1dB (model and direct), every overdrive row at the rating and the stage currents. The model bench reads the coil parameters from the environment.
      - The gainy_ rows at every corner.
+
+Review of the image-reject down-converter plan
+----------------------------------------------
+
+The down-converter's plan was reviewed before its first cut, with the same rules: concrete cases worked by hand from the model card and the plan's own figures, nothing simulated. The fixes are in the plan as it stands, and the first cut was built to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - H1
+     - The Gilbert stack did not fit under 1.8 V at slow_cold. With VBE about 0.9 V, a tail transistor (0.4 V), the degeneration, the transconductor's 0.4 V and the quad's VBE put the quads' bases at 1.75 V or more, while an LO follower could place them at most at 0.8 V.
+     - blocker
+     - No tail transistor under the transconductors, which are degenerated to GND and base-biased from their mirror. No LO followers: the LO buffers' collectors drive the quads' bases directly, 0.18 V under VCC.
+     - core_dc prints the stack of the I mixer term by term, and its rows hold every HBT's VCE at DC to at least 0.4 V, the stack to 1.8 V at slow_cold and the quads' base-collector junctions to 0.3 V forward, at every corner (design notes, First cut of the down-converter).
+   * - H2
+     - An IRM input P1dB of -10 dBm took the channel to -28.8 dBm at fast_cold, under the channel's -25 dBm row. The -10 dBm came from a 10 dB LNA, not the built 15 to 17.6 dB.
+     - serious
+     - The IRM's row is derived from the channel: at least -3.7 dBm at every corner, with the inductive degeneration that the plan names as the way to reach it without a resistor's noise.
+     - The ip1db and direct_ip1db rows (model bench, not built yet, pending) and rx_ip1db, the channel's compression at -25 dBm in rx at every corner (unmet in the first cut, pending).
+   * - H3
+     - The IRR budget summed to 27.5 dB, not 30 dB, because amplitude and phase errors add in power.
+     - serious
+     - eps^2 + phi^2 at most 0.002 (33 dB) on nominal devices, split as LO 1.0 degree and 0.1 dB, IF 0.7 degree and 0.1 dB, I and Q gain 0.05 dB.
+     - The quadrature bench's rows lo_phase, lo_amplitude and if_residue at every corner, and the IRR rows of tran and tran_edge.
+   * - H4
+     - A two-stage IF polyphase could not cover 70 to 130 MHz while RC moves from 0.80 to 1.22 of nominal: 29.7 dB from the filter alone.
+     - serious
+     - Three stages. The built filter centres its zeros on the band stretched by the RC spread (60.2, 94.2 and 147.6 MHz), because the plan's 0.64, 1 and 1.57 of 100 MHz leave -41.0 dB at the worst corner, against the -41.5 dB share.
+     - if_residue at every corner (-47.6 dB), and irr_if_low and irr_if_high at 70 and 130 MHz.
+   * - H5
+     - The transient rows overran the CI budget, and a 40 ns window biased IRR at 70 and 130 MHz.
+     - serious
+     - The three IFs share one pair of 100 ns runs (7, 10 and 13 periods), 40 ns only at 100 MHz alone, LO-drive rows at three corners, and the quadrature bench for the faults. The measurement fails a window that holds no whole number of periods of every IF.
+     - The CPU table in the design notes, from signoff sim at slow_cold, and the clean-clone CI time there.

@@ -1,4 +1,49 @@
-# 24 GHz low-noise amplifier on IHP SG13G2
+# 24 GHz receive channel on IHP SG13G2
+
+This is the receive channel of a contactless vital-sign radar on the open IHP SG13G2 kit, as two hard macros. The low-noise amplifier (`lna`) takes 23.5 to 24.75 GHz from the antenna port with about 15 dB of gain and 2.1 dB of noise figure, and it is built, drawn and signed against its specification. Behind it the image-reject down-converter (`irm`) converts the band to a low IF of 70 to 130 MHz with the LO below the signal, and cancels the image, two IFs below the wanted signal and inside the LNA's band, on die. The down-converter is a first cut on the schematic: it works at typical, and the rows it still misses are listed in `signoff/pending`.
+
+```
+LNA                                                 Down-converter
+RFIN -- L-match -- stage 1 -- stage 2 -- RFOUT ---> RFIN -[C]- ~Lb~ RFX --+-- I mixer (T1 ~Le, quad) -- IFI --+
+          (cascodes with emitter coils,                                    |                                  +-- IF polyphase -- followers -- IFP, IFN
+           a mirror per stage from IB1, IB2)                               +-- Q mixer (T1 ~Le, quad) -- IFQ --+     (3 stages)
+                                                    LOIN -[C]- LO pair -[C]- RC-CR polyphase -- LO buffers I, Q -- quads' bases
+                                                    IBM -- reference and beta helper -- every tail and both transconductors
+```
+
+## Down-converter
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | input | 50 ohm RF input, DC-blocked on die, from the LNA's RFOUT |
+| LOIN | input | 50 ohm single-ended LO input, DC-blocked on die, 0 dBm nominal, -6 to +6 dBm |
+| IFP, IFN | output | differential IF into 1 kohm differential, 0.95 V at typical |
+| VCC, GND | supply | 2.0 V typical, 1.8 to 2.2 V, shared with the LNA |
+| IBM | input | bias reference, 100 uA into the pin, which sits within 0.04 V of VCC at 1.8 V and -40 C |
+
+The figures come from `signoff run signoff/irm.toml` on the schematic (the core is not drawn yet), with its eight corners: the LNA's four locked ones and the four crossings of fast or slow HBTs with slow or fast resistors and capacitors, hot and cold. The conversion gain is the differential IF across 1 kohm over half the RF source's EMF. The noise figures are estimates from .noise with the LO held at DC. The datasheet's down-converter section has the full table and the budgets as built.
+
+| Figure (bench) | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| Conversion gain, 24.125 GHz, IF 100 MHz (tran) | at least 6 dB | 8.91 dB | 1.32 dB (slow_hbt_fast_rc_hot), unmet |
+| Conversion gain at 23.5 and 24.75 GHz (tran_edge) | at least 6 dB | 9.44, 8.57 dB | 0.84 dB (slow_hbt_fast_rc_hot), unmet |
+| IRR at IF 100 MHz (tran) | at least 30 dB | 34.21 dB | 32.17 dB (slow_cold) |
+| IRR at IF 70 and 130 MHz (tran) | at least 30 dB | 34.64, 36.07 dB | 30.53 dB (slow_cold, 70 MHz) |
+| IRR with the LO at -6 and +6 dBm (tran_edge) | at least 30 dB | 37.42, 24.47 dB | 19.18 dB (slow_cold, +6 dBm), unmet |
+| IRR over 20 mismatch samples (tran_edge) | at least 25 dB | 15.01 dB | 12.28 dB (slow_cold), unmet |
+| LO quadrature at the quads' bases (quadrature) | 1.0 degree, 0.1 dB | 0.59 degree | 0.60 degree, 0.0015 dB |
+| IF polyphase image residue (quadrature) | at most -41.5 dB | -47.6 dB | -47.6 dB (fast_cold) |
+| RF and LO S11 (sparam) | at most -10 dB | -24.2, -20.5 dB | -13.8 dB (fast_cold), -18.9 dB (slow_hbt_fast_rc_hot) |
+| LO at RFIN, LO +6 dBm (tran_edge) | at most -40 dBm | | -38.5 dBm (slow_cold), unmet |
+| SSB noise figure estimate (noise) | at most 11.5 dB | 16.50 dB, unmet | |
+| Power (tran) | at most 30 mW | 29.16 mW | |
+| Smallest VCE at DC, stack at 1.8 V (core_dc) | at least 0.4 V, at most 1.8 V | 0.70 V | 0.49 V, 1.797 V (slow_cold) |
+| Channel conversion gain, IRR (rx) | at least 16 dB, 30 dB | 23.97, 40.11 dB | 13.54 dB (slow_hbt_fast_rc_hot), unmet; 35.16 dB (fast_cold) |
+| Channel compression at -25 dBm (rx) | at most 1 dB | 5.02 dB, unmet | 5.87 dB (slow_cold) |
+| Channel noise figure over the LNA's (rx_noise) | at most 1.0 dB | 2.68 dB, unmet | |
+| Channel power (rx) | at most 40 mW | 38.36 mW | |
+
+## Low-noise amplifier
 
 This is a hard macro for the receive channel of a contactless vital-sign radar: a two-stage, single-ended cascode LNA for 23.5 to 24.75 GHz on the open IHP SG13G2 kit. Both stages use inductive emitter degeneration, and each stage is biased by its own npn13G2 mirror from its own reference pin. The core holds the HBTs, the mirrors, every MIM capacitor and the rppd resistors, and is drawn by a KLayout script from the kit's PCells. The five coils are lumped models with a Q of 15 at 24.125 GHz and sit outside the core.
 
@@ -22,7 +67,7 @@ RFIN -[Cin]- BX ~Lb~ B1 --- Q1 --- Q2 --- C1 ~Lc1~ S1 -[Rs1]- VCC
   X1 (Q1 to Q2) and X3 (Q3 to Q4) each clamped by two diode-connected HBTs to GND
 ```
 
-## Ports
+### Ports
 
 | Port | Direction | Description |
 |---|---|---|
@@ -46,13 +91,13 @@ In standby the pins must be pulled down, never left open, because a source that 
 
 The core cell `lna_core` has a further pin for each coil terminal (BX, B1, E1, C1, S1, E3, C2, S2).
 
-## Results
+### Results
 
 The full datasheet, with the curves, the model and what changed from the published SiGe receivers, is [doc/datasheet.rst](doc/datasheet.rst).
 
 The figures come from the extracted core (capacitance extraction of the drawn `lna_core`, inside `lna` with its coils and coil leads), as `signoff run signoff/lna.toml` printed them in `.ci/run` on a clean clone. Input P1dB and the model's S21 come from the real-number model fitted at each corner, and the direct P1dB from the transistor drive levels of the same run. There are ten corners: the locked tt, slow_hot, slow_cold and fast_cold, and six crossings of fast or slow HBTs with fast or slow resistors and capacitors at 1.8 or 2.2 V and -40 or 85 C (signoff/lna.toml). Every coil is at the model's defaults (Q of 15, a quarter of its loss as DC resistance, no own capacitance) except in the coil allowance rows.
 
-### Specification, nominal mode
+#### Specification, nominal mode
 
 | Figure | Limit | Typical | Worst corner |
 |---|---|---|---|
@@ -79,7 +124,7 @@ The figures come from the extracted core (capacitance extraction of the drawn `l
 | S21 shift with VCC ideal (`make supply-check`) | at most 0.1 dB | 0.007 dB | |
 | Mirror ratios, stage against ten times its pin current (core_dc) | 0.9 to 1.1 | 0.984, 0.967 | 0.960, 0.948 (slow_hbt_fast_rc_hot) |
 
-### Operating modes
+#### Operating modes
 
 The low-gain mode takes 125 uA into IB1 and 215 uA into IB2, and the sensitivity mode 600 and 170 uA. Each has rows of its own, and the low-gain mode's S21 and noise figure are printed against the specification's limits without gating anything. Standby pulls both pins to GND through 10 kohm with the sources off. The nominal mode's figures are in the table above.
 
@@ -131,7 +176,7 @@ The mode-change bench (`benches/modes.spice`) steps the pins through standby, no
 | Q2 and Q4 peak VCE | at most 2.2 V | 1.143, 1.192 V | 1.241, 1.287 V (slow_hbt_fast_rc_cold) |
 | Largest VBE and reverse VCB, any HBT | at most 1.6 V, 5.1 V | 0.827, 1.152 V | 0.895 V (slow_cold), 1.245 V (fast_hbt_slow_rc_hot) |
 
-### Input rating
+#### Input rating
 
 RFIN is rated for bursts of -18 dBm in the nominal mode and -20 dBm in the sensitivity mode. The overdrive bench adds a 20 ns burst at the rating to a -40 dBm probe tone and reads the probe gain and the stage currents again 10 ns after the burst. Each row also runs with the gainy coils (see the coil allowances), which put more gain ahead of Q3 and raise every swing. The low-gain mode has no overdrive rows.
 
@@ -159,7 +204,7 @@ RFIN is rated for bursts of -18 dBm in the nominal mode and -20 dBm in the sensi
 
 The input rating aimed at -10 dBm. Q3, whose VCE carries the whole interstage swing, reaches 1.537 V at -17 dBm and 1.607 V at -16 dBm at fast_hbt_slow_rc_cold (`signoff sim` of the overdrive bench on the extracted core), and three recorded attempts to raise that point lost margin on locked rows, so the rating is -18 dBm (doc/design_notes.rst, Overdrive at -10 dBm). In the sensitivity mode Q3 passes 1.6 V at -19 dBm with the gainy coils, so that mode is rated 2 dB lower (doc/design_notes.rst, Sensitivity mode).
 
-### Coil allowances
+#### Coil allowances
 
 The coils are drawn by the integrator, so these rows hold the design at the edges of what the datasheet allows. The DC rows run every coil with no DC resistance and with half of its loss at Q = 15. The lossy rows take a Q of 14, 10 fF at every terminal with the grounded coils re-centred, and each inductance 2% off in the sign that lowers S21. Le1 and Le2 are 2% long in both lossy sets. Lc1 and Lc2 are short with Lb long in one set and the other way round in the other, because short collector coils lose the band's low edge and long ones its high edge. The gainy rows take the highest Q (30), no own capacitance and each inductance 2% off in the sign that raises the gain.
 
@@ -195,11 +240,11 @@ The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout, Icar
 
 | Command | What it does |
 |---|---|
-| `make netlists` | netlists the six xschem leaves |
+| `make netlists` | netlists the LNA's six and the down-converter's eight xschem leaves |
 | `make layout` | draws the core into build/gds/lna_core.gds and its LEF abstract into build/lef/lna_core.lef |
 | `make extracted` | extracts the core with `signoff extract` for runs by hand |
 | `make sim` | runs the four benches at typical on the extracted core in plain ngspice, then prints their figures |
-| `make check` | the tests of the measurements, the fit, the model and the Touchstone writer, then `signoff run` on each configuration in `signoff/`, the Touchstone read-back, then `signoff/pending` (the test command) |
+| `make check` | the tests of the measurements, the fit, the model, the Touchstone writer, the down-converter's measurements and its noise estimate, then `signoff run` on each configuration in `signoff/`, the Touchstone read-back, then `signoff/pending` (the test command) |
 | `make supply-check` | sparam with VCC held ideal beside the real network, failing over 0.1 dB |
 | `make picture` | the layout picture doc/lna_core_layout.png |
 | `make p1db-sweep` | the model's input P1dB against a 1 dB drive sweep of the transistors at tt and fast_cold, failing over 0.5 dB |
@@ -207,6 +252,7 @@ The project needs the `signoff` sign-off tool, ngspice 45, xschem, KLayout, Icar
 | `make overdrive-sweep` | the overdrive bench from -20 to 0 dBm at tt, fast_cold and slow_cold, with the level at which each limit is first passed, in build/records/overdrive |
 | `make bias-sweep` | both references scaled together from 0.5 to 1.5 times nominal, the low-gain pair, and IB1 alone from 250 to 600 uA with IB2 at 150 uA (ib1_*.txt and ib1_summary.txt), at tt, slow_hbt_fast_rc_hot and fast_cold, in build/records/bias_sweep |
 | `make coil-sweep` | each coil's inductance, Q, own capacitance and DC resistance moved alone at five corners, with the first value at which each row is lost, in build/records/coil_sweep (drawn by `make plots`) |
+| `make mismatch-sweep` | 200 fixed-seed samples of the LNA's sparam and noise at slow_hbt_fast_rc_hot, with every device and then each group of devices varying alone, in build/records/mismatch_sweep |
 | `make venv` | a Python environment in build/venv with scikit-rf, for the read-back |
 | `make touchstone` | the Touchstone files with noise parameters of the nominal, low-gain and sensitivity modes at every corner, in build/touchstone |
 | `make readback` | scikit-rf reads the tt, slow_hbt_fast_rc_hot and fast_cold files of each mode back, against the sparam and noise benches |
@@ -221,13 +267,15 @@ Each bench is a plain ngspice deck in `benches/` that also runs by hand at typic
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the six leaf schematics and the netlisting rc |
+| `xschem/` | the LNA's six and the down-converter's eight leaf schematics (`irm_*`) and the netlisting rc |
+| `spice/irm_core.spice`, `spice/irm.spice` | the down-converter's core (leaves, wire loads, decoupling) and the macro with its two coils |
 | `spice/lna_core.spice` | the core: leaves, cascode bias and bulk decoupling |
 | `spice/lna.spice` | the macro: core, coil model, coils and their leads |
 | `layout/` | `lna_core.py`, which draws the core and writes its LEF abstract, and `picture.py` |
 | `benches/` | sparam, noise, tran, core_dc, overdrive and touchstone decks, `modes.spice` (the mode changes through standby, nominal, low gain and sensitivity), the model bench, the netlist, board, supply and device-voltage includes, the supply check, `measure.tcl`, the rawfile reader `rawfile.tcl` and the Touchstone writer `touchstone.tcl` |
 | `model/` | the real-number SystemVerilog model, its self-checking testbench, the harness that the model bench runs, and `fit.tcl` (the compression fit and the P1dB search) |
-| `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`), the views (`views.tcl` and the Touchstone bench's configuration `touchstone.toml`), `signoff_runs.tcl` for the scripts' signoff sim runs, `device_names.tcl`, which gives the extracted devices their schematic names in build/extracted/lna_core.names (made by `make extracted`) for the noise shares, and `helpers.tcl`, the number and file helpers of the Tcl scripts |
-| `signoff/` | `lna.toml` (the whole amplifier on the extracted core), `lna_core.toml` (the drawn core), the locked `lna.limits.toml` and `pending` |
+| `tools/` | the typical-corner run of `make sim`, the records and plots outside CI (`records.tcl`, `plots/`, and the 1 dB sweep's configuration `p1db_sweep.toml`), the views (`views.tcl` and the Touchstone bench's configuration `touchstone.toml`), `signoff_runs.tcl` for the scripts' signoff sim runs, `device_names.tcl`, which gives the extracted devices their schematic names in build/extracted/lna_core.names (made by `make extracted`) for the noise shares, `mismatch_sweep.tcl` with its configuration `mismatch_sweep.toml`, and `helpers.tcl`, the number and file helpers of the Tcl scripts |
+| `signoff/` | `lna.toml` (the whole amplifier on the extracted core), `lna_core.toml` (the drawn core), `irm.toml` (the down-converter and the channel on the schematic), the locked `lna.limits.toml` and `pending` |
 | `tests/` | tests of `measure.tcl` on resistor pads and hand-written rawfiles, of `fit.tcl` on synthetic drive levels and sweeps, of the model (its testbench on every parameter case, garbled files that must stop it) and of the Touchstone writer on pads and a lossy network, their shared `harness.tcl`, the scikit-rf read-back `touchstone_readback.py`, and the planted faults |
+| `benches/irm_*`, `benches/rx*.spice` | the down-converter's decks (sparam, tran, tran_edge, quadrature, core_dc, noise) and the channel's (rx, rx_noise), `irm_measure.tcl` for their figures, `irm_noise.tcl` for the noise estimate, and `signals.tcl`, the tone phasor and transient reader that both measurement scripts share |
 | `doc/` | the datasheet with its plots, design notes, the design review and the layout picture |
