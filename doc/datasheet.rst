@@ -51,10 +51,10 @@ Ports
      - the only ground, also the substrate
    * - IB1
      - input
-     - stage-1 reference current, 250 uA into the pin in the nominal mode
+     - stage-1 reference, 250 uA from a source with 200 kohm to VCC in the nominal mode (256 uA into the pin at typical)
    * - IB2
      - input
-     - stage-2 reference current, 150 uA into the pin in the nominal mode
+     - stage-2 reference, 150 uA from a source with 200 kohm to VCC in the nominal mode (156 uA into the pin at typical)
 
 The core cell ``lna_core`` has the pins above and one TopMetal2 pin for each coil terminal, BX at the west edge and the others at the south edge (Coils and Integration, below).
 
@@ -98,19 +98,19 @@ Operating conditions
      - -40 C
      - 27 C
      - 85 C
-   * - IB1 (into the pin), nominal mode
+   * - IB1 from a 200 kohm source on VCC, nominal mode
      -
      - 250 uA
      -
-   * - IB2 (into the pin), nominal mode
+   * - IB2 from a 200 kohm source on VCC, nominal mode
      -
      - 150 uA
      -
-   * - IB1 and IB2, low-gain mode
+   * - IB1 and IB2 from 200 kohm sources on VCC, low-gain mode
      -
      - 125 uA, 215 uA
      -
-   * - IB1 and IB2, sensitivity mode
+   * - IB1 and IB2 from 200 kohm sources on VCC, sensitivity mode
      -
      - 600 uA, 170 uA
      -
@@ -127,7 +127,7 @@ Operating conditions
      -
      - -20 dBm
 
-The benches feed each reference as a Norton source (the current in parallel with 200 kohm from the board supply), and the stage currents follow the references one to ten. In standby they disconnect the Norton source and pull the pin to GND through 10 kohm instead. The supply reaches VCC through 1 nH and 0.2 ohm of bond wire with 100 pF on the board.
+The benches feed each reference as a Norton source (the current in parallel with 200 kohm from the board supply), and the stage currents follow the pin currents one to ten. Every figure of this datasheet is made with that feed. With exactly these currents into the pins, the lowest in-band S21 with the lossy coils (Lc1 and Lc2 short) fails at slow_hbt_fast_rc_hot and the sensitivity mode's gainiest-coil input P1dB on the transistors fails at fast HBTs with slow resistors and capacitors at -40 C. In standby they disconnect the Norton source and pull the pin to GND through 10 kohm instead. The supply reaches VCC through 1 nH and 0.2 ohm of bond wire with 100 pF on the board.
 
 Instantiating the macro
 -----------------------
@@ -255,7 +255,7 @@ S22 has no limit. It is the price of the light output damping that buys the inpu
 Operating modes
 ---------------
 
-The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone.
+The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone. The currents in the table are those of sources with 200 kohm to VCC, as under Operating conditions.
 
 .. list-table::
    :header-rows: 1
@@ -604,7 +604,7 @@ Noise figure, S21, the model's input P1dB and the supply power against IB1 from 
 Maximum input power
 -------------------
 
-RFIN takes bursts of up to -18 dBm at 24.125 GHz in the nominal mode, and up to -20 dBm in the sensitivity mode, at every corner without stress past the npn13G2 model card's limits, and the amplifier is back to within 0.1 dB of its small-signal gain 10 ns after the burst ends. The overdrive bench runs a -40 dBm probe tone from the operating point, adds a 20 ns burst at the rated power from 5 to 25 ns, and reads the probe gain and the stage currents again from 35 to 36 ns. Each set of rows also runs with the gainiest coils that the Coils section allows (Q of 30, each inductance 2% off in the sign that raises the gain), which put more gain ahead of Q3 and raise every swing. Figures are from the same sign-off run on the extracted core. The low-gain mode has no overdrive rows and no rating of its own.
+RFIN takes bursts of up to -18 dBm at 24.125 GHz in the nominal mode, and up to -20 dBm in the sensitivity mode, and the amplifier is back to within 0.1 dB of its small-signal gain 10 ns after the burst ends. At every corner every HBT stays inside the model card's vbe_max and vbc_max, and every HBT except Q2 and Q4 under its vce_max of 1.6 V. Q2 and Q4, whose bases are held at RF ground by Cb2 and Cb4, reach at most 2.2 V of VCE. That is above the card's vce_max, and it is the safe operating area behind a low-impedance base in *How it works* (SiGe chips, from specification to verified layout), table of sign-off checks. The overdrive bench runs a -40 dBm probe tone from the operating point, adds a 20 ns burst at the rated power from 5 to 25 ns, and reads the probe gain and the stage currents again from 35 to 36 ns. Each set of rows also runs with the gainiest coils that the Coils section allows (Q of 30, each inductance 2% off in the sign that raises the gain), which put more gain ahead of Q3 and raise every swing. Figures are from the same sign-off run on the extracted core. The low-gain mode has no overdrive rows and no rating of its own.
 
 .. list-table::
    :header-rows: 1
@@ -978,7 +978,7 @@ Supply and references
 
 VCC is fed from a pad. The benches model the feed as 1 nH and 0.2 ohm of bond wire with 100 pF on the board, and the core carries its own 64 pF of damped bulk decoupling. With that feed, holding VCC ideal moves S21 by 0.007 dB at most (``make supply-check`` at typical on the extracted core), so the macro needs no further decoupling at its pin. The collector coils draw their current through S1 and S2 from on-die resistors on VCC, and the core's GND pin carries the whole supply current (4.48 mA at typical in the nominal mode, core_dc in the sign-off run).
 
-Each reference is a current into its pin, from a source tied to VCC such as a PMOS mirror output. The pin sits at one VBE above its emitter resistor, at most 0.98 V over the three modes at tt and slow_cold (Reference pins, under Operating modes), so a source from a 1.8 V supply keeps about 0.8 V of compliance. The benches feed each pin through a Norton source of 200 kohm to the supply, and the stage currents follow the pin currents one to ten (Electrical characteristics). In standby the driver of each pin pulls it to GND through at most 10 kohm instead (Standby, under Operating modes).
+Each reference is a current into its pin, from a source tied to VCC such as a PMOS mirror output. Every figure assumes 200 kohm of output resistance in that source, so a stiffer source must supply the pin currents that this feed gives instead, which Ports and Operating modes list at typical. The pin sits at one VBE above its emitter resistor, at most 0.98 V over the three modes at tt and slow_cold (Reference pins, under Operating modes), so a source from a 1.8 V supply keeps about 0.8 V of compliance. The stage currents follow the pin currents one to ten (Electrical characteristics). In standby the driver of each pin pulls it to GND through at most 10 kohm instead (Standby, under Operating modes).
 
 Touchstone files
 ~~~~~~~~~~~~~~~~
@@ -1135,7 +1135,7 @@ A low-side LO at 24.025 GHz puts a 24.125 GHz signal at 100 MHz and its image at
      - the only ground
    * - IBM
      - input
-     - bias reference, 100 uA into the pin; the pin sits at 1.59 V at typical and 1.76 V at 1.8 V and -40 C, so its source needs that compliance
+     - bias reference, 100 uA from a source with 200 kohm to VCC (102 uA into the pin at typical); the pin sits at 1.59 V at typical and 1.76 V at 1.8 V and -40 C, so its source needs that compliance
 
 The core ``irm_core`` has three more pins, BX, RFX and ERF, for the two coils: Lb (0.55 nH) from BX to RFX and Le (0.1 nH) from ERF to GND.
 
@@ -1158,7 +1158,7 @@ The figures come from ``signoff run signoff/irm.toml`` on the schematic with est
      - 38.36 mW
    * - LO quadrature at the quads' bases, 23.4 to 24.65 GHz
      - 1.0 degree, 0.1 dB
-     - 0.60 degree, 0.0015 dB at worst
+     - 0.60 degree, 0.0015 dB at worst for a small LO (ac at the DC point); failing at the nominal 0 dBm LO drive
    * - IF polyphase image residue, 70 to 130 MHz
      - -41.5 dB (0.7 degree, 0.1 dB)
      - -47.6 dB at worst
