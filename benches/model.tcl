@@ -196,14 +196,14 @@ proc main {mode} {
     cd $folder
     file copy -force $kit .spiceinit
 
-    # References of the operating mode and the coil properties, the macro's
-    # own defaults where none is set
+    # References of the operating mode, their source resistance and the coil
+    # properties, the macro's own defaults where none is set
     set references ""
-    foreach name [concat {ib1_ua ib2_ua} [macro_parameters]] {
+    foreach name [concat {ib1_ua ib2_ua norton} [macro_parameters]] {
         set variable SIGNOFF_[string toupper $name]
         if {[info exists ::env($variable)] && $::env($variable) ne ""} {
             if {![is_number $::env($variable)] || $::env($variable) < 0
-                    || ($name in {ib1_ua ib2_ua} && $::env($variable) == 0)} {
+                    || ($name in {ib1_ua ib2_ua norton} && $::env($variable) == 0)} {
                 fail "$variable is not a number the macro takes: $::env($variable)"
             }
             append references " $name=$::env($variable)"

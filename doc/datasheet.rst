@@ -51,10 +51,10 @@ Ports
      - the only ground, also the substrate
    * - IB1
      - input
-     - stage-1 reference, 250 uA from a source with 200 kohm to VCC in the nominal mode (256 uA into the pin at typical)
+     - stage-1 reference, 250 uA from a source with 200 kohm to VCC in the nominal mode (256 uA into the pin at typical in core_dc, extracted core)
    * - IB2
      - input
-     - stage-2 reference, 150 uA from a source with 200 kohm to VCC in the nominal mode (156 uA into the pin at typical)
+     - stage-2 reference, 150 uA from a source with 200 kohm to VCC in the nominal mode (156 uA into the pin at typical in core_dc, extracted core)
 
 The core cell ``lna_core`` has the pins above and one TopMetal2 pin for each coil terminal, BX at the west edge and the others at the south edge (Coils and Integration, below).
 
@@ -127,7 +127,7 @@ Operating conditions
      -
      - -20 dBm
 
-The benches feed each reference as a Norton source (the current in parallel with 200 kohm from the board supply), and the stage currents follow the pin currents one to ten. Every figure of this datasheet is made with that feed. With exactly these currents into the pins, the lowest in-band S21 with the lossy coils (Lc1 and Lc2 short) fails at slow_hbt_fast_rc_hot and the sensitivity mode's gainiest-coil input P1dB on the transistors fails at fast HBTs with slow resistors and capacitors at -40 C. In standby they disconnect the Norton source and pull the pin to GND through 10 kohm instead. The supply reaches VCC through 1 nH and 0.2 ohm of bond wire with 100 pF on the board.
+The benches feed each reference as a Norton source (the current in parallel with 200 kohm from the board supply), and the stage currents follow the pin currents one to ten. Every figure of this datasheet is made with that feed. With exactly these currents into the pins, the lowest in-band S21 with the lossy coils (Lc1 and Lc2 short) fails at slow_hbt_fast_rc_hot and the sensitivity mode's gainiest-coil input P1dB on the transistors fails at fast HBTs with slow resistors and capacitors at -40 C (``signoff sim signoff/lna.toml sparam`` and ``model`` at those corners with ``--at norton=1e15``, extracted core). In standby they disconnect the Norton source and pull the pin to GND through 10 kohm instead. The supply reaches VCC through 1 nH and 0.2 ohm of bond wire with 100 pF on the board.
 
 Instantiating the macro
 -----------------------
@@ -255,7 +255,7 @@ S22 has no limit. It is the price of the light output damping that buys the inpu
 Operating modes
 ---------------
 
-The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone. The currents in the table are those of sources with 200 kohm to VCC, as under Operating conditions.
+The stages run at ten times their reference currents, so the mode is set from outside by the two reference pins alone.
 
 .. list-table::
    :header-rows: 1
@@ -1135,7 +1135,7 @@ A low-side LO at 24.025 GHz puts a 24.125 GHz signal at 100 MHz and its image at
      - the only ground
    * - IBM
      - input
-     - bias reference, 100 uA from a source with 200 kohm to VCC (102 uA into the pin at typical); the pin sits at 1.59 V at typical and 1.76 V at 1.8 V and -40 C, so its source needs that compliance
+     - bias reference, 100 uA from a source with 200 kohm to VCC (102 uA into the pin at typical, from core_dc's pin voltage on the schematic); the pin sits at 1.59 V at typical and 1.76 V at 1.8 V and -40 C, so its source needs that compliance
 
 The core ``irm_core`` has three more pins, BX, RFX and ERF, for the two coils: Lb (0.55 nH) from BX to RFX and Le (0.1 nH) from ERF to GND.
 
@@ -1158,7 +1158,7 @@ The figures come from ``signoff run signoff/irm.toml`` on the schematic with est
      - 38.36 mW
    * - LO quadrature at the quads' bases, 23.4 to 24.65 GHz
      - 1.0 degree, 0.1 dB
-     - 0.60 degree, 0.0015 dB at worst for a small LO (ac at the DC point); failing at the nominal 0 dBm LO drive
+     - 0.60 degree, 0.0015 dB at worst for a small LO (ac at the DC point); failing at the nominal 0 dBm LO drive (design notes, LO quadrature under drive)
    * - IF polyphase image residue, 70 to 130 MHz
      - -41.5 dB (0.7 degree, 0.1 dB)
      - -47.6 dB at worst

@@ -271,7 +271,7 @@ IB1, IB2 (uA)    NF, tt      NF, worst   Lowest S21   Input P1dB      Q1, Q3 VCE
 600, 175         1.69 dB     2.61 dB     14.66 dB     -22.92 dBm      0.527, 0.529 V    16.99 mW     -24.43 dBm
 ===============  ==========  ==========  ===========  ==============  ================  ===========  ==============
 
-The worst noise figure is at slow_hbt_fast_rc_hot, the lowest S21 there too, the input P1dB at fast_hbt_slow_rc_cold, and the least VCE at slow_hot or slow_cold. Only IB1 at 600 uA reaches the aim of 1.7 dB at typical. With IB2 at 150 uA every row of the specification holds, but the gainiest coils take the input P1dB to -25.53 dBm, and each 10 uA of IB2 moves it by about 0.5 dB, because Q3 then has more current to swing. 170 uA is the smallest step that holds -25 dBm with those coils as well (165 uA misses the direct interpolation by 0.007 dB), at a cost of 16 mV of Q3's VCE and 0.4 mW. The pair is therefore 600 and 170 uA, and the sensitivity_gainy_ rows hold it at the coil allowances.
+The worst noise figure is at slow_hbt_fast_rc_hot, the lowest S21 there too, the input P1dB at fast_hbt_slow_rc_cold, and the least VCE at slow_hot or slow_cold. Only IB1 at 600 uA reaches the aim of 1.7 dB at typical. With IB2 at 150 uA every row of the specification holds, but the gainiest coils take the input P1dB to -25.53 dBm, and each 10 uA of IB2 moves it by about 0.5 dB, because Q3 then has more current to swing. 170 uA is the smallest step that holds -25 dBm with those coils as well (165 uA misses the direct interpolation by 0.007 dB), at a cost of 16 mV of Q3's VCE and 0.4 mW. The pair is therefore 600 and 170 uA, and the ``sensitivity_gainy_`` rows hold it at the coil allowances.
 
 A -18 dBm burst takes Q3 to 1.606, 1.603 and 1.602 V with IB2 at 150, 165 and 175 uA (fast_hbt_slow_rc_cold, overdrive bench), so more IB2 does not move the rating. At 600 and 170 uA Q3 reaches 1.535 V at -19 dBm with the datasheet's coils but 1.612 V with the gainiest ones, and at -20 dBm 1.475 and 1.544 V. The mode is therefore rated for -20 dBm, and its overdrive rows run there with both sets of coils. The sweep took 26 minutes for the eight IB1 points on shared cores. In the sign-off run at 600 and 170 uA the noise figure is 1.69 dB at typical and at most 2.61 dB, the lowest in-band S21 at least 14.62 dB, the input P1dB at least -23.14 dBm on the model (-24.65 dBm with the gainiest coils), Q1's and Q3's VCE at least 0.528 and 0.533 V (slow_hot), the mirror ratios within 0.947 to 1.000, and Q3 at most 1.544 V in a -20 dBm burst with the gainiest coils.
 
@@ -291,7 +291,7 @@ Q1 and Q3 at vce_max in standby
    an Nx = 1 follower from VCC with a diode below it      1.459 V               2.123 dB         3.390 dB
    ====================================================  ====================  ===============  ====================
 
-   The diode pair holds each midpoint at about two thirds of VCB. In use the midpoint sits at 0.8 to 1.0 V across its two junctions, where it carries nanoamps. Its cost is the capacitance it adds at X1 and X3, which raises Q2's and Q4's share of the noise, not its own noise. The follower clamps no lower and costs as much. We drew the diode pair (Qc1a and Qc1b north of Q1a, Qc3a and Qc3b north of Q3, each lower emitter on Metal3 to the south ground bus). Extraction puts 1.7 fF more on each of X1 and X3, and in ``signoff sim`` of sparam and noise on the extracted core the lowest in-band S21 at worst fell from 11.56 to 11.47 dB, the worst NF rose from 3.35 to 3.41 dB, and the lossy_low_ set's lowest S21 from 10.18 to 10.09 dB. At the DC standby point every HBT now stays at most 1.25 V of VCE, 0.85 V of VBE and 1.25 V of reverse VCB at every corner (core_dc with ``--at standby=1``).
+   The diode pair holds each midpoint at about two thirds of VCB. In use the midpoint sits at 0.8 to 1.0 V across its two junctions, where it carries nanoamps. Its cost is the capacitance it adds at X1 and X3, which raises Q2's and Q4's share of the noise, not its own noise. The follower clamps no lower and costs as much. We drew the diode pair (Qc1a and Qc1b north of Q1a, Qc3a and Qc3b north of Q3, each lower emitter on Metal3 to the south ground bus). Extraction puts 1.7 fF more on each of X1 and X3, and in ``signoff sim`` of sparam and noise on the extracted core the lowest in-band S21 at worst fell from 11.56 to 11.47 dB, the worst NF rose from 3.35 to 3.41 dB, and the ``lossy_low_`` set's lowest S21 from 10.18 to 10.09 dB. At the DC standby point every HBT now stays at most 1.25 V of VCE, 0.85 V of VBE and 1.25 V of reverse VCB at every corner (core_dc with ``--at standby=1``).
 
    A divider fed in proportion to a reference was not tried, because VCB would then follow the mode and take Q1's headroom in the sensitivity mode.
 
@@ -314,22 +314,22 @@ Mismatch sweep at slow_hbt_fast_rc_hot
 
 The mismatch row s21_mismatch_worst holds 20 samples at slow_hbt_fast_rc_hot, where the lowest in-band S21 has the least margin. ``make mismatch-sweep`` (tools/mismatch_sweep.tcl, outside CI) runs 200 fixed-seed samples of sparam and noise there on the extracted core, first with every device varying and then with one group of devices varying at a time. A group is held at nominal by giving every other device ``mm_ok=0`` in a copy of the extracted netlist, which the kit's mismatch models read, and tools/mismatch_sweep.toml simulates that copy in place of the extraction. With every device varying the copy gives the same samples as ``signoff sim`` on the extraction itself, to the last digit (four samples compared). The record is build/records/mismatch_sweep/summary.txt; the run took 731 s with two runs at a time.
 
-================  ======  ==========  ==========  ==========  =========  ==========
-Group varying     HBTs or S21 mean    S21 sigma   Lowest S21  Variance   NF sigma
-                  devices                                     share
-================  ======  ==========  ==========  ==========  =========  ==========
-all               52      11.432 dB   0.378 dB    10.382 dB   1.000      0.073 dB
-stage 1 HBTs      6       11.527 dB   0.145 dB    11.111 dB   0.147      0.055 dB
-stage 2 HBTs      4       11.466 dB   0.318 dB    10.576 dB   0.710      0.018 dB
-Q3 alone          1       11.513 dB   0.268 dB    10.795 dB   0.502      0.017 dB
-Q4 alone          1       11.488 dB   0.220 dB    10.825 dB   0.338      0.005 dB
-X3 clamps         2       11.538 dB   0.001 dB    11.536 dB   0.000      0.002 dB
-mirror 1 HBTs     2       11.547 dB   0.109 dB    11.268 dB   0.084      0.037 dB
-mirror 2 HBT      1       11.542 dB   0.047 dB    11.444 dB   0.015      0.005 dB
-cascode bias      1       11.538 dB   0.000 dB    11.538 dB   0.000      0.000 dB
-resistors         17      11.534 dB   0.088 dB    11.325 dB   0.054      0.014 dB
-capacitors        21      11.538 dB   0.013 dB    11.507 dB   0.001      0.000 dB
-================  ======  ==========  ==========  ==========  =========  ==========
+================  ========  ==========  ==========  ==========  =========  ==========
+Group varying     HBTs or   S21 mean    S21 sigma   Lowest S21  Variance   NF sigma
+                  devices                                       share
+================  ========  ==========  ==========  ==========  =========  ==========
+all               52        11.432 dB   0.378 dB    10.382 dB   1.000      0.073 dB
+stage 1 HBTs      6         11.527 dB   0.145 dB    11.111 dB   0.147      0.055 dB
+stage 2 HBTs      4         11.466 dB   0.318 dB    10.576 dB   0.710      0.018 dB
+Q3 alone          1         11.513 dB   0.268 dB    10.795 dB   0.502      0.017 dB
+Q4 alone          1         11.488 dB   0.220 dB    10.825 dB   0.338      0.005 dB
+X3 clamps         2         11.538 dB   0.001 dB    11.536 dB   0.000      0.002 dB
+mirror 1 HBTs     2         11.547 dB   0.109 dB    11.268 dB   0.084      0.037 dB
+mirror 2 HBT      1         11.542 dB   0.047 dB    11.444 dB   0.015      0.005 dB
+cascode bias      1         11.538 dB   0.000 dB    11.538 dB   0.000      0.000 dB
+resistors         17        11.534 dB   0.088 dB    11.325 dB   0.054      0.014 dB
+capacitors        21        11.538 dB   0.013 dB    11.507 dB   0.001      0.000 dB
+================  ========  ==========  ==========  ==========  =========  ==========
 
 None of the 200 samples falls under 10 dB, and the lowest is 10.382 dB with a sigma of 0.378 dB, against about 10.0 dB and 0.44 dB that a review of the LNA quoted from another draw of 200, which was not rerun here. The shares add to more than one because a group's spread also moves the others' operating points. Stage 2's two HBTs carry 71% of the variance, Q3 half and Q4 a third. Each is one Nx = 10 instance, and the kit draws one area factor per instance (sigma 10%, whatever its Nx), so a single large device gets the full draw. Stage 1's pair (two instances each) carries 15%, and the passives little. Splitting Q3 and Q4 into two Nx = 5 instances each would halve their draws' variance. That is a change to the drawn core and to every row, so it was not made here: a scratch run cannot show that it costs no row on the extraction, and it waits for the next layout revision with a full sign-off run.
 
@@ -371,7 +371,10 @@ Attempts at the conversion gain
    The gain rows stay unmet and pending. A limiting LO chain needs more gain at 24 GHz than one pair gives into the quads' capacitance, for example a second buffer stage, and that does not fit the power budget as the blocks stand.
 
 Image rejection
-   IRR at IF 100 MHz is 34.2 dB at tt and at least 32.2 dB (slow_cold) over the corners, at 70 MHz at least 30.5 dB and at 130 MHz at least 32.7 dB. The quadrature bench holds the LO chain to 0.60 degree and 0.0015 dB and the IF polyphase to -47.6 dB, so the larger part of the error arises in large signal. At +6 dBm IRR falls to 19.2 dB at slow_cold. The single-ended input pair puts 48 GHz common mode on all four polyphase outputs, and the buffers turn it into an I/Q error. Over 20 mismatch samples IRR falls to 15.0 dB at tt and 12.3 dB at slow_cold. Because the quads switch only partly, each mixer's gain follows its own buffer's swing, so the two buffers' mismatch becomes a gain error between I and Q. Both misses share the cause of the low gain and stay pending; a group sweep like the LNA's was not run for the down-converter.
+   IRR at IF 100 MHz is 34.2 dB at tt and at least 32.2 dB (slow_cold) over the corners, at 70 MHz at least 30.5 dB and at 130 MHz at least 32.7 dB. The quadrature bench holds the LO chain to 0.60 degree and 0.0015 dB for a small LO and the IF polyphase to -47.6 dB, so the larger part of the error arises in large signal (LO quadrature under drive, below). At +6 dBm IRR falls to 19.2 dB at slow_cold. The single-ended input pair puts 48 GHz common mode on all four polyphase outputs, and the buffers turn it into an I/Q error. Over 20 mismatch samples IRR falls to 15.0 dB at tt and 12.3 dB at slow_cold. Because the quads switch only partly, each mixer's gain follows its own buffer's swing, so the two buffers' mismatch becomes a gain error between I and Q. Both misses share the cause of the low gain and stay pending; a group sweep like the LNA's was not run for the down-converter.
+
+LO quadrature under drive (a failure, not fixed yet)
+   The quadrature rows take the LO chain in ac at its DC point, but the budget of 1.0 degree and 0.1 dB is for the quads' bases at the LO drive. A transient by hand of a copy of the quadrature deck at tt on the schematic, with the LO at 0 dBm and 24.025 GHz from 50 ohm, RFIN in 50 ohm and the IF in 1 kohm, gave 1.20 degree and 0.08 dB at the quads' bases against 0.59 degree in ac. The figure is the tone phasor of the differential I and Q over whole LO periods, and it was the same from 30 to 60 ns. The cause has not been traced. The buffers swing about 0.11 V there and do not limit, so the chain is still in its weakly nonlinear range. No bench measures the driven quadrature yet, and the item stands in signoff/pending.
 
 Large signal and power-up
    With the LO at +6 dBm and a 0 dBm RF tone, ngspice's safe-operating-area check finds VCE over 1.6 V at five corners, in the IF followers, the LO input pair and the bias helper (``large_vce``, pending). That run needed gear integration at a 1 ps step; the trapezoidal rule and gear at 2 ps stopped on "timestep too small" at the quads. The rows count warnings from the window's start at 30 ns. During the supply ramp, before the window, the bias helper reaches 2.02 V of VCE at slow_cold while it carries no current; no row judges it.
@@ -394,14 +397,14 @@ Noise estimate
 CPU
    The table is from ``signoff run signoff/irm.toml`` (build/signoff/irm), with each run's seconds at slow_cold read from its run folder (deck written to post written), eight runs at a time on 8 cores. The whole run took 864 s of wall time and 6540 s of CPU, within the 15 minutes that the down-converter has in CI.
 
-   ===================================  ===============================================  ==========  ========  =================  =========
-   Bench                                Runs a corner                                     Corners     Samples   Seconds a run      CPU
-   ===================================  ===============================================  ==========  ========  =================  =========
-   tran (pair)                          1                                                 8                     103                824 s
-   tran_edge                            band edges 2, LO ends 2, large 1, quiet 1         8, LO ends 3          54, 54, 71, 21     1924 s
-   tran_edge, mismatch (pair)           1 a sample                                        tt, slow_cold  20     60                 2400 s
-   quadrature, sparam, core_dc          1 each                                            8                     under 1 each       about 20 s
-   noise, rx_noise                      1 each                                            tt                    33, 67             100 s
-   rx (pair and large tone)             1                                                 8                     142                1136 s
-   faults                               none yet                                                                                   0
-   ===================================  ===============================================  ==========  ========  =================  =========
+   ===========================  =========================================  =============  =======  ==============  ==========
+   Bench                        Runs a corner                              Corners        Samples  Seconds a run   CPU
+   ===========================  =========================================  =============  =======  ==============  ==========
+   tran (pair)                  1                                          8                       103             824 s
+   tran_edge                    band edges 2, LO ends 2, large 1, quiet 1  8, LO ends 3            54, 54, 71, 21  1924 s
+   tran_edge, mismatch (pair)   1 a sample                                 tt, slow_cold  20       60              2400 s
+   quadrature, sparam, core_dc  1 each                                     8                       under 1 each    about 20 s
+   noise, rx_noise              1 each                                     tt                      33, 67          100 s
+   rx (pair and large tone)     1                                          8                       142             1136 s
+   faults                       none yet                                                                           0
+   ===========================  =========================================  =============  =======  ==============  ==========

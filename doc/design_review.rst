@@ -216,7 +216,7 @@ The operating modes, the input rating and the integration views were reviewed ag
      - Raising the references cannot show a higher input P1dB, because Q4's swing caps the output 1 dB point and the model bench drops the top levels.
      - serious
      - A low-gain mode at IB1 125 uA and IB2 215 uA, chosen from six recorded pairs, with rows at every corner. None of the six pairs keeps all nine drive levels at fast_cold and also reaches -19 dBm, so the level row is unmet there (eight levels, the dropped one 3.7 dB past the 1 dB point since the ballast).
-     - The lowgain_ rows at every corner, and lowgain_levels_kept in signoff/pending (design notes, Low-gain mode).
+     - The ``lowgain_`` rows at every corner, and lowgain_levels_kept in signoff/pending (design notes, Low-gain mode).
    * - E5
      - The new stability fault named no figure, and a fault tied to a mode would rerun only the nominal row.
      - minor
@@ -241,12 +241,12 @@ The plan for the sensitivity mode, standby and the mode changes was read beside 
      - In standby Q1 and Q3 carry only leakage, and X1 and X3 float up towards VCB: 1.38 V of VCE at typical and 1.62 V at fast_hbt_slow_rc_hot at the DC standby point, past vce_max. A short standby dwell hides it.
      - serious
      - Two diode-connected Nx = 1 HBTs in series from X1 to GND and from X3 to GND hold each midpoint near 1.2 V in standby and carry nanoamps in use. Standby is entered by pulling the pins to GND, never by leaving them open.
-     - The standby_ rows of core_dc at the DC standby point at every corner (VCE at most 1.25 V).
+     - The ``standby_`` rows of core_dc at the DC standby point at every corner (VCE at most 1.25 V).
    * - F2
      - A settled value taken from the end of the same step, a band around a current near zero, or the first entry into the band would let every settling row pass.
      - serious
      - The settled stage currents come from an operating point at each pair in the mode-change deck. measure.tcl's modes step reports the last exit from a 2% band and fails on a trace that is still outside it. Standby is judged by its supply current 1 us after the step.
-     - The modes_ rows at every corner, and the settling tests in tests/measure_test.tcl (a known exponential, an overshoot that returns, a trace that never settles).
+     - The ``modes_`` rows at every corner, and the settling tests in tests/measure_test.tcl (a known exponential, an overshoot that returns, a trace that never settles).
    * - F3
      - Five states of 1 us at the tone benches' 1 ps step would take tens of minutes at each corner.
      - serious
@@ -256,7 +256,7 @@ The plan for the sensitivity mode, standby and the mode changes was read beside 
      - A cascode-bias divider fed from a reference would move VCB with the mode and take Q1's headroom in the sensitivity mode.
      - serious
      - The divider stays on from VCC, and the standby answer is the clamps, not a switched divider. Headroom rows cover every pair.
-     - headroom_, lowgain_headroom_ and sensitivity_headroom_ rows at every corner.
+     - ``headroom_``, ``lowgain_headroom_`` and ``sensitivity_headroom_`` rows at every corner.
    * - F5
      - An operating point at zero current can fall back to a transient without an error, and the old supply include could not express standby.
      - serious
@@ -281,27 +281,27 @@ The coils are the integrator's to build, so the coil model, the bias and the row
      - The coil model's loss resistor carried DC, and each mirror's reference had an emitter resistor trimmed to its coil's drop (103 ohm in mirror 2 against Le2's 11.6 ohm). With a coil of no DC resistance stage 2 ran at 2.06 mA at typical and 2.56 mA at fast_cold, and its ratio reached 1.73.
      - blocker
      - The coil model takes its DC resistance apart from its RF loss, which only AC sees. Stage 2 has a 30 ohm ballast in series with Q3's emitter, and mirror 2's reference has ten times it, so the coil's DC drop is small against the ballast's. Mirror 1 keeps a 2 ohm reference resistor, ten times Le1's DC resistance in the middle of its range. Le2 went from 1.15 to 1.05 nH to win back the ballast's gain.
-     - The coil_dc_ rows at every corner, at no DC resistance and at half the loss at Q = 15 (ratios 0.92 to 1.03, Q3's VCE at least 0.57 V). mu in every sign-off run with the new model. Design notes, Coil requirements.
+     - The ``coil_dc_`` rows at every corner, at no DC resistance and at half the loss at Q = 15 (ratios 0.92 to 1.03, Q3's VCE at least 0.57 V). mu in every sign-off run with the new model. Design notes, Coil requirements.
    * - G2
      - A re-centring rule fed with the extraction's wiring capacitance would retune Lc1 to 0.31 nH and cut Le2 by 29%.
      - serious
      - Each grounded coil keeps the impedance at its hot terminal, L' = L / (1 + w0^2 L C) with its own capacitance alone, and spice/lna.spice applies the rule when coil_recentre is 1. For Lb the datasheet states the impedance at B1.
-     - The lossy_ rows run with 10 fF at every terminal and the rule on.
+     - The ``lossy_`` rows run with 10 fF at every terminal and the rule on.
    * - G3
      - Each allowance was judged alone, and every coil moved one way. The allowances of the plan together (Q 12, 5%, 10 fF re-centred) give 8.65 dB of S21 at slow_hbt_fast_rc_hot.
      - serious
-     - ``make coil-sweep`` finds each coil's worst sign for each figure. The lossy_low_ and lossy_high_ rows hold every allowance at once in both sets of signs. Three attempts to hold the plan's allowances are recorded, and the datasheet narrows them to Q 14 and 2%.
-     - The lossy_ rows at every corner, build/records/coil_sweep/summary.txt and doc/plot_coils.png. Design notes, Coil requirements.
+     - ``make coil-sweep`` finds each coil's worst sign for each figure. The ``lossy_low_`` and ``lossy_high_`` rows hold every allowance at once in both sets of signs. Three attempts to hold the plan's allowances are recorded, and the datasheet narrows them to Q 14 and 2%.
+     - The ``lossy_`` rows at every corner, build/records/coil_sweep/summary.txt and doc/plot_coils.png. Design notes, Coil requirements.
    * - G4
      - The loss was fixed over temperature, and Q had no stated temperature.
      - serious
      - The datasheet states Q at the temperature of use, at least 14 at 85 C and at most 30 at -40 C, with the room-temperature range that this gives for an aluminium top metal (about 0.4%/K). The rows hold Q 14 and Q 30 at every corner, cold and hot alike.
-     - The datasheet's coil table against the lossy_ and gainy_ rows.
+     - The datasheet's coil table against the ``lossy_`` and ``gainy_`` rows.
    * - G5
      - Q 25 was judged on mu alone, while a better coil raises the gain ahead of Q3 and lowers the input P1dB and the overdrive margin.
      - serious
-     - The gainy_ rows hold Q 30, above the plan's 25, with the gain-raising signs on mu, the input P1dB (model and direct), every overdrive row at the rating and the stage currents. The model bench reads the coil parameters from the environment.
-     - The gainy_ rows at every corner.
+     - The ``gainy_`` rows hold Q 30, above the plan's 25, with the gain-raising signs on mu, the input P1dB (model and direct), every overdrive row at the rating and the stage currents. The model bench reads the coil parameters from the environment.
+     - The ``gainy_`` rows at every corner.
 
 Review of the image-reject down-converter plan
 ----------------------------------------------

@@ -19,7 +19,7 @@ RFIN -- L-match -- stage 1 -- stage 2 -- RFOUT ---> RFIN -[C]- ~Lb~ RFX --+-- I 
 | LOIN | input | 50 ohm single-ended LO input, DC-blocked on die, 0 dBm nominal, -6 to +6 dBm |
 | IFP, IFN | output | differential IF into 1 kohm differential, 0.95 V at typical |
 | VCC, GND | supply | 2.0 V typical, 1.8 to 2.2 V, shared with the LNA |
-| IBM | input | bias reference, 100 uA from a source with 200 kohm to VCC (102 uA into the pin at typical); the pin sits within 0.04 V of VCC at 1.8 V and -40 C |
+| IBM | input | bias reference, 100 uA from a source with 200 kohm to VCC (102 uA into the pin at typical, from core_dc's pin voltage on the schematic); the pin sits within 0.04 V of VCC at 1.8 V and -40 C |
 
 The figures come from `signoff run signoff/irm.toml` on the schematic (the core is not drawn yet), with its eight corners: the LNA's four locked ones and the four crossings of fast or slow HBTs with slow or fast resistors and capacitors, hot and cold. The conversion gain is the differential IF across 1 kohm over half the RF source's EMF. The noise figures are estimates from .noise with the LO held at DC. The datasheet's down-converter section has the full table and the budgets as built.
 
@@ -31,7 +31,7 @@ The figures come from `signoff run signoff/irm.toml` on the schematic (the core 
 | IRR at IF 70 and 130 MHz (tran) | at least 30 dB | 34.64, 36.07 dB | 30.53 dB (slow_cold, 70 MHz) |
 | IRR with the LO at -6 and +6 dBm (tran_edge) | at least 30 dB | 37.42, 24.47 dB | 19.18 dB (slow_cold, +6 dBm), unmet |
 | IRR over 20 mismatch samples (tran_edge) | at least 25 dB | 15.01 dB | 12.28 dB (slow_cold), unmet |
-| LO quadrature at the quads' bases (quadrature) | 1.0 degree, 0.1 dB | 0.59 degree for a small LO | 0.60 degree, 0.0015 dB at worst for a small LO (ac at the DC point); failing at the nominal 0 dBm LO drive |
+| LO quadrature at the quads' bases (quadrature) | 1.0 degree, 0.1 dB | 0.59 degree for a small LO | 0.60 degree, 0.0015 dB at worst for a small LO (ac at the DC point); failing at the nominal 0 dBm LO drive (doc/design_notes.rst, LO quadrature under drive) |
 | IF polyphase image residue (quadrature) | at most -41.5 dB | -47.6 dB | -47.6 dB (fast_cold) |
 | RF and LO S11 (sparam) | at most -10 dB | -24.2, -20.5 dB | -13.8 dB (fast_cold), -18.9 dB (slow_hbt_fast_rc_hot) |
 | LO at RFIN, LO +6 dBm (tran_edge) | at most -40 dBm | | -38.5 dBm (slow_cold), unmet |
@@ -75,8 +75,8 @@ RFIN -[Cin]- BX ~Lb~ B1 --- Q1 --- Q2 --- C1 ~Lc1~ S1 -[Rs1]- VCC
 | RFOUT | output | 50 ohm RF output, DC-blocked on die, 2 kohm to GND |
 | VCC | supply | 2.0 V typical, 1.8 to 2.2 V |
 | GND | ground | the only ground |
-| IB1 | input | stage-1 reference, 250 uA from a source with 200 kohm to VCC in the nominal mode (256 uA into the pin at typical) |
-| IB2 | input | stage-2 reference, 150 uA from a source with 200 kohm to VCC in the nominal mode (156 uA into the pin at typical) |
+| IB1 | input | stage-1 reference, 250 uA from a source with 200 kohm to VCC in the nominal mode (256 uA into the pin at typical in core_dc, extracted core) |
+| IB2 | input | stage-2 reference, 150 uA from a source with 200 kohm to VCC in the nominal mode (156 uA into the pin at typical in core_dc, extracted core) |
 
 The references also set the mode. Each pair below gives the currents of sources with 200 kohm to VCC, the feed of every figure here. With exactly these currents into the pins, the lowest S21 with the lossy coils (Lc1 and Lc2 short) and the sensitivity mode's input P1dB on the transistors with the gainy coils fail at their worst corners (datasheet, Operating conditions).
 
